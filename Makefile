@@ -1,0 +1,47 @@
+# nascent-match build and test targets
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+PATTERN := tests/cases/pattern.txt
+STIMULI := benches/pattern_stim_100mhz.spice benches/pattern_stim_200mhz.spice
+
+.PHONY: all cells stimulus unit pattern pattern_fast signoff pending test clean
+
+all: cells
+
+cells: $(NETLISTS)
+
+# netlist each leaf cell as its own subcircuit
+build/cells/%.spice: cells/%.sch xschemrc
+	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -n -s -q -x -o build/cells $< > build/cells/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# regenerate the committed pattern stimuli
+stimulus:
+	python3 benches/make_stimulus.py --period-ns 10 --pattern $(PATTERN) --out benches/pattern_stim_100mhz.spice
+	python3 benches/make_stimulus.py --period-ns 5 --pattern $(PATTERN) --out benches/pattern_stim_200mhz.spice
+
+unit:
+	python3 -m pytest -q tests
+
+# the main job: the pattern test at typical
+pattern: cells
+	signoff sim signoff/tcam.toml pattern --corner tt
+
+pattern_fast: cells
+	signoff sim signoff/tcam.toml pattern_fast --corner tt
+
+pending:
+	@echo "Unmet and unbuilt items (signoff/pending):"
+	@cat signoff/pending
+
+signoff: cells
+	signoff run signoff/tcam.toml
+
+test: cells unit pending signoff
+
+clean:
+	rm -rf build

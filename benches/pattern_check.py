@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""TCAM pattern test checker."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from pattern_schedule import BITS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
+
+HIGH = 0.8
+LOW = 0.2
+END_TOLERANCE_NS = 1e-3
+
+COLUMNS = (["time", "vdd", "idd", "eval_far", "lat_far", "pre_b_far"]
+           + [f"match{w}" for w in range(WORDS)]
+           + [f"{name}{b}" for name in ("sl", "slb") for b in range(BITS)]
+           + [f"{name}code{w}" for name in ("d", "c") for w in range(WORDS)])
+
+
+class CheckError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"pattern_check: {message}", file=sys.stderr)
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file by name, time in ns."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise CheckError(f"{path} is empty")
+
+    # accept both match0 and v(match0)
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise CheckError(f"{path} lacks columns {' '.join(missing)}")
+
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise CheckError(f"{path}: garbled row ({error})")
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise CheckError(f"{path}: garbled row")
+
+    table = {name: data[:, names.index(name)] for name in COLUMNS}
+    table["time"] = table["time"] * 1e9
+    if len(table["time"]) < 2 or np.any(np.diff(table["time"]) < 0):
+        raise CheckError(f"{path}: time does not increase")
+    return table
+
+
+def at(table, name, time):
+    return float(np.interp(time, table["time"], table[name]))
+
+
+def integral(table, values, start, stop):
+    """Integral over [start, stop] ns of a column, in units of ns."""
+    time = table["time"]
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2)
+
+
+def crossings(table, name, falling_only=False):
+    """Times where a column crosses vdd/2, in ns."""
+    time = table["time"]
+    offset = table[name] - table["vdd"] / 2
+    before, after = offset[:-1], offset[1:]
+    edges = (before > 0) & (after <= 0)
+    if not falling_only:
+        edges |= (before <= 0) & (after > 0)
+    i = np.nonzero(edges)[0]
+    return time[i] + (time[i + 1] - time[i]) * before[i] / (before[i] - after[i])
+
+
+def first_in(times, start, stop):
+    inside = times[(times >= start) & (times < stop)]
+    return float(inside.min()) if inside.size else None
+
+
+def describe(words):
+    return f"words {words} (hit {int(bool(words))}, address {words[0] if words else '-'})"
+
+
+def count_errors(table, schedule):
+    errors = 0
+    for number, k in enumerate(schedule.searches()):
+        expected = [w for w in range(WORDS) if schedule.expected[k][w]]
+        moment = schedule.sample_time(k)
+        label = f"search {number} (op {k}, key {schedule.ops[k].bits}) at {moment:g} ns"
+        vdd = at(table, "vdd", moment)
+        levels = [at(table, f"match{w}", moment) for w in range(WORDS)]
+        measured = [w for w in range(WORDS) if levels[w] > HIGH * vdd]
+        unsure = [w for w in range(WORDS) if LOW * vdd <= levels[w] <= HIGH * vdd]
+        if measured != expected or unsure:
+            note = f", mid-rail words {unsure}" if unsure else ""
+            print(f"{label}: expected {describe(expected)}, measured {describe(measured)}{note}",
+                  file=sys.stderr)
+            errors += 1
+    return errors
+
+
+def count_state_errors(table, schedule):
+    errors = 0
+    for moment, words in schedule.state_checks:
+        for w, (data, care) in enumerate(words):
+            stored = round(at(table, f"dcode{w}", moment)), round(at(table, f"ccode{w}", moment))
+            if stored != (data, care):
+                print(f"state at {moment:g} ns, word {w}: wrote data {data:04x} mask {care:04x},"
+                      f" stored data {stored[0]:04x} mask {stored[1]:04x}", file=sys.stderr)
+                errors += 1
+    return errors
+
+
+def eval_sl_gap(table, schedule):
+    falls = crossings(table, "eval_far", falling_only=True)
+    moves = np.sort(np.concatenate([crossings(table, f"{name}{b}")
+                                    for name in ("sl", "slb") for b in range(BITS)]))
+    gaps = []
+    for k in schedule.key_changes():
+        fall, move = first_in(falls, *schedule.first_half(k)), first_in(moves, *schedule.first_half(k))
+        if fall is not None and move is not None:
+            gaps.append(move - fall)
+    if not gaps:
+        raise CheckError("no search op shows both an EVAL fall and an SL move")
+    return min(gaps) * 1e3
+
+
+def lat_pre_gap(table, schedule):
+    latches = crossings(table, "lat_far", falling_only=True)
+    precharges = crossings(table, "pre_b_far", falling_only=True)
+    gaps = []
+    for k in range(1, len(schedule.ops)):
+        if schedule.ops[k - 1].kind != "search":
+            continue
+        latch = first_in(latches, *schedule.first_half(k))
+        precharge = first_in(precharges, *schedule.first_half(k))
+        if latch is not None and precharge is not None:
+            gaps.append(precharge - latch)
+    if not gaps:
+        raise CheckError("no op after a search shows both a LAT fall and a PRE_B fall")
+    return min(gaps) * 1e3
+
+
+def figures(table, schedule):
+    start, stop = schedule.leakage_window()
+    if table["time"][-1] < stop - END_TOLERANCE_NS:
+        raise CheckError(f"data end at {table['time'][-1]:g} ns, before the stop time {stop:g} ns")
+
+    power = table["vdd"] * table["idd"]
+    energies = [integral(table, power, *schedule.window(k)) for k in schedule.searches()]
+    leakage = integral(table, table["idd"], start, stop) / (stop - start)
+
+    return {
+        "errors": count_errors(table, schedule),
+        "state_errors": count_state_errors(table, schedule),
+        "energy_pj": np.mean(energies) * 1e3,
+        "leakage_na_per_bit": leakage / (WORDS * BITS) * 1e9,
+        "eval_sl_gap_ps": eval_sl_gap(table, schedule),
+        "lat_pre_gap_ps": lat_pre_gap(table, schedule),
+        "searches": len(energies),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Judge the waveforms of the TCAM pattern test.")
+    parser.add_argument("--period-ns", type=float, required=True)
+    parser.add_argument("--pattern", default="tests/cases/pattern.txt")
+    parser.add_argument("--data", help="default: $SIGNOFF_DIR/pattern.dat")
+    args = parser.parse_args(argv)
+
+    if args.data is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            sys.exit("pattern_check: give --data or set SIGNOFF_DIR")
+        args.data = os.path.join(os.environ["SIGNOFF_DIR"], "pattern.dat")
+
+    try:
+        schedule = Schedule(parse_pattern(args.pattern), args.period_ns)
+        progress(f"{len(schedule.searches())} searches at {args.period_ns:g} ns, reading {args.data}")
+        table = read_table(args.data)
+        progress(f"{len(table['time'])} rows up to {table['time'][-1]:g} ns")
+        results = figures(table, schedule)
+    except (OSError, PatternError, CheckError) as error:
+        sys.exit(f"pattern_check: {error}")
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

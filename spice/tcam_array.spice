@@ -1,0 +1,511 @@
+* tcam_array: 16 words of 16 ternary bits with their drivers
+
+.subckt tcam_array
++ KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ CIN0 CIN1 CIN2 CIN3 CIN4 CIN5 CIN6 CIN7 CIN8 CIN9 CIN10 CIN11 CIN12 CIN13 CIN14 CIN15
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ SEARCH WRITE
++ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
++ VDD VSS
+
+* phase driver at the word 0 corner
+xphase SEARCH WRITE pre_b eval lat blpre_b we wlen VDD VSS phase_driver
+
+* phase spines, one tap a word; 5 um of spine per row at 0.2 fF/um and 2 ohm,
+* then the row wire of each word, 80 um of narrow metal at about 40 ohm
+reval_s0 eval eval_s0 2
+ceval_s0 eval_s0 VSS 1f
+reval_w0 eval_s0 eval_w0 40
+reval_s1 eval_s0 eval_s1 2
+ceval_s1 eval_s1 VSS 1f
+reval_w1 eval_s1 eval_w1 40
+reval_s2 eval_s1 eval_s2 2
+ceval_s2 eval_s2 VSS 1f
+reval_w2 eval_s2 eval_w2 40
+reval_s3 eval_s2 eval_s3 2
+ceval_s3 eval_s3 VSS 1f
+reval_w3 eval_s3 eval_w3 40
+reval_s4 eval_s3 eval_s4 2
+ceval_s4 eval_s4 VSS 1f
+reval_w4 eval_s4 eval_w4 40
+reval_s5 eval_s4 eval_s5 2
+ceval_s5 eval_s5 VSS 1f
+reval_w5 eval_s5 eval_w5 40
+reval_s6 eval_s5 eval_s6 2
+ceval_s6 eval_s6 VSS 1f
+reval_w6 eval_s6 eval_w6 40
+reval_s7 eval_s6 eval_s7 2
+ceval_s7 eval_s7 VSS 1f
+reval_w7 eval_s7 eval_w7 40
+reval_s8 eval_s7 eval_s8 2
+ceval_s8 eval_s8 VSS 1f
+reval_w8 eval_s8 eval_w8 40
+reval_s9 eval_s8 eval_s9 2
+ceval_s9 eval_s9 VSS 1f
+reval_w9 eval_s9 eval_w9 40
+reval_s10 eval_s9 eval_s10 2
+ceval_s10 eval_s10 VSS 1f
+reval_w10 eval_s10 eval_w10 40
+reval_s11 eval_s10 eval_s11 2
+ceval_s11 eval_s11 VSS 1f
+reval_w11 eval_s11 eval_w11 40
+reval_s12 eval_s11 eval_s12 2
+ceval_s12 eval_s12 VSS 1f
+reval_w12 eval_s12 eval_w12 40
+reval_s13 eval_s12 eval_s13 2
+ceval_s13 eval_s13 VSS 1f
+reval_w13 eval_s13 eval_w13 40
+reval_s14 eval_s13 eval_s14 2
+ceval_s14 eval_s14 VSS 1f
+reval_w14 eval_s14 eval_w14 40
+reval_s15 eval_s14 eval_s15 2
+ceval_s15 eval_s15 VSS 1f
+reval_w15 eval_s15 eval_w15 40
+
+rpre_b_s0 pre_b pre_b_s0 2
+cpre_b_s0 pre_b_s0 VSS 1f
+rpre_b_w0 pre_b_s0 pre_b_w0 40
+rpre_b_s1 pre_b_s0 pre_b_s1 2
+cpre_b_s1 pre_b_s1 VSS 1f
+rpre_b_w1 pre_b_s1 pre_b_w1 40
+rpre_b_s2 pre_b_s1 pre_b_s2 2
+cpre_b_s2 pre_b_s2 VSS 1f
+rpre_b_w2 pre_b_s2 pre_b_w2 40
+rpre_b_s3 pre_b_s2 pre_b_s3 2
+cpre_b_s3 pre_b_s3 VSS 1f
+rpre_b_w3 pre_b_s3 pre_b_w3 40
+rpre_b_s4 pre_b_s3 pre_b_s4 2
+cpre_b_s4 pre_b_s4 VSS 1f
+rpre_b_w4 pre_b_s4 pre_b_w4 40
+rpre_b_s5 pre_b_s4 pre_b_s5 2
+cpre_b_s5 pre_b_s5 VSS 1f
+rpre_b_w5 pre_b_s5 pre_b_w5 40
+rpre_b_s6 pre_b_s5 pre_b_s6 2
+cpre_b_s6 pre_b_s6 VSS 1f
+rpre_b_w6 pre_b_s6 pre_b_w6 40
+rpre_b_s7 pre_b_s6 pre_b_s7 2
+cpre_b_s7 pre_b_s7 VSS 1f
+rpre_b_w7 pre_b_s7 pre_b_w7 40
+rpre_b_s8 pre_b_s7 pre_b_s8 2
+cpre_b_s8 pre_b_s8 VSS 1f
+rpre_b_w8 pre_b_s8 pre_b_w8 40
+rpre_b_s9 pre_b_s8 pre_b_s9 2
+cpre_b_s9 pre_b_s9 VSS 1f
+rpre_b_w9 pre_b_s9 pre_b_w9 40
+rpre_b_s10 pre_b_s9 pre_b_s10 2
+cpre_b_s10 pre_b_s10 VSS 1f
+rpre_b_w10 pre_b_s10 pre_b_w10 40
+rpre_b_s11 pre_b_s10 pre_b_s11 2
+cpre_b_s11 pre_b_s11 VSS 1f
+rpre_b_w11 pre_b_s11 pre_b_w11 40
+rpre_b_s12 pre_b_s11 pre_b_s12 2
+cpre_b_s12 pre_b_s12 VSS 1f
+rpre_b_w12 pre_b_s12 pre_b_w12 40
+rpre_b_s13 pre_b_s12 pre_b_s13 2
+cpre_b_s13 pre_b_s13 VSS 1f
+rpre_b_w13 pre_b_s13 pre_b_w13 40
+rpre_b_s14 pre_b_s13 pre_b_s14 2
+cpre_b_s14 pre_b_s14 VSS 1f
+rpre_b_w14 pre_b_s14 pre_b_w14 40
+rpre_b_s15 pre_b_s14 pre_b_s15 2
+cpre_b_s15 pre_b_s15 VSS 1f
+rpre_b_w15 pre_b_s15 pre_b_w15 40
+
+rlat_s0 lat lat_s0 2
+clat_s0 lat_s0 VSS 1f
+rlat_w0 lat_s0 lat_w0 40
+rlat_s1 lat_s0 lat_s1 2
+clat_s1 lat_s1 VSS 1f
+rlat_w1 lat_s1 lat_w1 40
+rlat_s2 lat_s1 lat_s2 2
+clat_s2 lat_s2 VSS 1f
+rlat_w2 lat_s2 lat_w2 40
+rlat_s3 lat_s2 lat_s3 2
+clat_s3 lat_s3 VSS 1f
+rlat_w3 lat_s3 lat_w3 40
+rlat_s4 lat_s3 lat_s4 2
+clat_s4 lat_s4 VSS 1f
+rlat_w4 lat_s4 lat_w4 40
+rlat_s5 lat_s4 lat_s5 2
+clat_s5 lat_s5 VSS 1f
+rlat_w5 lat_s5 lat_w5 40
+rlat_s6 lat_s5 lat_s6 2
+clat_s6 lat_s6 VSS 1f
+rlat_w6 lat_s6 lat_w6 40
+rlat_s7 lat_s6 lat_s7 2
+clat_s7 lat_s7 VSS 1f
+rlat_w7 lat_s7 lat_w7 40
+rlat_s8 lat_s7 lat_s8 2
+clat_s8 lat_s8 VSS 1f
+rlat_w8 lat_s8 lat_w8 40
+rlat_s9 lat_s8 lat_s9 2
+clat_s9 lat_s9 VSS 1f
+rlat_w9 lat_s9 lat_w9 40
+rlat_s10 lat_s9 lat_s10 2
+clat_s10 lat_s10 VSS 1f
+rlat_w10 lat_s10 lat_w10 40
+rlat_s11 lat_s10 lat_s11 2
+clat_s11 lat_s11 VSS 1f
+rlat_w11 lat_s11 lat_w11 40
+rlat_s12 lat_s11 lat_s12 2
+clat_s12 lat_s12 VSS 1f
+rlat_w12 lat_s12 lat_w12 40
+rlat_s13 lat_s12 lat_s13 2
+clat_s13 lat_s13 VSS 1f
+rlat_w13 lat_s13 lat_w13 40
+rlat_s14 lat_s13 lat_s14 2
+clat_s14 lat_s14 VSS 1f
+rlat_w14 lat_s14 lat_w14 40
+rlat_s15 lat_s14 lat_s15 2
+clat_s15 lat_s15 VSS 1f
+rlat_w15 lat_s15 lat_w15 40
+
+* write enables along the column drivers, 80 um each
+cwe we VSS 16f
+cblpre_b blpre_b VSS 16f
+cwlen wlen VSS 16f
+
+* column drivers
+xsl0 KEY0 sl0 slb0 VDD VSS sl_driver
+xwd0 DIN0 CIN0 we blpre_b bl0 blb0 mbl0 mblb0 VDD VSS write_driver
+xsl1 KEY1 sl1 slb1 VDD VSS sl_driver
+xwd1 DIN1 CIN1 we blpre_b bl1 blb1 mbl1 mblb1 VDD VSS write_driver
+xsl2 KEY2 sl2 slb2 VDD VSS sl_driver
+xwd2 DIN2 CIN2 we blpre_b bl2 blb2 mbl2 mblb2 VDD VSS write_driver
+xsl3 KEY3 sl3 slb3 VDD VSS sl_driver
+xwd3 DIN3 CIN3 we blpre_b bl3 blb3 mbl3 mblb3 VDD VSS write_driver
+xsl4 KEY4 sl4 slb4 VDD VSS sl_driver
+xwd4 DIN4 CIN4 we blpre_b bl4 blb4 mbl4 mblb4 VDD VSS write_driver
+xsl5 KEY5 sl5 slb5 VDD VSS sl_driver
+xwd5 DIN5 CIN5 we blpre_b bl5 blb5 mbl5 mblb5 VDD VSS write_driver
+xsl6 KEY6 sl6 slb6 VDD VSS sl_driver
+xwd6 DIN6 CIN6 we blpre_b bl6 blb6 mbl6 mblb6 VDD VSS write_driver
+xsl7 KEY7 sl7 slb7 VDD VSS sl_driver
+xwd7 DIN7 CIN7 we blpre_b bl7 blb7 mbl7 mblb7 VDD VSS write_driver
+xsl8 KEY8 sl8 slb8 VDD VSS sl_driver
+xwd8 DIN8 CIN8 we blpre_b bl8 blb8 mbl8 mblb8 VDD VSS write_driver
+xsl9 KEY9 sl9 slb9 VDD VSS sl_driver
+xwd9 DIN9 CIN9 we blpre_b bl9 blb9 mbl9 mblb9 VDD VSS write_driver
+xsl10 KEY10 sl10 slb10 VDD VSS sl_driver
+xwd10 DIN10 CIN10 we blpre_b bl10 blb10 mbl10 mblb10 VDD VSS write_driver
+xsl11 KEY11 sl11 slb11 VDD VSS sl_driver
+xwd11 DIN11 CIN11 we blpre_b bl11 blb11 mbl11 mblb11 VDD VSS write_driver
+xsl12 KEY12 sl12 slb12 VDD VSS sl_driver
+xwd12 DIN12 CIN12 we blpre_b bl12 blb12 mbl12 mblb12 VDD VSS write_driver
+xsl13 KEY13 sl13 slb13 VDD VSS sl_driver
+xwd13 DIN13 CIN13 we blpre_b bl13 blb13 mbl13 mblb13 VDD VSS write_driver
+xsl14 KEY14 sl14 slb14 VDD VSS sl_driver
+xwd14 DIN14 CIN14 we blpre_b bl14 blb14 mbl14 mblb14 VDD VSS write_driver
+xsl15 KEY15 sl15 slb15 VDD VSS sl_driver
+xwd15 DIN15 CIN15 we blpre_b bl15 blb15 mbl15 mblb15 VDD VSS write_driver
+
+* word-line drivers
+xwl0 SEL0 wlen wl0 VDD VSS wl_driver
+xwl1 SEL1 wlen wl1 VDD VSS wl_driver
+xwl2 SEL2 wlen wl2 VDD VSS wl_driver
+xwl3 SEL3 wlen wl3 VDD VSS wl_driver
+xwl4 SEL4 wlen wl4 VDD VSS wl_driver
+xwl5 SEL5 wlen wl5 VDD VSS wl_driver
+xwl6 SEL6 wlen wl6 VDD VSS wl_driver
+xwl7 SEL7 wlen wl7 VDD VSS wl_driver
+xwl8 SEL8 wlen wl8 VDD VSS wl_driver
+xwl9 SEL9 wlen wl9 VDD VSS wl_driver
+xwl10 SEL10 wlen wl10 VDD VSS wl_driver
+xwl11 SEL11 wlen wl11 VDD VSS wl_driver
+xwl12 SEL12 wlen wl12 VDD VSS wl_driver
+xwl13 SEL13 wlen wl13 VDD VSS wl_driver
+xwl14 SEL14 wlen wl14 VDD VSS wl_driver
+xwl15 SEL15 wlen wl15 VDD VSS wl_driver
+
+* words; the sense stage of each sits at its bit 0 end
+xw0
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl0 eval_w0 pre_b_w0 lat_w0 ml0 so0 MATCH0 VDD VSS tcam_word
+xw1
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl1 eval_w1 pre_b_w1 lat_w1 ml1 so1 MATCH1 VDD VSS tcam_word
+xw2
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl2 eval_w2 pre_b_w2 lat_w2 ml2 so2 MATCH2 VDD VSS tcam_word
+xw3
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl3 eval_w3 pre_b_w3 lat_w3 ml3 so3 MATCH3 VDD VSS tcam_word
+xw4
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl4 eval_w4 pre_b_w4 lat_w4 ml4 so4 MATCH4 VDD VSS tcam_word
+xw5
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl5 eval_w5 pre_b_w5 lat_w5 ml5 so5 MATCH5 VDD VSS tcam_word
+xw6
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl6 eval_w6 pre_b_w6 lat_w6 ml6 so6 MATCH6 VDD VSS tcam_word
+xw7
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl7 eval_w7 pre_b_w7 lat_w7 ml7 so7 MATCH7 VDD VSS tcam_word
+xw8
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl8 eval_w8 pre_b_w8 lat_w8 ml8 so8 MATCH8 VDD VSS tcam_word
+xw9
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl9 eval_w9 pre_b_w9 lat_w9 ml9 so9 MATCH9 VDD VSS tcam_word
+xw10
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl10 eval_w10 pre_b_w10 lat_w10 ml10 so10 MATCH10 VDD VSS tcam_word
+xw11
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl11 eval_w11 pre_b_w11 lat_w11 ml11 so11 MATCH11 VDD VSS tcam_word
+xw12
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl12 eval_w12 pre_b_w12 lat_w12 ml12 so12 MATCH12 VDD VSS tcam_word
+xw13
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl13 eval_w13 pre_b_w13 lat_w13 ml13 so13 MATCH13 VDD VSS tcam_word
+xw14
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl14 eval_w14 pre_b_w14 lat_w14 ml14 so14 MATCH14 VDD VSS tcam_word
+xw15
++ bl0 blb0 mbl0 mblb0 sl0 slb0
++ bl1 blb1 mbl1 mblb1 sl1 slb1
++ bl2 blb2 mbl2 mblb2 sl2 slb2
++ bl3 blb3 mbl3 mblb3 sl3 slb3
++ bl4 blb4 mbl4 mblb4 sl4 slb4
++ bl5 blb5 mbl5 mblb5 sl5 slb5
++ bl6 blb6 mbl6 mblb6 sl6 slb6
++ bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8
++ bl9 blb9 mbl9 mblb9 sl9 slb9
++ bl10 blb10 mbl10 mblb10 sl10 slb10
++ bl11 blb11 mbl11 mblb11 sl11 slb11
++ bl12 blb12 mbl12 mblb12 sl12 slb12
++ bl13 blb13 mbl13 mblb13 sl13 slb13
++ bl14 blb14 mbl14 mblb14 sl14 slb14
++ bl15 blb15 mbl15 mblb15 sl15 slb15
++ wl15 eval_w15 pre_b_w15 lat_w15 ml15 so15 MATCH15 VDD VSS tcam_word
+
+.ends tcam_array

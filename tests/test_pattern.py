@@ -1,0 +1,246 @@
+"""TCAM pattern test scripts."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from pattern_schedule import BITS, EDGE_NS, WORDS, Schedule, codes, matches, parse_pattern  # noqa: E402
+
+PATTERN = ROOT / "tests/cases/pattern.txt"
+VDD = 1.2
+
+
+def step(points, time, level):
+    points += [(time, points[-1][1]), (time + EDGE_NS, level)]
+
+
+def clean_run(schedule, idd=1e-3, leakage=2.56e-6, matches_at=None, sl_delay=None):
+    """PWL points of every column of a run that does everything right."""
+    period, t = schedule.period, schedule.start
+    matches_at, sl_delay = matches_at or {}, sl_delay or {}
+    waves = {"vdd": [(0.0, VDD)], "idd": [(0.0, idd)], "pre_b_far": [(0.0, VDD)]}
+    waves.update({f"slb{b}": [(0.0, VDD)] for b in range(BITS)})
+    groups = ("match", "dcode", "ccode", "sl")
+    for name in ["eval_far", "lat_far"] + [f"{group}{n}" for group in groups for n in range(16)]:
+        waves[name] = [(0.0, 0.0)]
+    step(waves["idd"], schedule.leakage_window()[0] - EDGE_NS, leakage)
+
+    # store the writes
+    for k, op in enumerate(schedule.ops):
+        if op.kind == "write":
+            data, care = codes(op.bits)
+            step(waves[f"dcode{op.word}"], t(k) + 0.75 * period, data)
+            step(waves[f"ccode{op.word}"], t(k) + 0.75 * period, care)
+
+    # search, evaluate and report
+    for k in schedule.searches():
+        key = schedule.ops[k].bits
+        for b in range(BITS):
+            bit = int(key[BITS - 1 - b])
+            step(waves[f"sl{b}"], t(k) + sl_delay.get(k, 0.25 * period + 0.3), bit * VDD)
+            step(waves[f"slb{b}"], t(k) + sl_delay.get(k, 0.25 * period + 0.3), (1 - bit) * VDD)
+        step(waves["eval_far"], t(k) + 0.5 * period + 0.2, VDD)
+        step(waves["eval_far"], t(k + 1) + 0.2, 0.0)
+        step(waves["lat_far"], t(k) + 0.5 * period + 0.3, VDD)
+        step(waves["lat_far"], t(k + 1) + 0.1, 0.0)
+        step(waves["pre_b_far"], t(k + 1) + 0.5, 0.0)
+        step(waves["pre_b_far"], t(k + 1) + 0.5 * period, VDD)
+        for w in range(WORDS):
+            level = matches_at.get((k, w), float(schedule.expected[k][w]))
+            step(waves[f"match{w}"], t(k + 1) + 0.2, level * VDD)
+    return waves
+
+
+def write_dat(path, waves, stop, drop=()):
+    # irregular steps plus every breakpoint keep the edges exact
+    base = np.cumsum(np.tile([0.3, 0.9], int(stop)))
+    grid = np.unique(np.concatenate([[0.0, stop], base[base < stop]] + [[p[0] for p in w] for w in waves.values()]))
+    names = [name for name in sorted(waves) if name not in drop]
+    columns = [grid * 1e-9] + [np.interp(grid, *zip(*waves[name])) for name in names]
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=" ".join(["time"] + names), comments="")
+    return path
+
+
+def check(*args):
+    result = subprocess.run([sys.executable, "benches/pattern_check.py", *map(str, args)],
+                            cwd=ROOT, capture_output=True, text=True)
+    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return result.returncode, {name: float(value) for name, value in found.items()}, result.stderr
+
+
+@pytest.fixture(scope="module")
+def schedule():
+    return Schedule(parse_pattern(PATTERN), 10)
+
+
+def run(tmp_path, schedule, **options):
+    waves = clean_run(schedule, **options)
+    data = write_dat(tmp_path / "pattern.dat", waves, schedule.stop_ns)
+    return check("--period-ns", schedule.period, "--data", data)
+
+
+def test_pattern_file_has_the_required_cases():
+    ops = parse_pattern(PATTERN)
+    writes = ops[:16]
+    assert len(ops) == 49 and sum(op.kind == "search" for op in ops) == 32
+    assert [op.word for op in writes] == list(range(16)) and writes[15].bits == "x" * 16
+    assert ops[32].kind == "write" and ops[32].word == 15 and "0" in ops[32].bits
+
+    # pair every key with the rules it meets
+    before = [op.bits for op in writes]
+    after = before[:15] + [ops[32].bits]
+    searches = [(op.bits, before if k < 32 else after) for k, op in enumerate(ops) if op.kind == "search"]
+    hits = [sum(matches(rule, key) for rule in rules) for key, rules in searches]
+    assert all(hits[:16]) and 0 in hits[16:]
+    assert sum(count > 1 for count in hits) >= 3
+
+    inverse = str.maketrans("01", "10")
+    assert any(key in rules and following == key.translate(inverse)
+               for (key, rules), (following, _) in zip(searches, searches[1:]))
+
+    for b in range(BITS):
+        assert {codes(rule)[0] >> b & 1 for rule in before} == {0, 1}
+        assert {codes(rule)[1] >> b & 1 for rule in before} == {0, 1}
+
+    def misses(rule, key):
+        return sum(r != "x" and r != k for r, k in zip(rule, key))
+    assert any(misses(rule, key) == 1 for key, rules in searches for rule in rules)
+
+
+@pytest.mark.parametrize("period, idle, stop", [(10, 2, 514), (5, 4, 269)])
+def test_schedule_times(period, idle, stop):
+    timing = Schedule(parse_pattern(PATTERN), period)
+    levels = timing.levels()
+    assert len(timing.ops) == 49 + idle and timing.stop_ns == stop
+    assert levels["search"][:2] == [(0.0, 1), (4.0, 0)]
+    assert levels["write"][1:3] == [(4 + period / 2, 1), (4 + period, 0)]
+    assert levels["sel0"][1] == (4 + period / 4, 1) and levels["key15"][1] == (4 + 16.25 * period, 1)
+    assert timing.sample_time(16) == 4 + 17.35 * period
+    assert [time for time, _ in timing.state_checks] == [4 + 16.2 * period, 4 + 33.2 * period]
+    assert timing.leakage_window() == (stop - 5, stop) and timing.window(16) == (4 + 16 * period, 4 + 17 * period)
+
+
+@pytest.mark.parametrize("period", [10, 5])
+def test_clean_run(tmp_path, period):
+    code, figures, log = run(tmp_path, Schedule(parse_pattern(PATTERN), period))
+    assert code == 0, log
+    assert figures["errors"] == 0 and figures["state_errors"] == 0 and figures["searches"] == 32
+    assert figures["energy_pj"] == pytest.approx(1.2 * period, rel=0.01)
+    assert figures["leakage_na_per_bit"] == pytest.approx(10, rel=0.01)
+    assert figures["eval_sl_gap_ps"] == pytest.approx(250 * period + 100)
+    assert figures["lat_pre_gap_ps"] == pytest.approx(400)
+
+
+def test_energy_and_leakage_scale(tmp_path, schedule):
+    code, figures, log = run(tmp_path, schedule, idd=2e-3, leakage=5.12e-6)
+    assert code == 0, log
+    assert figures["energy_pj"] == pytest.approx(24, rel=0.01)
+    assert figures["leakage_na_per_bit"] == pytest.approx(20, rel=0.01)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.0, 0.5])
+def test_one_bad_match_sample(tmp_path, schedule, level):
+    k = schedule.searches()[4]
+    word = next(w for w in range(WORDS) if schedule.expected[k][w] != level)
+    code, figures, log = run(tmp_path, schedule, matches_at={(k, word): level})
+    assert code == 0, log
+    assert figures["errors"] == 1 and f"op {k}" in log
+
+
+def test_lost_word_counts_at_both_state_checks(tmp_path, schedule):
+    waves = clean_run(schedule)
+    waves["dcode6"] = [(0.0, 0.0)]
+    data = write_dat(tmp_path / "pattern.dat", waves, schedule.stop_ns)
+    code, figures, log = check("--period-ns", 10, "--data", data)
+    assert code == 0, log
+    assert figures["state_errors"] == 2 and "word 6" in log
+
+
+def test_sl_before_eval_gives_negative_gap(tmp_path, schedule):
+    code, figures, log = run(tmp_path, schedule, sl_delay={20: 0.0})
+    assert code == 0, log
+    assert figures["eval_sl_gap_ps"] == pytest.approx(-200)
+
+
+@pytest.mark.parametrize("delays", [{20: 1.0, 40: 2.0}, {20: 2.0, 40: 1.0}])
+def test_smallest_gap_wins(tmp_path, schedule, delays):
+    code, figures, log = run(tmp_path, schedule, sl_delay=delays)
+    assert code == 0, log
+    assert figures["eval_sl_gap_ps"] == pytest.approx(800)
+
+
+def damage(path, how):
+    lines = path.read_text().splitlines()
+    if how == "truncated":
+        lines = lines[: len(lines) // 2]
+    elif how == "garbled":
+        fields = lines[100].split()
+        lines[100] = " ".join(fields[:3] + ["1.2.3e-9"] + fields[4:])
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("how", ["missing column", "truncated", "garbled", "missing file"])
+def test_broken_data_fails(tmp_path, schedule, how):
+    waves = clean_run(schedule)
+    data = write_dat(tmp_path / "pattern.dat", waves, schedule.stop_ns,
+                     drop=["lat_far"] if how == "missing column" else ())
+    damage(data, how)
+    if how == "missing file":
+        data.unlink()
+    code, figures, log = check("--period-ns", 10, "--data", data)
+    assert code != 0 and not figures, log
+
+
+@pytest.mark.parametrize("edit", [("write 3 0011", "write 3 z011"),
+                                  ("search 0101101001011011", "search 010110100101101"),
+                                  ("write 15 1010xx0110100101", ""),
+                                  ("write 14 ", "write 16 ")])
+def test_bad_pattern_fails(tmp_path, schedule, edit):
+    pattern = tmp_path / "pattern.txt"
+    pattern.write_text(PATTERN.read_text().replace(*edit, 1))
+    data = write_dat(tmp_path / "pattern.dat", clean_run(schedule), schedule.stop_ns)
+    code, figures, log = check("--period-ns", 10, "--data", data, "--pattern", pattern)
+    assert code != 0 and not figures, log
+
+
+def test_stimulus_matches_schedule(tmp_path, schedule):
+    out = tmp_path / "stim.spice"
+    subprocess.run([sys.executable, "benches/make_stimulus.py", "--period-ns", "10",
+                    "--pattern", "tests/cases/pattern.txt", "--out", out], cwd=ROOT, check=True)
+    text = out.read_text()
+    assert text.startswith("* TCAM pattern stimulus") and "do not edit" in text.splitlines()[1]
+    level = {"0": 0, "{vdd}": 1}
+
+    # start states are complements of the first writes
+    start = {m[0]: level[m[1]] for m in re.findall(r"v\((xarr[\w.]+)\)=(\S+)", text)}
+    assert len(start) == WORDS * BITS * 4
+    for w, rule in enumerate(schedule.first_rules):
+        data, care = codes(rule)
+        for b in range(BITS):
+            cell = f"xarr.xw{w}.xs{b // 4}.xc{b % 4}"
+            written_d, written_c = data >> b & 1, care >> b & 1
+            assert (start[cell + ".d"], start[cell + ".db"]) == (1 - written_d, written_d)
+            assert (start[cell + ".c"], start[cell + ".cb"]) == (1 - written_c, written_c)
+
+    # edges fall where the schedule puts them
+    joined = text.replace("\n+", " ")
+    sources = re.findall(r"^v(\w+)_src \w+ 0 pwl\(([^)]*)\)", joined, re.M)
+    assert len(sources) == 2 + 4 * 16
+    for net, body in sources:
+        tokens = body.split()
+        times = [float(token.rstrip("n") or 0) for token in tokens[::2]]
+        values = [level[token] for token in tokens[1::2]]
+        edges = [(times[i], values[i + 1]) for i in range(len(values) - 1) if values[i] != values[i + 1]]
+        assert all(times[i + 1] - times[i] == pytest.approx(EDGE_NS) for i in range(len(values) - 1)
+                   if values[i] != values[i + 1])
+        expected = schedule.levels()[net]
+        assert values[0] == expected[0][1]
+        assert [level for _, level in edges] == [level for _, level in expected[1:]], net
+        assert [time for time, _ in edges] == pytest.approx([time for time, _ in expected[1:]]), net
+        assert f"r{net} {net}_drv {net} 500" in text
