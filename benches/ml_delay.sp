@@ -2,81 +2,67 @@ ml_delay: single-bit mismatch, EVAL to SO
 
 vdd vdd 0 {vdd}
 
-* phases from sources until the phase driver exists
-vpre pre_b_src 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 6.1n 0 6.2n {vdd} 11.5n {vdd} 11.6n 0 16.1n 0 16.2n {vdd})
-rpre pre_b_src pre_b 500
-veval eval_src 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0 6.3n 0 6.4n {vdd} 11.3n {vdd} 11.4n 0 16.3n 0 16.4n {vdd})
-reval eval_src eval 100
-vlat lat_src 0 pwl(0 {vdd} 1.1n {vdd} 1.2n 0 6.3n 0 6.4n {vdd} 11.1n {vdd} 11.2n 0 16.3n 0 16.4n {vdd})
-rlat lat_src lat 500
+* hold the idle bit lines high from their own source: ngspice renames a node name
+* that equals a .param (vdd) from position 100 of an X line on
+vbl bl_hi 0 {vdd}
 
-* search lines from sources until the search-line driver exists
-vsl0 sl0_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rsl0 sl0_src sl0 500
-vslb0 slb0_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rslb0 slb0_src slb0 500
-vsl1 sl1_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rsl1 sl1_src sl1 500
-vslb1 slb1_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rslb1 slb1_src slb1 500
-vsl2 sl2_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rsl2 sl2_src sl2 500
-vslb2 slb2_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rslb2 slb2_src slb2 500
-vsl3 sl3_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rsl3 sl3_src sl3 500
-vslb3 slb3_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rslb3 slb3_src slb3 500
-vsl4 sl4_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rsl4 sl4_src sl4 500
-vslb4 slb4_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rslb4 slb4_src slb4 500
-vsl5 sl5_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rsl5 sl5_src sl5 500
-vslb5 slb5_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rslb5 slb5_src slb5 500
-vsl6 sl6_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rsl6 sl6_src sl6 500
-vslb6 slb6_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rslb6 slb6_src slb6 500
-vsl7 sl7_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rsl7 sl7_src sl7 500
-vslb7 slb7_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rslb7 slb7_src slb7 500
-vsl8 sl8_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rsl8 sl8_src sl8 500
-vslb8 slb8_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rslb8 slb8_src slb8 500
-vsl9 sl9_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rsl9 sl9_src sl9 500
-vslb9 slb9_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rslb9 slb9_src slb9 500
-vsl10 sl10_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rsl10 sl10_src sl10 500
-vslb10 slb10_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rslb10 slb10_src slb10 500
-vsl11 sl11_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rsl11 sl11_src sl11 500
-vslb11 slb11_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rslb11 slb11_src slb11 500
-vsl12 sl12_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rsl12 sl12_src sl12 500
-vslb12 slb12_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rslb12 slb12_src slb12 500
-vsl13 sl13_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rsl13 sl13_src sl13 500
-vslb13 slb13_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rslb13 slb13_src slb13 500
-vsl14 sl14_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-rsl14 sl14_src sl14 500
-vslb14 slb14_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
-rslb14 slb14_src slb14 500
-vsl15 sl15_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0 13.5n 0 13.6n {vdd})
-rsl15 sl15_src sl15 500
-vslb15 slb15_src 0 pwl(0 0 3.5n 0 3.6n {vdd} 13.5n {vdd} 13.6n 0)
-rslb15 slb15_src slb15 500
+* drive the phases, WRITE idle high
+vsearch search_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 6n 0 6.1n {vdd} 11n {vdd} 11.1n 0 16n 0 16.1n {vdd})
+rsearch search_src search 500
+rwrite vdd write 500
+xphase search write pre_b eval lat blpre_b we wlen vdd 0 phase_driver
 
-* other 14 rows: compare gates and 5 um of column wire a row
+* drive the search lines
+vkey0 key0_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
+rkey0 key0_src key0 500
+xsl0 key0 sl0 slb0 vdd 0 sl_driver
+vkey1 key1_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
+rkey1 key1_src key1 500
+xsl1 key1 sl1 slb1 vdd 0 sl_driver
+vkey2 key2_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
+rkey2 key2_src key2 500
+xsl2 key2 sl2 slb2 vdd 0 sl_driver
+vkey3 key3_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
+rkey3 key3_src key3 500
+xsl3 key3 sl3 slb3 vdd 0 sl_driver
+vkey4 key4_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
+rkey4 key4_src key4 500
+xsl4 key4 sl4 slb4 vdd 0 sl_driver
+vkey5 key5_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
+rkey5 key5_src key5 500
+xsl5 key5 sl5 slb5 vdd 0 sl_driver
+vkey6 key6_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
+rkey6 key6_src key6 500
+xsl6 key6 sl6 slb6 vdd 0 sl_driver
+vkey7 key7_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
+rkey7 key7_src key7 500
+xsl7 key7 sl7 slb7 vdd 0 sl_driver
+vkey8 key8_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
+rkey8 key8_src key8 500
+xsl8 key8 sl8 slb8 vdd 0 sl_driver
+vkey9 key9_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
+rkey9 key9_src key9 500
+xsl9 key9 sl9 slb9 vdd 0 sl_driver
+vkey10 key10_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
+rkey10 key10_src key10 500
+xsl10 key10 sl10 slb10 vdd 0 sl_driver
+vkey11 key11_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
+rkey11 key11_src key11 500
+xsl11 key11 sl11 slb11 vdd 0 sl_driver
+vkey12 key12_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
+rkey12 key12_src key12 500
+xsl12 key12 sl12 slb12 vdd 0 sl_driver
+vkey13 key13_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
+rkey13 key13_src key13 500
+xsl13 key13 sl13 slb13 vdd 0 sl_driver
+vkey14 key14_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
+rkey14 key14_src key14 500
+xsl14 key14 sl14 slb14 vdd 0 sl_driver
+vkey15 key15_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0 13.5n 0 13.6n {vdd})
+rkey15 key15_src key15 500
+xsl15 key15 sl15 slb15 vdd 0 sl_driver
+
+* load each search line with the other 14 rows, a compare gate and 5 um of wire each
 xdsl0 0 sl0 0 0 sg13_lv_nmos w=5.6u l=0.13u ng=14
 cdsl0 sl0 0 14f
 xdslb0 0 slb0 0 0 sg13_lv_nmos w=5.6u l=0.13u ng=14
@@ -142,36 +128,42 @@ cdsl15 sl15 0 14f
 xdslb15 0 slb15 0 0 sg13_lv_nmos w=5.6u l=0.13u ng=14
 cdslb15 slb15 0 14f
 
-* EVAL: 224 foot gates of the other rows, 85 um of wire a row and 40 um of feed
+* load EVAL with 224 foot gates, 85 um of wire a row and 40 um of feed
 xdeval 0 eval 0 0 sg13_lv_nmos w=89.6u l=0.13u ng=224
 cdeval eval 0 246f
 cspine_eval eval 0 2f
 
-* PRE_B and LAT: precharge and latch clock gates of the other rows, 5 um of spine a row
+* load PRE_B and LAT with the gates of the other rows and 5 um of spine a row
 xdpre vdd pre_b vdd vdd sg13_lv_pmos w=14.0u l=0.13u ng=14
 cdpre pre_b 0 16f
 xdlatn 0 lat 0 0 sg13_lv_nmos w=6.30u l=0.13u ng=14
 xdlatp vdd lat vdd vdd sg13_lv_pmos w=6.30u l=0.13u ng=14
 cdlat lat 0 16f
 
-* word a stores 1 in bit 15, word b stores 0; the rest of both match every key
-xa vdd vdd vdd vdd sl0 slb0 vdd vdd vdd vdd sl1 slb1 vdd vdd vdd vdd sl2 slb2 vdd vdd vdd vdd sl3
-+ slb3 vdd vdd vdd vdd sl4 slb4 vdd vdd vdd vdd sl5 slb5 vdd vdd vdd vdd sl6 slb6 vdd vdd vdd vdd
-+ sl7 slb7 vdd vdd vdd vdd sl8 slb8 vdd vdd vdd vdd sl9 slb9 vdd vdd vdd vdd sl10 slb10 vdd vdd vdd
-+ vdd sl11 slb11 vdd vdd vdd vdd sl12 slb12 vdd vdd vdd vdd sl13 slb13 vdd vdd vdd vdd sl14 slb14
-+ vdd vdd vdd vdd sl15 slb15 0 eval pre_b lat ml_a so_a match_a vdd 0 tcam_word
-xb vdd vdd vdd vdd sl0 slb0 vdd vdd vdd vdd sl1 slb1 vdd vdd vdd vdd sl2 slb2 vdd vdd vdd vdd sl3
-+ slb3 vdd vdd vdd vdd sl4 slb4 vdd vdd vdd vdd sl5 slb5 vdd vdd vdd vdd sl6 slb6 vdd vdd vdd vdd
-+ sl7 slb7 vdd vdd vdd vdd sl8 slb8 vdd vdd vdd vdd sl9 slb9 vdd vdd vdd vdd sl10 slb10 vdd vdd vdd
-+ vdd sl11 slb11 vdd vdd vdd vdd sl12 slb12 vdd vdd vdd vdd sl13 slb13 vdd vdd vdd vdd sl14 slb14
-+ vdd vdd vdd vdd sl15 slb15 0 eval pre_b lat ml_b so_b match_b vdd 0 tcam_word
+* place two words that differ only in bit 15 (1 in word a, 0 in word b)
+* Search 1 (key bit 15 = 0) misses on word a and search 2 (key bit 15 = 1) on word b,
+* so one run measures both polarities with the array loads of 16 rows.
+xa 0 eval pre_b lat ml_a so_a match_a vdd 0 bl_hi bl_hi bl_hi bl_hi sl0 slb0 bl_hi bl_hi bl_hi bl_hi
++ sl1 slb1 bl_hi bl_hi bl_hi bl_hi sl2 slb2 bl_hi bl_hi bl_hi bl_hi sl3 slb3 bl_hi bl_hi bl_hi bl_hi
++ sl4 slb4 bl_hi bl_hi bl_hi bl_hi sl5 slb5 bl_hi bl_hi bl_hi bl_hi sl6 slb6 bl_hi bl_hi bl_hi bl_hi
++ sl7 slb7 bl_hi bl_hi bl_hi bl_hi sl8 slb8 bl_hi bl_hi bl_hi bl_hi sl9 slb9 bl_hi bl_hi bl_hi bl_hi
++ sl10 slb10 bl_hi bl_hi bl_hi bl_hi sl11 slb11 bl_hi bl_hi bl_hi bl_hi sl12 slb12 bl_hi bl_hi bl_hi
++ bl_hi sl13 slb13 bl_hi bl_hi bl_hi bl_hi sl14 slb14 bl_hi bl_hi bl_hi bl_hi sl15 slb15 tcam_word
+xb 0 eval pre_b lat ml_b so_b match_b vdd 0 bl_hi bl_hi bl_hi bl_hi sl0 slb0 bl_hi bl_hi bl_hi bl_hi
++ sl1 slb1 bl_hi bl_hi bl_hi bl_hi sl2 slb2 bl_hi bl_hi bl_hi bl_hi sl3 slb3 bl_hi bl_hi bl_hi bl_hi
++ sl4 slb4 bl_hi bl_hi bl_hi bl_hi sl5 slb5 bl_hi bl_hi bl_hi bl_hi sl6 slb6 bl_hi bl_hi bl_hi bl_hi
++ sl7 slb7 bl_hi bl_hi bl_hi bl_hi sl8 slb8 bl_hi bl_hi bl_hi bl_hi sl9 slb9 bl_hi bl_hi bl_hi bl_hi
++ sl10 slb10 bl_hi bl_hi bl_hi bl_hi sl11 slb11 bl_hi bl_hi bl_hi bl_hi sl12 slb12 bl_hi bl_hi bl_hi
++ bl_hi sl13 slb13 bl_hi bl_hi bl_hi bl_hi sl14 slb14 bl_hi bl_hi bl_hi bl_hi sl15 slb15 tcam_word
+
+* load each match output with one inverter
 xloada nload_a match_a vdd 0 sg13g2_inv_1
 xloadb nload_b match_b vdd 0 sg13g2_inv_1
 .include spice/tcam_word.spice
 .include spice/ml_stage.spice
 .include spice/tcam_slice4.spice
 
-* stored words, all bits compared
+* store the words, every bit compared
 .ic v(xa.xs0.xc0.d)=0 v(xa.xs0.xc0.db)={vdd} v(xa.xs0.xc0.c)={vdd} v(xa.xs0.xc0.cb)=0
 .ic v(xa.xs0.xc1.d)={vdd} v(xa.xs0.xc1.db)=0 v(xa.xs0.xc1.c)={vdd} v(xa.xs0.xc1.cb)=0
 .ic v(xa.xs0.xc2.d)=0 v(xa.xs0.xc2.db)={vdd} v(xa.xs0.xc2.c)={vdd} v(xa.xs0.xc2.cb)=0
@@ -235,23 +227,23 @@ tran 5p 21n
 let vhalf = v(vdd)[0]/2
 let vhigh = 0.95*v(vdd)[0]
 
-* search 1: key bit 15 = 0, word a mismatches
+* measure search 1, word a misses
 meas tran t_eval1 when v(eval)=$&vhalf rise=1
 meas tran t_so_a when v(so_a)=$&vhalf rise=1 td=$&t_eval1
 let delay_d1_ns = (t_so_a - t_eval1)*1e9
 
-* search 2: key bit 15 = 1, word b mismatches
+* measure search 2, word b misses
 meas tran t_eval2 when v(eval)=$&vhalf rise=2
 meas tran t_so_b when v(so_b)=$&vhalf rise=1 td=$&t_eval2
 let delay_d0_ns = (t_so_b - t_eval2)*1e9
 
-* recharge of match line a before search 2
+* measure the recharge of ml_a before search 2
 meas tran t_pre2 when v(pre_b)=$&vhalf fall=2
 meas tran ml_low_v find v(ml_a) at=$&t_pre2
 meas tran t_ml_high when v(ml_a)=$&vhigh rise=1 td=$&t_pre2
 let recharge_ns = (t_ml_high - t_pre2)*1e9
 
-* latched results at the end of each search
+* check the latched results
 let t_end1 = t_eval2 - 1n
 meas tran match_a1 find v(match_a) at=$&t_end1
 meas tran match_b1 find v(match_b) at=$&t_end1
@@ -259,7 +251,7 @@ meas tran match_a2 find v(match_a) at=20.9n
 meas tran match_b2 find v(match_b) at=20.9n
 let match_errors = (match_a1 gt vhalf) + (match_b1 lt vhalf) + (match_a2 lt vhalf) + (match_b2 gt vhalf)
 
-* stored states over the whole run
+* check the stored states over the whole run
 let bad = 0
 let bad = bad + vecmax((v(xa.xs0.xc0.db) lt vhalf) + (v(xa.xs0.xc0.d) gt vhalf) + (v(xa.xs0.xc0.c) lt vhalf) + (v(xa.xs0.xc0.cb) gt vhalf))
 let bad = bad + vecmax((v(xa.xs0.xc1.d) lt vhalf) + (v(xa.xs0.xc1.db) gt vhalf) + (v(xa.xs0.xc1.c) lt vhalf) + (v(xa.xs0.xc1.cb) gt vhalf))
@@ -295,6 +287,7 @@ let bad = bad + vecmax((v(xb.xs3.xc2.db) lt vhalf) + (v(xb.xs3.xc2.d) gt vhalf) 
 let bad = bad + vecmax((v(xb.xs3.xc3.db) lt vhalf) + (v(xb.xs3.xc3.d) gt vhalf) + (v(xb.xs3.xc3.c) lt vhalf) + (v(xb.xs3.xc3.cb) gt vhalf))
 let stored_errors = bad
 
+* report the worse polarity
 let delay_ns = (delay_d1_ns + delay_d0_ns + abs(delay_d1_ns - delay_d0_ns))/2
 echo "delay_ns = $&delay_ns"
 echo "delay_d1_ns = $&delay_d1_ns"

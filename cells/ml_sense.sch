@@ -6,18 +6,18 @@ S {}
 E {}
 T {ml_sense: skewed sense inverter and match latch} 0 -520 0 0 0.4 0.4 {}
 T {sense inverter} 0 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MSENSEP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MSENSEP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l_MSENSEP_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -340 0 0 {name=l_MSENSEP_1 sig_type=std_logic lab=ML}
 C {lab_pin.sym} 20 -310 0 1 {name=l_MSENSEP_2 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 20 -340 0 1 {name=l_MSENSEP_3 sig_type=std_logic lab=VDD}
-T {wide pull-up sets a high trip} 60 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=MSENSEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, lifts the trip and charges SO fast at ss_cold} 60 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=MSENSEN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -250 0 1 {name=l_MSENSEN_0 sig_type=std_logic lab=SO}
 C {lab_pin.sym} -20 -220 0 0 {name=l_MSENSEN_1 sig_type=std_logic lab=ML}
 C {lab_pin.sym} 20 -190 0 1 {name=l_MSENSEN_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -220 0 1 {name=l_MSENSEN_3 sig_type=std_logic lab=VSS}
-T {narrow pull-down, high skew} 60 -230 0 0 0.2 0.2 {}
+T {narrow pull-down, trip near 0.58 VDD} 60 -230 0 0 0.2 0.2 {}
 T {latch clock} 700 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=MLATP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -370 0 1 {name=l_MLATP_0 sig_type=std_logic lab=VDD}

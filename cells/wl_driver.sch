@@ -42,7 +42,7 @@ C {lab_pin.sym} 720 -260 0 1 {name=l_MNWL_0 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 680 -230 0 0 {name=l_MNWL_1 sig_type=std_logic lab=wl_b}
 C {lab_pin.sym} 720 -200 0 1 {name=l_MNWL_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -230 0 1 {name=l_MNWL_3 sig_type=std_logic lab=VSS}
-T {64 access gates and 80 um of row wire} 760 -240 0 0 0.2 0.2 {}
+T {as above} 760 -240 0 0 0.2 0.2 {}
 C {ipin.sym} 0 400 0 0 {name=p1 lab=SEL}
 C {ipin.sym} 0 430 0 0 {name=p2 lab=WLEN}
 C {opin.sym} 200 460 0 0 {name=p3 lab=WL}

@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -260 0 1 {name=l_MNDIN_0 sig_type=std_logic lab=din_b}
 C {lab_pin.sym} -20 -230 0 0 {name=l_MNDIN_1 sig_type=std_logic lab=DIN}
 C {lab_pin.sym} 20 -200 0 1 {name=l_MNDIN_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -230 0 1 {name=l_MNDIN_3 sig_type=std_logic lab=VSS}
-T {drives one stack gate} 60 -240 0 0 0.2 0.2 {}
+T {as above} 60 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPCIN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l_MPCIN_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -120 0 0 {name=l_MPCIN_1 sig_type=std_logic lab=CIN}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -40 0 1 {name=l_MNCIN_0 sig_type=std_logic lab=cin_b}
 C {lab_pin.sym} -20 -10 0 0 {name=l_MNCIN_1 sig_type=std_logic lab=CIN}
 C {lab_pin.sym} 20 20 0 1 {name=l_MNCIN_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -10 0 1 {name=l_MNCIN_3 sig_type=std_logic lab=VSS}
-T {drives one stack gate} 60 -20 0 0 0.2 0.2 {}
+T {as above} 60 -20 0 0 0.2 0.2 {}
 T {write pull-downs} 700 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -340 0 0 {name=MNBLWE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -370 0 1 {name=l_MNBLWE_0 sig_type=std_logic lab=BL}

@@ -219,293 +219,101 @@ xwl14 SEL14 wlen wl14 VDD VSS wl_driver
 xwl15 SEL15 wlen wl15 VDD VSS wl_driver
 
 * words; the sense stage of each sits at its bit 0 end
-xw0
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl0 eval_w0 pre_b_w0 lat_w0 ml0 so0 MATCH0 VDD VSS tcam_word
-xw1
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl1 eval_w1 pre_b_w1 lat_w1 ml1 so1 MATCH1 VDD VSS tcam_word
-xw2
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl2 eval_w2 pre_b_w2 lat_w2 ml2 so2 MATCH2 VDD VSS tcam_word
-xw3
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl3 eval_w3 pre_b_w3 lat_w3 ml3 so3 MATCH3 VDD VSS tcam_word
-xw4
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl4 eval_w4 pre_b_w4 lat_w4 ml4 so4 MATCH4 VDD VSS tcam_word
-xw5
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl5 eval_w5 pre_b_w5 lat_w5 ml5 so5 MATCH5 VDD VSS tcam_word
-xw6
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl6 eval_w6 pre_b_w6 lat_w6 ml6 so6 MATCH6 VDD VSS tcam_word
-xw7
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl7 eval_w7 pre_b_w7 lat_w7 ml7 so7 MATCH7 VDD VSS tcam_word
-xw8
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl8 eval_w8 pre_b_w8 lat_w8 ml8 so8 MATCH8 VDD VSS tcam_word
-xw9
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl9 eval_w9 pre_b_w9 lat_w9 ml9 so9 MATCH9 VDD VSS tcam_word
-xw10
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl10 eval_w10 pre_b_w10 lat_w10 ml10 so10 MATCH10 VDD VSS tcam_word
-xw11
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl11 eval_w11 pre_b_w11 lat_w11 ml11 so11 MATCH11 VDD VSS tcam_word
-xw12
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl12 eval_w12 pre_b_w12 lat_w12 ml12 so12 MATCH12 VDD VSS tcam_word
-xw13
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl13 eval_w13 pre_b_w13 lat_w13 ml13 so13 MATCH13 VDD VSS tcam_word
-xw14
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl14 eval_w14 pre_b_w14 lat_w14 ml14 so14 MATCH14 VDD VSS tcam_word
-xw15
-+ bl0 blb0 mbl0 mblb0 sl0 slb0
-+ bl1 blb1 mbl1 mblb1 sl1 slb1
-+ bl2 blb2 mbl2 mblb2 sl2 slb2
-+ bl3 blb3 mbl3 mblb3 sl3 slb3
-+ bl4 blb4 mbl4 mblb4 sl4 slb4
-+ bl5 blb5 mbl5 mblb5 sl5 slb5
-+ bl6 blb6 mbl6 mblb6 sl6 slb6
-+ bl7 blb7 mbl7 mblb7 sl7 slb7
-+ bl8 blb8 mbl8 mblb8 sl8 slb8
-+ bl9 blb9 mbl9 mblb9 sl9 slb9
-+ bl10 blb10 mbl10 mblb10 sl10 slb10
-+ bl11 blb11 mbl11 mblb11 sl11 slb11
-+ bl12 blb12 mbl12 mblb12 sl12 slb12
-+ bl13 blb13 mbl13 mblb13 sl13 slb13
-+ bl14 blb14 mbl14 mblb14 sl14 slb14
-+ bl15 blb15 mbl15 mblb15 sl15 slb15
-+ wl15 eval_w15 pre_b_w15 lat_w15 ml15 so15 MATCH15 VDD VSS tcam_word
+xw0 wl0 eval_w0 pre_b_w0 lat_w0 ml0 so0 MATCH0 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
++ mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
++ slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
++ blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw1 wl1 eval_w1 pre_b_w1 lat_w1 ml1 so1 MATCH1 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
++ mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
++ slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
++ blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw2 wl2 eval_w2 pre_b_w2 lat_w2 ml2 so2 MATCH2 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
++ mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
++ slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
++ blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw3 wl3 eval_w3 pre_b_w3 lat_w3 ml3 so3 MATCH3 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
++ mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
++ slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
++ blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw4 wl4 eval_w4 pre_b_w4 lat_w4 ml4 so4 MATCH4 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
++ mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
++ slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
++ blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw5 wl5 eval_w5 pre_b_w5 lat_w5 ml5 so5 MATCH5 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
++ mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
++ slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
++ blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw6 wl6 eval_w6 pre_b_w6 lat_w6 ml6 so6 MATCH6 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
++ mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
++ slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
++ blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw7 wl7 eval_w7 pre_b_w7 lat_w7 ml7 so7 MATCH7 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
++ mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
++ slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
++ blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw8 wl8 eval_w8 pre_b_w8 lat_w8 ml8 so8 MATCH8 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
++ mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
++ slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
++ blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw9 wl9 eval_w9 pre_b_w9 lat_w9 ml9 so9 MATCH9 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
++ mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
++ slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
++ blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw10 wl10 eval_w10 pre_b_w10 lat_w10 ml10 so10 MATCH10 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
++ mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
++ sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw11 wl11 eval_w11 pre_b_w11 lat_w11 ml11 so11 MATCH11 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
++ mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
++ sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw12 wl12 eval_w12 pre_b_w12 lat_w12 ml12 so12 MATCH12 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
++ mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
++ sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw13 wl13 eval_w13 pre_b_w13 lat_w13 ml13 so13 MATCH13 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
++ mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
++ sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw14 wl14 eval_w14 pre_b_w14 lat_w14 ml14 so14 MATCH14 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
++ mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
++ sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
+xw15 wl15 eval_w15 pre_b_w15 lat_w15 ml15 so15 MATCH15 VDD VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
++ mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
++ sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
++ bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
++ blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
++ slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
 
 .ends tcam_array
