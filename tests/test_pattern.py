@@ -244,3 +244,13 @@ def test_stimulus_matches_schedule(tmp_path, schedule):
         assert [level for _, level in edges] == [level for _, level in expected[1:]], net
         assert [time for time, _ in edges] == pytest.approx([time for time, _ in expected[1:]]), net
         assert f"r{net} {net}_drv {net} 500" in text
+
+
+@pytest.mark.parametrize("period, name", [(10, "pattern_stim_100mhz.spice"), (5, "pattern_stim_200mhz.spice")])
+def test_committed_stimulus_is_current(tmp_path, period, name):
+    out = tmp_path / name
+    subprocess.run([sys.executable, "benches/make_stimulus.py", "--period-ns", str(period),
+                    "--pattern", "tests/cases/pattern.txt", "--out", out], cwd=ROOT, check=True)
+    body = [line for line in out.read_text().splitlines() if "make_stimulus.py" not in line]
+    committed = [line for line in (ROOT / "benches" / name).read_text().splitlines() if "make_stimulus.py" not in line]
+    assert body == committed, f"run make stimulus to renew {name}"

@@ -18,7 +18,36 @@ It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
  +------------------------------------------------------------------------+
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (xschem cells and hand-written levels with estimated wire loads), simulated in ngspice 45 by `signoff sim signoff/tcam.toml BENCH --corner CORNER` on the committed sources; no block is drawn yet, so no figure is extracted.
+CI runs every row at every corner with `signoff run signoff/tcam.toml`.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| Pattern test at typical (pattern_typical) | 0 errors | 0 errors, 0 state errors | pattern, tt |
+| Pattern test at every corner (pattern_corners) | 0 errors | 0 errors and 0 state errors at tt, ss_cold, ff_hot, sf_cold and fs_hot | pattern, each corner |
+| Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns, worst corner, extracted | 1.42 ns at ss_cold and -40 C, 1.28 ns at ss_cold and 105 C, 0.77 ns at tt (schematic) | ml_delay, tt and ss_cold at -40 C and 105 C |
+| Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot, extracted | 491 mV (schematic) | ml_hold, ff_hot |
+| Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 1.53 ns at ss_cold (40 samples from 1.37 to 1.53 ns) | ml_delay, ss_cold, 40 samples |
+| Search energy (search_energy) | at most 7 pJ at tt | 3.73 pJ | pattern, tt |
+| Model delay against the extracted match line (model_agreement) | within 15 % | not built yet | |
+| Controller bench, reset test and flow rows | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | |
+| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 20.7 nA at ff_hot, missed; 1.9 nA at tt | pattern, ff_hot and tt |
+| Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | pattern_fast, tt |
+
+The project adds rows of its own to the same configuration.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| Stored states after both write groups (stored_states) | 0 words wrong | 0 at every corner | pattern, each corner |
+| First SL edge after EVAL falls at the far word (key_after_eval) | at least 100 ps | 1976 ps at ss_cold, smallest of the five corners | pattern, each corner |
+| Smallest phase gap at the far ends (phase_gaps) | at least 100 ps | 159 ps at tt | drivers, tt |
+| Column write of a cell stored opposite (column_write) | written | written at tt | drivers, tt |
+| KEY to SL and SLB at the far row (key_to_far_row) | at most 1000 ps | 152 ps at tt | drivers, tt |
+
+One tt pattern run took 39 minutes on one core of an 8-core machine (six such runs in parallel), with 12,864 time points and 43,142 Newton iterations for 514 ns at a 50 ps TMAX.
+The slowest corner took 40 minutes, so the pattern bench has an 80-minute limit and pattern_fast (31 minutes) a 62-minute one.
 
 ## Setting up and running
 
@@ -92,3 +121,37 @@ The macro departs from it as follows.
 | One precharge PMOS serves a whole match line instead of one for each cell. | Sixteen cells share one line, and one device with a keeper is smaller and leaks less. |
 | A weak keeper PMOS, gated by the sense output, holds the match line. | The static search lines leak more at 105 C, and a matching line must stay high through a 5 ns evaluate. |
 | The match line is read by a high-skewed inverter and a clocked latch instead of directly. | The skewed inverter flags a falling line early, and the latch holds the result for the controller. |
+
+## Verification
+
+Every figure comes from ngspice on the IHP SG13G2 models at the corners below, through `signoff`, which supplies the models, the corner and the leaf-cell netlists.
+The leaf cells are simulated from their xschem schematics, with junction areas from the device models and the estimated wire loads of the hand-written levels.
+No block is drawn yet, so no figure comes from an extracted layout.
+
+| Corner | Process | Supply | Temperature |
+|---|---|---|---|
+| tt | tt | 1.2 V | 27 C |
+| ss_cold | ss, resistors, capacitors and HBTs wcs | 1.08 V | -40 C |
+| ff_hot | ff, resistors, capacitors and HBTs bcs | 1.32 V | 105 C |
+| sf_cold | sf | 1.08 V | -40 C |
+| fs_hot | fs | 1.32 V | 105 C |
+
+| Bench | Circuit | Prints |
+|---|---|---|
+| pattern | The whole macro (about 5,600 transistors). It writes the 16 words of `tests/cases/pattern.txt`, runs 16 searches, rewrites word 15, runs 16 more searches at 100 MHz and idles for 20 ns. | errors, state_errors, energy_pj, leakage_na_per_bit, eval_sl_gap_ps, lat_pre_gap_ps |
+| pattern_fast | The same at 200 MHz | the same |
+| ml_delay | Two words with their real search-line and phase drivers and 14 rows of gate loads, bit 15 (the farthest) mismatching in each polarity | delay_ns, the worse polarity |
+| ml_hold | One word, all 16 bits compared and matching, 5 ns evaluate, and a DC sweep of the sense inverter for its trip | margin_mv |
+| drivers | The phase driver on its array loads, one column of the write path and one search-line driver | phase gaps, write_ok, sl_delay_ps |
+
+The pattern bench drives the macro's inputs from PWL sources through 500 ohm with 100 ps edges, in the order of the operation table above, and loads each MATCH output with one kit inverter.
+Its stimulus (`benches/pattern_stim_100mhz.spice` and `pattern_stim_200mhz.spice`) is generated from the pattern file by `make stimulus` and committed.
+Every data and mask cell starts at the complement of the value it will be written (by `.ic`), so every write must flip its cell.
+The first 16 searches run with word 15 holding all wildcards, and the last 16 after word 15 was rewritten, so the pattern holds multiple matches, a catch-all hit, searches that match nothing, single-bit mismatches and a full match followed by the all-bits-inverted key.
+
+`benches/pattern_check.py` reads the waveforms that the deck writes.
+It counts as an error every search whose 16 MATCH bits, lowest-index address or hit flag differ from the ternary match rule applied to the pattern file, and every search whose MATCH sample lies between 20 % and 80 % of the supply.
+It also counts the words whose stored data or mask differ from the pattern after each write group (state_errors), and reports the search energy, the idle leakage and the two phase gaps at the far word.
+Its unit tests are in `tests/test_pattern.py`.
+
+The full operating point of the macro does not converge, so the pattern decks start the transient with `uic` from the `.ic` states, with SEARCH high, and the first operation starts at 4 ns.
