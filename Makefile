@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 PATTERN := tests/cases/pattern.txt
 STIMULI := benches/pattern_stim_100mhz.spice benches/pattern_stim_200mhz.spice
 
-.PHONY: all cells stimulus unit pattern pattern_fast signoff pending test clean
+.PHONY: all cells stimulus unit pattern pattern_fast crossings signoff pending test clean
 
 all: cells
 
@@ -33,6 +33,10 @@ pattern: cells
 
 pattern_fast: cells
 	signoff sim signoff/tcam.toml pattern_fast --corner tt
+
+# run the short benches at the corner crossings, outside CI
+crossings: cells
+	python3 benches/crossings.py ml_delay ml_hold drivers
 
 pending:
 	@echo "Unmet and unbuilt items (signoff/pending):"

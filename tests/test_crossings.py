@@ -1,0 +1,46 @@
+"""Crossings report tests."""
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import crossings  # noqa: E402
+
+SAMPLE = (pathlib.Path(__file__).parent / "cases" / "crossings_ml_hold.txt").read_text()
+
+
+def test_reads_every_run_and_row():
+    runs, rows, other = crossings.parse("ml_hold", SAMPLE)
+    assert len(runs) == 8
+    corner, at, figures = runs[6]
+    assert (corner, at) == ("ff_hot", "temp=105.0 vdd=1.08")
+    assert figures["margin_mv"] == "411.34"
+    assert rows[0][0] == "match_margin"
+    assert rows[0][1] == "met on the schematic"
+    assert other == []
+
+
+def test_keeps_a_failed_run_line():
+    text = SAMPLE + "ml_hold ss_cold temp=-40.0 vdd=1.08 failed: timestep too small\n"
+    _, _, other = crossings.parse("ml_hold", text)
+    assert other == ["ml_hold ss_cold temp=-40.0 vdd=1.08 failed: timestep too small"]
+
+
+def test_section_lists_missing_figures():
+    runs = [("ss_cold", "temp=-40.0 vdd=1.08", {"delay_ns": "1.4"}),
+            ("ff_hot", "temp=105.0 vdd=1.32", {"delay_ns": "0.5", "match_errors": "1"})]
+    lines = crossings.section("ml_delay", "cmd", runs, [], [], 0)
+    assert "| ss_cold | temp=-40.0 vdd=1.08 | 1.4 | missing |" in lines
+    assert "| ff_hot | temp=105.0 vdd=1.32 | 0.5 | 1 |" in lines
+
+
+def test_rejects_output_without_runs():
+    with pytest.raises(ValueError):
+        crossings.parse("ml_delay", SAMPLE)
+
+
+def test_rejects_a_garbled_figure():
+    with pytest.raises(ValueError):
+        crossings.parse("ml_hold", "ml_hold tt temp=27 vdd=1.2: margin_mv 411\n")
