@@ -197,6 +197,10 @@ xloadb nload_b match_b vdd 0 sg13g2_inv_1
 .ic v(xb.xs3.xc2.d)=0 v(xb.xs3.xc2.db)={vdd} v(xb.xs3.xc2.c)={vdd} v(xb.xs3.xc2.cb)=0
 .ic v(xb.xs3.xc3.d)=0 v(xb.xs3.xc3.db)={vdd} v(xb.xs3.xc3.c)={vdd} v(xb.xs3.xc3.cb)=0
 
+* skip the plain Newton operating point
+* With the stored states held by .ic it never converges and costs about 4 CPU-seconds before gmin stepping takes over.
+.option noopiter
+
 .control
 set num_threads=1
 save v(vdd) v(eval) v(pre_b) v(lat) v(ml_a) v(ml_b) v(so_a) v(so_b) v(match_a) v(match_b)
@@ -222,34 +226,66 @@ save v(vdd) v(eval) v(pre_b) v(lat) v(ml_a) v(ml_b) v(so_a) v(so_b) v(match_a) v
 + v(xb.xs3.xc0.c) v(xb.xs3.xc0.cb) v(xb.xs3.xc1.d) v(xb.xs3.xc1.db) v(xb.xs3.xc1.c) v(xb.xs3.xc1.cb)
 + v(xb.xs3.xc2.d) v(xb.xs3.xc2.db) v(xb.xs3.xc2.c) v(xb.xs3.xc2.cb) v(xb.xs3.xc3.d) v(xb.xs3.xc3.db)
 + v(xb.xs3.xc3.c) v(xb.xs3.xc3.cb)
-tran 5p 21n
+tran 100p 21n 0 100p
+
+* report the cost of the transient
+rusage time tranpoints traniter
+let tran_points = length(time)
+echo "tran_points = $&tran_points"
 
 let vhalf = v(vdd)[0]/2
 let vhigh = 0.95*v(vdd)[0]
+let t_stop = time[length(time)-1]
+
+* find the two evaluate windows
+meas tran t_eval1 when v(eval)=$&vhalf rise=1
+meas tran t_close1 when v(eval)=$&vhalf fall=2
+meas tran t_eval2 when v(eval)=$&vhalf rise=2
 
 * measure search 1, word a misses
-meas tran t_eval1 when v(eval)=$&vhalf rise=1
-meas tran t_so_a when v(so_a)=$&vhalf rise=1 td=$&t_eval1
-let delay_d1_ns = (t_so_a - t_eval1)*1e9
+* A discharge that never trips SO reports the whole window, so the delay rows fail by
+* their figure. The crossing is looked for first because a failed measure voids the run.
+let so_a_peak = vecmax(v(so_a)*(time ge t_eval1)*(time le t_close1))
+let so_a_rose = so_a_peak gt vhalf
+let delay_d1_ns = (t_close1 - t_eval1)*1e9
+if so_a_rose
+  meas tran t_so_a when v(so_a)=$&vhalf rise=1 td=$&t_eval1
+  let delay_d1_ns = (t_so_a - t_eval1)*1e9
+end
 
 * measure search 2, word b misses
-meas tran t_eval2 when v(eval)=$&vhalf rise=2
-meas tran t_so_b when v(so_b)=$&vhalf rise=1 td=$&t_eval2
-let delay_d0_ns = (t_so_b - t_eval2)*1e9
+let so_b_peak = vecmax(v(so_b)*(time ge t_eval2))
+let so_b_rose = so_b_peak gt vhalf
+let delay_d0_ns = (t_stop - t_eval2)*1e9
+if so_b_rose
+  meas tran t_so_b when v(so_b)=$&vhalf rise=1 td=$&t_eval2
+  let delay_d0_ns = (t_so_b - t_eval2)*1e9
+end
 
 * measure the recharge of ml_a before search 2
 meas tran t_pre2 when v(pre_b)=$&vhalf fall=2
 meas tran ml_low_v find v(ml_a) at=$&t_pre2
-meas tran t_ml_high when v(ml_a)=$&vhigh rise=1 td=$&t_pre2
-let recharge_ns = (t_ml_high - t_pre2)*1e9
+let ml_a_peak = vecmax(v(ml_a)*(time ge t_pre2)*(time le t_eval2))
+let recharge_ns = (t_eval2 - t_pre2)*1e9
+if ml_low_v ge vhigh
+  let recharge_ns = 0
+else
+  if ml_a_peak gt vhigh
+    meas tran t_ml_high when v(ml_a)=$&vhigh rise=1 td=$&t_pre2
+    let recharge_ns = (t_ml_high - t_pre2)*1e9
+  end
+end
 
-* check the latched results
+* check the latched results, a missing SO edge counting as a wrong one
 let t_end1 = t_eval2 - 1n
+let t_end2 = t_stop - 0.1n
 meas tran match_a1 find v(match_a) at=$&t_end1
 meas tran match_b1 find v(match_b) at=$&t_end1
-meas tran match_a2 find v(match_a) at=20.9n
-meas tran match_b2 find v(match_b) at=20.9n
-let match_errors = (match_a1 gt vhalf) + (match_b1 lt vhalf) + (match_a2 lt vhalf) + (match_b2 gt vhalf)
+meas tran match_a2 find v(match_a) at=$&t_end2
+meas tran match_b2 find v(match_b) at=$&t_end2
+let miss_a1 = (match_a1 gt vhalf) or (so_a_rose eq 0)
+let miss_b2 = (match_b2 gt vhalf) or (so_b_rose eq 0)
+let match_errors = miss_a1 + (match_b1 lt vhalf) + (match_a2 lt vhalf) + miss_b2
 
 * check the stored states over the whole run
 let bad = 0
