@@ -154,6 +154,12 @@ xload nload match vdd 0 sg13g2_inv_1
 .include spice/ml_stage.spice
 .include spice/tcam_slice4.spice
 
+* force ML for the DC sweep of the word's own sense inverter
+* 1 Tohm from a source at VDD leaves ML to the keeper and the stacks during the transient,
+* and alter drops it to 1 mohm before the sweep. The sweep then sees the same devices and mismatch.
+vforce force 0 {vdd}
+rforce force ml 1e12
+
 * add a sense probe, its ML swept as a share of the supply
 vshare share 0 0
 bprobe ml_probe 0 v=v(share)*v(vdd)
@@ -181,6 +187,10 @@ xloadp nload_probe match_probe vdd 0 sg13g2_inv_1
 .ic v(xw.xs3.xc2.d)={vdd} v(xw.xs3.xc2.db)=0 v(xw.xs3.xc2.c)={vdd} v(xw.xs3.xc2.cb)=0
 .ic v(xw.xs3.xc3.d)={vdd} v(xw.xs3.xc3.db)=0 v(xw.xs3.xc3.c)={vdd} v(xw.xs3.xc3.cb)=0
 
+* skip the plain Newton operating point
+* With the stored states held by .ic it never converges and costs CPU-seconds before gmin stepping takes over.
+.option noopiter
+
 .control
 set num_threads=1
 save v(vdd) v(eval) v(pre_b) v(ml) v(so) v(match) v(xw.xs0.xc0.d) v(xw.xs0.xc0.db) v(xw.xs0.xc0.c)
@@ -195,7 +205,12 @@ save v(vdd) v(eval) v(pre_b) v(ml) v(so) v(match) v(xw.xs0.xc0.d) v(xw.xs0.xc0.d
 + v(xw.xs3.xc0.cb) v(xw.xs3.xc1.d) v(xw.xs3.xc1.db) v(xw.xs3.xc1.c) v(xw.xs3.xc1.cb) v(xw.xs3.xc2.d)
 + v(xw.xs3.xc2.db) v(xw.xs3.xc2.c) v(xw.xs3.xc2.cb) v(xw.xs3.xc3.d) v(xw.xs3.xc3.db) v(xw.xs3.xc3.c)
 + v(xw.xs3.xc3.cb)
-tran 5p 13n
+tran 100p 13n 0 100p
+
+* report the cost of the transient
+rusage time tranpoints traniter
+let tran_points = length(time)
+echo "tran_points = $&tran_points"
 
 let vhalf = v(vdd)[0]/2
 
@@ -226,23 +241,40 @@ let bad = bad + vecmax((v(xw.xs3.xc2.d) lt vhalf) + (v(xw.xs3.xc2.db) gt vhalf) 
 let bad = bad + vecmax((v(xw.xs3.xc3.d) lt vhalf) + (v(xw.xs3.xc3.db) gt vhalf) + (v(xw.xs3.xc3.c) lt vhalf) + (v(xw.xs3.xc3.cb) gt vhalf))
 let stored_errors = bad
 
-* find the SO trip of the probe
-save v(vdd) v(ml_probe) v(so_probe)
-dc vshare 0 1 0.001
-let vhalf_dc = v(vdd)[0]/2
-meas dc trip_v find v(ml_probe) when v(so_probe)=$&vhalf_dc fall=1
+* keep the transient results across the sweeps
+set ml_end_text = "$&ml_end_v"
+set match_errors_text = "$&match_errors"
+set stored_errors_text = "$&stored_errors"
+set vhalf_text = "$&vhalf"
+let sweep_top = v(vdd)[0]
 
-* return to the transient results
+* find the SO trip of the probe
+save v(vdd) v(ml_probe) v(so_probe) v(ml) v(so)
+dc vshare 0 1 0.001
+meas dc trip_probe_v find v(ml_probe) when v(so_probe)=$vhalf_text fall=1
+set trip_probe_text = "$&trip_probe_v"
+
+* sweep ML of the word's own sense inverter, 10 mV steps then 0.5 mV around the trip
+alter rforce = 1e-3
 setplot tran1
-let trip_v = dc1.trip_v
+dc vforce 0 $&sweep_top 0.01
+meas dc trip_coarse_v find v(ml) when v(so)=$vhalf_text fall=1
+let fine_low = trip_coarse_v - 0.015
+let fine_high = trip_coarse_v + 0.015
+dc vforce $&fine_low $&fine_high 0.0005
+meas dc trip_v find v(ml) when v(so)=$vhalf_text fall=1
+rusage time totiter
 
 * report
-let margin_mv = 1000*(ml_end_v - trip_v)
+let margin_mv = 1000*($ml_end_text - trip_v)
+let trip_gap_mv = 1000*(trip_v - $trip_probe_text)
 echo "margin_mv = $&margin_mv"
 echo "trip_v = $&trip_v"
-echo "ml_end_v = $&ml_end_v"
-echo "match_errors = $&match_errors"
-echo "stored_errors = $&stored_errors"
+echo "trip_probe_v = $trip_probe_text"
+echo "trip_gap_mv = $&trip_gap_mv"
+echo "ml_end_v = $ml_end_text"
+echo "match_errors = $match_errors_text"
+echo "stored_errors = $stored_errors_text"
 .endc
 
 .end
