@@ -149,12 +149,21 @@ cslb4 slb_4 0 4f
 
 .option method=gear reltol=1e-4
 
+* skip the plain Newton operating point
+* With the stored states held by .ic it never converges and costs CPU-seconds before gmin stepping takes over.
+.option noopiter
+
 .control
 set num_threads=1
 save v(vdd) v(search) v(write) v(key) v(lat_far) v(eval_far) v(pre_far) v(wlen_far) v(we_far) v(blpre_far)
 + v(sl_4) v(slb_4) v(wl_far) v(xrow0.d) v(xrow0.db) v(xrow0.c) v(xrow0.cb)
 echo "running one search and one write"
-tran 2p 26n
+tran 20p 26n 0 50p
+
+* report the cost of the transient
+rusage time tranpoints traniter
+let tran_points = length(time)
+echo "tran_points = $&tran_points"
 
 let vsupply = v(vdd)[0]
 let vhalf = vsupply/2

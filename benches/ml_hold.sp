@@ -160,12 +160,6 @@ xload nload match vdd 0 sg13g2_inv_1
 vforce force 0 {vdd}
 rforce force ml 1e12
 
-* add a sense probe, its ML swept as a share of the supply
-vshare share 0 0
-bprobe ml_probe 0 v=v(share)*v(vdd)
-xprobe ml_probe vdd so_probe match_probe vdd 0 ml_sense
-xloadp nload_probe match_probe vdd 0 sg13g2_inv_1
-
 * store all ones and search for all ones, every bit compared
 * Each matching bit leaks through one path whose search-line device is off under the
 * full ML voltage and one whose data device is off, whatever it stores. All ones and all
@@ -248,15 +242,9 @@ set stored_errors_text = "$&stored_errors"
 set vhalf_text = "$&vhalf"
 let sweep_top = v(vdd)[0]
 
-* find the SO trip of the probe
-save v(vdd) v(ml_probe) v(so_probe) v(ml) v(so)
-dc vshare 0 1 0.001
-meas dc trip_probe_v find v(ml_probe) when v(so_probe)=$vhalf_text fall=1
-set trip_probe_text = "$&trip_probe_v"
-
 * sweep ML of the word's own sense inverter, 10 mV steps then 0.5 mV around the trip
+save v(vdd) v(ml) v(so)
 alter rforce = 1e-3
-setplot tran1
 dc vforce 0 $&sweep_top 0.01
 meas dc trip_coarse_v find v(ml) when v(so)=$vhalf_text fall=1
 let fine_low = trip_coarse_v - 0.015
@@ -267,11 +255,8 @@ rusage time totiter
 
 * report
 let margin_mv = 1000*($ml_end_text - trip_v)
-let trip_gap_mv = 1000*(trip_v - $trip_probe_text)
 echo "margin_mv = $&margin_mv"
 echo "trip_v = $&trip_v"
-echo "trip_probe_v = $trip_probe_text"
-echo "trip_gap_mv = $&trip_gap_mv"
 echo "ml_end_v = $ml_end_text"
 echo "match_errors = $match_errors_text"
 echo "stored_errors = $stored_errors_text"
