@@ -11,7 +11,13 @@ SUPPLIES = "1.08,1.32"
 TEMPERATURES = "-40,105"
 
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) (?P<at>(?:\w+=\S+ ?)+): (?P<figures>.*)$")
-FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)( and \d+ more)?$")
+LOG_FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
+SHOWN = {
+    "ml_delay": ["delay_ns", "delay_d1_ns", "delay_d0_ns", "recharge_ns", "match_errors", "stored_errors"],
+    "ml_hold": ["margin_mv", "trip_v", "ml_end_v", "match_errors", "stored_errors"],
+    "drivers": ["min_gap_ps", "sl_delay_ps", "write_flip_ps", "write_ok"],
+}
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+): (?P<detail>.*)$")
 QUIET_PREFIXES = ("Not a sign-off",)
 
@@ -45,13 +51,30 @@ def parse(bench, text):
     return runs, rows, other
 
 
-def section(bench, command, runs, rows, other, status):
+def read_log(path):
+    """Figures that one run printed as 'name = value', the last of each name."""
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = LOG_FIGURE.match(line)
+            if match:
+                figures[match.group("name")] = match.group("value")
+    return figures
+
+
+def run_folder(out, bench, corner, at):
+    """Folder of one run, as signoff names it."""
+    return f"{out}/spec/{bench}/{corner}_" + at.replace("=", "_").replace(" ", "_")
+
+
+def section(bench, command, runs, rows, other, status, names=None):
     """Write the markdown section of one bench."""
-    names = []
-    for _, _, figures in runs:
-        for name in figures:
-            if name not in names:
-                names.append(name)
+    if names is None:
+        names = []
+        for _, _, figures in runs:
+            for name in figures:
+                if name not in names:
+                    names.append(name)
     lines = [f"## {bench}", "", f"Command: `{command}` (exit status {status}).", ""]
     lines.append("| Corner | Conditions | " + " | ".join(names) + " |")
     lines.append("|---" * (len(names) + 2) + "|")
@@ -74,6 +97,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/tcam.toml")
     parser.add_argument("--out", default="doc/crossings.md")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
     parser.add_argument("benches", nargs="+")
     args = parser.parse_args()
 
@@ -91,8 +115,9 @@ def main():
     ]
     failed = False
     for bench in args.benches:
-        command = (f"signoff sim {args.config} {bench} --corner {CORNERS} "
-                   f"--at vdd={SUPPLIES} --at temp={TEMPERATURES}")
+        out = f"build/crossings/{bench}"
+        command = (f"signoff sim {args.config} {bench} -j {args.jobs} --samples 0 --out {out} "
+                   f"--corner {CORNERS} --at vdd={SUPPLIES} --at temp={TEMPERATURES}")
         print(f"crossings: running {command}", flush=True)
         result = subprocess.run(command.split(), capture_output=True, text=True)
         output = result.stdout + result.stderr
@@ -102,7 +127,9 @@ def main():
             print(output)
             print(f"crossings: {error}", file=sys.stderr)
             return 1
-        lines += section(bench, command, runs, rows, other, result.returncode)
+        runs = [(corner, at, read_log(run_folder(out, bench, corner, at) + "/run.log"))
+                for corner, at, _ in runs]
+        lines += section(bench, command, runs, rows, other, result.returncode, SHOWN.get(bench))
         failed |= result.returncode != 0
         print(f"crossings: {bench} gave {len(runs)} runs, exit status {result.returncode}", flush=True)
 

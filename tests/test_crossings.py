@@ -44,3 +44,25 @@ def test_rejects_output_without_runs():
 def test_rejects_a_garbled_figure():
     with pytest.raises(ValueError):
         crossings.parse("ml_hold", "ml_hold tt temp=27 vdd=1.2: margin_mv 411\n")
+
+
+def test_reads_a_shortened_run_line():
+    text = "drivers tt temp=27 vdd=1.2: min_gap_ps=159.7, db_end=2.3e-06 and 5 more\n"
+    runs, _, _ = crossings.parse("drivers", text)
+    assert runs[0][2] == {"min_gap_ps": "159.7", "db_end": "2.3e-06"}
+
+
+def test_reads_the_last_figure_of_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("delay_ns = 1.9\nnoise line\ndelay_ns = 1.42\nmatch_errors = 0\n")
+    assert crossings.read_log(log) == {"delay_ns": "1.42", "match_errors": "0"}
+
+
+def test_names_the_run_folder():
+    folder = crossings.run_folder("build/x", "ml_hold", "ff_hot", "temp=105.0 vdd=1.08")
+    assert folder == "build/x/spec/ml_hold/ff_hot_temp_105.0_vdd_1.08"
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(OSError):
+        crossings.read_log(tmp_path / "run.log")
