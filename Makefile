@@ -19,6 +19,30 @@ build/cells/%.spice: cells/%.sch xschemrc
 	  -n -s -q -x -o build/cells $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
+# drawn blocks: Magic scripts, and LVS schematics that hold the leaf cells
+LAYOUTS := tcam_slice4 ml_stage
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout slice
+
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+build/layout/tcam_slice4.spice: spice/tcam_slice4.spice build/cells/tcam_cell.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+build/layout/ml_stage.spice: spice/ml_stage.spice build/cells/ml_precharge.spice build/cells/ml_sense.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+slice: layout
+	signoff run signoff/slice.toml
+
 # regenerate the committed pattern stimuli
 stimulus:
 	python3 benches/make_stimulus.py --period-ns 10 --pattern $(PATTERN) --out benches/pattern_stim_100mhz.spice

@@ -1,0 +1,108 @@
+# Drawing helpers for the match-line layouts
+
+# Coordinates are in um on Magic's 5 nm grid.
+proc um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# paint a box of size w x h centred on a point
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# paint a straight wire between two points on one axis
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2)}] [expr {$x1 + $half}] [expr {max($y1, $y2)}]
+    } else {
+        rect $layer [expr {min($x1, $x2)}] [expr {$y1 - $half}] [expr {max($x1, $x2)}] [expr {$y1 + $half}]
+    }
+}
+
+# Via1 with its Metal1 and Metal2 enclosures, long axis along dir
+proc via1 {x y {dir v}} {
+    if {$dir eq "v"} {
+        pad metal1 $x $y 0.21 0.29
+        pad metal2 $x $y 0.20 0.29
+    } else {
+        pad metal1 $x $y 0.29 0.21
+        pad metal2 $x $y 0.29 0.20
+    }
+    pad via1 $x $y 0.20 0.20
+}
+
+# stack vias from Metal1 up to metal top, with pads that meet the minimum area
+proc stack {x y top {dir v}} {
+    via1 $x $y $dir
+    if {$top >= 3} {
+        pad metal2 $x $y 0.38 0.38
+        pad metal3 $x $y 0.38 0.38
+        pad via2 $x $y 0.20 0.20
+    }
+    if {$top >= 4} {
+        pad metal4 $x $y 0.20 0.29
+        pad via3 $x $y 0.20 0.20
+    }
+}
+
+# Generate one device layout per type and size, and reuse it
+array set device_cells {}
+proc device_cell {type w l contact} {
+    global device_cells
+    set key "$type $w $l $contact"
+    if {[info exists device_cells($key)]} {
+        return $device_cells($key)
+    }
+    global top_cell
+    set topc [expr {$contact eq "gate" ? 1 : 0}]
+    box 0 0 0 0
+    magic::gencell sg13g2::$type gen_tmp w $w l $l nf 1 guard 0 topc $topc botc 0 \
+        viasrc 0 viadrn 0 viagate 0
+    set def [instance list celldef gen_tmp]
+    select cell gen_tmp
+    delete
+
+    # find the channel, so that devices are placed by their gate centre
+    load $def
+    box values -100000 -100000 100000 100000
+    select clear
+    select area [expr {[string match *pmos $type] ? "pmos" : "nmos"}]
+    set channel [select bbox]
+    select clear
+    load $top_cell
+    set offset_x [expr {([lindex $channel 0] + [lindex $channel 2]) / 2.0}]
+    set offset_y [expr {([lindex $channel 1] + [lindex $channel 3]) / 2.0}]
+    set device_cells($key) [list $def $offset_x $offset_y]
+    return $device_cells($key)
+}
+
+# Place a device with its channel centred on (x, y). orient: 0, h (mirror
+# left-right), v (gate contact below) or 180.
+proc device {name type w l x y {orient 0} {contact gate}} {
+    lassign [device_cell $type $w $l $contact] def offset_x offset_y
+    switch $orient {
+        0   { set dx $offset_x; set dy $offset_y }
+        h   { set dx [expr {-$offset_x}]; set dy $offset_y }
+        v   { set dx $offset_x; set dy [expr {-$offset_y}] }
+        180 { set dx [expr {-$offset_x}]; set dy [expr {-$offset_y}] }
+    }
+    set orientation [dict get {0 0 h h v v 180 180} $orient]
+    box 0 0 0 0
+    getcell $def $orientation child 0 0 parent [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
+    identify $name
+}
+
+# Label a port on a layer at a point
+proc port_label {name layer x y {index ""}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    if {$index ne ""} {
+        port make $index
+    }
+}
