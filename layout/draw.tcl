@@ -51,6 +51,13 @@ proc stack {x y top {dir v}} {
     }
 }
 
+# Via2 on a vertical Metal2 wire and a horizontal Metal3 track
+proc via2 {x y} {
+    pad metal2 $x $y 0.20 0.29
+    pad metal3 $x $y 0.29 0.20
+    pad via2 $x $y 0.20 0.20
+}
+
 # Generate one device layout per type and size, and reuse it
 array set device_cells {}
 proc device_cell {type w l contact} {
@@ -68,34 +75,40 @@ proc device_cell {type w l contact} {
     select cell gen_tmp
     delete
 
-    # find the channel, so that devices are placed by their gate centre
+    # find the channel, the gate contact and the diffusion contacts
     load $def
-    box values -100000 -100000 100000 100000
-    select clear
-    select area [expr {[string match *pmos $type] ? "pmos" : "nmos"}]
-    set channel [select bbox]
-    select clear
+    set found {}
+    foreach layer [list [expr {[string match *pmos $type] ? "pmos" : "nmos"}] pc \
+            [expr {[string match *pmos $type] ? "pdc" : "ndc"}]] {
+        box values -100000 -100000 100000 100000
+        select clear
+        select area $layer
+        lappend found [select bbox]
+        select clear
+    }
     load $top_cell
-    set offset_x [expr {([lindex $channel 0] + [lindex $channel 2]) / 2.0}]
-    set offset_y [expr {([lindex $channel 1] + [lindex $channel 3]) / 2.0}]
-    set device_cells($key) [list $def $offset_x $offset_y]
+    lassign $found channel gate pads
+    set x0 [expr {([lindex $channel 0] + [lindex $channel 2]) / 2.0}]
+    set y0 [expr {([lindex $channel 1] + [lindex $channel 3]) / 2.0}]
+    set gate_y [expr {$gate eq "" ? 0 : ([lindex $gate 1] + [lindex $gate 3]) / 2.0 - $y0}]
+    set pad_x [expr {([lindex $pads 2] - [lindex $pads 0]) / 2.0 - 0.08}]
+    set device_cells($key) [list $def $x0 $y0 $gate_y $pad_x]
     return $device_cells($key)
 }
 
 # Place a device with its channel centred on (x, y). orient: 0, h (mirror
-# left-right), v (gate contact below) or 180.
+# left-right), v (gate contact below) or 180. Returns the gate contact and the
+# left and right diffusion contacts as {x y} pairs.
 proc device {name type w l x y {orient 0} {contact gate}} {
-    lassign [device_cell $type $w $l $contact] def offset_x offset_y
-    switch $orient {
-        0   { set dx $offset_x; set dy $offset_y }
-        h   { set dx [expr {-$offset_x}]; set dy $offset_y }
-        v   { set dx $offset_x; set dy [expr {-$offset_y}] }
-        180 { set dx [expr {-$offset_x}]; set dy [expr {-$offset_y}] }
-    }
-    set orientation [dict get {0 0 h h v v 180 180} $orient]
+    lassign [device_cell $type $w $l $contact] def offset_x offset_y gate_y pad_x
+    set flip [expr {$orient in {v 180} ? -1 : 1}]
+    set dx [expr {$orient in {h 180} ? -$offset_x : $offset_x}]
+    set dy [expr {$flip * $offset_y}]
     box 0 0 0 0
-    getcell $def $orientation child 0 0 parent [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
+    getcell $def $orient child 0 0 parent [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
     identify $name
+    return [list [list $x [expr {$y + $flip * $gate_y}]] \
+        [list [expr {$x - $pad_x}] $y] [list [expr {$x + $pad_x}] $y]]
 }
 
 # Label a port on a layer at a point
