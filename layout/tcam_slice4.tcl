@@ -27,7 +27,7 @@ set y_bit 3.9
 # One 6T cell, mirrored about its axis. The left gate is tapped on the upper
 # track and the right gate on the lower one, so the cross-coupling stays in
 # Metal1 while every device keeps its mirror image.
-proc storage {axis left right bit bitb jumpers} {
+proc storage {axis left bit bitb drops} {
     global y_n y_p y_low y_high y_vss y_vdd y_wl y_bit y_gate_via
     set prefix [string tolower $left]
 
@@ -72,14 +72,10 @@ proc storage {axis left right bit bitb jumpers} {
         stack $tap $y_wl 3
     }
 
-    # drop the stored nodes to the compare stack on Metal2
-    if {"left" in $jumpers} {
-        via1 [expr {$axis - 0.255}] $y_low h
-        wire metal2 0.2 [expr {$axis - 0.255}] $y_low [expr {$axis - 0.255}] $y_gate_via
-    }
-    if {"right" in $jumpers} {
-        via1 [expr {$axis + 0.255}] $y_high h
-        wire metal2 0.2 [expr {$axis + 0.255}] $y_high [expr {$axis + 0.255}] $y_gate_via
+    # drop the stored nodes to the compare stack on Metal2, each from its own track
+    foreach {x y} $drops {
+        via1 $x $y h
+        wire metal2 0.2 $x $y $x $y_gate_via
     }
 }
 
@@ -101,8 +97,8 @@ load tcam_cell
 set a $data_axis
 set b $mask_axis
 
-storage $a D D BL BLB {left right}
-storage $b C C MBL MBLB {left}
+storage $a D BL BLB [list [expr {$a - 0.255}] $y_low [expr {$a + 0.255}] $y_high]
+storage $b C MBL MBLB [list [expr {$b - 0.255}] $y_low]
 
 # compare branches ML-SLB-N2-D-X and X-DB-N1-SL-ML share one diffusion
 device mslb sg13_lv_nmos 0.4 0.13 [expr {$a - 0.765}] $y_stack v
