@@ -4,6 +4,9 @@ source [file normalize layout/draw.tcl]
 file mkdir build/layout
 cd build/layout
 
+# start from an empty cell, not from the last run's
+file delete -force ml_stage.mag
+
 # Size, rows and Metal3 tracks (um). VDD, the VSS stub and ML sit at the
 # heights of tcam_slice4, so that the first slice abuts the right edge.
 set width 14.8

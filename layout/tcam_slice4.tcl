@@ -4,6 +4,9 @@ source [file normalize layout/draw.tcl]
 file mkdir build/layout
 cd build/layout
 
+# start from empty cells, not from the last run's
+file delete -force tcam_cell.mag tcam_slice4.mag
+
 # Cell pitch, axes and row heights (um)
 set width 7.6
 set height 5.75
