@@ -21,9 +21,10 @@ build/cells/%.spice: cells/%.sch xschemrc
 
 # drawn blocks: Magic scripts, and LVS schematics that hold the leaf cells
 LAYOUTS := tcam_slice4 ml_stage
+PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout slice
+.PHONY: layout slice pictures
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 
@@ -40,8 +41,13 @@ build/layout/ml_stage.spice: spice/ml_stage.spice build/cells/ml_precharge.spice
 	@mkdir -p build/layout
 	cat $^ > $@
 
-slice: layout
+slice: cells layout
 	signoff run signoff/slice.toml
+
+# layout pictures in doc/
+pictures: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/tcam_slice4.gds doc/tcam_slice4.png 1400
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/ml_stage.gds doc/ml_stage.png 900
 
 # regenerate the committed pattern stimuli
 stimulus:
@@ -65,7 +71,7 @@ pending:
 signoff: cells
 	signoff run signoff/tcam.toml
 
-test: cells unit pending signoff
+test: cells unit pending signoff slice
 
 clean:
 	rm -rf build
