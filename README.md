@@ -20,7 +20,8 @@ It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
 
 ## Results
 
-Every figure below is from the schematic (xschem cells and hand-written levels with estimated wire loads), simulated in ngspice 45 by `signoff sim signoff/tcam.toml BENCH --corner CORNER` on the committed sources; no block is drawn yet, so no figure is extracted.
+Every figure below is from the schematic (xschem cells and hand-written levels with estimated wire loads), simulated in ngspice 45 by `signoff sim signoff/tcam.toml BENCH --corner CORNER` on the committed sources, before the wire loads of the slice and stage left the hand-written levels; no figure in this table is extracted yet.
+The drawn slice and stage are judged by `signoff/slice.toml` (see Layout).
 CI runs every row at every corner with `signoff run signoff/tcam.toml`.
 
 | Row | Limit | Result | Run |
@@ -66,7 +67,8 @@ Run every test and the whole sign-off, as CI does:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending` and then runs `signoff run signoff/tcam.toml`.
+`make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, runs `signoff run signoff/tcam.toml` and then draws the layouts and runs `signoff run signoff/slice.toml`.
+The layouts alone are built by `make layout` (into `build/layout/`), and `make slice` signs them off.
 
 ## Design
 
@@ -101,13 +103,53 @@ Words that have not been written can match any key, so you should write every wo
 | write_driver | xschem | DIN CIN WE BLPRE_B BL BLB MBL MBLB VDD VSS | bit-line precharge and equaliser, and pull-downs that write D = DIN and C = CIN |
 | wl_driver | xschem | SEL WLEN WL VDD VSS | WL = SEL and WLEN for the 64 access gates of a row |
 | phase_driver | xschem | SEARCH WRITE PRE_B EVAL LAT BLPRE_B WE WLEN VDD VSS | delay chains and gates that order the phases, with their buffers |
-| tcam_slice4 | SPICE | 4 x (BL BLB MBL MBLB SL SLB), WL ML EVAL VDD VSS | four cells on one match line, with their wire loads |
-| ml_stage | SPICE | ML PRE_B LAT SO MATCH VDD VSS | precharge, keeper and sense of one match line |
+| tcam_slice4 | SPICE and Magic layout | 4 x (BL BLB MBL MBLB SL SLB), WL ML EVAL VDD VSS | four cells on one match line |
+| ml_stage | SPICE and Magic layout | ML PRE_B LAT SO MATCH VDD VSS | precharge, keeper and sense of one match line |
 | tcam_word | SPICE | WL EVAL PRE_B LAT ML SO MATCH VDD VSS, 16 x (BL BLB MBL MBLB SL SLB) | four slices on one stage, the sense stage at the bit 0 end |
 | tcam_array | SPICE | KEY, DIN, CIN, SEL (16 each), SEARCH WRITE, MATCH (16), VDD VSS | 16 words with 16 search-line drivers, 16 write drivers, 16 word-line drivers and the phase driver |
 
 The leaf cells are in `cells/` and are netlisted by `make cells`.
-The hand-written levels in `spice/` carry the estimated wire loads at 0.2 fF per um, one capacitor per net segment, and the phase nets run through an estimated spine and row resistance to each word.
+The hand-written levels above the drawn blocks (tcam_word, tcam_array) carry the estimated wire loads at 0.2 fF per um, one capacitor per net segment, and the phase nets run through an estimated spine and row resistance to each word.
+
+### Layout
+
+The slice and the stage are drawn by the Magic scripts `layout/tcam_slice4.tcl` and `layout/ml_stage.tcl`, which place the kit's sg13_lv_nmos and sg13_lv_pmos generator cells and draw the wires.
+`make layout` writes the .mag and GDS files and the LVS schematics (each hand-written level with the leaf cells it holds) into `build/layout/`.
+
+![tcam_slice4](doc/tcam_slice4.png)
+
+The slice is four copies of one ternary cell in one orientation, so every compare stack sees the match line alike.
+Each cell is 7.6 um wide and 5.75 um high.
+The data and mask 6T cells sit side by side, each mirrored about its own axis, with the compare stack below them.
+The two branches of the compare stack share one diffusion (ML, SLB, N2, D, X, DB, N1, SL, ML), so they are mirror images too.
+
+| Layer | Runs | Nets |
+|---|---|---|
+| Metal1 | horizontal rails, local wiring | VDD (y = 5.3 um), VSS (y = 2.55 um) |
+| Metal2 | vertical drops from the 6T cells to the stack | D, DB, C |
+| Metal3 | horizontal row wires | EVAL (y = 0.3 um), ML (y = 1.5 um), WL (y = 3.035 um) |
+| Metal4 | vertical column wires | BL, BLB, MBL, MBLB, SL, SLB |
+
+Rails and row wires run from edge to edge at the same heights in every cell, so slices abut along the word.
+The stage has the same height, with VDD, a VSS stub and ML at the slice heights on its right edge, so the first slice (bits 0 to 3) abuts it.
+The stored nodes of every cell are labelled in the slice's top cell (xc0_d, xc0_db, xc0_c, xc0_cb and so on), so `.ic` and probes such as `v(xs0.xc0.d)` reach them even when the layout does not match its schematic.
+
+![ml_stage](doc/ml_stage.png)
+
+`signoff/slice.toml` runs the kit's DRC deck, LVS and extraction on both blocks, and the word_delay row on a word of four extracted slices on the extracted stage (`benches/slice_word.sp`).
+That bench drives PRE_B, EVAL and LAT through 500 ohm with 100 ps edges and mismatches only bit 15, the farthest from the stage.
+A word whose SO never rises reports the 5 ns evaluate window as its delay.
+
+| Figure | Value |
+|---|---|
+| tcam_slice4 area | 175.1 um2 (43.8 um2 a ternary cell) |
+| ml_stage area | 86.6 um2 |
+| Wiring capacitance, tcam_slice4 and ml_stage | 52.5 fF and 13.8 fF |
+| word_delay (at most 3.0 ns) | 0.96 ns at tt, 1.78 ns at ss_cold, 0.69 ns at ff_hot, 1.37 ns at sf_cold, 0.82 ns at fs_hot |
+
+Two faults are planted for the fault check.
+`tests/faults/crossed_compare_gates.patch` takes the data cell's drops from the crossed Metal1 tracks and is caught by LVS.
+`tests/faults/keeper_min_length.patch` draws the keeper 0.13 um long, which holds the match line at ss_cold and sf_cold, and is caught by word_delay.
 
 ### Departures from the published cell
 
@@ -126,7 +168,7 @@ The macro departs from it as follows.
 
 Every figure comes from ngspice on the IHP SG13G2 models at the corners below, through `signoff`, which supplies the models, the corner and the leaf-cell netlists.
 The leaf cells are simulated from their xschem schematics, with junction areas from the device models and the estimated wire loads of the hand-written levels.
-No block is drawn yet, so no figure comes from an extracted layout.
+The rows of `signoff/tcam.toml` still run on the schematic, because the drawn blocks are not yet wired into that configuration (see `signoff/pending`).
 
 | Corner | Process | Supply | Temperature |
 |---|---|---|---|

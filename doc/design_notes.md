@@ -29,3 +29,15 @@ Every device wider than 4 um is now split into fingers of 4 um or less with `ng`
 With a 1.2 um / 0.3 um sense inverter the single-bit mismatch took 1.59 ns at ss_cold, over its 1.5 ns budget.
 Skewing the inverter further barely moved its trip (about 0.58 VDD), but a 2.4 um / 0.2 um inverter charges SO faster and brought the delay to 1.48 ns.
 Most of what remains is the four-high compare stack of the cell, about 1.0 ns for the match line to reach the trip, so a wider stack is the next step if the delay grows.
+
+## Well taps drawn as buried layer
+
+The first slice layout extracted every pmos as a pnpMPA.
+Magic's IHP types `ntap` and `ptap` are the taps of special wells: Magic writes nBuLay (32/0) over any NWell that holds an `ntap`, and SUBCUT (40/0) under a `ptap`, and reads a pdiff island in nBuLay back as a pnp.
+The plain taps are `nsd` with `nsc` contacts in the NWell and `psd` with `psc` contacts in the substrate, and the layouts now use those.
+
+## Layout runs that added to the last one
+
+A Magic script that loads its top cell by name reads the .mag file of the last run if there is one and draws on top of it.
+A fault that moved the keeper left the old keeper in place, and the stage extracted a wrong device.
+Each layout script now deletes its own top-level .mag files before it loads them.
