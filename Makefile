@@ -19,6 +19,36 @@ build/cells/%.spice: cells/%.sch xschemrc
 	  -n -s -q -x -o build/cells $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
+# drawn blocks: Magic scripts, and LVS schematics that hold the leaf cells
+LAYOUTS := tcam_slice4 ml_stage
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout slice pictures
+
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+build/layout/tcam_slice4.spice: spice/tcam_slice4.spice build/cells/tcam_cell.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+build/layout/ml_stage.spice: spice/ml_stage.spice build/cells/ml_precharge.spice build/cells/ml_sense.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+slice: cells layout
+	signoff run signoff/slice.toml
+
+# layout pictures in doc/
+pictures: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/tcam_slice4.gds doc/tcam_slice4.png 1400
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/ml_stage.gds doc/ml_stage.png 900
+
 # regenerate the committed pattern stimuli
 stimulus:
 	python3 benches/make_stimulus.py --period-ns 10 --pattern $(PATTERN) --out benches/pattern_stim_100mhz.spice
@@ -45,7 +75,7 @@ pending:
 signoff: cells
 	signoff run signoff/tcam.toml
 
-test: cells unit pending signoff
+test: cells unit pending signoff slice
 
 clean:
 	rm -rf build
