@@ -164,38 +164,38 @@ xloadb nload_b match_b vdd 0 sg13g2_inv_1
 .include spice/tcam_slice4.spice
 
 * store the words, every bit compared
-.ic v(xa.xs0.xc0.d)=0 v(xa.xs0.xc0.db)={vdd} v(xa.xs0.xc0.c)={vdd} v(xa.xs0.xc0.cb)=0
-.ic v(xa.xs0.xc1.d)={vdd} v(xa.xs0.xc1.db)=0 v(xa.xs0.xc1.c)={vdd} v(xa.xs0.xc1.cb)=0
-.ic v(xa.xs0.xc2.d)=0 v(xa.xs0.xc2.db)={vdd} v(xa.xs0.xc2.c)={vdd} v(xa.xs0.xc2.cb)=0
-.ic v(xa.xs0.xc3.d)={vdd} v(xa.xs0.xc3.db)=0 v(xa.xs0.xc3.c)={vdd} v(xa.xs0.xc3.cb)=0
-.ic v(xa.xs1.xc0.d)=0 v(xa.xs1.xc0.db)={vdd} v(xa.xs1.xc0.c)={vdd} v(xa.xs1.xc0.cb)=0
-.ic v(xa.xs1.xc1.d)={vdd} v(xa.xs1.xc1.db)=0 v(xa.xs1.xc1.c)={vdd} v(xa.xs1.xc1.cb)=0
-.ic v(xa.xs1.xc2.d)=0 v(xa.xs1.xc2.db)={vdd} v(xa.xs1.xc2.c)={vdd} v(xa.xs1.xc2.cb)=0
-.ic v(xa.xs1.xc3.d)={vdd} v(xa.xs1.xc3.db)=0 v(xa.xs1.xc3.c)={vdd} v(xa.xs1.xc3.cb)=0
-.ic v(xa.xs2.xc0.d)=0 v(xa.xs2.xc0.db)={vdd} v(xa.xs2.xc0.c)={vdd} v(xa.xs2.xc0.cb)=0
-.ic v(xa.xs2.xc1.d)={vdd} v(xa.xs2.xc1.db)=0 v(xa.xs2.xc1.c)={vdd} v(xa.xs2.xc1.cb)=0
-.ic v(xa.xs2.xc2.d)=0 v(xa.xs2.xc2.db)={vdd} v(xa.xs2.xc2.c)={vdd} v(xa.xs2.xc2.cb)=0
-.ic v(xa.xs2.xc3.d)={vdd} v(xa.xs2.xc3.db)=0 v(xa.xs2.xc3.c)={vdd} v(xa.xs2.xc3.cb)=0
-.ic v(xa.xs3.xc0.d)=0 v(xa.xs3.xc0.db)={vdd} v(xa.xs3.xc0.c)={vdd} v(xa.xs3.xc0.cb)=0
-.ic v(xa.xs3.xc1.d)={vdd} v(xa.xs3.xc1.db)=0 v(xa.xs3.xc1.c)={vdd} v(xa.xs3.xc1.cb)=0
-.ic v(xa.xs3.xc2.d)=0 v(xa.xs3.xc2.db)={vdd} v(xa.xs3.xc2.c)={vdd} v(xa.xs3.xc2.cb)=0
-.ic v(xa.xs3.xc3.d)={vdd} v(xa.xs3.xc3.db)=0 v(xa.xs3.xc3.c)={vdd} v(xa.xs3.xc3.cb)=0
-.ic v(xb.xs0.xc0.d)=0 v(xb.xs0.xc0.db)={vdd} v(xb.xs0.xc0.c)={vdd} v(xb.xs0.xc0.cb)=0
-.ic v(xb.xs0.xc1.d)={vdd} v(xb.xs0.xc1.db)=0 v(xb.xs0.xc1.c)={vdd} v(xb.xs0.xc1.cb)=0
-.ic v(xb.xs0.xc2.d)=0 v(xb.xs0.xc2.db)={vdd} v(xb.xs0.xc2.c)={vdd} v(xb.xs0.xc2.cb)=0
-.ic v(xb.xs0.xc3.d)={vdd} v(xb.xs0.xc3.db)=0 v(xb.xs0.xc3.c)={vdd} v(xb.xs0.xc3.cb)=0
-.ic v(xb.xs1.xc0.d)=0 v(xb.xs1.xc0.db)={vdd} v(xb.xs1.xc0.c)={vdd} v(xb.xs1.xc0.cb)=0
-.ic v(xb.xs1.xc1.d)={vdd} v(xb.xs1.xc1.db)=0 v(xb.xs1.xc1.c)={vdd} v(xb.xs1.xc1.cb)=0
-.ic v(xb.xs1.xc2.d)=0 v(xb.xs1.xc2.db)={vdd} v(xb.xs1.xc2.c)={vdd} v(xb.xs1.xc2.cb)=0
-.ic v(xb.xs1.xc3.d)={vdd} v(xb.xs1.xc3.db)=0 v(xb.xs1.xc3.c)={vdd} v(xb.xs1.xc3.cb)=0
-.ic v(xb.xs2.xc0.d)=0 v(xb.xs2.xc0.db)={vdd} v(xb.xs2.xc0.c)={vdd} v(xb.xs2.xc0.cb)=0
-.ic v(xb.xs2.xc1.d)={vdd} v(xb.xs2.xc1.db)=0 v(xb.xs2.xc1.c)={vdd} v(xb.xs2.xc1.cb)=0
-.ic v(xb.xs2.xc2.d)=0 v(xb.xs2.xc2.db)={vdd} v(xb.xs2.xc2.c)={vdd} v(xb.xs2.xc2.cb)=0
-.ic v(xb.xs2.xc3.d)={vdd} v(xb.xs2.xc3.db)=0 v(xb.xs2.xc3.c)={vdd} v(xb.xs2.xc3.cb)=0
-.ic v(xb.xs3.xc0.d)=0 v(xb.xs3.xc0.db)={vdd} v(xb.xs3.xc0.c)={vdd} v(xb.xs3.xc0.cb)=0
-.ic v(xb.xs3.xc1.d)={vdd} v(xb.xs3.xc1.db)=0 v(xb.xs3.xc1.c)={vdd} v(xb.xs3.xc1.cb)=0
-.ic v(xb.xs3.xc2.d)=0 v(xb.xs3.xc2.db)={vdd} v(xb.xs3.xc2.c)={vdd} v(xb.xs3.xc2.cb)=0
-.ic v(xb.xs3.xc3.d)=0 v(xb.xs3.xc3.db)={vdd} v(xb.xs3.xc3.c)={vdd} v(xb.xs3.xc3.cb)=0
+.ic v(xa.xs0.xc0_d)=0 v(xa.xs0.xc0_db)={vdd} v(xa.xs0.xc0_c)={vdd} v(xa.xs0.xc0_cb)=0
+.ic v(xa.xs0.xc1_d)={vdd} v(xa.xs0.xc1_db)=0 v(xa.xs0.xc1_c)={vdd} v(xa.xs0.xc1_cb)=0
+.ic v(xa.xs0.xc2_d)=0 v(xa.xs0.xc2_db)={vdd} v(xa.xs0.xc2_c)={vdd} v(xa.xs0.xc2_cb)=0
+.ic v(xa.xs0.xc3_d)={vdd} v(xa.xs0.xc3_db)=0 v(xa.xs0.xc3_c)={vdd} v(xa.xs0.xc3_cb)=0
+.ic v(xa.xs1.xc0_d)=0 v(xa.xs1.xc0_db)={vdd} v(xa.xs1.xc0_c)={vdd} v(xa.xs1.xc0_cb)=0
+.ic v(xa.xs1.xc1_d)={vdd} v(xa.xs1.xc1_db)=0 v(xa.xs1.xc1_c)={vdd} v(xa.xs1.xc1_cb)=0
+.ic v(xa.xs1.xc2_d)=0 v(xa.xs1.xc2_db)={vdd} v(xa.xs1.xc2_c)={vdd} v(xa.xs1.xc2_cb)=0
+.ic v(xa.xs1.xc3_d)={vdd} v(xa.xs1.xc3_db)=0 v(xa.xs1.xc3_c)={vdd} v(xa.xs1.xc3_cb)=0
+.ic v(xa.xs2.xc0_d)=0 v(xa.xs2.xc0_db)={vdd} v(xa.xs2.xc0_c)={vdd} v(xa.xs2.xc0_cb)=0
+.ic v(xa.xs2.xc1_d)={vdd} v(xa.xs2.xc1_db)=0 v(xa.xs2.xc1_c)={vdd} v(xa.xs2.xc1_cb)=0
+.ic v(xa.xs2.xc2_d)=0 v(xa.xs2.xc2_db)={vdd} v(xa.xs2.xc2_c)={vdd} v(xa.xs2.xc2_cb)=0
+.ic v(xa.xs2.xc3_d)={vdd} v(xa.xs2.xc3_db)=0 v(xa.xs2.xc3_c)={vdd} v(xa.xs2.xc3_cb)=0
+.ic v(xa.xs3.xc0_d)=0 v(xa.xs3.xc0_db)={vdd} v(xa.xs3.xc0_c)={vdd} v(xa.xs3.xc0_cb)=0
+.ic v(xa.xs3.xc1_d)={vdd} v(xa.xs3.xc1_db)=0 v(xa.xs3.xc1_c)={vdd} v(xa.xs3.xc1_cb)=0
+.ic v(xa.xs3.xc2_d)=0 v(xa.xs3.xc2_db)={vdd} v(xa.xs3.xc2_c)={vdd} v(xa.xs3.xc2_cb)=0
+.ic v(xa.xs3.xc3_d)={vdd} v(xa.xs3.xc3_db)=0 v(xa.xs3.xc3_c)={vdd} v(xa.xs3.xc3_cb)=0
+.ic v(xb.xs0.xc0_d)=0 v(xb.xs0.xc0_db)={vdd} v(xb.xs0.xc0_c)={vdd} v(xb.xs0.xc0_cb)=0
+.ic v(xb.xs0.xc1_d)={vdd} v(xb.xs0.xc1_db)=0 v(xb.xs0.xc1_c)={vdd} v(xb.xs0.xc1_cb)=0
+.ic v(xb.xs0.xc2_d)=0 v(xb.xs0.xc2_db)={vdd} v(xb.xs0.xc2_c)={vdd} v(xb.xs0.xc2_cb)=0
+.ic v(xb.xs0.xc3_d)={vdd} v(xb.xs0.xc3_db)=0 v(xb.xs0.xc3_c)={vdd} v(xb.xs0.xc3_cb)=0
+.ic v(xb.xs1.xc0_d)=0 v(xb.xs1.xc0_db)={vdd} v(xb.xs1.xc0_c)={vdd} v(xb.xs1.xc0_cb)=0
+.ic v(xb.xs1.xc1_d)={vdd} v(xb.xs1.xc1_db)=0 v(xb.xs1.xc1_c)={vdd} v(xb.xs1.xc1_cb)=0
+.ic v(xb.xs1.xc2_d)=0 v(xb.xs1.xc2_db)={vdd} v(xb.xs1.xc2_c)={vdd} v(xb.xs1.xc2_cb)=0
+.ic v(xb.xs1.xc3_d)={vdd} v(xb.xs1.xc3_db)=0 v(xb.xs1.xc3_c)={vdd} v(xb.xs1.xc3_cb)=0
+.ic v(xb.xs2.xc0_d)=0 v(xb.xs2.xc0_db)={vdd} v(xb.xs2.xc0_c)={vdd} v(xb.xs2.xc0_cb)=0
+.ic v(xb.xs2.xc1_d)={vdd} v(xb.xs2.xc1_db)=0 v(xb.xs2.xc1_c)={vdd} v(xb.xs2.xc1_cb)=0
+.ic v(xb.xs2.xc2_d)=0 v(xb.xs2.xc2_db)={vdd} v(xb.xs2.xc2_c)={vdd} v(xb.xs2.xc2_cb)=0
+.ic v(xb.xs2.xc3_d)={vdd} v(xb.xs2.xc3_db)=0 v(xb.xs2.xc3_c)={vdd} v(xb.xs2.xc3_cb)=0
+.ic v(xb.xs3.xc0_d)=0 v(xb.xs3.xc0_db)={vdd} v(xb.xs3.xc0_c)={vdd} v(xb.xs3.xc0_cb)=0
+.ic v(xb.xs3.xc1_d)={vdd} v(xb.xs3.xc1_db)=0 v(xb.xs3.xc1_c)={vdd} v(xb.xs3.xc1_cb)=0
+.ic v(xb.xs3.xc2_d)=0 v(xb.xs3.xc2_db)={vdd} v(xb.xs3.xc2_c)={vdd} v(xb.xs3.xc2_cb)=0
+.ic v(xb.xs3.xc3_d)=0 v(xb.xs3.xc3_db)={vdd} v(xb.xs3.xc3_c)={vdd} v(xb.xs3.xc3_cb)=0
 
 * skip the plain Newton operating point
 * With the stored states held by .ic it never converges and costs about 4 CPU-seconds before gmin stepping takes over.
@@ -204,28 +204,28 @@ xloadb nload_b match_b vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(vdd) v(eval) v(pre_b) v(lat) v(ml_a) v(ml_b) v(so_a) v(so_b) v(match_a) v(match_b)
-+ v(xa.xs0.xc0.d) v(xa.xs0.xc0.db) v(xa.xs0.xc0.c) v(xa.xs0.xc0.cb) v(xa.xs0.xc1.d) v(xa.xs0.xc1.db)
-+ v(xa.xs0.xc1.c) v(xa.xs0.xc1.cb) v(xa.xs0.xc2.d) v(xa.xs0.xc2.db) v(xa.xs0.xc2.c) v(xa.xs0.xc2.cb)
-+ v(xa.xs0.xc3.d) v(xa.xs0.xc3.db) v(xa.xs0.xc3.c) v(xa.xs0.xc3.cb) v(xa.xs1.xc0.d) v(xa.xs1.xc0.db)
-+ v(xa.xs1.xc0.c) v(xa.xs1.xc0.cb) v(xa.xs1.xc1.d) v(xa.xs1.xc1.db) v(xa.xs1.xc1.c) v(xa.xs1.xc1.cb)
-+ v(xa.xs1.xc2.d) v(xa.xs1.xc2.db) v(xa.xs1.xc2.c) v(xa.xs1.xc2.cb) v(xa.xs1.xc3.d) v(xa.xs1.xc3.db)
-+ v(xa.xs1.xc3.c) v(xa.xs1.xc3.cb) v(xa.xs2.xc0.d) v(xa.xs2.xc0.db) v(xa.xs2.xc0.c) v(xa.xs2.xc0.cb)
-+ v(xa.xs2.xc1.d) v(xa.xs2.xc1.db) v(xa.xs2.xc1.c) v(xa.xs2.xc1.cb) v(xa.xs2.xc2.d) v(xa.xs2.xc2.db)
-+ v(xa.xs2.xc2.c) v(xa.xs2.xc2.cb) v(xa.xs2.xc3.d) v(xa.xs2.xc3.db) v(xa.xs2.xc3.c) v(xa.xs2.xc3.cb)
-+ v(xa.xs3.xc0.d) v(xa.xs3.xc0.db) v(xa.xs3.xc0.c) v(xa.xs3.xc0.cb) v(xa.xs3.xc1.d) v(xa.xs3.xc1.db)
-+ v(xa.xs3.xc1.c) v(xa.xs3.xc1.cb) v(xa.xs3.xc2.d) v(xa.xs3.xc2.db) v(xa.xs3.xc2.c) v(xa.xs3.xc2.cb)
-+ v(xa.xs3.xc3.d) v(xa.xs3.xc3.db) v(xa.xs3.xc3.c) v(xa.xs3.xc3.cb) v(xb.xs0.xc0.d) v(xb.xs0.xc0.db)
-+ v(xb.xs0.xc0.c) v(xb.xs0.xc0.cb) v(xb.xs0.xc1.d) v(xb.xs0.xc1.db) v(xb.xs0.xc1.c) v(xb.xs0.xc1.cb)
-+ v(xb.xs0.xc2.d) v(xb.xs0.xc2.db) v(xb.xs0.xc2.c) v(xb.xs0.xc2.cb) v(xb.xs0.xc3.d) v(xb.xs0.xc3.db)
-+ v(xb.xs0.xc3.c) v(xb.xs0.xc3.cb) v(xb.xs1.xc0.d) v(xb.xs1.xc0.db) v(xb.xs1.xc0.c) v(xb.xs1.xc0.cb)
-+ v(xb.xs1.xc1.d) v(xb.xs1.xc1.db) v(xb.xs1.xc1.c) v(xb.xs1.xc1.cb) v(xb.xs1.xc2.d) v(xb.xs1.xc2.db)
-+ v(xb.xs1.xc2.c) v(xb.xs1.xc2.cb) v(xb.xs1.xc3.d) v(xb.xs1.xc3.db) v(xb.xs1.xc3.c) v(xb.xs1.xc3.cb)
-+ v(xb.xs2.xc0.d) v(xb.xs2.xc0.db) v(xb.xs2.xc0.c) v(xb.xs2.xc0.cb) v(xb.xs2.xc1.d) v(xb.xs2.xc1.db)
-+ v(xb.xs2.xc1.c) v(xb.xs2.xc1.cb) v(xb.xs2.xc2.d) v(xb.xs2.xc2.db) v(xb.xs2.xc2.c) v(xb.xs2.xc2.cb)
-+ v(xb.xs2.xc3.d) v(xb.xs2.xc3.db) v(xb.xs2.xc3.c) v(xb.xs2.xc3.cb) v(xb.xs3.xc0.d) v(xb.xs3.xc0.db)
-+ v(xb.xs3.xc0.c) v(xb.xs3.xc0.cb) v(xb.xs3.xc1.d) v(xb.xs3.xc1.db) v(xb.xs3.xc1.c) v(xb.xs3.xc1.cb)
-+ v(xb.xs3.xc2.d) v(xb.xs3.xc2.db) v(xb.xs3.xc2.c) v(xb.xs3.xc2.cb) v(xb.xs3.xc3.d) v(xb.xs3.xc3.db)
-+ v(xb.xs3.xc3.c) v(xb.xs3.xc3.cb)
++ v(xa.xs0.xc0_d) v(xa.xs0.xc0_db) v(xa.xs0.xc0_c) v(xa.xs0.xc0_cb) v(xa.xs0.xc1_d) v(xa.xs0.xc1_db)
++ v(xa.xs0.xc1_c) v(xa.xs0.xc1_cb) v(xa.xs0.xc2_d) v(xa.xs0.xc2_db) v(xa.xs0.xc2_c) v(xa.xs0.xc2_cb)
++ v(xa.xs0.xc3_d) v(xa.xs0.xc3_db) v(xa.xs0.xc3_c) v(xa.xs0.xc3_cb) v(xa.xs1.xc0_d) v(xa.xs1.xc0_db)
++ v(xa.xs1.xc0_c) v(xa.xs1.xc0_cb) v(xa.xs1.xc1_d) v(xa.xs1.xc1_db) v(xa.xs1.xc1_c) v(xa.xs1.xc1_cb)
++ v(xa.xs1.xc2_d) v(xa.xs1.xc2_db) v(xa.xs1.xc2_c) v(xa.xs1.xc2_cb) v(xa.xs1.xc3_d) v(xa.xs1.xc3_db)
++ v(xa.xs1.xc3_c) v(xa.xs1.xc3_cb) v(xa.xs2.xc0_d) v(xa.xs2.xc0_db) v(xa.xs2.xc0_c) v(xa.xs2.xc0_cb)
++ v(xa.xs2.xc1_d) v(xa.xs2.xc1_db) v(xa.xs2.xc1_c) v(xa.xs2.xc1_cb) v(xa.xs2.xc2_d) v(xa.xs2.xc2_db)
++ v(xa.xs2.xc2_c) v(xa.xs2.xc2_cb) v(xa.xs2.xc3_d) v(xa.xs2.xc3_db) v(xa.xs2.xc3_c) v(xa.xs2.xc3_cb)
++ v(xa.xs3.xc0_d) v(xa.xs3.xc0_db) v(xa.xs3.xc0_c) v(xa.xs3.xc0_cb) v(xa.xs3.xc1_d) v(xa.xs3.xc1_db)
++ v(xa.xs3.xc1_c) v(xa.xs3.xc1_cb) v(xa.xs3.xc2_d) v(xa.xs3.xc2_db) v(xa.xs3.xc2_c) v(xa.xs3.xc2_cb)
++ v(xa.xs3.xc3_d) v(xa.xs3.xc3_db) v(xa.xs3.xc3_c) v(xa.xs3.xc3_cb) v(xb.xs0.xc0_d) v(xb.xs0.xc0_db)
++ v(xb.xs0.xc0_c) v(xb.xs0.xc0_cb) v(xb.xs0.xc1_d) v(xb.xs0.xc1_db) v(xb.xs0.xc1_c) v(xb.xs0.xc1_cb)
++ v(xb.xs0.xc2_d) v(xb.xs0.xc2_db) v(xb.xs0.xc2_c) v(xb.xs0.xc2_cb) v(xb.xs0.xc3_d) v(xb.xs0.xc3_db)
++ v(xb.xs0.xc3_c) v(xb.xs0.xc3_cb) v(xb.xs1.xc0_d) v(xb.xs1.xc0_db) v(xb.xs1.xc0_c) v(xb.xs1.xc0_cb)
++ v(xb.xs1.xc1_d) v(xb.xs1.xc1_db) v(xb.xs1.xc1_c) v(xb.xs1.xc1_cb) v(xb.xs1.xc2_d) v(xb.xs1.xc2_db)
++ v(xb.xs1.xc2_c) v(xb.xs1.xc2_cb) v(xb.xs1.xc3_d) v(xb.xs1.xc3_db) v(xb.xs1.xc3_c) v(xb.xs1.xc3_cb)
++ v(xb.xs2.xc0_d) v(xb.xs2.xc0_db) v(xb.xs2.xc0_c) v(xb.xs2.xc0_cb) v(xb.xs2.xc1_d) v(xb.xs2.xc1_db)
++ v(xb.xs2.xc1_c) v(xb.xs2.xc1_cb) v(xb.xs2.xc2_d) v(xb.xs2.xc2_db) v(xb.xs2.xc2_c) v(xb.xs2.xc2_cb)
++ v(xb.xs2.xc3_d) v(xb.xs2.xc3_db) v(xb.xs2.xc3_c) v(xb.xs2.xc3_cb) v(xb.xs3.xc0_d) v(xb.xs3.xc0_db)
++ v(xb.xs3.xc0_c) v(xb.xs3.xc0_cb) v(xb.xs3.xc1_d) v(xb.xs3.xc1_db) v(xb.xs3.xc1_c) v(xb.xs3.xc1_cb)
++ v(xb.xs3.xc2_d) v(xb.xs3.xc2_db) v(xb.xs3.xc2_c) v(xb.xs3.xc2_cb) v(xb.xs3.xc3_d) v(xb.xs3.xc3_db)
++ v(xb.xs3.xc3_c) v(xb.xs3.xc3_cb)
 tran 100p 21n 0 100p
 
 * report the cost of the transient
@@ -289,38 +289,38 @@ let match_errors = miss_a1 + (match_b1 lt vhalf) + (match_a2 lt vhalf) + miss_b2
 
 * check the stored states over the whole run
 let bad = 0
-let bad = bad + vecmax((v(xa.xs0.xc0.db) lt vhalf) + (v(xa.xs0.xc0.d) gt vhalf) + (v(xa.xs0.xc0.c) lt vhalf) + (v(xa.xs0.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs0.xc1.d) lt vhalf) + (v(xa.xs0.xc1.db) gt vhalf) + (v(xa.xs0.xc1.c) lt vhalf) + (v(xa.xs0.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs0.xc2.db) lt vhalf) + (v(xa.xs0.xc2.d) gt vhalf) + (v(xa.xs0.xc2.c) lt vhalf) + (v(xa.xs0.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs0.xc3.d) lt vhalf) + (v(xa.xs0.xc3.db) gt vhalf) + (v(xa.xs0.xc3.c) lt vhalf) + (v(xa.xs0.xc3.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs1.xc0.db) lt vhalf) + (v(xa.xs1.xc0.d) gt vhalf) + (v(xa.xs1.xc0.c) lt vhalf) + (v(xa.xs1.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs1.xc1.d) lt vhalf) + (v(xa.xs1.xc1.db) gt vhalf) + (v(xa.xs1.xc1.c) lt vhalf) + (v(xa.xs1.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs1.xc2.db) lt vhalf) + (v(xa.xs1.xc2.d) gt vhalf) + (v(xa.xs1.xc2.c) lt vhalf) + (v(xa.xs1.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs1.xc3.d) lt vhalf) + (v(xa.xs1.xc3.db) gt vhalf) + (v(xa.xs1.xc3.c) lt vhalf) + (v(xa.xs1.xc3.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs2.xc0.db) lt vhalf) + (v(xa.xs2.xc0.d) gt vhalf) + (v(xa.xs2.xc0.c) lt vhalf) + (v(xa.xs2.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs2.xc1.d) lt vhalf) + (v(xa.xs2.xc1.db) gt vhalf) + (v(xa.xs2.xc1.c) lt vhalf) + (v(xa.xs2.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs2.xc2.db) lt vhalf) + (v(xa.xs2.xc2.d) gt vhalf) + (v(xa.xs2.xc2.c) lt vhalf) + (v(xa.xs2.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs2.xc3.d) lt vhalf) + (v(xa.xs2.xc3.db) gt vhalf) + (v(xa.xs2.xc3.c) lt vhalf) + (v(xa.xs2.xc3.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs3.xc0.db) lt vhalf) + (v(xa.xs3.xc0.d) gt vhalf) + (v(xa.xs3.xc0.c) lt vhalf) + (v(xa.xs3.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs3.xc1.d) lt vhalf) + (v(xa.xs3.xc1.db) gt vhalf) + (v(xa.xs3.xc1.c) lt vhalf) + (v(xa.xs3.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs3.xc2.db) lt vhalf) + (v(xa.xs3.xc2.d) gt vhalf) + (v(xa.xs3.xc2.c) lt vhalf) + (v(xa.xs3.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xa.xs3.xc3.d) lt vhalf) + (v(xa.xs3.xc3.db) gt vhalf) + (v(xa.xs3.xc3.c) lt vhalf) + (v(xa.xs3.xc3.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs0.xc0.db) lt vhalf) + (v(xb.xs0.xc0.d) gt vhalf) + (v(xb.xs0.xc0.c) lt vhalf) + (v(xb.xs0.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs0.xc1.d) lt vhalf) + (v(xb.xs0.xc1.db) gt vhalf) + (v(xb.xs0.xc1.c) lt vhalf) + (v(xb.xs0.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs0.xc2.db) lt vhalf) + (v(xb.xs0.xc2.d) gt vhalf) + (v(xb.xs0.xc2.c) lt vhalf) + (v(xb.xs0.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs0.xc3.d) lt vhalf) + (v(xb.xs0.xc3.db) gt vhalf) + (v(xb.xs0.xc3.c) lt vhalf) + (v(xb.xs0.xc3.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs1.xc0.db) lt vhalf) + (v(xb.xs1.xc0.d) gt vhalf) + (v(xb.xs1.xc0.c) lt vhalf) + (v(xb.xs1.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs1.xc1.d) lt vhalf) + (v(xb.xs1.xc1.db) gt vhalf) + (v(xb.xs1.xc1.c) lt vhalf) + (v(xb.xs1.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs1.xc2.db) lt vhalf) + (v(xb.xs1.xc2.d) gt vhalf) + (v(xb.xs1.xc2.c) lt vhalf) + (v(xb.xs1.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs1.xc3.d) lt vhalf) + (v(xb.xs1.xc3.db) gt vhalf) + (v(xb.xs1.xc3.c) lt vhalf) + (v(xb.xs1.xc3.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs2.xc0.db) lt vhalf) + (v(xb.xs2.xc0.d) gt vhalf) + (v(xb.xs2.xc0.c) lt vhalf) + (v(xb.xs2.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs2.xc1.d) lt vhalf) + (v(xb.xs2.xc1.db) gt vhalf) + (v(xb.xs2.xc1.c) lt vhalf) + (v(xb.xs2.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs2.xc2.db) lt vhalf) + (v(xb.xs2.xc2.d) gt vhalf) + (v(xb.xs2.xc2.c) lt vhalf) + (v(xb.xs2.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs2.xc3.d) lt vhalf) + (v(xb.xs2.xc3.db) gt vhalf) + (v(xb.xs2.xc3.c) lt vhalf) + (v(xb.xs2.xc3.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs3.xc0.db) lt vhalf) + (v(xb.xs3.xc0.d) gt vhalf) + (v(xb.xs3.xc0.c) lt vhalf) + (v(xb.xs3.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs3.xc1.d) lt vhalf) + (v(xb.xs3.xc1.db) gt vhalf) + (v(xb.xs3.xc1.c) lt vhalf) + (v(xb.xs3.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs3.xc2.db) lt vhalf) + (v(xb.xs3.xc2.d) gt vhalf) + (v(xb.xs3.xc2.c) lt vhalf) + (v(xb.xs3.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xb.xs3.xc3.db) lt vhalf) + (v(xb.xs3.xc3.d) gt vhalf) + (v(xb.xs3.xc3.c) lt vhalf) + (v(xb.xs3.xc3.cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs0.xc0_db) lt vhalf) + (v(xa.xs0.xc0_d) gt vhalf) + (v(xa.xs0.xc0_c) lt vhalf) + (v(xa.xs0.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs0.xc1_d) lt vhalf) + (v(xa.xs0.xc1_db) gt vhalf) + (v(xa.xs0.xc1_c) lt vhalf) + (v(xa.xs0.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs0.xc2_db) lt vhalf) + (v(xa.xs0.xc2_d) gt vhalf) + (v(xa.xs0.xc2_c) lt vhalf) + (v(xa.xs0.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs0.xc3_d) lt vhalf) + (v(xa.xs0.xc3_db) gt vhalf) + (v(xa.xs0.xc3_c) lt vhalf) + (v(xa.xs0.xc3_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs1.xc0_db) lt vhalf) + (v(xa.xs1.xc0_d) gt vhalf) + (v(xa.xs1.xc0_c) lt vhalf) + (v(xa.xs1.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs1.xc1_d) lt vhalf) + (v(xa.xs1.xc1_db) gt vhalf) + (v(xa.xs1.xc1_c) lt vhalf) + (v(xa.xs1.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs1.xc2_db) lt vhalf) + (v(xa.xs1.xc2_d) gt vhalf) + (v(xa.xs1.xc2_c) lt vhalf) + (v(xa.xs1.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs1.xc3_d) lt vhalf) + (v(xa.xs1.xc3_db) gt vhalf) + (v(xa.xs1.xc3_c) lt vhalf) + (v(xa.xs1.xc3_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs2.xc0_db) lt vhalf) + (v(xa.xs2.xc0_d) gt vhalf) + (v(xa.xs2.xc0_c) lt vhalf) + (v(xa.xs2.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs2.xc1_d) lt vhalf) + (v(xa.xs2.xc1_db) gt vhalf) + (v(xa.xs2.xc1_c) lt vhalf) + (v(xa.xs2.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs2.xc2_db) lt vhalf) + (v(xa.xs2.xc2_d) gt vhalf) + (v(xa.xs2.xc2_c) lt vhalf) + (v(xa.xs2.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs2.xc3_d) lt vhalf) + (v(xa.xs2.xc3_db) gt vhalf) + (v(xa.xs2.xc3_c) lt vhalf) + (v(xa.xs2.xc3_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs3.xc0_db) lt vhalf) + (v(xa.xs3.xc0_d) gt vhalf) + (v(xa.xs3.xc0_c) lt vhalf) + (v(xa.xs3.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs3.xc1_d) lt vhalf) + (v(xa.xs3.xc1_db) gt vhalf) + (v(xa.xs3.xc1_c) lt vhalf) + (v(xa.xs3.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs3.xc2_db) lt vhalf) + (v(xa.xs3.xc2_d) gt vhalf) + (v(xa.xs3.xc2_c) lt vhalf) + (v(xa.xs3.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xa.xs3.xc3_d) lt vhalf) + (v(xa.xs3.xc3_db) gt vhalf) + (v(xa.xs3.xc3_c) lt vhalf) + (v(xa.xs3.xc3_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs0.xc0_db) lt vhalf) + (v(xb.xs0.xc0_d) gt vhalf) + (v(xb.xs0.xc0_c) lt vhalf) + (v(xb.xs0.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs0.xc1_d) lt vhalf) + (v(xb.xs0.xc1_db) gt vhalf) + (v(xb.xs0.xc1_c) lt vhalf) + (v(xb.xs0.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs0.xc2_db) lt vhalf) + (v(xb.xs0.xc2_d) gt vhalf) + (v(xb.xs0.xc2_c) lt vhalf) + (v(xb.xs0.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs0.xc3_d) lt vhalf) + (v(xb.xs0.xc3_db) gt vhalf) + (v(xb.xs0.xc3_c) lt vhalf) + (v(xb.xs0.xc3_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs1.xc0_db) lt vhalf) + (v(xb.xs1.xc0_d) gt vhalf) + (v(xb.xs1.xc0_c) lt vhalf) + (v(xb.xs1.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs1.xc1_d) lt vhalf) + (v(xb.xs1.xc1_db) gt vhalf) + (v(xb.xs1.xc1_c) lt vhalf) + (v(xb.xs1.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs1.xc2_db) lt vhalf) + (v(xb.xs1.xc2_d) gt vhalf) + (v(xb.xs1.xc2_c) lt vhalf) + (v(xb.xs1.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs1.xc3_d) lt vhalf) + (v(xb.xs1.xc3_db) gt vhalf) + (v(xb.xs1.xc3_c) lt vhalf) + (v(xb.xs1.xc3_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs2.xc0_db) lt vhalf) + (v(xb.xs2.xc0_d) gt vhalf) + (v(xb.xs2.xc0_c) lt vhalf) + (v(xb.xs2.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs2.xc1_d) lt vhalf) + (v(xb.xs2.xc1_db) gt vhalf) + (v(xb.xs2.xc1_c) lt vhalf) + (v(xb.xs2.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs2.xc2_db) lt vhalf) + (v(xb.xs2.xc2_d) gt vhalf) + (v(xb.xs2.xc2_c) lt vhalf) + (v(xb.xs2.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs2.xc3_d) lt vhalf) + (v(xb.xs2.xc3_db) gt vhalf) + (v(xb.xs2.xc3_c) lt vhalf) + (v(xb.xs2.xc3_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs3.xc0_db) lt vhalf) + (v(xb.xs3.xc0_d) gt vhalf) + (v(xb.xs3.xc0_c) lt vhalf) + (v(xb.xs3.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs3.xc1_d) lt vhalf) + (v(xb.xs3.xc1_db) gt vhalf) + (v(xb.xs3.xc1_c) lt vhalf) + (v(xb.xs3.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs3.xc2_db) lt vhalf) + (v(xb.xs3.xc2_d) gt vhalf) + (v(xb.xs3.xc2_c) lt vhalf) + (v(xb.xs3.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xb.xs3.xc3_db) lt vhalf) + (v(xb.xs3.xc3_d) gt vhalf) + (v(xb.xs3.xc3_c) lt vhalf) + (v(xb.xs3.xc3_cb) gt vhalf))
 let stored_errors = bad
 
 * report the worse polarity

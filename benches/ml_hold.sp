@@ -164,22 +164,22 @@ rforce force ml 1e12
 * Each matching bit leaks through one path whose search-line device is off under the
 * full ML voltage and one whose data device is off, whatever it stores. All ones and all
 * zeros gave the same ML at ff_hot. A masked bit would add a second off device in series.
-.ic v(xw.xs0.xc0.d)={vdd} v(xw.xs0.xc0.db)=0 v(xw.xs0.xc0.c)={vdd} v(xw.xs0.xc0.cb)=0
-.ic v(xw.xs0.xc1.d)={vdd} v(xw.xs0.xc1.db)=0 v(xw.xs0.xc1.c)={vdd} v(xw.xs0.xc1.cb)=0
-.ic v(xw.xs0.xc2.d)={vdd} v(xw.xs0.xc2.db)=0 v(xw.xs0.xc2.c)={vdd} v(xw.xs0.xc2.cb)=0
-.ic v(xw.xs0.xc3.d)={vdd} v(xw.xs0.xc3.db)=0 v(xw.xs0.xc3.c)={vdd} v(xw.xs0.xc3.cb)=0
-.ic v(xw.xs1.xc0.d)={vdd} v(xw.xs1.xc0.db)=0 v(xw.xs1.xc0.c)={vdd} v(xw.xs1.xc0.cb)=0
-.ic v(xw.xs1.xc1.d)={vdd} v(xw.xs1.xc1.db)=0 v(xw.xs1.xc1.c)={vdd} v(xw.xs1.xc1.cb)=0
-.ic v(xw.xs1.xc2.d)={vdd} v(xw.xs1.xc2.db)=0 v(xw.xs1.xc2.c)={vdd} v(xw.xs1.xc2.cb)=0
-.ic v(xw.xs1.xc3.d)={vdd} v(xw.xs1.xc3.db)=0 v(xw.xs1.xc3.c)={vdd} v(xw.xs1.xc3.cb)=0
-.ic v(xw.xs2.xc0.d)={vdd} v(xw.xs2.xc0.db)=0 v(xw.xs2.xc0.c)={vdd} v(xw.xs2.xc0.cb)=0
-.ic v(xw.xs2.xc1.d)={vdd} v(xw.xs2.xc1.db)=0 v(xw.xs2.xc1.c)={vdd} v(xw.xs2.xc1.cb)=0
-.ic v(xw.xs2.xc2.d)={vdd} v(xw.xs2.xc2.db)=0 v(xw.xs2.xc2.c)={vdd} v(xw.xs2.xc2.cb)=0
-.ic v(xw.xs2.xc3.d)={vdd} v(xw.xs2.xc3.db)=0 v(xw.xs2.xc3.c)={vdd} v(xw.xs2.xc3.cb)=0
-.ic v(xw.xs3.xc0.d)={vdd} v(xw.xs3.xc0.db)=0 v(xw.xs3.xc0.c)={vdd} v(xw.xs3.xc0.cb)=0
-.ic v(xw.xs3.xc1.d)={vdd} v(xw.xs3.xc1.db)=0 v(xw.xs3.xc1.c)={vdd} v(xw.xs3.xc1.cb)=0
-.ic v(xw.xs3.xc2.d)={vdd} v(xw.xs3.xc2.db)=0 v(xw.xs3.xc2.c)={vdd} v(xw.xs3.xc2.cb)=0
-.ic v(xw.xs3.xc3.d)={vdd} v(xw.xs3.xc3.db)=0 v(xw.xs3.xc3.c)={vdd} v(xw.xs3.xc3.cb)=0
+.ic v(xw.xs0.xc0_d)={vdd} v(xw.xs0.xc0_db)=0 v(xw.xs0.xc0_c)={vdd} v(xw.xs0.xc0_cb)=0
+.ic v(xw.xs0.xc1_d)={vdd} v(xw.xs0.xc1_db)=0 v(xw.xs0.xc1_c)={vdd} v(xw.xs0.xc1_cb)=0
+.ic v(xw.xs0.xc2_d)={vdd} v(xw.xs0.xc2_db)=0 v(xw.xs0.xc2_c)={vdd} v(xw.xs0.xc2_cb)=0
+.ic v(xw.xs0.xc3_d)={vdd} v(xw.xs0.xc3_db)=0 v(xw.xs0.xc3_c)={vdd} v(xw.xs0.xc3_cb)=0
+.ic v(xw.xs1.xc0_d)={vdd} v(xw.xs1.xc0_db)=0 v(xw.xs1.xc0_c)={vdd} v(xw.xs1.xc0_cb)=0
+.ic v(xw.xs1.xc1_d)={vdd} v(xw.xs1.xc1_db)=0 v(xw.xs1.xc1_c)={vdd} v(xw.xs1.xc1_cb)=0
+.ic v(xw.xs1.xc2_d)={vdd} v(xw.xs1.xc2_db)=0 v(xw.xs1.xc2_c)={vdd} v(xw.xs1.xc2_cb)=0
+.ic v(xw.xs1.xc3_d)={vdd} v(xw.xs1.xc3_db)=0 v(xw.xs1.xc3_c)={vdd} v(xw.xs1.xc3_cb)=0
+.ic v(xw.xs2.xc0_d)={vdd} v(xw.xs2.xc0_db)=0 v(xw.xs2.xc0_c)={vdd} v(xw.xs2.xc0_cb)=0
+.ic v(xw.xs2.xc1_d)={vdd} v(xw.xs2.xc1_db)=0 v(xw.xs2.xc1_c)={vdd} v(xw.xs2.xc1_cb)=0
+.ic v(xw.xs2.xc2_d)={vdd} v(xw.xs2.xc2_db)=0 v(xw.xs2.xc2_c)={vdd} v(xw.xs2.xc2_cb)=0
+.ic v(xw.xs2.xc3_d)={vdd} v(xw.xs2.xc3_db)=0 v(xw.xs2.xc3_c)={vdd} v(xw.xs2.xc3_cb)=0
+.ic v(xw.xs3.xc0_d)={vdd} v(xw.xs3.xc0_db)=0 v(xw.xs3.xc0_c)={vdd} v(xw.xs3.xc0_cb)=0
+.ic v(xw.xs3.xc1_d)={vdd} v(xw.xs3.xc1_db)=0 v(xw.xs3.xc1_c)={vdd} v(xw.xs3.xc1_cb)=0
+.ic v(xw.xs3.xc2_d)={vdd} v(xw.xs3.xc2_db)=0 v(xw.xs3.xc2_c)={vdd} v(xw.xs3.xc2_cb)=0
+.ic v(xw.xs3.xc3_d)={vdd} v(xw.xs3.xc3_db)=0 v(xw.xs3.xc3_c)={vdd} v(xw.xs3.xc3_cb)=0
 
 * skip the plain Newton operating point
 * With the stored states held by .ic it never converges and costs CPU-seconds before gmin stepping takes over.
@@ -187,18 +187,18 @@ rforce force ml 1e12
 
 .control
 set num_threads=1
-save v(vdd) v(eval) v(pre_b) v(ml) v(so) v(match) v(xw.xs0.xc0.d) v(xw.xs0.xc0.db) v(xw.xs0.xc0.c)
-+ v(xw.xs0.xc0.cb) v(xw.xs0.xc1.d) v(xw.xs0.xc1.db) v(xw.xs0.xc1.c) v(xw.xs0.xc1.cb) v(xw.xs0.xc2.d)
-+ v(xw.xs0.xc2.db) v(xw.xs0.xc2.c) v(xw.xs0.xc2.cb) v(xw.xs0.xc3.d) v(xw.xs0.xc3.db) v(xw.xs0.xc3.c)
-+ v(xw.xs0.xc3.cb) v(xw.xs1.xc0.d) v(xw.xs1.xc0.db) v(xw.xs1.xc0.c) v(xw.xs1.xc0.cb) v(xw.xs1.xc1.d)
-+ v(xw.xs1.xc1.db) v(xw.xs1.xc1.c) v(xw.xs1.xc1.cb) v(xw.xs1.xc2.d) v(xw.xs1.xc2.db) v(xw.xs1.xc2.c)
-+ v(xw.xs1.xc2.cb) v(xw.xs1.xc3.d) v(xw.xs1.xc3.db) v(xw.xs1.xc3.c) v(xw.xs1.xc3.cb) v(xw.xs2.xc0.d)
-+ v(xw.xs2.xc0.db) v(xw.xs2.xc0.c) v(xw.xs2.xc0.cb) v(xw.xs2.xc1.d) v(xw.xs2.xc1.db) v(xw.xs2.xc1.c)
-+ v(xw.xs2.xc1.cb) v(xw.xs2.xc2.d) v(xw.xs2.xc2.db) v(xw.xs2.xc2.c) v(xw.xs2.xc2.cb) v(xw.xs2.xc3.d)
-+ v(xw.xs2.xc3.db) v(xw.xs2.xc3.c) v(xw.xs2.xc3.cb) v(xw.xs3.xc0.d) v(xw.xs3.xc0.db) v(xw.xs3.xc0.c)
-+ v(xw.xs3.xc0.cb) v(xw.xs3.xc1.d) v(xw.xs3.xc1.db) v(xw.xs3.xc1.c) v(xw.xs3.xc1.cb) v(xw.xs3.xc2.d)
-+ v(xw.xs3.xc2.db) v(xw.xs3.xc2.c) v(xw.xs3.xc2.cb) v(xw.xs3.xc3.d) v(xw.xs3.xc3.db) v(xw.xs3.xc3.c)
-+ v(xw.xs3.xc3.cb)
+save v(vdd) v(eval) v(pre_b) v(ml) v(so) v(match) v(xw.xs0.xc0_d) v(xw.xs0.xc0_db) v(xw.xs0.xc0_c)
++ v(xw.xs0.xc0_cb) v(xw.xs0.xc1_d) v(xw.xs0.xc1_db) v(xw.xs0.xc1_c) v(xw.xs0.xc1_cb) v(xw.xs0.xc2_d)
++ v(xw.xs0.xc2_db) v(xw.xs0.xc2_c) v(xw.xs0.xc2_cb) v(xw.xs0.xc3_d) v(xw.xs0.xc3_db) v(xw.xs0.xc3_c)
++ v(xw.xs0.xc3_cb) v(xw.xs1.xc0_d) v(xw.xs1.xc0_db) v(xw.xs1.xc0_c) v(xw.xs1.xc0_cb) v(xw.xs1.xc1_d)
++ v(xw.xs1.xc1_db) v(xw.xs1.xc1_c) v(xw.xs1.xc1_cb) v(xw.xs1.xc2_d) v(xw.xs1.xc2_db) v(xw.xs1.xc2_c)
++ v(xw.xs1.xc2_cb) v(xw.xs1.xc3_d) v(xw.xs1.xc3_db) v(xw.xs1.xc3_c) v(xw.xs1.xc3_cb) v(xw.xs2.xc0_d)
++ v(xw.xs2.xc0_db) v(xw.xs2.xc0_c) v(xw.xs2.xc0_cb) v(xw.xs2.xc1_d) v(xw.xs2.xc1_db) v(xw.xs2.xc1_c)
++ v(xw.xs2.xc1_cb) v(xw.xs2.xc2_d) v(xw.xs2.xc2_db) v(xw.xs2.xc2_c) v(xw.xs2.xc2_cb) v(xw.xs2.xc3_d)
++ v(xw.xs2.xc3_db) v(xw.xs2.xc3_c) v(xw.xs2.xc3_cb) v(xw.xs3.xc0_d) v(xw.xs3.xc0_db) v(xw.xs3.xc0_c)
++ v(xw.xs3.xc0_cb) v(xw.xs3.xc1_d) v(xw.xs3.xc1_db) v(xw.xs3.xc1_c) v(xw.xs3.xc1_cb) v(xw.xs3.xc2_d)
++ v(xw.xs3.xc2_db) v(xw.xs3.xc2_c) v(xw.xs3.xc2_cb) v(xw.xs3.xc3_d) v(xw.xs3.xc3_db) v(xw.xs3.xc3_c)
++ v(xw.xs3.xc3_cb)
 tran 100p 13n 0 100p
 
 * report the cost of the transient
@@ -217,22 +217,22 @@ let match_errors = match_end lt vhalf
 
 * check the stored states over the whole run
 let bad = 0
-let bad = bad + vecmax((v(xw.xs0.xc0.d) lt vhalf) + (v(xw.xs0.xc0.db) gt vhalf) + (v(xw.xs0.xc0.c) lt vhalf) + (v(xw.xs0.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs0.xc1.d) lt vhalf) + (v(xw.xs0.xc1.db) gt vhalf) + (v(xw.xs0.xc1.c) lt vhalf) + (v(xw.xs0.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs0.xc2.d) lt vhalf) + (v(xw.xs0.xc2.db) gt vhalf) + (v(xw.xs0.xc2.c) lt vhalf) + (v(xw.xs0.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs0.xc3.d) lt vhalf) + (v(xw.xs0.xc3.db) gt vhalf) + (v(xw.xs0.xc3.c) lt vhalf) + (v(xw.xs0.xc3.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs1.xc0.d) lt vhalf) + (v(xw.xs1.xc0.db) gt vhalf) + (v(xw.xs1.xc0.c) lt vhalf) + (v(xw.xs1.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs1.xc1.d) lt vhalf) + (v(xw.xs1.xc1.db) gt vhalf) + (v(xw.xs1.xc1.c) lt vhalf) + (v(xw.xs1.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs1.xc2.d) lt vhalf) + (v(xw.xs1.xc2.db) gt vhalf) + (v(xw.xs1.xc2.c) lt vhalf) + (v(xw.xs1.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs1.xc3.d) lt vhalf) + (v(xw.xs1.xc3.db) gt vhalf) + (v(xw.xs1.xc3.c) lt vhalf) + (v(xw.xs1.xc3.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs2.xc0.d) lt vhalf) + (v(xw.xs2.xc0.db) gt vhalf) + (v(xw.xs2.xc0.c) lt vhalf) + (v(xw.xs2.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs2.xc1.d) lt vhalf) + (v(xw.xs2.xc1.db) gt vhalf) + (v(xw.xs2.xc1.c) lt vhalf) + (v(xw.xs2.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs2.xc2.d) lt vhalf) + (v(xw.xs2.xc2.db) gt vhalf) + (v(xw.xs2.xc2.c) lt vhalf) + (v(xw.xs2.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs2.xc3.d) lt vhalf) + (v(xw.xs2.xc3.db) gt vhalf) + (v(xw.xs2.xc3.c) lt vhalf) + (v(xw.xs2.xc3.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs3.xc0.d) lt vhalf) + (v(xw.xs3.xc0.db) gt vhalf) + (v(xw.xs3.xc0.c) lt vhalf) + (v(xw.xs3.xc0.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs3.xc1.d) lt vhalf) + (v(xw.xs3.xc1.db) gt vhalf) + (v(xw.xs3.xc1.c) lt vhalf) + (v(xw.xs3.xc1.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs3.xc2.d) lt vhalf) + (v(xw.xs3.xc2.db) gt vhalf) + (v(xw.xs3.xc2.c) lt vhalf) + (v(xw.xs3.xc2.cb) gt vhalf))
-let bad = bad + vecmax((v(xw.xs3.xc3.d) lt vhalf) + (v(xw.xs3.xc3.db) gt vhalf) + (v(xw.xs3.xc3.c) lt vhalf) + (v(xw.xs3.xc3.cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs0.xc0_d) lt vhalf) + (v(xw.xs0.xc0_db) gt vhalf) + (v(xw.xs0.xc0_c) lt vhalf) + (v(xw.xs0.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs0.xc1_d) lt vhalf) + (v(xw.xs0.xc1_db) gt vhalf) + (v(xw.xs0.xc1_c) lt vhalf) + (v(xw.xs0.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs0.xc2_d) lt vhalf) + (v(xw.xs0.xc2_db) gt vhalf) + (v(xw.xs0.xc2_c) lt vhalf) + (v(xw.xs0.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs0.xc3_d) lt vhalf) + (v(xw.xs0.xc3_db) gt vhalf) + (v(xw.xs0.xc3_c) lt vhalf) + (v(xw.xs0.xc3_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs1.xc0_d) lt vhalf) + (v(xw.xs1.xc0_db) gt vhalf) + (v(xw.xs1.xc0_c) lt vhalf) + (v(xw.xs1.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs1.xc1_d) lt vhalf) + (v(xw.xs1.xc1_db) gt vhalf) + (v(xw.xs1.xc1_c) lt vhalf) + (v(xw.xs1.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs1.xc2_d) lt vhalf) + (v(xw.xs1.xc2_db) gt vhalf) + (v(xw.xs1.xc2_c) lt vhalf) + (v(xw.xs1.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs1.xc3_d) lt vhalf) + (v(xw.xs1.xc3_db) gt vhalf) + (v(xw.xs1.xc3_c) lt vhalf) + (v(xw.xs1.xc3_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs2.xc0_d) lt vhalf) + (v(xw.xs2.xc0_db) gt vhalf) + (v(xw.xs2.xc0_c) lt vhalf) + (v(xw.xs2.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs2.xc1_d) lt vhalf) + (v(xw.xs2.xc1_db) gt vhalf) + (v(xw.xs2.xc1_c) lt vhalf) + (v(xw.xs2.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs2.xc2_d) lt vhalf) + (v(xw.xs2.xc2_db) gt vhalf) + (v(xw.xs2.xc2_c) lt vhalf) + (v(xw.xs2.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs2.xc3_d) lt vhalf) + (v(xw.xs2.xc3_db) gt vhalf) + (v(xw.xs2.xc3_c) lt vhalf) + (v(xw.xs2.xc3_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs3.xc0_d) lt vhalf) + (v(xw.xs3.xc0_db) gt vhalf) + (v(xw.xs3.xc0_c) lt vhalf) + (v(xw.xs3.xc0_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs3.xc1_d) lt vhalf) + (v(xw.xs3.xc1_db) gt vhalf) + (v(xw.xs3.xc1_c) lt vhalf) + (v(xw.xs3.xc1_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs3.xc2_d) lt vhalf) + (v(xw.xs3.xc2_db) gt vhalf) + (v(xw.xs3.xc2_c) lt vhalf) + (v(xw.xs3.xc2_cb) gt vhalf))
+let bad = bad + vecmax((v(xw.xs3.xc3_d) lt vhalf) + (v(xw.xs3.xc3_db) gt vhalf) + (v(xw.xs3.xc3_c) lt vhalf) + (v(xw.xs3.xc3_cb) gt vhalf))
 let stored_errors = bad
 
 * keep the transient results across the sweeps
