@@ -96,7 +96,7 @@ set wr_vecnames
 wrdata pattern.dat v(vdd) idd match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15
 
 * report the run's cost
-rusage totiter
+rusage time totiter tranpoints accept rejected
 let points = length(time)
 echo "time_points = $&points"
 .endc
