@@ -41,13 +41,13 @@ def initial_conditions(rules):
             char = rule[BITS - 1 - bit]
             cell = f"xarr.xw{word}.xs{bit // 4}.xc{bit % 4}"
             data, care = char == "1", char != "x"
-            lines.append(f".ic v({cell}.d)={level(not data)} v({cell}.db)={level(data)}"
-                         f" v({cell}.c)={level(not care)} v({cell}.cb)={level(care)}")
+            lines.append(f".ic v({cell}_d)={level(not data)} v({cell}_db)={level(data)}"
+                         f" v({cell}_c)={level(not care)} v({cell}_cb)={level(care)}")
     return lines
 
 
 def code_probe(word, node):
-    terms = [f"{1 << bit}*(v(xarr.xw{word}.xs{bit // 4}.xc{bit % 4}.{node}) > vdd/2 ? 1 : 0)"
+    terms = [f"{1 << bit}*(v(xarr.xw{word}.xs{bit // 4}.xc{bit % 4}_{node}) > vdd/2 ? 1 : 0)"
              for bit in range(BITS)]
     lines = [f"b{node}code{word} {node}code{word} 0 v = {terms[0][2:]}"]
     lines += [f"+ + {term}" for term in terms[1:]]

@@ -225,8 +225,8 @@ def test_stimulus_matches_schedule(tmp_path, schedule):
         for b in range(BITS):
             cell = f"xarr.xw{w}.xs{b // 4}.xc{b % 4}"
             written_d, written_c = data >> b & 1, care >> b & 1
-            assert (start[cell + ".d"], start[cell + ".db"]) == (1 - written_d, written_d)
-            assert (start[cell + ".c"], start[cell + ".cb"]) == (1 - written_c, written_c)
+            assert (start[cell + "_d"], start[cell + "_db"]) == (1 - written_d, written_d)
+            assert (start[cell + "_c"], start[cell + "_cb"]) == (1 - written_c, written_c)
 
     # edges fall where the schedule puts them
     joined = text.replace("\n+", " ")
