@@ -58,21 +58,21 @@ unit:
 	python3 -m pytest -q tests
 
 # the main job: the pattern test at typical
-pattern: cells
+pattern: cells layout
 	signoff sim signoff/tcam.toml pattern --corner tt
 
-pattern_fast: cells
+pattern_fast: cells layout
 	signoff sim signoff/tcam.toml pattern_fast --corner tt
 
 # run the short benches at the corner crossings, outside CI
-crossings: cells
+crossings: cells layout
 	python3 benches/crossings.py ml_delay ml_hold drivers
 
 pending:
 	@echo "Unmet and unbuilt items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: cells
+signoff: cells layout
 	signoff run signoff/tcam.toml
 
 test: cells unit pending signoff slice
