@@ -19,12 +19,12 @@ SHOWN = {
     "drivers": ["min_gap_ps", "sl_delay_ps", "write_flip_ps", "write_ok"],
 }
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+): (?P<detail>.*)$")
-QUIET_PREFIXES = ("Not a sign-off",)
+NETLIST_PREFIX = "Not a sign-off."
 
 
 def parse(bench, text):
     """Split the output of one crossings run into runs, rows and other lines."""
-    runs, rows, other = [], [], []
+    runs, rows, other, netlists = [], [], [], []
     for line in text.splitlines():
         line = line.rstrip()
         if not line:
@@ -43,12 +43,13 @@ def parse(bench, text):
         if match:
             rows.append((match.group("row"), match.group("verdict"), match.group("detail")))
             continue
-        if line.startswith(QUIET_PREFIXES):
+        if line.startswith(NETLIST_PREFIX):
+            netlists.append(line[len(NETLIST_PREFIX):].split(";")[0].strip())
             continue
         other.append(line)
     if not runs:
         raise ValueError(f"no run of {bench} in the output")
-    return runs, rows, other
+    return runs, rows, other, netlists
 
 
 def read_log(path):
@@ -67,7 +68,7 @@ def run_folder(out, bench, corner, at):
     return f"{out}/spec/{bench}/{corner}_" + at.replace("=", "_").replace(" ", "_")
 
 
-def section(bench, command, runs, rows, other, status, names=None):
+def section(bench, command, runs, rows, other, status, names=None, netlists=()):
     """Write the markdown section of one bench."""
     if names is None:
         names = []
@@ -76,6 +77,8 @@ def section(bench, command, runs, rows, other, status, names=None):
                 if name not in names:
                     names.append(name)
     lines = [f"## {bench}", "", f"Command: `{command}` (exit status {status}).", ""]
+    for netlist in netlists:
+        lines += [f"{netlist}; every other block is simulated from its extracted layout.", ""]
     lines.append("| Corner | Conditions | " + " | ".join(names) + " |")
     lines.append("|---" * (len(names) + 2) + "|")
     for corner, at, figures in runs:
@@ -109,7 +112,8 @@ def main():
         "Each block's shortest bench runs once at every process corner but typical, with the supply at both",
         f"ends of its range ({SUPPLIES} V) and the temperature at both ends ({TEMPERATURES} C), so that slow and",
         "cold, slow and hot, fast and hot at low supply and fast and cold at high supply are all covered.",
-        "Every run is listed, failures too, and each row line says whether its figures come from the schematic or the extracted layout.",
+        "Every run is listed, failures too. Each bench names the blocks simulated from their schematics, and signoff's",
+        "verdicts say 'on the schematic' whenever any block of a run is a schematic.",
         "The macro uses no kit resistor or capacitor, so the crossing of passives against transistors does not apply.",
         "",
     ]
@@ -122,14 +126,14 @@ def main():
         result = subprocess.run(command.split(), capture_output=True, text=True)
         output = result.stdout + result.stderr
         try:
-            runs, rows, other = parse(bench, output)
+            runs, rows, other, netlists = parse(bench, output)
         except ValueError as error:
             print(output)
             print(f"crossings: {error}", file=sys.stderr)
             return 1
         runs = [(corner, at, read_log(run_folder(out, bench, corner, at) + "/run.log"))
                 for corner, at, _ in runs]
-        lines += section(bench, command, runs, rows, other, result.returncode, SHOWN.get(bench))
+        lines += section(bench, command, runs, rows, other, result.returncode, SHOWN.get(bench), netlists)
         failed |= result.returncode != 0
         print(f"crossings: {bench} gave {len(runs)} runs, exit status {result.returncode}", flush=True)
 

@@ -12,7 +12,7 @@ SAMPLE = (pathlib.Path(__file__).parent / "cases" / "crossings_ml_hold.txt").rea
 
 
 def test_reads_every_run_and_row():
-    runs, rows, other = crossings.parse("ml_hold", SAMPLE)
+    runs, rows, other, netlists = crossings.parse("ml_hold", SAMPLE)
     assert len(runs) == 8
     corner, at, figures = runs[6]
     assert (corner, at) == ("ff_hot", "temp=105.0 vdd=1.08")
@@ -20,11 +20,12 @@ def test_reads_every_run_and_row():
     assert rows[0][0] == "match_margin"
     assert rows[0][1] == "met on the schematic"
     assert other == []
+    assert netlists[0].startswith("Schematic of phase_driver")
 
 
 def test_keeps_a_failed_run_line():
     text = SAMPLE + "ml_hold ss_cold temp=-40.0 vdd=1.08 failed: timestep too small\n"
-    _, _, other = crossings.parse("ml_hold", text)
+    _, _, other, _ = crossings.parse("ml_hold", text)
     assert other == ["ml_hold ss_cold temp=-40.0 vdd=1.08 failed: timestep too small"]
 
 
@@ -48,7 +49,7 @@ def test_rejects_a_garbled_figure():
 
 def test_reads_a_shortened_run_line():
     text = "drivers tt temp=27 vdd=1.2: min_gap_ps=159.7, db_end=2.3e-06 and 5 more\n"
-    runs, _, _ = crossings.parse("drivers", text)
+    runs, _, _, _ = crossings.parse("drivers", text)
     assert runs[0][2] == {"min_gap_ps": "159.7", "db_end": "2.3e-06"}
 
 
