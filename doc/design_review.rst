@@ -33,12 +33,14 @@ The last column names the run or test that shows the fix holds, and says where t
      - A circuit fault aimed at the pattern row reruns five long corners under a 60-minute limit and never finishes.
      - serious
      - Circuit faults aim at the word-level rows (ml_delay, ml_hold, model), the logic fault at the controller bench, the layout fault at LVS.
-     - Not built yet: the planted faults are on the pending list.
+     - ``tests/faults/keeper_min_length.patch`` (keeper drawn 0.13 um long in ``layout/ml_stage.tcl``) is aimed at ``mismatch_delay``, a ten-run row of ml_delay.
+       One run by hand on a patched copy gave 4.99 ns (the end of the evaluate window) at tt and ss_cold, -40 C.
+       The model and logic faults are on the pending list.
    * - R4
      - A slice drawn with a spacing error or swapped stack gates passes a configuration of kind models, which runs no DRC or LVS.
      - serious
      - A second configuration of kind analog lists the drawn slice and stage and carries the layout fault.
-     - Not built yet: the layout and ``signoff/slice.toml`` are on the pending list.
+     - ``signoff run signoff/slice.toml`` in CI: zero DRC errors and an LVS match for both blocks, and ``tests/faults/crossed_compare_gates.patch`` fails LVS of tcam_slice4.
    * - R5
      - A highest-index-first controller passes every transistor row if the checker keeps encoding MATCH itself.
      - moderate
@@ -84,3 +86,78 @@ The last column names the run or test that shows the fix holds, and says where t
      - The controller gets a READY output, high in the clock whose closing edge samples requests and data.
        A write wins over a simultaneous search, which must be held until it is accepted.
      - Not built yet: controller bench case.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as built, its CI was run on a clean clone, and a fresh pass read the plan of the next stages.
+The cases below were fixed as their rows say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - CI cost about 370 CPU-minutes, so a 2-core machine cannot finish it in 120 minutes.
+       Every short bench was held to 5 ps or 2 ps steps by its TSTEP.
+     - serious
+     - ml_delay, ml_hold and drivers take TSTEP and TMAX from a measured comparison (README, Simulation cost).
+       No cheaper setting of the pattern benches kept every figure within 2 %, so they keep their steps, and the CI budget is not met yet.
+     - The comparison tables and the CI run's CPU and wall time in the README.
+   * - C2
+     - ml_hold took the trip from a separate probe inverter, which draws its own mismatch sample.
+     - serious
+     - The trip is swept on the word's own sense inverter in the same run, with ML forced through a resistor that ``alter`` takes from 1 Tohm to 1 mohm.
+       One run without mismatch gave both trips within 0.002 mV at tt, ss_cold and ff_hot before the probe was removed.
+     - ``match_margin``, ``match_margin_mc``, ``match_margin_mean`` and ``match_margin_sigma``.
+   * - C3
+     - ml_delay printed match and stored-state errors that no row read, and a line that never tripped voided the run.
+     - moderate
+     - Rows ``mismatch_results`` and ``mismatch_stored_states`` (max 0).
+       When SO does not rise within the evaluate window, the bench prints the window as the delay and counts the search as wrong.
+     - The planted short keeper (R3).
+   * - C4
+     - A slip patched into an xschem leaf of a drawn block changes nothing that is simulated, and a half-width compare device passes 3.0 ns.
+     - serious
+     - The circuit fault is planted in the Magic script of the stage and rebuilt with ``make layout``, and it was checked to cross the limit.
+     - ``signoff run signoff/tcam.toml`` faults check.
+   * - C5
+     - MATCH of a mismatching word is high early in evaluate, so a reader outside the LAT-low window sees a false hit.
+     - minor
+     - The controller registers MATCH only while LAT is low.
+     - Not built yet: the controller is on the pending list.
+   * - C6
+     - The pattern file accepts only one fixed sequence.
+     - moderate
+     - Any sequence of write, search and idle lines.
+     - Not built yet: it comes with the co-simulated pattern test.
+   * - C7
+     - A model that takes C_ML from the extracted capacitors sees only the wiring.
+     - serious
+     - C_ML measured by simulation on the extracted word.
+     - Not built yet: the model is on the pending list.
+
+Corners and mismatch
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Run that covers it
+   * - Crossings of supply and temperature at ss, ff, sf and fs for ml_delay, ml_hold and drivers
+     - ``make crossings`` (``doc/crossings.md``): every row met at all 48 runs, so no block needed a mend.
+       The worst were 1.78 ns delay (ss, -40 C, 1.08 V), 434 mV margin (sf, 105 C, 1.08 V) and a 109 ps phase gap (ff, -40 C, 1.32 V).
+   * - Match margin of a fully matching word under mismatch, ff_hot
+     - ``match_margin_mc`` (every one of 20 samples at least 150 mV), ``match_margin_mean`` (at least 300 mV) and ``match_margin_sigma`` (at most 50 mV, so that 300 mV is 6 sigma).
+   * - Column write of a cell stored opposite under mismatch, sf_cold
+     - ``column_write_mc``, 20 samples of ``benches/column_write.sp``.
+   * - Single-bit-mismatch delay under mismatch, ss_cold
+     - ``mismatch_delay_mc``, 40 samples.
+

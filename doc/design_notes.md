@@ -41,3 +41,22 @@ The plain taps are `nsd` with `nsc` contacts in the NWell and `psd` with `psc` c
 A Magic script that loads its top cell by name reads the .mag file of the last run if there is one and draws on top of it.
 A fault that moved the keeper left the old keeper in place, and the stage extracted a wrong device.
 Each layout script now deletes its own top-level .mag files before it loads them.
+
+## Stored nodes unreachable through the word level
+
+With the drawn slice in `signoff/tcam.toml`, ml_delay and ml_hold stopped with an `.ic` syntax error.
+The extracted slice is flat and names the stored nodes of its cells `xc0_d`, `xc0_db` and so on, and signoff rewrites a schematic path such as `v(xs0.xc0.d)` to that name only for a block that the deck itself instantiates, not for one inside the included `tcam_word`.
+The word-level decks and the pattern stimulus now name the extracted nodes directly (`v(xa.xs0.xc0_d)`), which the labels in the slice's top cell keep stable.
+`benches/slice_word.sp` instantiates the slices itself for the same reason.
+
+## Match line on the extracted slice
+
+The extracted match line runs beside EVAL on Metal3, so EVAL's edges couple onto it.
+A matching line ends its 5 ns evaluate about 30 mV above the supply, and a discharged line dips about 100 mV below ground when EVAL falls.
+The single-bit-mismatch delay grew from 0.76 to 0.95 ns at tt and from 1.42 to 1.78 ns at ss_cold, against the 3.0 ns limit, with the wiring and this coupling.
+
+## Idle current of the pattern test still settling
+
+Runs with a cheaper step setting of the pattern bench kept every figure within 2 % except the leakage, which moved by 2.5 to 4.4 %.
+The 5 ns leakage window, 15 ns into the idle operations, holds a settling tail rather than steady leakage: in a short pattern run at tt with 220 ns of idle, the same current fell from 1.2 nA a bit at the window's place to 0.28 nA a bit at the end, and was still falling.
+The tail depends on how finely the idle edge is resolved, so no cheaper setting can hold the figure within 2 %, and the pattern benches keep their 50 ps steps until the leakage is measured on a settled idle state.
