@@ -20,39 +20,53 @@ It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
 
 ## Results
 
-Every figure below is from the schematic (xschem cells and hand-written levels with estimated wire loads), simulated in ngspice 45 by `signoff sim signoff/tcam.toml BENCH --corner CORNER` on the committed sources, before the wire loads of the slice and stage left the hand-written levels; no figure in this table is extracted yet.
-The drawn slice and stage are judged by `signoff/slice.toml` (see Layout).
-CI runs every row at every corner with `signoff run signoff/tcam.toml`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of this commit (`signoff run signoff/tcam.toml` and `signoff run signoff/slice.toml`, ngspice 45).
+The Netlist column says how the match line was simulated: "extracted" means the drawn slice and stage from their Magic layouts with the other blocks from their xschem schematics and the estimated wire loads of the levels above.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| Pattern test at typical (pattern_typical) | 0 errors | 0 errors, 0 state errors | pattern, tt |
-| Pattern test at every corner (pattern_corners) | 0 errors | 0 errors and 0 state errors at tt, ss_cold, ff_hot, sf_cold and fs_hot | pattern, each corner |
-| Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns, worst corner, extracted | 1.42 ns at ss_cold and -40 C, 1.28 ns at ss_cold and 105 C, 0.77 ns at tt (schematic) | ml_delay, tt and ss_cold at -40 C and 105 C |
-| Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot, extracted | 491 mV (schematic) | ml_hold, ff_hot |
-| Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 1.53 ns at ss_cold (40 samples from 1.37 to 1.53 ns) | ml_delay, ss_cold, 40 samples |
-| Search energy (search_energy) | at most 7 pJ at tt | 3.73 pJ | pattern, tt |
-| Model delay against the extracted match line (model_agreement) | within 15 % | not built yet | |
-| Controller bench, reset test and flow rows | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | |
-| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 20.7 nA at ff_hot, missed; 1.9 nA at tt | pattern, ff_hot and tt |
-| Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | pattern_fast, tt |
+| Row | Limit | Result | Netlist | Run |
+|---|---|---|---|---|
+| Pattern test at typical (pattern_typical) | 0 errors | 0 errors, 0 state errors | extracted | pattern, tt |
+| Pattern test at every corner (pattern_corners) | 0 errors | 0 errors and 0 state errors at tt, ss_cold, ff_hot, sf_cold and fs_hot | extracted | pattern, each corner |
+| Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns | 1.78 ns at ss_cold and -40 C (worst), 0.97 ns at tt | extracted | ml_delay, each corner at -40 C and 105 C |
+| Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 524 mV | extracted | ml_hold, ff_hot |
+| Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 1.90 ns (samples from 1.67 to 1.90 ns) | extracted | ml_delay, ss_cold, 40 samples |
+| Search energy (search_energy) | at most 7 pJ at tt | 4.09 pJ | extracted | pattern, tt |
+| Model delay against the extracted match line (model_agreement) | within 15 % | not built yet | | |
+| Controller bench, reset test and flow rows | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | | |
+| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 20.5 nA, missed | extracted | pattern, ff_hot |
+| Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | extracted | pattern_fast, tt |
 
-The project adds rows of its own to the same configuration.
+The project adds rows of its own.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| Stored states after both write groups (stored_states) | 0 words wrong | 0 at every corner | pattern, each corner |
-| First SL edge after EVAL falls at the far word (key_after_eval) | at least 100 ps | 1976 ps at ss_cold, smallest of the five corners | pattern, each corner |
-| Smallest phase gap at the far ends (phase_gaps) | at least 100 ps | 159 ps at tt | drivers, tt |
-| Column write of a cell stored opposite (column_write) | written | written at tt | drivers, tt |
-| KEY to SL and SLB at the far row (key_to_far_row) | at most 1000 ps | 152 ps at tt | drivers, tt |
+| Row | Limit | Result | Netlist | Run |
+|---|---|---|---|---|
+| Stored states after both write groups (stored_states) | 0 words wrong | 0 at every corner | extracted | pattern, each corner |
+| First SL edge after EVAL falls at the far word (key_after_eval) | at least 100 ps | 1984 ps at ss_cold, the smallest | extracted | pattern, each corner |
+| Smallest phase gap at the far ends (phase_gaps) | at least 100 ps | 144 ps at ff_hot | schematic | drivers, each corner |
+| Column write of a cell stored opposite (column_write) | written | written at every corner | schematic | drivers, each corner |
+| KEY to SL and SLB at the far row (key_to_far_row) | at most 1000 ps | 229 ps at ss_cold | schematic | drivers, each corner |
+| Both searches of ml_delay latch the right MATCH (mismatch_results) | 0 | 0 at every corner and temperature | extracted | ml_delay |
+| Stored states through both searches of ml_delay (mismatch_stored_states) | 0 | 0 at every corner and temperature | extracted | ml_delay |
+| Match margin, every one of 20 mismatch samples (match_margin_mc) | at least 150 mV at ff_hot | 514 mV, the smallest | extracted | ml_hold, ff_hot, 20 samples |
+| Mean match margin (match_margin_mean) | at least 300 mV at ff_hot | 525 mV | extracted | ml_hold, ff_hot, 20 samples |
+| Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 7.1 mV | extracted | ml_hold, ff_hot, 20 samples |
+| Column write under mismatch (column_write_mc) | written in every sample | written in all 20 | schematic | column_write, sf_cold, 20 samples |
+| Word of four drawn slices on the drawn stage, bit 15 mismatching (word_delay, `signoff/slice.toml`) | at most 3.0 ns | 1.78 ns at ss_cold, 0.96 ns at tt | extracted | slice_word, each corner |
 
-One tt pattern run took 39 minutes on one core of an 8-core machine (six such runs in parallel), with 12,864 time points and 43,142 Newton iterations for 514 ns at a 50 ps TMAX.
-The slowest corner took 40 minutes, so the pattern bench has an 80-minute limit and pattern_fast (31 minutes) a 62-minute one.
+The mean and sigma rows hold the margin at 6 sigma or more, which a false-miss probability of 1e-9 a search needs.
+The crossings of supply and temperature at every outer corner are in `doc/crossings.md`, where every row is met.
+
+| Drawn block | Area (signoff's area_um2) | Wiring capacitance |
+|---|---|---|
+| tcam_slice4 (four ternary cells) | 175.15 um2, 43.8 um2 a cell against the 25 um2 budget | 52.5 fF |
+| ml_stage | 86.56 um2 | 13.8 fF |
+
+`signoff/slice.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match for both blocks, word_delay met and its layout fault caught.
+`signoff/tcam.toml` ends SIGNOFF OPEN, because the six rows of the model, the controller and its flow are not built (`signoff/pending`).
 
 ## Setting up and running
 
-You need the tools of a `chip` machine (ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`) and the project's sign-off command `signoff`.
+You need the tools of a `chip` machine (ngspice 45, xschem, Magic, Netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`) and the project's sign-off command `signoff`.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the pattern test at typical (the main job):
@@ -145,11 +159,11 @@ A word whose SO never rises reports the 5 ns evaluate window as its delay.
 | tcam_slice4 area | 175.1 um2 (43.8 um2 a ternary cell) |
 | ml_stage area | 86.6 um2 |
 | Wiring capacitance, tcam_slice4 and ml_stage | 52.5 fF and 13.8 fF |
-| word_delay (at most 3.0 ns) | 0.96 ns at tt, 1.78 ns at ss_cold, 0.69 ns at ff_hot, 1.37 ns at sf_cold, 0.82 ns at fs_hot |
+| word_delay (at most 3.0 ns) | 0.96 ns at tt, 1.78 ns at ss_cold, 0.69 ns at ff_hot, 1.37 ns at sf_cold, 0.82 ns at fs_hot (CI run) |
 
 Two faults are planted for the fault check.
 `tests/faults/crossed_compare_gates.patch` takes the data cell's drops from the crossed Metal1 tracks and is caught by LVS.
-`tests/faults/keeper_min_length.patch` draws the keeper 0.13 um long, which holds the match line at ss_cold and sf_cold, and is caught by word_delay.
+`tests/faults/keeper_min_length.patch` draws the keeper 0.13 um long, which holds the match line, and is caught by mismatch_delay in `signoff/tcam.toml` (4.99 ns, the end of the evaluate window, at tt and ss_cold at -40 C in a run by hand on a patched copy).
 
 ### Departures from the published cell
 
@@ -167,8 +181,8 @@ The macro departs from it as follows.
 ## Verification
 
 Every figure comes from ngspice on the IHP SG13G2 models at the corners below, through `signoff`, which supplies the models, the corner and the leaf-cell netlists.
-The leaf cells are simulated from their xschem schematics, with junction areas from the device models and the estimated wire loads of the hand-written levels.
-The rows of `signoff/tcam.toml` still run on the schematic, because the drawn blocks are not yet wired into that configuration (see `signoff/pending`).
+The drawn slice and stage are simulated from their extracted layouts (Magic, capacitance only), in every bench of both configurations.
+The other blocks are simulated from their xschem schematics, with junction areas from the device models and the estimated wire loads of the hand-written levels above the drawn blocks.
 
 | Corner | Process | Supply | Temperature |
 |---|---|---|---|
@@ -182,9 +196,15 @@ The rows of `signoff/tcam.toml` still run on the schematic, because the drawn bl
 |---|---|---|
 | pattern | The whole macro (about 5,600 transistors). It writes the 16 words of `tests/cases/pattern.txt`, runs 16 searches, rewrites word 15, runs 16 more searches at 100 MHz and idles for 20 ns. | errors, state_errors, energy_pj, leakage_na_per_bit, eval_sl_gap_ps, lat_pre_gap_ps |
 | pattern_fast | The same at 200 MHz | the same |
-| ml_delay | Two words with their real search-line and phase drivers and 14 rows of gate loads, bit 15 (the farthest) mismatching in each polarity | delay_ns, the worse polarity |
-| ml_hold | One word, all 16 bits compared and matching, 5 ns evaluate, and a DC sweep of the sense inverter for its trip | margin_mv |
+| ml_delay | Two words with their real search-line and phase drivers and 14 rows of gate loads, bit 15 (the farthest) mismatching in each polarity | delay_ns, the worse polarity, match_errors, stored_errors |
+| ml_hold | One word, all 16 bits compared and matching, 5 ns evaluate, then a DC sweep of the word's own sense inverter for its trip | margin_mv |
 | drivers | The phase driver on its array loads, one column of the write path and one search-line driver | phase gaps, write_ok, sl_delay_ps |
+| column_write | One column of the write path with the other 15 rows' loads and one cell stored opposite | write_ok, write_ps |
+| slice_word (`signoff/slice.toml`) | Four extracted slices on the extracted stage, driven through 500 ohm, bit 15 mismatching | delay_ns |
+
+When SO of ml_delay or slice_word does not rise within the evaluate window, the bench prints the window as the delay and counts the search as wrong, so a line that never trips fails its row instead of voiding the run.
+ml_hold forces ML through a resistor that `alter` takes from 1 Tohm during the transient to 1 mohm for the DC sweep, so the trip comes from the very devices (and mismatch sample) that sensed the line.
+`make crossings` runs ml_delay, ml_hold and drivers at the four outer corners with the supply and temperature at both ends of their ranges and writes `doc/crossings.md`.
 
 The pattern bench drives the macro's inputs from PWL sources through 500 ohm with 100 ps edges, in the order of the operation table above, and loads each MATCH output with one kit inverter.
 Its stimulus (`benches/pattern_stim_100mhz.spice` and `pattern_stim_200mhz.spice`) is generated from the pattern file by `make stimulus` and committed.
@@ -197,3 +217,56 @@ It also counts the words whose stored data or mask differ from the pattern after
 Its unit tests are in `tests/test_pattern.py`.
 
 The full operating point of the macro does not converge, so the pattern decks start the transient with `uic` from the `.ic` states, with SEARCH high, and the first operation starts at 4 ns.
+
+## Simulation cost
+
+A bench's cost is its Newton iterations, each of which evaluates every PSP device of the circuit.
+TSTEP and TMAX of every bench were chosen by running it at the old and the new setting at tt and ss_cold, one ngspice thread a run, on the schematic before the slice and stage were drawn.
+CPU seconds are ngspice's own analysis time and moved by up to 40 % with the load of the machine, so the iteration counts are the steadier figure.
+
+| Bench, corner | Setting | Figures | CPU s | Points | Iterations |
+|---|---|---|---|---|---|
+| ml_delay, tt, -40 C | `tran 5p 21n` | delay 0.75606 ns, recharge 0.40399 ns, 0 errors | 110.8 | 4,244 | 9,889 |
+| | `tran 100p 21n 0 100p` | delay 0.75578 ns, recharge 0.40782 ns, 0 errors | 16.9 | 394 | 1,577 |
+| ml_delay, tt, 105 C | old | delay 0.76633 ns, recharge 0.46117 ns | 107.7 | 4,244 | 9,845 |
+| | new | delay 0.76791 ns, recharge 0.46367 ns | 20.6 | 386 | 1,530 |
+| ml_delay, ss_cold, -40 C | old | delay 1.41815 ns, recharge 0.58619 ns | 139.4 | 4,244 | 10,200 |
+| | new | delay 1.41456 ns, recharge 0.58659 ns | 17.6 | 375 | 1,580 |
+| ml_delay, ss_cold, 105 C | old | delay 1.27708 ns, recharge 0.65771 ns | 108.9 | 4,244 | 10,243 |
+| | new | delay 1.27976 ns, recharge 0.65083 ns | 31.3 | 363 | 1,503 |
+| ml_hold, tt | `tran 5p 13n`, probe sweep of 1,001 points | margin 498.954 mV, trip 0.701473 V | about 75 | 2,626 | 5,796 |
+| | `tran 100p 13n 0 100p`, own sweep of 10 mV then 0.5 mV steps | margin 499.028 mV, trip 0.701472 V | 13.9 | 227 | 820 |
+| ml_hold, ss_cold | old | margin 491.151 mV, trip 0.589422 V | about 75 | 2,626 | 5,929 |
+| | new | margin 491.139 mV, trip 0.589421 V | 14.7 | 217 | 812 |
+| drivers, tt | `tran 2p 26n` | smallest gap 159.443 ps, SL 151.516 ps, write flip 105.738 ps | 142.1 | 13,050 | 28,979 |
+| | `tran 20p 26n 0 50p` | smallest gap 159.723 ps, SL 151.515 ps, write flip 104.936 ps | 18.9 | 980 | 3,714 |
+| drivers, ss_cold | old | smallest gap 194.750 ps, SL 230.185 ps, write flip 178.167 ps | 241.0 | 13,050 | 29,805 |
+| | new | smallest gap 194.594 ps, SL 229.459 ps, write flip 179.439 ps | 19.1 | 952 | 3,743 |
+
+Every printed figure stayed within 2 % or 3 ps and every error count stayed the same, except ML's residue at the end of evaluate (ml_low_v, a few millivolts next to 0 V) and MATCH samples at ground (microvolts).
+column_write runs `tran 20p` with a 20 ps TMAX in 3 to 6 CPU seconds, and gave 145.41 ps at sf_cold against 147.0 ps with 2 ps steps.
+slice_word runs `tran 20p 8n 0 20p` and gave 0.9634 ns at tt against 0.9656 ns at 2 ps steps.
+
+The pattern benches keep `tran 50p 514n 0 50p` (and 50 ps at 200 MHz), because no cheaper setting kept every figure within 2 %.
+Every setting below kept errors and state errors at 0, energy within 1.4 % and both gaps within 2 %, and every one moved the idle leakage by more (see the design notes).
+
+| Bench, corner | Setting | Energy pJ | Leakage nA a bit | EVAL to SL ps | LAT to PRE_B ps | CPU s | Points | Iterations |
+|---|---|---|---|---|---|---|---|---|
+| pattern, tt | `tran 50p 514n 0 50p`, gear | 3.7289 | 1.9118 | 2124.9 | 365.92 | about 2,874 | 12,864 | 43,142 |
+| | `tran 100p 514n 0 1n`, trap during operations, gear with trtol 1 in the idle | 3.7644 | 1.8291 (-4.3 %) | 2130.9 | 361.46 | 1,851 | 4,340 | 22,568 |
+| | the same with trtol 14 during operations | 3.7790 | 1.8268 (-4.4 %) | 2097.1 | 361.80 | 1,607 | 3,370 | 18,572 |
+| | the same with trtol 0.1 in the idle | 3.7790 | 1.8647 (-2.5 %) | 2097.1 | 361.07 | 1,397 | 3,483 | 19,052 |
+| pattern, ss_cold | `tran 50p 514n 0 50p`, gear | 2.9051 | 1.4211 | 1976.4 | 464.88 | about 2,869 | 12,296 | 42,837 |
+| | last setting above | 2.9259 | 1.3654 (-3.9 %) | 1949.3 | 460.26 | 1,419 | 3,305 | 20,030 |
+| pattern_fast, tt | 50 ps steps, gear | 3.7052 | 1.9222 | 875.57 | 366.6 | about 2,648 | 7,959 | 32,800 |
+| | last setting above | 3.7508 | 1.8748 (-2.5 %) | 856.9 | 361.05 | 1,232 | 3,125 | 17,411 |
+
+Below about 17,000 iterations a pattern run needs 4.5 to 5.5 Newton iterations a point, so larger steps stop paying, and a pattern corner costs at least about 18 CPU-minutes with this circuit in ngspice 45.
+
+### CI run
+
+The CI run of this commit took 51 minutes 53 seconds of wall time on an 8-core machine and 314 CPU-minutes (18,864 s of user time, from `/usr/bin/time -v bash .ci/run`).
+The five pattern corners took 2,874 to 2,995 CPU-seconds each and pattern_fast 2,185, so the pattern benches alone take about 285 of those CPU-minutes.
+The project's budget is under 100 CPU-minutes for all of CI's simulations, so that a 2-core machine finishes within CI's 120 minutes; this run misses it, and a 2-core machine would need about 160 minutes.
+The pattern benches have limits of 100 and 75 minutes (`minutes` in `signoff/tcam.toml`), twice the slowest pattern corner (50 minutes) and pattern_fast (36 minutes) of that run.
+
