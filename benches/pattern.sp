@@ -4,6 +4,9 @@
 .include benches/pattern_macro.spice
 
 * start from the .ic states with SEARCH high; the full operating point does not converge
-.tran 50p 514n 0 50p uic
+.tran 100p 894n 0 1n uic
+
+* truncation-error tolerance of the operations: kept every figure within 2 % of 50 ps steps at tt and ss_cold
+.csparam ops_trtol=10
 
 .end

@@ -4,6 +4,9 @@
 .include benches/pattern_macro.spice
 
 * start from the .ic states with SEARCH high; the full operating point does not converge
-.tran 50p 269n 0 50p uic
+.tran 100p 649n 0 1n uic
+
+* truncation-error tolerance of the operations: trtol 10 moved the EVAL-to-SL gap by 3.1 % at ss_cold; 7 kept every figure within 2 %
+.csparam ops_trtol=7
 
 .end

@@ -52,7 +52,15 @@ save v(dcode11) v(dcode12) v(dcode13) v(dcode14) v(dcode15) v(ccode0) v(ccode1) 
 save v(ccode3) v(ccode4) v(ccode5) v(ccode6) v(ccode7) v(ccode8) v(ccode9) v(ccode10)
 save v(ccode11) v(ccode12) v(ccode13) v(ccode14) v(ccode15)
 
+* The operations run trapezoidal with the deck's ops_trtol; the idle after the last one runs
+* gear with trtol 0.1, where only the slow leakage tail moves and the TMAX of 1 ns sets the
+* steps. Both settings come from a comparison with 50 ps steps (README, Simulation cost).
+option method=trap trtol=$&ops_trtol
+stop when time > $&tidle
 run
+option method=gear trtol=0.1
+delete all
+resume
 
 * name the checker's columns
 let idd = -i(vdd)

@@ -8,7 +8,11 @@ WORDS = 16
 BITS = 16
 LEAD_NS = 4.0
 EDGE_NS = 0.1
-IDLE_NS = 20.0
+# The idle after the last operation is long because the supply current falls as about 1/t
+# while the stack nodes that evaluate discharged charge again through off devices: at tt it is
+# 1.9 nA a bit 20 ns into the idle and 0.21 nA 400 ns in, where two step settings agree to
+# 0.5 % (README, Simulation cost).
+IDLE_NS = 400.0
 LEAKAGE_NS = 5.0
 LAUNCH = 0.25
 REQUEST = 0.5
@@ -91,7 +95,8 @@ class Schedule:
         self.pattern_ops = len(operations)
         idle = math.ceil(IDLE_NS / self.period - 1e-9)
         self.ops = list(operations) + [Operation("idle")] * idle
-        self.stop_ns = self.start(self.pattern_ops) + IDLE_NS
+        self.idle_ns = self.start(self.pattern_ops)
+        self.stop_ns = self.idle_ns + IDLE_NS
 
         # replay the writes
         rules = ["x" * BITS] * WORDS

@@ -106,8 +106,8 @@ The cases below were fixed as their rows say.
      - CI cost about 370 CPU-minutes, so a 2-core machine cannot finish it in 120 minutes.
        Every short bench was held to 5 ps or 2 ps steps by its TSTEP.
      - serious
-     - ml_delay, ml_hold and drivers take TSTEP and TMAX from a measured comparison (README, Simulation cost).
-       No cheaper setting of the pattern benches kept every figure within 2 %, so they keep their steps, and the CI budget is not met yet.
+     - Every bench takes TSTEP and TMAX from a measured comparison at tt and ss_cold (README, Simulation cost), and ml_delay holds one word.
+       The pattern benches run ``tran 100p T 0 1n``, trapezoidal through the operations (trtol 10 at 100 MHz, 7 at 200 MHz) and gear in a 400 ns idle whose last 5 ns give the leakage, at about a third of their old cost.
      - The comparison tables and the CI run's CPU and wall time in the README.
    * - C2
      - ml_hold took the trip from a separate probe inverter, which draws its own mismatch sample.

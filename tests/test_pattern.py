@@ -113,11 +113,12 @@ def test_pattern_file_has_the_required_cases():
     assert any(misses(rule, key) == 1 for key, rules in searches for rule in rules)
 
 
-@pytest.mark.parametrize("period, idle, stop", [(10, 2, 514), (5, 4, 269)])
+@pytest.mark.parametrize("period, idle, stop", [(10, 40, 894), (5, 80, 649)])
 def test_schedule_times(period, idle, stop):
     timing = Schedule(parse_pattern(PATTERN), period)
     levels = timing.levels()
     assert len(timing.ops) == 49 + idle and timing.stop_ns == stop
+    assert timing.idle_ns == 4 + 49 * period
     assert levels["search"][:2] == [(0.0, 1), (4.0, 0)]
     assert levels["write"][1:3] == [(4 + period / 2, 1), (4 + period, 0)]
     assert levels["sel0"][1] == (4 + period / 4, 1) and levels["key15"][1] == (4 + 16.25 * period, 1)

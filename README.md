@@ -194,9 +194,9 @@ The other blocks are simulated from their xschem schematics, with junction areas
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| pattern | The whole macro (about 5,600 transistors). It writes the 16 words of `tests/cases/pattern.txt`, runs 16 searches, rewrites word 15, runs 16 more searches at 100 MHz and idles for 20 ns. | errors, state_errors, energy_pj, leakage_na_per_bit, eval_sl_gap_ps, lat_pre_gap_ps |
+| pattern | The whole macro (about 5,600 transistors). It writes the 16 words of `tests/cases/pattern.txt`, runs 16 searches, rewrites word 15, runs 16 more searches at 100 MHz and idles for 400 ns. | errors, state_errors, energy_pj, leakage_na_per_bit, eval_sl_gap_ps, lat_pre_gap_ps |
 | pattern_fast | The same at 200 MHz | the same |
-| ml_delay | Two words with their real search-line and phase drivers and 14 rows of gate loads, bit 15 (the farthest) mismatching in each polarity | delay_ns, the worse polarity, match_errors, stored_errors |
+| ml_delay | One word with its real search-line and phase drivers and the other 15 rows as gate loads, bit 15 (the farthest) mismatching; two transients in one run, one for each polarity of the stored bit | delay_ns, the worse polarity, match_errors, stored_errors |
 | ml_hold | One word, all 16 bits compared and matching, 5 ns evaluate, then a DC sweep of the word's own sense inverter for its trip | margin_mv |
 | drivers | The phase driver on its array loads, one column of the write path and one search-line driver | phase gaps, write_ok, sl_delay_ps |
 | column_write | One column of the write path with the other 15 rows' loads and one cell stored opposite | write_ok, write_ps |
@@ -213,7 +213,7 @@ The first 16 searches run with word 15 holding all wildcards, and the last 16 af
 
 `benches/pattern_check.py` reads the waveforms that the deck writes.
 It counts as an error every search whose 16 MATCH bits, lowest-index address or hit flag differ from the ternary match rule applied to the pattern file, and every search whose MATCH sample lies between 20 % and 80 % of the supply.
-It also counts the words whose stored data or mask differ from the pattern after each write group (state_errors), and reports the search energy, the idle leakage and the two phase gaps at the far word.
+It also counts the words whose stored data or mask differ from the pattern after each write group (state_errors), and reports the search energy, the idle leakage (the supply current over the last 5 ns of the 400 ns idle, over 256 bits) and the two phase gaps at the far word.
 Its unit tests are in `tests/test_pattern.py`.
 
 The full operating point of the macro does not converge, so the pattern decks start the transient with `uic` from the `.ic` states, with SEARCH high, and the first operation starts at 4 ns.
@@ -221,8 +221,11 @@ The full operating point of the macro does not converge, so the pattern decks st
 ## Simulation cost
 
 A bench's cost is its Newton iterations, each of which evaluates every PSP device of the circuit.
-TSTEP and TMAX of every bench were chosen by running it at the old and the new setting at tt and ss_cold, one ngspice thread a run, on the schematic before the slice and stage were drawn.
+TSTEP and TMAX of every bench were chosen by running it at the old and the new setting at tt and ss_cold, one ngspice thread a run.
+A setting was taken only where errors and state errors stayed the same and every printed figure stayed within 2 % or 3 ps, whichever is larger.
 CPU seconds are ngspice's own analysis time and moved by up to 40 % with the load of the machine, so the iteration counts are the steadier figure.
+
+The short benches were compared on the schematic, before the slice and stage were drawn:
 
 | Bench, corner | Setting | Figures | CPU s | Points | Iterations |
 |---|---|---|---|---|---|
@@ -247,21 +250,49 @@ Every printed figure stayed within 2 % or 3 ps and every error count stayed the 
 column_write runs `tran 20p` with a 20 ps TMAX in 3 to 6 CPU seconds, and gave 145.41 ps at sf_cold against 147.0 ps with 2 ps steps.
 slice_word runs `tran 20p 8n 0 20p` and gave 0.9634 ns at tt against 0.9656 ns at 2 ps steps.
 
-The pattern benches keep `tran 50p 514n 0 50p` (and 50 ps at 200 MHz), because no cheaper setting kept every figure within 2 %.
-Every setting below kept errors and state errors at 0, energy within 1.4 % and both gaps within 2 %, and every one moved the idle leakage by more (see the design notes).
+ml_delay then went from two words to one, as the other short benches, with the drawn slice and stage extracted.
+Its two transients each run a matching search and then the measured one, so that the measured search follows a search as in use (design notes).
+A TMAX of 200 ps moved the delay by 8 ps and split the two polarities by 15 ps, so it keeps 100 ps.
+
+| ml_delay, extracted | Two words, `tran 100p 21n 0 100p`: delay, recharge, CPU s, points, iterations | One word, two transients of `tran 100p 24n 0 100p`: the same, both transients together |
+|---|---|---|
+| tt, -40 C | 0.95063 ns, 0.44206 ns, 14.4, 394, 1,582 | 0.95045 ns, 0.44151 ns, 17.7, 921, 3,632 |
+| tt, 105 C | 0.96592 ns, 0.49684 ns, 13.9, 388, 1,577 | 0.96737 ns, 0.49519 ns, 16.2, 915, 3,658 |
+| ss_cold, -40 C | 1.77572 ns, 0.64826 ns, 14.0, 371, 1,593 | 1.77440 ns, 0.64992 ns, 16.0, 888, 3,744 |
+| ss_cold, 105 C | 1.62836 ns, 0.71400 ns, 17.0, 362, 1,514 | 1.62754 ns, 0.71508 ns, 15.1, 856, 3,541 |
+
+Both kept 0 match and stored-state errors; one word costs about what two did, because each transient has its own operating point and matching search.
+
+The pattern benches were compared on the extracted core with the 400 ns idle.
+The new setting is `tran 100p T 0 1n`, trapezoidal integration with the truncation-error tolerance trtol below through the operations, then gear with trtol 0.1 from the start of the idle (`stop`, `option`, `resume` in `benches/pattern_macro.spice`).
+The old is `tran 50p T 0 50p` on gear throughout.
 
 | Bench, corner | Setting | Energy pJ | Leakage nA a bit | EVAL to SL ps | LAT to PRE_B ps | CPU s | Points | Iterations |
 |---|---|---|---|---|---|---|---|---|
-| pattern, tt | `tran 50p 514n 0 50p`, gear | 3.7289 | 1.9118 | 2124.9 | 365.92 | about 2,874 | 12,864 | 43,142 |
-| | `tran 100p 514n 0 1n`, trap during operations, gear with trtol 1 in the idle | 3.7644 | 1.8291 (-4.3 %) | 2130.9 | 361.46 | 1,851 | 4,340 | 22,568 |
-| | the same with trtol 14 during operations | 3.7790 | 1.8268 (-4.4 %) | 2097.1 | 361.80 | 1,607 | 3,370 | 18,572 |
-| | the same with trtol 0.1 in the idle | 3.7790 | 1.8647 (-2.5 %) | 2097.1 | 361.07 | 1,397 | 3,483 | 19,052 |
-| pattern, ss_cold | `tran 50p 514n 0 50p`, gear | 2.9051 | 1.4211 | 1976.4 | 464.88 | about 2,869 | 12,296 | 42,837 |
-| | last setting above | 2.9259 | 1.3654 (-3.9 %) | 1949.3 | 460.26 | 1,419 | 3,305 | 20,030 |
-| pattern_fast, tt | 50 ps steps, gear | 3.7052 | 1.9222 | 875.57 | 366.6 | about 2,648 | 7,959 | 32,800 |
-| | last setting above | 3.7508 | 1.8748 (-2.5 %) | 856.9 | 361.05 | 1,232 | 3,125 | 17,411 |
+| pattern, tt | old | 4.0937 | 0.2088 | 2131.4 | 351.30 | 2,585 | 20,450 | 58,493 |
+| | trtol 14 | 4.1516 | 0.2093 | 2112.1 | 347.30 | 927 | 3,830 | 19,027 |
+| | trtol 10, taken | 4.1336 | 0.2094 | 2121.1 | 347.28 | 787 | 4,210 | 20,969 |
+| | trtol 7 | 4.1277 | 0.2093 | 2137.2 | 346.36 | 1,001 | 4,812 | 23,219 |
+| pattern, ss_cold | old | 3.2143 | 0.06240 | 1984.5 | 442.59 | 2,561 | 19,905 | 58,339 |
+| | trtol 14 | 3.2461 | 0.06226 | 1956.4 | 440.65 | 902 | 3,634 | 18,504 |
+| | trtol 10, taken | 3.2232 | 0.06214 | 1962.2 | 440.65 | 762 | 3,983 | 20,019 |
+| | trtol 7 | 3.2104 | 0.06232 | 1997.2 | 439.89 | 990 | 4,591 | 22,833 |
+| pattern_fast, tt | old | 4.0704 | 0.2089 | 881.86 | 351.30 | 2,189 | 15,547 | 47,979 |
+| | trtol 14 | 4.1247 | 0.2094 | 854.67 (-3.1 %) | 347.27 | 831 | 3,460 | 17,655 |
+| | trtol 14, vntol 0.1 mV, abstol 0.1 nA | 4.1245 | 0.2094 | 862.36 (-2.2 %) | 347.20 | 794 | 3,461 | 17,036 |
+| | trtol 10 | 4.1084 | 0.2095 | 871.36 | 347.30 | 855 | 3,837 | 18,898 |
+| | trtol 7, taken | 4.1030 | 0.2094 | 887.38 | 346.36 | 949 | 4,427 | 21,880 |
+| pattern_fast, ss_cold | old | 3.1883 | 0.06244 | 738.86 | 443.75 | 2,172 | 15,005 | 47,268 |
+| | trtol 14 | 3.2213 | 0.06234 | 710.40 (-3.9 %) | 440.63 | 788 | 3,181 | 16,329 |
+| | trtol 10 | 3.1975 | 0.06240 | 716.25 (-3.1 %) | 440.61 | 674 | 3,531 | 17,558 |
+| | trtol 10, vntol 0.1 mV, abstol 0.1 nA | 3.1976 | 0.06240 | 716.25 (-3.1 %) | 436.82 | 630 | 3,531 | 17,026 |
+| | trtol 7, taken | 3.1862 | 0.06235 | 751.49 | 439.88 | 793 | 4,157 | 20,860 |
+| | trtol 7, vntol 0.1 mV, abstol 0.1 nA | 3.1862 | 0.06235 | 751.49 | 439.91 | 763 | 4,157 | 19,995 |
 
-Below about 17,000 iterations a pattern run needs 4.5 to 5.5 Newton iterations a point, so larger steps stop paying, and a pattern corner costs at least about 18 CPU-minutes with this circuit in ngspice 45.
+Every run kept 0 errors and 0 state errors.
+pattern takes trtol 10 and pattern_fast trtol 7 (`ops_trtol` in each deck), the cheapest settings that kept every figure within 2 %; the figures in brackets are those that missed.
+The two pattern benches cost about a third of their old settings.
+The 400 ns idle exists because the leakage 20 ns into the idle was a settling tail that the step setting moved by 3.5 % (1.9708 against 1.9021 nA a bit at tt, 1.4665 against 1.4176 at ss_cold, old against trtol 14); from 100 ns into the idle on, the settings agree within 0.5 % (design notes).
 
 ### CI run
 

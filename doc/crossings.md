@@ -11,38 +11,38 @@ The macro uses no kit resistor or capacitor, so the crossing of passives against
 
 ## ml_delay
 
-Command: `signoff sim signoff/tcam.toml ml_delay -j 1 --samples 0 --out build/crossings/ml_delay --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08,1.32 --at temp=-40,105` (exit status 0).
+Command: `signoff sim signoff/tcam.toml ml_delay -j 4 --samples 0 --out build/crossings/ml_delay --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08,1.32 --at temp=-40,105` (exit status 0).
 
 Schematic of phase_driver, sl_driver, sg13g2_inv_1; every other block is simulated from its extracted layout.
 
 | Corner | Conditions | delay_ns | delay_d1_ns | delay_d0_ns | recharge_ns | match_errors | stored_errors |
 |---|---|---|---|---|---|---|---|
-| ss_cold | temp=-40.0 vdd=1.08 | 1.77572 | 1.70961 | 1.77572 | 0.64826 | 0 | 0 |
-| ss_cold | temp=-40.0 vdd=1.32 | 0.89129 | 0.855573 | 0.89129 | 0.4438 | 0 | 0 |
-| ss_cold | temp=105.0 vdd=1.08 | 1.62836 | 1.55345 | 1.62836 | 0.714 | 0 | 0 |
-| ss_cold | temp=105.0 vdd=1.32 | 0.96258 | 0.908958 | 0.96258 | 0.52302 | 0 | 0 |
-| ff_hot | temp=-40.0 vdd=1.08 | 1.01278 | 0.96226 | 1.01278 | 0.42658 | 0 | 0 |
-| ff_hot | temp=-40.0 vdd=1.32 | 0.61321 | 0.576902 | 0.61321 | 0.31124 | 0 | 0 |
-| ff_hot | temp=105.0 vdd=1.08 | 0.98338 | 0.93103 | 0.98338 | 0.458 | 0 | 0 |
-| ff_hot | temp=105.0 vdd=1.32 | 0.67046 | 0.626073 | 0.67046 | 0.34396 | 0 | 0 |
-| sf_cold | temp=-40.0 vdd=1.08 | 1.38647 | 1.33341 | 1.38647 | 0.46759 | 0 | 0 |
-| sf_cold | temp=-40.0 vdd=1.32 | 0.74256 | 0.709828 | 0.74256 | 0.34336 | 0 | 0 |
-| sf_cold | temp=105.0 vdd=1.08 | 1.26447 | 1.20388 | 1.26447 | 0.51015 | 0 | 0 |
-| sf_cold | temp=105.0 vdd=1.32 | 0.7928 | 0.747828 | 0.7928 | 0.38569 | 0 | 0 |
-| fs_hot | temp=-40.0 vdd=1.08 | 1.27823 | 1.22372 | 1.27823 | 0.58861 | 0 | 0 |
-| fs_hot | temp=-40.0 vdd=1.32 | 0.72305 | 0.686583 | 0.72305 | 0.4083 | 0 | 0 |
-| fs_hot | temp=105.0 vdd=1.08 | 1.23181 | 1.16687 | 1.23181 | 0.64776 | 0 | 0 |
-| fs_hot | temp=105.0 vdd=1.32 | 0.79321 | 0.75165 | 0.79321 | 0.47389 | 0 | 0 |
+| ss_cold | temp=-40.0 vdd=1.08 | 1.7744 | 1.77435 | 1.7744 | 0.64992 | 0 | 0 |
+| ss_cold | temp=-40.0 vdd=1.32 | 0.89338 | 0.89338 | 0.89327 | 0.44228 | 0 | 0 |
+| ss_cold | temp=105.0 vdd=1.08 | 1.62754 | 1.62754 | 1.62751 | 0.71508 | 0 | 0 |
+| ss_cold | temp=105.0 vdd=1.32 | 0.96224 | 0.96224 | 0.96209 | 0.52304 | 0 | 0 |
+| ff_hot | temp=-40.0 vdd=1.08 | 1.01271 | 1.01271 | 1.01257 | 0.42835 | 0 | 0 |
+| ff_hot | temp=-40.0 vdd=1.32 | 0.61343 | 0.61343 | 0.61333 | 0.3069 | 0 | 0 |
+| ff_hot | temp=105.0 vdd=1.08 | 0.9838 | 0.9838 | 0.9836 | 0.45216 | 0 | 0 |
+| ff_hot | temp=105.0 vdd=1.32 | 0.66601 | 0.66601 | 0.6656 | 0.35169 | 0 | 0 |
+| sf_cold | temp=-40.0 vdd=1.08 | 1.38744 | 1.38744 | 1.38725 | 0.4664 | 0 | 0 |
+| sf_cold | temp=-40.0 vdd=1.32 | 0.74133 | 0.7409 | 0.74133 | 0.34638 | 0 | 0 |
+| sf_cold | temp=105.0 vdd=1.08 | 1.26341 | 1.26341 | 1.26329 | 0.51278 | 0 | 0 |
+| sf_cold | temp=105.0 vdd=1.32 | 0.79226 | 0.79226 | 0.79208 | 0.3948 | 0 | 0 |
+| fs_hot | temp=-40.0 vdd=1.08 | 1.28066 | 1.28066 | 1.28053 | 0.59554 | 0 | 0 |
+| fs_hot | temp=-40.0 vdd=1.32 | 0.72307 | 0.72307 | 0.7226 | 0.41067 | 0 | 0 |
+| fs_hot | temp=105.0 vdd=1.08 | 1.23243 | 1.23243 | 1.23238 | 0.64327 | 0 | 0 |
+| fs_hot | temp=105.0 vdd=1.32 | 0.7924 | 0.7924 | 0.79227 | 0.48195 | 0 | 0 |
 
 | Row | Verdict | Detail |
 |---|---|---|
-| mismatch_delay | met on the schematic | 1.77572 ns (at most 3) at ss_cold temp=-40.0 vdd=1.08; 16 values from 0.61321 to 1.7757 |
+| mismatch_delay | met on the schematic | 1.7744 ns (at most 3) at ss_cold temp=-40.0 vdd=1.08; 16 values from 0.61343 to 1.7744 |
 | mismatch_results | met on the schematic | 0 (at most 0) at ss_cold temp=-40.0 vdd=1.08; 16 values from 0 to 0 |
 | mismatch_stored_states | met on the schematic | 0 (at most 0) at ss_cold temp=-40.0 vdd=1.08; 16 values from 0 to 0 |
 
 ## ml_hold
 
-Command: `signoff sim signoff/tcam.toml ml_hold -j 1 --samples 0 --out build/crossings/ml_hold --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08,1.32 --at temp=-40,105` (exit status 0).
+Command: `signoff sim signoff/tcam.toml ml_hold -j 4 --samples 0 --out build/crossings/ml_hold --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08,1.32 --at temp=-40,105` (exit status 0).
 
 Schematic of phase_driver, sl_driver, sg13g2_inv_1; every other block is simulated from its extracted layout.
 
@@ -71,7 +71,7 @@ Schematic of phase_driver, sl_driver, sg13g2_inv_1; every other block is simulat
 
 ## drivers
 
-Command: `signoff sim signoff/tcam.toml drivers -j 1 --samples 0 --out build/crossings/drivers --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08,1.32 --at temp=-40,105` (exit status 0).
+Command: `signoff sim signoff/tcam.toml drivers -j 4 --samples 0 --out build/crossings/drivers --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08,1.32 --at temp=-40,105` (exit status 0).
 
 Schematic of phase_driver, write_driver, sl_driver, wl_driver, tcam_cell; every other block is simulated from its extracted layout.
 

@@ -58,5 +58,15 @@ The single-bit-mismatch delay grew from 0.76 to 0.95 ns at tt and from 1.42 to 1
 ## Idle current of the pattern test still settling
 
 Runs with a cheaper step setting of the pattern bench kept every figure within 2 % except the leakage, which moved by 2.5 to 4.4 %.
-The 5 ns leakage window, 15 ns into the idle operations, holds a settling tail rather than steady leakage: in a short pattern run at tt with 220 ns of idle, the same current fell from 1.2 nA a bit at the window's place to 0.28 nA a bit at the end, and was still falling.
-The tail depends on how finely the idle edge is resolved, so no cheaper setting can hold the figure within 2 %, and the pattern benches keep their 50 ps steps until the leakage is measured on a settled idle state.
+The 5 ns leakage window, 15 ns into the idle operations, held a settling tail rather than steady leakage.
+Cause: evaluate discharges the stack nodes of every compare path, and in the idle they charge again through off devices, so the supply current falls as about 1/t.
+With the extracted core at tt, the current a bit was 1.97 nA 20 ns into the idle, 0.44 nA at 100 ns, 0.29 nA at 200 ns and 0.21 nA at 400 ns; a fit of I0 + A/t to the last two gives a steady 0.13 nA.
+At 20 ns the tail depends on how finely the last operation is resolved (3.5 % between the two step settings at tt and ss_cold), and from 100 ns on the two agree within 0.5 %.
+Fix: the pattern benches idle for 400 ns after the last operation and take the leakage from its last 5 ns, and the idle runs on gear with large steps, so the longer idle costs about 2 % more iterations.
+The figure is still above the steady leakage at tt, where the tail is large beside a small steady current.
+
+## Second search slower than the first
+
+An ml_delay of one word with one search after the operating point gave 0.910 ns at tt, against 0.951 ns for the same search in the earlier two-word bench, where it came after a matching search.
+Cause: a matching search leaves the stack nodes at other levels than the operating point does, and the next mismatching search is about 4 % slower (0.950 ns in a one-word run with a matching search first).
+Fix: each of ml_delay's two transients runs a matching search first and measures the second search, which also checks that MATCH stays high through the matching one.
