@@ -34,7 +34,7 @@ The last column names the run or test that shows the fix holds, and says where t
      - serious
      - Circuit faults aim at the word-level rows (ml_delay, ml_hold, model), the logic fault at the controller bench, the layout fault at LVS.
      - ``tests/faults/keeper_min_length.patch`` (keeper drawn 0.13 um long in ``layout/ml_stage.tcl``) is aimed at ``mismatch_delay``, a ten-run row of ml_delay.
-       One run by hand on a patched copy gave 4.99 ns (the end of the evaluate window) at tt and ss_cold, -40 C.
+       In the faults check of the CI run of dc38a5b the line never tripped at tt, ss_cold and sf_cold at -40 C and sf_cold at 105 C (4.98 to 4.99 ns, the end of the evaluate window).
        The model and logic faults are on the pending list.
    * - R4
      - A slice drawn with a spacing error or swapped stack gates passes a configuration of kind models, which runs no DRC or LVS.
@@ -153,7 +153,7 @@ Corners and mismatch
      - Run that covers it
    * - Crossings of supply and temperature at ss, ff, sf and fs for ml_delay, ml_hold and drivers
      - ``make crossings`` (``doc/crossings.md``): every row met at all 48 runs, so no block needed a mend.
-       The worst were 1.78 ns delay (ss, -40 C, 1.08 V), 434 mV margin (sf, 105 C, 1.08 V) and a 109 ps phase gap (ff, -40 C, 1.32 V).
+       The worst were 1.77 ns delay (ss, -40 C, 1.08 V), 434 mV margin (sf, 105 C, 1.08 V) and a 109 ps phase gap (ff, -40 C, 1.32 V).
    * - Match margin of a fully matching word under mismatch, ff_hot
      - ``match_margin_mc`` (every one of 20 samples at least 150 mV), ``match_margin_mean`` (at least 300 mV) and ``match_margin_sigma`` (at most 50 mV, so that 300 mV is 6 sigma).
    * - Column write of a cell stored opposite under mismatch, sf_cold

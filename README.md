@@ -20,20 +20,20 @@ It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of this commit (`signoff run signoff/tcam.toml` and `signoff run signoff/slice.toml`, ngspice 45).
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit dc38a5b, whose benches and circuits this commit keeps unchanged (`signoff run signoff/tcam.toml` and `signoff run signoff/slice.toml`, ngspice 45).
 The Netlist column says how the match line was simulated: "extracted" means the drawn slice and stage from their Magic layouts with the other blocks from their xschem schematics and the estimated wire loads of the levels above.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
 | Pattern test at typical (pattern_typical) | 0 errors | 0 errors, 0 state errors | extracted | pattern, tt |
 | Pattern test at every corner (pattern_corners) | 0 errors | 0 errors and 0 state errors at tt, ss_cold, ff_hot, sf_cold and fs_hot | extracted | pattern, each corner |
-| Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns | 1.78 ns at ss_cold and -40 C (worst), 0.97 ns at tt | extracted | ml_delay, each corner at -40 C and 105 C |
+| Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns | 1.77 ns at ss_cold and -40 C (worst), 0.97 ns at tt and 105 C | extracted | ml_delay, each corner at -40 C and 105 C |
 | Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 524 mV | extracted | ml_hold, ff_hot |
-| Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 1.90 ns (samples from 1.67 to 1.90 ns) | extracted | ml_delay, ss_cold, 40 samples |
-| Search energy (search_energy) | at most 7 pJ at tt | 4.09 pJ | extracted | pattern, tt |
+| Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 1.92 ns (samples from 1.70 to 1.92 ns) | extracted | ml_delay, ss_cold, 40 samples |
+| Search energy (search_energy) | at most 7 pJ at tt | 4.13 pJ | extracted | pattern, tt |
 | Model delay against the extracted match line (model_agreement) | within 15 % | not built yet | | |
 | Controller bench, reset test and flow rows | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | | |
-| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 20.5 nA, missed | extracted | pattern, ff_hot |
+| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 18.2 nA 400 ns into the idle, missed | extracted | pattern, ff_hot |
 | Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | extracted | pattern_fast, tt |
 
 The project adds rows of its own.
@@ -41,12 +41,12 @@ The project adds rows of its own.
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
 | Stored states after both write groups (stored_states) | 0 words wrong | 0 at every corner | extracted | pattern, each corner |
-| First SL edge after EVAL falls at the far word (key_after_eval) | at least 100 ps | 1984 ps at ss_cold, the smallest | extracted | pattern, each corner |
+| First SL edge after EVAL falls at the far word (key_after_eval) | at least 100 ps | 1962 ps at ss_cold, the smallest | extracted | pattern, each corner |
 | Smallest phase gap at the far ends (phase_gaps) | at least 100 ps | 144 ps at ff_hot | schematic | drivers, each corner |
 | Column write of a cell stored opposite (column_write) | written | written at every corner | schematic | drivers, each corner |
 | KEY to SL and SLB at the far row (key_to_far_row) | at most 1000 ps | 229 ps at ss_cold | schematic | drivers, each corner |
-| Both searches of ml_delay latch the right MATCH (mismatch_results) | 0 | 0 at every corner and temperature | extracted | ml_delay |
-| Stored states through both searches of ml_delay (mismatch_stored_states) | 0 | 0 at every corner and temperature | extracted | ml_delay |
+| Every search of ml_delay latches the right MATCH (mismatch_results) | 0 | 0 at every corner and temperature | extracted | ml_delay |
+| Stored states through both transients of ml_delay (mismatch_stored_states) | 0 | 0 at every corner and temperature | extracted | ml_delay |
 | Match margin, every one of 20 mismatch samples (match_margin_mc) | at least 150 mV at ff_hot | 514 mV, the smallest | extracted | ml_hold, ff_hot, 20 samples |
 | Mean match margin (match_margin_mean) | at least 300 mV at ff_hot | 525 mV | extracted | ml_hold, ff_hot, 20 samples |
 | Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 7.1 mV | extracted | ml_hold, ff_hot, 20 samples |
@@ -163,7 +163,7 @@ A word whose SO never rises reports the 5 ns evaluate window as its delay.
 
 Two faults are planted for the fault check.
 `tests/faults/crossed_compare_gates.patch` takes the data cell's drops from the crossed Metal1 tracks and is caught by LVS.
-`tests/faults/keeper_min_length.patch` draws the keeper 0.13 um long, which holds the match line, and is caught by mismatch_delay in `signoff/tcam.toml` (4.99 ns, the end of the evaluate window, at tt and ss_cold at -40 C in a run by hand on a patched copy).
+`tests/faults/keeper_min_length.patch` draws the keeper 0.13 um long, which holds the match line, and is caught by mismatch_delay in `signoff/tcam.toml`: in the faults check of the CI run the line never tripped at tt, ss_cold and sf_cold at -40 C and at sf_cold at 105 C (4.98 to 4.99 ns, the end of the evaluate window), and ss_cold at 105 C took 3.37 ns.
 
 ### Departures from the published cell
 
@@ -296,8 +296,20 @@ The 400 ns idle exists because the leakage 20 ns into the idle was a settling ta
 
 ### CI run
 
-The CI run of this commit took 51 minutes 53 seconds of wall time on an 8-core machine and 314 CPU-minutes (18,864 s of user time, from `/usr/bin/time -v bash .ci/run`).
-The five pattern corners took 2,874 to 2,995 CPU-seconds each and pattern_fast 2,185, so the pattern benches alone take about 285 of those CPU-minutes.
-The project's budget is under 100 CPU-minutes for all of CI's simulations, so that a 2-core machine finishes within CI's 120 minutes; this run misses it, and a 2-core machine would need about 160 minutes.
-The pattern benches have limits of 100 and 75 minutes (`minutes` in `signoff/tcam.toml`), twice the slowest pattern corner (50 minutes) and pattern_fast (36 minutes) of that run.
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit dc38a5b took 18 minutes 47 seconds of wall time on an 8-core machine and 101 CPU-minutes (6,073 s of user time, from `/usr/bin/time -v bash .ci/run`), tools, netlisting, layout, DRC, LVS and unit tests included.
+Its simulations took 5,847 CPU-seconds (97 CPU-minutes) of ngspice analysis time, within the budget of 100, as the run logs give it:
 
+| Bench | Runs | CPU s in all | Slowest run, CPU s |
+|---|---|---|---|
+| pattern | 5 corners | 3,838 | 824 |
+| pattern_fast | 1 | 782 | 782 |
+| ml_delay | 50 (10 corner and temperature runs, 40 samples) | 723 | 18.5 |
+| ml_delay under the planted short keeper | 11 | 182 | 22.9 |
+| ml_hold | 21 (1 run and 20 samples) | 243 | 14.6 |
+| drivers | 5 | 46 | 10.3 |
+| column_write | 20 samples | 32 | 2.1 |
+
+So every pattern corner stayed within 14 CPU-minutes, pattern_fast within 13 and every other run within 23 CPU-seconds.
+slice_word (5 runs in `signoff/slice.toml`) prints no analysis time; the checks of that configuration took 16 s of wall time in all, as signoff printed them.
+A 2-core machine runs the same 101 CPU-minutes in about 51 minutes plus the serial set-up, within CI's 120.
+The pattern benches have limits of 28 and 32 minutes (`minutes` in `signoff/tcam.toml`), twice the slowest pattern corner of this run (824 s) and of pattern_fast in the comparison (949 s).
