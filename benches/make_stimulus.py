@@ -65,7 +65,7 @@ def render(schedule, command, pattern):
         f"* stop time {schedule.stop_ns:g} ns",
         "",
         "* the idle after the last operation starts here; the deck's control block reads it",
-        f".param tidle_ns={schedule.idle_ns:g}",
+        f".param tidle_ns={schedule.idle_start_ns:g}",
         ".csparam tidle={tidle_ns*1e-9}",
     ]
 

@@ -95,8 +95,8 @@ class Schedule:
         self.pattern_ops = len(operations)
         idle = math.ceil(IDLE_NS / self.period - 1e-9)
         self.ops = list(operations) + [Operation("idle")] * idle
-        self.idle_ns = self.start(self.pattern_ops)
-        self.stop_ns = self.idle_ns + IDLE_NS
+        self.idle_start_ns = self.start(self.pattern_ops)
+        self.stop_ns = self.idle_start_ns + IDLE_NS
 
         # replay the writes
         rules = ["x" * BITS] * WORDS

@@ -118,7 +118,7 @@ def test_schedule_times(period, idle, stop):
     timing = Schedule(parse_pattern(PATTERN), period)
     levels = timing.levels()
     assert len(timing.ops) == 49 + idle and timing.stop_ns == stop
-    assert timing.idle_ns == 4 + 49 * period
+    assert timing.idle_start_ns == 4 + 49 * period
     assert levels["search"][:2] == [(0.0, 1), (4.0, 0)]
     assert levels["write"][1:3] == [(4 + period / 2, 1), (4 + period, 0)]
     assert levels["sel0"][1] == (4 + period / 4, 1) and levels["key15"][1] == (4 + 16.25 * period, 1)

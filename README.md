@@ -311,5 +311,6 @@ Its simulations took 5,847 CPU-seconds (97 CPU-minutes) of ngspice analysis time
 
 So every pattern corner stayed within 14 CPU-minutes, pattern_fast within 13 and every other run within 23 CPU-seconds.
 slice_word (5 runs in `signoff/slice.toml`) prints no analysis time; the checks of that configuration took 16 s of wall time in all, as signoff printed them.
+A second clean-clone run, of commit 8db8c06 (the same benches, with documentation, row wording and minute limits changed), took 20 minutes 15 seconds and 109 CPU-minutes of user time and gave the same spec/values.csv.
 A 2-core machine runs the same 101 CPU-minutes in about 51 minutes plus the serial set-up, within CI's 120.
 The pattern benches have limits of 28 and 32 minutes (`minutes` in `signoff/tcam.toml`), twice the slowest pattern corner of this run (824 s) and of pattern_fast in the comparison (949 s).
