@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 PATTERN := tests/cases/pattern.txt
 STIMULI := benches/pattern_stim_100mhz.spice benches/pattern_stim_200mhz.spice
 
-.PHONY: all cells stimulus unit pattern pattern_fast crossings signoff pending test clean
+.PHONY: all cells stimulus unit controller pattern pattern_fast crossings signoff pending test clean
 
 all: cells
 
@@ -56,6 +56,10 @@ stimulus:
 
 unit:
 	python3 -m pytest -q tests
+
+# the controller testbench in Icarus, into build/controller
+controller:
+	sh rtl/run_bench.sh
 
 # the main job: the pattern test at typical
 pattern: cells layout

@@ -1,0 +1,730 @@
+// TCAM controller testbench
+
+`timescale 1ns / 1ps
+
+module tcam_ctrl_tb;
+
+    localparam real HALF_NS           = 2.5;
+    localparam int  RANDOM_SLOTS      = 2400;
+    localparam int  RANDOM_SEED       = 20240611;
+    localparam int  MINIMUM_COVERAGE  = 50;
+    localparam real TIME_LIMIT_NS     = 200000.0;
+
+    typedef enum logic [1:0] {NONE, IDLE_OP, SEARCH_OP, WRITE_OP} kind_t;
+    typedef enum int {NO_GLITCH, GLITCH_SEARCH, GLITCH_WRITE} glitch_t;
+    typedef enum int {RAISE_READY, RAISE_EARLY, RAISE_LATE, DATA_LATE} timing_t;
+
+    typedef struct packed {
+        kind_t       kind;
+        logic [3:0]  waddr;
+        logic [15:0] key;
+        logic [15:0] din;
+        logic [15:0] cin;
+        logic [15:0] matching;
+        logic        full;
+    } operation_t;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        req_search;
+    logic        req_write;
+    logic [15:0] key;
+    logic [15:0] din;
+    logic [15:0] cin;
+    logic [3:0]  waddr;
+    logic        ready;
+    logic [3:0]  addr;
+    logic        hit;
+    logic        valid;
+    logic        SEARCH;
+    logic        WRITE;
+    logic [15:0] KEY;
+    logic [15:0] DIN;
+    logic [15:0] CIN;
+    logic [15:0] SEL;
+    logic [15:0] MATCH;
+
+    tcam_ctrl dut (
+        .clk(clk), .rst_n(rst_n),
+        .req_search(req_search), .req_write(req_write),
+        .key(key), .din(din), .cin(cin), .waddr(waddr),
+        .ready(ready), .addr(addr), .hit(hit), .valid(valid),
+        .SEARCH(SEARCH), .WRITE(WRITE), .KEY(KEY), .DIN(DIN), .CIN(CIN), .SEL(SEL),
+        .MATCH(MATCH)
+    );
+
+    tcam_array_model array (
+        .SEARCH(SEARCH), .WRITE(WRITE), .KEY(KEY), .DIN(DIN), .CIN(CIN), .SEL(SEL),
+        .MATCH(MATCH)
+    );
+
+    always #(HALF_NS) clk = ~clk;
+
+    // figures
+    int failures        = 0;
+    int operations      = 0;
+    int unknown_outputs = 0;
+
+    // coverage
+    int searches_valid   = 0;
+    int searches_invalid = 0;
+    int results_none     = 0;
+    int results_one      = 0;
+    int results_several  = 0;
+    int writes_done      = 0;
+    int idles_done       = 0;
+    int searches_held    = 0;
+    int held_taken       = 0;
+    int glitches         = 0;
+    int early_requests   = 0;
+    int late_requests    = 0;
+    int resets_applied   = 0;
+
+    // reference state
+    logic        reset_applied   = 1'b0;
+    logic        locked          = 1'b0;
+    logic        lock_wait       = 1'b0;
+    logic        in_second_half  = 1'b0;
+    int          reset_edges     = 0;
+    int          unlocked_edges  = 0;
+    operation_t  current;
+    operation_t  previous;
+    logic [15:0] expected_key;
+    logic [15:0] expected_din;
+    logic [15:0] expected_cin;
+    logic [15:0] board_data [16];
+    logic [15:0] board_care [16];
+    logic [15:0] written;
+    logic        accepted_write;
+    logic        accepted_search;
+    logic        held_search;
+    realtime     last_posedge = -1.0;
+    realtime     last_negedge = -1.0;
+    logic        launch_edge  = 1'b0;
+    event        sampled;
+
+    // requester state
+    logic write_requested  = 1'b0;
+    logic search_requested = 1'b0;
+    int   seed = RANDOM_SEED;
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL %0.3f ns: %s", $realtime, what);
+    endtask
+
+    function automatic logic [15:0] ternary_match(input logic [15:0] search_key);
+        for (int word = 0; word < 16; word++)
+            ternary_match[word] = ((board_data[word] ^ search_key) & board_care[word]) == 16'h0000;
+    endfunction
+
+    function automatic logic [3:0] lowest_word(input logic [15:0] matching);
+        for (int word = 0; word < 16; word++)
+            if (matching[word])
+                return 4'(word);
+        return 4'd0;
+    endfunction
+
+    function automatic logic [15:0] random16();
+        random16 = $random(seed);
+    endfunction
+
+    function automatic int random_below(input int limit);
+        random_below = {$random(seed)} % limit;
+    endfunction
+
+    function automatic string kind_name(input kind_t kind);
+        case (kind)
+            IDLE_OP:   kind_name = "idle";
+            SEARCH_OP: kind_name = "search";
+            WRITE_OP:  kind_name = "write";
+            default:   kind_name = "post-reset";
+        endcase
+    endfunction
+
+    function automatic operation_t empty_operation(input kind_t kind);
+        empty_operation       = '0;
+        empty_operation.kind  = kind;
+    endfunction
+
+    // Reference: sample requests and check each operation against its clock edges
+
+    task automatic accept_operation();
+        operation_t next;
+
+        next = empty_operation(IDLE_OP);
+        if (req_write === 1'b1) begin
+            next.kind  = WRITE_OP;
+            next.waddr = waddr;
+            next.din   = din;
+            next.cin   = cin;
+            // Test each input alone, because Icarus 13 reports some concatenations wider
+            // than 32 bits, such as {waddr, din, cin}, as unknown when every bit is known.
+            if ($isunknown(waddr) || $isunknown(din) || $isunknown(cin))
+                fail("testbench requested a write with unknown data");
+            board_data[waddr] = din;
+            board_care[waddr] = cin;
+            written[waddr]    = 1'b1;
+            writes_done++;
+            if (req_search === 1'b1 && !held_search) begin
+                held_search = 1'b1;
+                searches_held++;
+            end
+        end else if (req_search === 1'b1) begin
+            next.kind  = SEARCH_OP;
+            next.key   = key;
+            next.full  = &written;
+            next.matching = ternary_match(key);
+            if ($isunknown(key))
+                fail("testbench requested a search with an unknown key");
+            if (held_search)
+                held_taken++;
+            held_search = 1'b0;
+            if (next.full) begin
+                searches_valid++;
+                if (next.matching == 16'h0000)
+                    results_none++;
+                else if ($onehot(next.matching))
+                    results_one++;
+                else
+                    results_several++;
+            end else begin
+                searches_invalid++;
+            end
+        end else begin
+            if (req_write !== 1'b0 || req_search !== 1'b0)
+                fail("testbench left a request unknown");
+            idles_done++;
+        end
+
+        accepted_write  = next.kind == WRITE_OP;
+        accepted_search = next.kind == SEARCH_OP;
+        previous = current;
+        current  = next;
+    endtask
+
+    task automatic check_launch();
+        logic [15:0] expected_sel;
+
+        expected_sel = (current.kind == WRITE_OP) ? 16'h0001 << current.waddr : 16'h0000;
+        if (current.kind == SEARCH_OP)
+            expected_key = current.key;
+        if (current.kind == WRITE_OP) begin
+            expected_din = current.din;
+            expected_cin = current.cin;
+        end
+
+        if (SEL !== expected_sel)
+            fail($sformatf("SEL = %h after the launch edge, expected %h", SEL, expected_sel));
+        if (KEY !== expected_key)
+            fail($sformatf("KEY = %h after the launch edge, expected %h", KEY, expected_key));
+        if (DIN !== expected_din)
+            fail($sformatf("DIN = %h after the launch edge, expected %h", DIN, expected_din));
+        if (CIN !== expected_cin)
+            fail($sformatf("CIN = %h after the launch edge, expected %h", CIN, expected_cin));
+    endtask
+
+    task automatic check_result();
+        logic expected_valid;
+        logic expected_hit;
+
+        expected_valid = previous.kind == SEARCH_OP && previous.full;
+        expected_hit   = |previous.matching;
+        if (valid !== expected_valid)
+            fail($sformatf("valid = %b after the %s operation, expected %b", valid,
+                           kind_name(previous.kind), expected_valid));
+        if (expected_valid && hit !== expected_hit)
+            fail($sformatf("hit = %b for key %h, expected %b (matching words %h)", hit,
+                           previous.key, expected_hit, previous.matching));
+        if (expected_valid && expected_hit && addr !== lowest_word(previous.matching))
+            fail($sformatf("addr = %0d for key %h, expected %0d (matching words %h)", addr,
+                           previous.key, lowest_word(previous.matching), previous.matching));
+    endtask
+
+    // track the operation halves
+    always @(posedge clk) begin
+        last_posedge = $realtime;
+        if (rst_n === 1'b0) begin
+            reset_edges++;
+            if (reset_edges >= 2) begin
+                if (SEARCH !== 1'b1)
+                    fail($sformatf("SEARCH = %b in reset, expected 1", SEARCH));
+                if (WRITE !== 1'b0)
+                    fail($sformatf("WRITE = %b in reset, expected 0", WRITE));
+                if (ready !== 1'b0)
+                    fail($sformatf("ready = %b in reset, expected 0", ready));
+                if (valid !== 1'b0)
+                    fail($sformatf("valid = %b in reset, expected 0", valid));
+                if (SEL !== 16'h0000)
+                    fail($sformatf("SEL = %h in reset, expected 0000", SEL));
+            end
+        end else if (locked) begin
+            if (in_second_half) begin
+                if (previous.kind != NONE)
+                    operations++;
+                accept_operation();
+                in_second_half = 1'b0;
+                -> sampled;
+            end else begin
+                check_launch();
+                check_result();
+                in_second_half  = 1'b1;
+            end
+        end
+    end
+
+    // check the request and phase levels in the middle of each half
+    always @(negedge clk) begin
+        last_negedge = $realtime;
+        launch_edge  = locked && !in_second_half;
+        if (rst_n === 1'b1 && !locked && lock_wait) begin
+            if (WRITE !== 1'b0 || SEL !== 16'h0000)
+                fail($sformatf("WRITE = %b, SEL = %h before the first operation after reset", WRITE, SEL));
+            if (ready === 1'b1) begin
+                locked          = 1'b1;
+                lock_wait       = 1'b0;
+                in_second_half  = 1'b1;
+                current         = empty_operation(NONE);
+                previous        = empty_operation(NONE);
+                expected_key    = KEY;
+                expected_din    = DIN;
+                expected_cin    = CIN;
+            end else if (++unlocked_edges == 6) begin
+                fail("ready never rose after reset");
+            end
+        end else if (rst_n === 1'b1 && locked) begin
+            if (ready !== in_second_half)
+                fail($sformatf("ready = %b in the %s half", ready, in_second_half ? "second" : "first"));
+            if (!in_second_half) begin
+                if (SEARCH !== 1'b0 || WRITE !== 1'b0)
+                    fail($sformatf("SEARCH = %b, WRITE = %b in the first half", SEARCH, WRITE));
+            end else if (current.kind != NONE) begin
+                if (SEARCH !== (current.kind == SEARCH_OP) || WRITE !== (current.kind == WRITE_OP))
+                    fail($sformatf("SEARCH = %b, WRITE = %b in the second half of a %s operation",
+                                   SEARCH, WRITE, kind_name(current.kind)));
+            end
+        end
+    end
+
+    // check that every output moves only on its own edge
+    always @(SEARCH or WRITE or ready) begin
+        if (rst_n === 1'b1 && $realtime != last_posedge)
+            fail($sformatf("SEARCH, WRITE or ready moved off a rising edge (SEARCH = %b, WRITE = %b, ready = %b)",
+                           SEARCH, WRITE, ready));
+    end
+
+    always @(KEY or DIN or CIN or SEL or addr or hit or valid) begin
+        if (rst_n === 1'b1 && !($realtime == last_negedge && launch_edge))
+            fail($sformatf("KEY, DIN, CIN, SEL, addr, hit or valid moved off the launch edge (KEY = %h, DIN = %h, CIN = %h, SEL = %h, addr = %0d, hit = %b, valid = %b)",
+                           KEY, DIN, CIN, SEL, addr, hit, valid));
+    end
+
+    // count unknown outputs at every clock edge
+    always @(negedge rst_n)
+        if (rst_n === 1'b0)
+            reset_applied = 1'b1;
+
+    task automatic count_unknown(input string name, input logic unknown, input string value);
+        if (unknown) begin
+            unknown_outputs++;
+            $display("UNKNOWN %0.3f ns: %s = %s", $realtime, name, value);
+        end
+    endtask
+
+    always @(posedge clk or negedge clk) begin
+        if (reset_applied) begin
+            count_unknown("ready", $isunknown(ready), $sformatf("%b", ready));
+            count_unknown("addr", $isunknown(addr), $sformatf("%b", addr));
+            count_unknown("hit", $isunknown(hit), $sformatf("%b", hit));
+            count_unknown("valid", $isunknown(valid), $sformatf("%b", valid));
+            count_unknown("SEARCH", $isunknown(SEARCH), $sformatf("%b", SEARCH));
+            count_unknown("WRITE", $isunknown(WRITE), $sformatf("%b", WRITE));
+            count_unknown("KEY", $isunknown(KEY), $sformatf("%h", KEY));
+            count_unknown("DIN", $isunknown(DIN), $sformatf("%h", DIN));
+            count_unknown("CIN", $isunknown(CIN), $sformatf("%h", CIN));
+            count_unknown("SEL", $isunknown(SEL), $sformatf("%h", SEL));
+        end
+    end
+
+    // Requester
+
+    task automatic drop_requests(input logic drop_write, input logic drop_search);
+        if (drop_write) begin
+            req_write       = 1'b0;
+            waddr           = 'x;
+            din             = 'x;
+            cin             = 'x;
+            write_requested = 1'b0;
+        end
+        if (drop_search) begin
+            req_search       = 1'b0;
+            key              = 'x;
+            search_requested = 1'b0;
+        end
+    endtask
+
+    task automatic raise_requests(input logic new_write, input logic [3:0] write_address,
+                                  input logic [15:0] write_data, input logic [15:0] write_care,
+                                  input logic new_search, input logic [15:0] search_key);
+        if (new_write) begin
+            req_write       = 1'b1;
+            waddr           = write_address;
+            din             = write_data;
+            cin             = write_care;
+            write_requested = 1'b1;
+        end
+        if (new_search && !search_requested) begin
+            req_search       = 1'b1;
+            key              = search_key;
+            search_requested = 1'b1;
+        end
+    endtask
+
+    // Run one operation slot, from just after one sampling edge to the next. A glitch is a
+    // request raised and dropped again within the first half, which must not be taken.
+    // RAISE_LATE and DATA_LATE move the request or its data after the middle of the ready
+    // clock, to catch a controller that samples on the falling edge.
+    task automatic slot(input logic new_write, input logic [3:0] write_address,
+                        input logic [15:0] write_data, input logic [15:0] write_care,
+                        input logic new_search, input logic [15:0] search_key,
+                        input timing_t timing, input glitch_t glitch);
+        logic early;
+        logic fresh_search;
+        logic glitch_search;
+        logic glitch_write;
+
+        early = timing == RAISE_EARLY;
+        #1.0;
+        drop_requests(accepted_write, accepted_search);
+        fresh_search = new_search && !search_requested;
+
+        glitch_search = glitch == GLITCH_SEARCH && !search_requested && !(early && new_search);
+        glitch_write  = glitch == GLITCH_WRITE && !(early && new_write);
+        if (glitch_search) begin
+            req_search = 1'b1;
+            key        = random16();
+        end
+        if (glitch_write) begin
+            req_write = 1'b1;
+            waddr     = random16();
+            din       = random16();
+            cin       = random16();
+        end
+        if (glitch_search || glitch_write)
+            glitches++;
+
+        if (early) begin
+            raise_requests(new_write, write_address, write_data, write_care, new_search, search_key);
+            if (new_write || new_search)
+                early_requests++;
+        end
+
+        #2.5;
+        drop_requests(glitch_write, glitch_search);
+
+        #2.5;
+        if (timing == RAISE_READY)
+            raise_requests(new_write, write_address, write_data, write_care, new_search, search_key);
+        if (timing == DATA_LATE) begin
+            raise_requests(new_write, random16(), random16(), random16(), new_search, random16());
+            if (new_write || new_search)
+                late_requests++;
+        end
+
+        #2.5;
+        if (timing == RAISE_LATE) begin
+            raise_requests(new_write, write_address, write_data, write_care, new_search, search_key);
+            if (new_write || new_search)
+                late_requests++;
+        end
+        if (timing == DATA_LATE) begin
+            if (new_write) begin
+                waddr = write_address;
+                din   = write_data;
+                cin   = write_care;
+            end
+            if (fresh_search)
+                key = search_key;
+        end
+
+        @(sampled);
+    endtask
+
+    task automatic idle_slot();
+        slot(1'b0, 4'd0, 16'h0, 16'h0, 1'b0, 16'h0, RAISE_READY, NO_GLITCH);
+    endtask
+
+    task automatic write_slot(input logic [3:0] write_address, input logic [15:0] write_data,
+                              input logic [15:0] write_care);
+        slot(1'b1, write_address, write_data, write_care, 1'b0, 16'h0, RAISE_READY, NO_GLITCH);
+    endtask
+
+    task automatic search_slot(input logic [15:0] search_key);
+        slot(1'b0, 4'd0, 16'h0, 16'h0, 1'b1, search_key, RAISE_READY, NO_GLITCH);
+    endtask
+
+    // Assert reset at the given offset into a slot and hold it for some clocks. Every
+    // request is dropped, and the words count as unwritten again.
+    task automatic apply_reset(input real offset_ns, input int clocks);
+        #(offset_ns);
+        rst_n            = 1'b0;
+        locked           = 1'b0;
+        lock_wait        = 1'b0;
+        reset_edges      = 0;
+        held_search      = 1'b0;
+        written          = '0;
+        accepted_write   = 1'b0;
+        accepted_search  = 1'b0;
+        resets_applied++;
+        drop_requests(1'b1, 1'b1);
+
+        repeat (clocks) @(posedge clk);
+        #1.3;
+        rst_n          = 1'b1;
+        lock_wait      = 1'b1;
+        unlocked_edges = 0;
+        @(sampled);
+    endtask
+
+    task automatic fill_words(input logic [15:0] base);
+        for (int word = 0; word < 16; word++)
+            write_slot(4'(word), base ^ {4'(word), 4'(word), 4'(word), 4'(word)}, 16'hffff);
+    endtask
+
+    // Random slots
+
+    function automatic logic [15:0] random_care();
+        if (random_below(40) == 0)
+            random_care = 16'h0000;
+        else
+            random_care = random16() | random16();
+    endfunction
+
+    task automatic random_slot();
+        logic        new_write;
+        logic        new_search;
+        logic [3:0]  write_address;
+        logic [15:0] write_data;
+        logic [15:0] write_care;
+        logic [15:0] search_key;
+        timing_t     timing;
+        glitch_t     glitch;
+        int          choice;
+        int          word;
+
+        // choose the requests
+        new_write  = 1'b0;
+        new_search = 1'b0;
+        choice     = random_below(100);
+        if (search_requested) begin
+            new_write = choice < 15;
+        end else if (!(&written)) begin
+            new_write  = choice < 60;
+            new_search = choice >= 50 && choice < 80;
+        end else begin
+            new_write  = choice < 45;
+            new_search = choice >= 30 && choice < 80;
+        end
+
+        // prefer unwritten words until all 16 are written
+        write_address = random16();
+        if (!(&written) && random_below(4) != 0)
+            while (written[write_address])
+                write_address = write_address + 4'd1;
+        word       = random_below(16);
+        write_data = random_below(3) == 0 ? board_data[word] : random16();
+        if ($isunknown(write_data))
+            write_data = random16();
+        write_care = random_care();
+
+        // derive the key from a stored word, or draw it
+        word   = random_below(16);
+        choice = random_below(100);
+        if (choice < 55)
+            search_key = (board_data[word] & board_care[word]) | (random16() & ~board_care[word]);
+        else if (choice < 70)
+            search_key = board_data[word] ^ (16'h0001 << random_below(16));
+        else
+            search_key = random16();
+        if ($isunknown(search_key))
+            search_key = random16();
+
+        // choose the request timing
+        case (random_below(10))
+            0, 1, 2: timing = RAISE_EARLY;
+            3:       timing = RAISE_LATE;
+            4:       timing = DATA_LATE;
+            default: timing = RAISE_READY;
+        endcase
+        case (random_below(8))
+            0:       glitch = GLITCH_SEARCH;
+            1:       glitch = GLITCH_WRITE;
+            default: glitch = NO_GLITCH;
+        endcase
+
+        slot(new_write, write_address, write_data, write_care, new_search, search_key, timing, glitch);
+    endtask
+
+    task automatic report();
+        $display("[tb] %0d writes, %0d idles, %0d searches valid, %0d invalid",
+                 writes_done, idles_done, searches_valid, searches_invalid);
+        $display("[tb] valid results: %0d none, %0d one word, %0d several words",
+                 results_none, results_one, results_several);
+        $display("[tb] %0d searches held behind a write, %0d of them taken later",
+                 searches_held, held_taken);
+        $display("[tb] %0d glitch requests, %0d early and %0d late requests, %0d resets",
+                 glitches, early_requests, late_requests, resets_applied);
+        $display("failures = %0d", failures);
+        $display("operations = %0d", operations);
+        $display("unknown_outputs = %0d", unknown_outputs);
+    endtask
+
+    // stop a stalled run
+    initial begin
+        #(TIME_LIMIT_NS);
+        fail("testbench stalled, time limit reached");
+        report();
+        $finish;
+    end
+
+    initial begin
+        for (int word = 0; word < 16; word++) begin
+            board_data[word] = 'x;
+            board_care[word] = 'x;
+        end
+        written = '0;
+        current  = empty_operation(NONE);
+        previous = empty_operation(NONE);
+        rst_n      = 1'bx;
+        req_search = 1'bx;
+        req_write  = 1'bx;
+        key        = 'x;
+        din        = 'x;
+        cin        = 'x;
+        waddr      = 'x;
+
+        // reset with every input unknown
+        $display("[tb] reset with every input unknown");
+        #1.0;
+        rst_n = 1'b0;
+        resets_applied++;
+        repeat (4) @(posedge clk);
+        #1.3;
+        drop_requests(1'b1, 1'b1);
+        #1.0;
+        rst_n     = 1'b1;
+        lock_wait = 1'b1;
+        @(sampled);
+
+        $display("[tb] search before any word is written");
+        search_slot(16'h1234);
+        idle_slot();
+
+        $display("[tb] search accepted before the 16th write");
+        for (int word = 0; word < 15; word++)
+            write_slot(4'(word), 16'ha500 ^ {4'(word), 4'(word), 4'(word), 4'(word)}, 16'hffff);
+        search_slot(16'ha500 ^ 16'h3333);
+        write_slot(4'd15, 16'ha500 ^ 16'hffff, 16'hffff);
+        search_slot(16'ha500 ^ 16'h3333);
+        search_slot(16'ha500 ^ 16'hffff);
+        idle_slot();
+
+        $display("[tb] search, write, idle, search");
+        search_slot(16'ha500 ^ 16'h5555);
+        write_slot(4'd5, 16'h0ff0, 16'hf00f);
+        idle_slot();
+        search_slot(16'ha500 ^ 16'h5555);
+        search_slot(16'h0bb0);
+        idle_slot();
+
+        $display("[tb] simultaneous write and search");
+        slot(1'b1, 4'd2, 16'hbeef, 16'hffff, 1'b1, 16'hbeef, RAISE_READY, NO_GLITCH);
+        idle_slot();
+        slot(1'b1, 4'd4, 16'hcafe, 16'hff00, 1'b1, 16'hca00, RAISE_EARLY, NO_GLITCH);
+        slot(1'b1, 4'd6, 16'hcafe, 16'hffff, 1'b0, 16'h0, RAISE_READY, NO_GLITCH);
+        idle_slot();
+        if (held_search)
+            fail("a search held behind a write was never taken");
+
+        $display("[tb] requests in the wrong half");
+        slot(1'b0, 4'd0, 16'h0, 16'h0, 1'b0, 16'h0, RAISE_READY, GLITCH_SEARCH);
+        slot(1'b0, 4'd0, 16'h0, 16'h0, 1'b0, 16'h0, RAISE_READY, GLITCH_WRITE);
+        idle_slot();
+        slot(1'b0, 4'd0, 16'h0, 16'h0, 1'b1, 16'hbeef, RAISE_EARLY, NO_GLITCH);
+        idle_slot();
+        slot(1'b1, 4'd7, 16'h7777, 16'h0ff0, 1'b0, 16'h0, RAISE_EARLY, GLITCH_SEARCH);
+        idle_slot();
+        search_slot(16'h5775);
+
+        $display("[tb] multiple matches");
+        write_slot(4'd3, 16'h9c3a, 16'hffff);
+        write_slot(4'd9, 16'h9c3a, 16'hffff);
+        write_slot(4'd12, 16'h9c00, 16'hff00);
+        search_slot(16'h9c3a);
+        search_slot(16'h9c11);
+        write_slot(4'd1, 16'h0000, 16'h0000);
+        search_slot(16'h9c3a);
+        search_slot(16'h1111);
+        write_slot(4'd1, 16'h1111, 16'hffff);
+        write_slot(4'd3, 16'h3333, 16'hffff);
+        search_slot(16'h9c3a);
+        write_slot(4'd9, 16'h9999, 16'hffff);
+        search_slot(16'h9c3a);
+        idle_slot();
+
+        $display("[tb] reset during a search");
+        search_slot(16'h9c3a);
+        apply_reset(6.3, 3);
+        search_slot(16'h9c3a);
+        fill_words(16'h4e21);
+        search_slot(16'h4e21 ^ 16'h7777);
+
+        $display("[tb] reset during a write");
+        write_slot(4'd8, 16'h8888, 16'hffff);
+        apply_reset(7.1, 2);
+        search_slot(16'h4e21 ^ 16'h7777);
+        fill_words(16'h0f1e);
+        search_slot(16'h0f1e ^ 16'h2222);
+
+        $display("[tb] reset in the first half with a request held");
+        slot(1'b0, 4'd0, 16'h0, 16'h0, 1'b1, 16'h0f1e, RAISE_READY, NO_GLITCH);
+        #1.0;
+        drop_requests(accepted_write, accepted_search);
+        raise_requests(1'b0, 4'd0, 16'h0, 16'h0, 1'b1, 16'h0f1e);
+        apply_reset(1.0, 4);
+        fill_words(16'h6d5c);
+        search_slot(16'h6d5c ^ 16'h4444);
+        idle_slot();
+        $display("[tb] directed cases done, %0d failures", failures);
+
+        $display("[tb] random slots, seed %0d", RANDOM_SEED);
+        for (int count = 1; count <= RANDOM_SLOTS; count++) begin
+            if (count == 800 || count == 1700)
+                apply_reset(0.5 + random_below(90) / 10.0, 2 + random_below(3));
+            else
+                random_slot();
+            if (count % 400 == 0)
+                $display("[tb] %0d of %0d random slots, %0d operations checked, %0d failures",
+                         count, RANDOM_SLOTS, operations, failures);
+        end
+
+        // drain the last operations
+        idle_slot();
+        idle_slot();
+        idle_slot();
+        if (held_search)
+            fail("a search held behind a write was never taken");
+
+        // check coverage
+        if (results_none < MINIMUM_COVERAGE || results_one < MINIMUM_COVERAGE ||
+            results_several < MINIMUM_COVERAGE || searches_held < MINIMUM_COVERAGE ||
+            glitches < MINIMUM_COVERAGE || early_requests < MINIMUM_COVERAGE ||
+            late_requests < MINIMUM_COVERAGE ||
+            searches_invalid < 10)
+            fail($sformatf("coverage below %0d in some class", MINIMUM_COVERAGE));
+
+        report();
+        $finish;
+    end
+
+endmodule
