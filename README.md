@@ -32,7 +32,9 @@ The Netlist column says how the match line was simulated: "extracted" means the 
 | Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 1.92 ns (samples from 1.70 to 1.92 ns) | extracted | ml_delay, ss_cold, 40 samples |
 | Search energy (search_energy) | at most 7 pJ at tt | 4.13 pJ | extracted | pattern, tt |
 | Model delay against the extracted match line (model_agreement) | within 15 % | not built yet | | |
-| Controller bench, reset test and flow rows | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | | |
+| Controller bench (controller_bench) | 0 failures | 0 failures in 2,507 operations | RTL | controller, tt, `signoff sim` |
+| Controller reset test (controller_reset) | 0 unknown outputs | 0 | RTL | controller, tt, `signoff sim` |
+| Flow rows (flow_violations, flow_slack_slow, flow_slack_fast) | 0 violations, no negative slack | not built yet | | |
 | Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 18.2 nA 400 ns into the idle, missed | extracted | pattern, ff_hot |
 | Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | extracted | pattern_fast, tt |
 
@@ -62,11 +64,12 @@ The crossings of supply and temperature at every outer corner are in `doc/crossi
 | ml_stage | 86.56 um2 | 13.8 fF |
 
 `signoff/slice.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match for both blocks, word_delay met and its layout fault caught.
-`signoff/tcam.toml` ends SIGNOFF OPEN, because the six rows of the model, the controller and its flow are not built (`signoff/pending`).
+In that run `signoff/tcam.toml` ended SIGNOFF OPEN, because the six rows of the model, the controller and its flow were not built.
+The two controller rows come from `signoff sim signoff/tcam.toml controller --corner tt` on the committed bench, not from a CI run, and the four other rows stay on `signoff/pending`.
 
 ## Setting up and running
 
-You need the tools of a `chip` machine (ngspice 45, xschem, Magic, Netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`) and the project's sign-off command `signoff`.
+You need the tools of a `chip` machine (ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`) and the project's sign-off command `signoff`.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the pattern test at typical (the main job):
@@ -161,7 +164,7 @@ A word whose SO never rises reports the 5 ns evaluate window as its delay.
 | Wiring capacitance, tcam_slice4 and ml_stage | 52.5 fF and 13.8 fF |
 | word_delay (at most 3.0 ns) | 0.96 ns at tt, 1.78 ns at ss_cold, 0.69 ns at ff_hot, 1.37 ns at sf_cold, 0.82 ns at fs_hot (CI run) |
 
-Two faults are planted for the fault check.
+Two faults are planted in the layout scripts for the fault check.
 `tests/faults/crossed_compare_gates.patch` takes the data cell's drops from the crossed Metal1 tracks and is caught by LVS.
 `tests/faults/keeper_min_length.patch` draws the keeper 0.13 um long, which holds the match line, and is caught by mismatch_delay in `signoff/tcam.toml`: in the faults check of the CI run the line never tripped at tt, ss_cold and sf_cold at -40 C and at sf_cold at 105 C (4.98 to 4.99 ns, the end of the evaluate window), and ss_cold at 105 C took 3.37 ns.
 
@@ -201,6 +204,7 @@ The other blocks are simulated from their xschem schematics, with junction areas
 | drivers | The phase driver on its array loads, one column of the write path and one search-line driver | phase gaps, write_ok, sl_delay_ps |
 | column_write | One column of the write path with the other 15 rows' loads and one cell stored opposite | write_ok, write_ps |
 | slice_word (`signoff/slice.toml`) | Four extracted slices on the extracted stage, driven through 500 ohm, bit 15 mismatching | delay_ns |
+| controller | tcam_ctrl on a behavioural array model in Icarus Verilog | failures, operations, unknown_outputs |
 
 When SO of ml_delay or slice_word does not rise within the evaluate window, the bench prints the window as the delay and counts the search as wrong, so a line that never trips fails its row instead of voiding the run.
 ml_hold forces ML through a resistor that `alter` takes from 1 Tohm during the transient to 1 mohm for the DC sweep, so the trip comes from the very devices (and mismatch sample) that sensed the line.
@@ -217,6 +221,37 @@ It also counts the words whose stored data or mask differ from the pattern after
 Its unit tests are in `tests/test_pattern.py`.
 
 The full operating point of the macro does not converge, so the pattern decks start the transient with `uic` from the `.ic` states, with SEARCH high, and the first operation starts at 4 ns.
+
+### Controller bench
+
+The search controller `rtl/tcam_ctrl.sv` is checked in Icarus Verilog by `rtl/tcam_ctrl_tb.sv`, which drives it on the behavioural array model `rtl/tcam_array_model.sv`.
+You can run it with `make controller` (into `build/controller/`) or through signoff with `signoff sim signoff/tcam.toml controller --corner tt`.
+Both call `rtl/run_bench.sh`, which compiles with `iverilog -g2012`, runs `vvp` and exits non-zero when either fails or a figure line is missing.
+
+The model stores DIN and CIN into the word selected by SEL while WRITE is high and answers MATCH by the ternary rule.
+It holds MATCH while SEARCH is low.
+While SEARCH is high, every MATCH bit is high for the first 1.4 ns of evaluate before the mismatching words fall, so a controller that reads MATCH during evaluate gets wrong results.
+A KEY edge while SEARCH is high discharges every word that compares the changed bit, as it would in the array.
+Words that have not been written power up with random contents from a fixed seed.
+
+The bench clock runs at 200 MHz, two clocks an operation.
+The bench runs directed cases first and then 2,400 random slots (seed 20240611).
+The random slots hold writes with wildcards, searches that hit no word, one word or several, idles and simultaneous requests.
+Requests are raised in the ready clock, before it or after its falling edge, or raised and dropped again within the first half, and two resets fall at random points.
+A scoreboard applies the ternary rule to what was written and checks every operation as follows.
+
+| Signals | Rule checked |
+|---|---|
+| req_write, req_search, ready | Requests are taken only at the closing edge of the clock in which ready is high. A write wins over a simultaneous search, which stays requested and must be taken in a later slot. |
+| SEARCH, WRITE | Both change only on rising edges and are low in the first half. The one requested is high in the second half. |
+| KEY, DIN, CIN, SEL | They change only on the falling edge in the first half. SEL is one-hot (waddr) for a write and zero otherwise. KEY changes only for a search, and DIN and CIN only for a write. |
+| addr, hit, valid | They change only on that falling edge in the next operation. valid is high for one operation after each search that was accepted once all 16 words had been written since reset, and low otherwise. hit and addr (lowest index first) follow the ternary rule. |
+| Every output in reset | SEARCH is high, and WRITE, ready, valid and SEL are low. |
+
+failures counts every check that missed, and the bench prints each one with its time and the values that differed.
+operations counts the operations checked.
+The reset test starts with every input unknown and counts every output that is X or Z at any clock edge after reset was first applied (unknown_outputs).
+The planted fault `tests/faults/encoder_highest_first.patch` makes the encoder report the highest matching word, and the bench fails it on the searches with several matches (182 failures in signoff's faults check, run on that fault alone).
 
 ## Simulation cost
 

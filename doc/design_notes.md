@@ -70,3 +70,9 @@ The figure is still above the steady leakage at tt, where the tail is large besi
 An ml_delay of one word with one search after the operating point gave 0.910 ns at tt, against 0.951 ns for the same search in the earlier two-word bench, where it came after a matching search.
 Cause: a matching search leaves the stack nodes at other levels than the operating point does, and the next mismatching search is about 4 % slower (0.950 ns in a one-word run with a matching search first).
 Fix: each of ml_delay's two transients runs a matching search first and measures the second search, which also checks that MATCH stays high through the matching one.
+
+## Unknown write data reported by Icarus
+
+The first run of the controller bench failed every write with "testbench requested a write with unknown data", although waddr, din and cin were all known.
+Icarus 13 returns 1 from `$isunknown` on some concatenations wider than 32 bits, such as the 36-bit `{waddr, din, cin}`, while the 32-, 48- and 64-bit concatenations that were tried return 0.
+The bench now tests each signal with its own `$isunknown`, and every other unknown check takes one signal of 16 bits or fewer.
