@@ -24,7 +24,15 @@ LAYOUTS := tcam_slice4 ml_stage
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout slice pictures
+.PHONY: layout slice pictures rtl
+
+# controller for the co-simulated pattern benches
+rtl: build/rtl/tcam_ctrl_cosim.vvp
+
+build/rtl/tcam_ctrl_cosim.vvp: rtl/tcam_ctrl_cosim.sv rtl/tcam_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 
@@ -62,10 +70,10 @@ controller:
 	sh rtl/run_bench.sh
 
 # the main job: the pattern test at typical
-pattern: cells layout
+pattern: cells layout rtl
 	signoff sim signoff/tcam.toml pattern --corner tt
 
-pattern_fast: cells layout
+pattern_fast: cells layout rtl
 	signoff sim signoff/tcam.toml pattern_fast --corner tt
 
 # run the short benches at the corner crossings, outside CI
@@ -76,7 +84,7 @@ pending:
 	@echo "Unmet and unbuilt items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: cells layout
+signoff: cells layout rtl
 	signoff run signoff/tcam.toml
 
 test: cells unit pending signoff slice

@@ -20,7 +20,13 @@ def level(value):
     return "{vdd}" if value else "0"
 
 
+def node(net):
+    """Analog node of a controller input; the array's own KEY, DIN and CIN nets take the plain names."""
+    return f"user_{net}" if net[:3] in ("key", "din", "cin") else net
+
+
 def pwl_source(net, changes):
+    net = node(net)
     points = [(0.0, changes[0][1])]
     for time, value in changes[1:]:
         points += [(time, 1 - value), (time + EDGE_NS, value)]
@@ -34,9 +40,20 @@ def pwl_source(net, changes):
     return lines
 
 
+def clock_source(schedule):
+    """Bench clock at twice the operation rate, rising at the start and middle of every operation."""
+    half = schedule.period / 2
+    delay = schedule.clock_start() - EDGE_NS / 2
+    return [f"vclk_src clk_drv 0 pulse(0 {{vdd}} {ns(delay)} {ns(EDGE_NS)} {ns(EDGE_NS)}"
+            f" {ns(half / 2 - EDGE_NS)} {ns(half)})",
+            f"rclk clk_drv clk {RESISTOR_OHM}"]
+
+
 def initial_conditions(rules):
+    """A word never written starts at the complement of all wildcards."""
     lines = []
     for word, rule in enumerate(rules):
+        rule = rule or "x" * BITS
         for bit in range(BITS):
             char = rule[BITS - 1 - bit]
             cell = f"xarr.xw{word}.xs{bit // 4}.xc{bit % 4}"
@@ -69,7 +86,8 @@ def render(schedule, command, pattern):
         ".csparam tidle={tidle_ns*1e-9}",
     ]
 
-    # drivers
+    # clock, reset, requests and data
+    out += [""] + clock_source(schedule)
     levels = schedule.levels()
     for net in NETS:
         out += [""] + pwl_source(net, levels[net])

@@ -4,7 +4,7 @@
 .include benches/pattern_macro.spice
 
 * start from the .ic states with SEARCH high; the full operating point does not converge
-.tran 100p 894n 0 1n uic
+.tran 100p 901n 0 1n uic
 
 * truncation-error tolerance of the operations: kept every figure within 2 % of 50 ps steps at tt and ss_cold
 .csparam ops_trtol=10

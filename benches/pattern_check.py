@@ -16,7 +16,8 @@ HIGH = 0.8
 LOW = 0.2
 END_TOLERANCE_NS = 1e-3
 
-COLUMNS = (["time", "vdd", "idd", "eval_far", "lat_far", "pre_b_far"]
+COLUMNS = (["time", "vdd", "idd", "eval_far", "lat_far", "pre_b_far", "hit", "valid"]
+           + [f"addr{b}" for b in range(4)]
            + [f"match{w}" for w in range(WORDS)]
            + [f"{name}{b}" for name in ("sl", "slb") for b in range(BITS)]
            + [f"{name}code{w}" for name in ("d", "c") for w in range(WORDS)])
@@ -89,24 +90,62 @@ def first_in(times, start, stop):
     return float(inside.min()) if inside.size else None
 
 
+def level(table, name, moment):
+    """Logic level of a column at a moment: 1, 0, or None when it sits between the bounds."""
+    ratio = at(table, name, moment) / at(table, "vdd", moment)
+    return 1 if ratio > HIGH else 0 if ratio < LOW else None
+
+
 def describe(words):
     return f"words {words} (hit {int(bool(words))}, address {words[0] if words else '-'})"
 
 
+def match_errors(table, schedule, k):
+    """MATCH of search k, bit by bit, against the ternary rule; words not yet written are skipped."""
+    moment = schedule.sample_time(k)
+    known = [w for w in range(WORDS) if schedule.expected[k][w] is not None]
+    expected = [w for w in known if schedule.expected[k][w]]
+    levels = {w: level(table, f"match{w}", moment) for w in known}
+    measured = [w for w in known if levels[w] == 1]
+    unsure = [w for w in known if levels[w] is None]
+    if measured == expected and not unsure:
+        return None
+    note = f", mid-rail words {unsure}" if unsure else ""
+    return f"MATCH at {moment:g} ns: expected {describe(expected)}, measured {describe(measured)}{note}"
+
+
+def result_errors(table, schedule, k):
+    """The controller's valid, hit and addr for the operation before k+1, one operation later."""
+    moment = schedule.result_time(k)
+    op = schedule.ops[k]
+    valid = op.kind == "search" and schedule.valid[k]
+    got = {name: level(table, name, moment) for name in ["valid", "hit"] + [f"addr{b}" for b in range(4)]}
+    if None in got.values():
+        return f"result at {moment:g} ns: mid-rail {[name for name, value in got.items() if value is None]}"
+    if got["valid"] != valid:
+        return f"result at {moment:g} ns: valid {got['valid']}, expected {int(valid)}"
+    if not valid:
+        return None
+
+    words = [w for w in range(WORDS) if schedule.expected[k][w]]
+    address = sum(got[f"addr{b}"] << b for b in range(4))
+    if got["hit"] != bool(words) or (words and address != words[0]):
+        return (f"result at {moment:g} ns: expected {describe(words)}, controller gave hit {got['hit']}"
+                f" address {address}")
+    return None
+
+
 def count_errors(table, schedule):
+    """Each search whose MATCH or result is wrong, and each other operation that gives a valid result."""
     errors = 0
-    for number, k in enumerate(schedule.searches()):
-        expected = [w for w in range(WORDS) if schedule.expected[k][w]]
-        moment = schedule.sample_time(k)
-        label = f"search {number} (op {k}, key {schedule.ops[k].bits}) at {moment:g} ns"
-        vdd = at(table, "vdd", moment)
-        levels = [at(table, f"match{w}", moment) for w in range(WORDS)]
-        measured = [w for w in range(WORDS) if levels[w] > HIGH * vdd]
-        unsure = [w for w in range(WORDS) if LOW * vdd <= levels[w] <= HIGH * vdd]
-        if measured != expected or unsure:
-            note = f", mid-rail words {unsure}" if unsure else ""
-            print(f"{label}: expected {describe(expected)}, measured {describe(measured)}{note}",
-                  file=sys.stderr)
+    for k, op in enumerate(schedule.ops[:-1]):
+        faults = [result_errors(table, schedule, k)]
+        if op.kind == "search":
+            faults.append(match_errors(table, schedule, k))
+        faults = [fault for fault in faults if fault]
+        if faults:
+            label = f"op {k} ({op.kind} {op.bits})".replace(" )", ")")
+            print(f"{label}: {'; '.join(faults)}", file=sys.stderr)
             errors += 1
     return errors
 
@@ -114,7 +153,7 @@ def count_errors(table, schedule):
 def count_state_errors(table, schedule):
     errors = 0
     for moment, words in schedule.state_checks:
-        for w, (data, care) in enumerate(words):
+        for w, (data, care) in words.items():
             stored = round(at(table, f"dcode{w}", moment)), round(at(table, f"ccode{w}", moment))
             if stored != (data, care):
                 print(f"state at {moment:g} ns, word {w}: wrote data {data:04x} mask {care:04x},"

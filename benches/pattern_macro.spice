@@ -1,4 +1,4 @@
-* pattern macro: the array, its loads and the checker's columns
+* pattern macro: the array, its controller, its loads and the checker's columns
 .include spice/tcam_slice4.spice
 .include spice/ml_stage.spice
 .include spice/tcam_word.spice
@@ -35,12 +35,162 @@ xload13 nload13 match13 vdd 0 sg13g2_inv_1
 xload14 nload14 match14 vdd 0 sg13g2_inv_1
 xload15 nload15 match15 vdd 0 sg13g2_inv_1
 
+* controller: tcam_ctrl in Icarus, in order of its input and output vectors, MSB first
+aadc_ctrl [
++ clk rst_n req_search req_write user_key15 user_key14 user_key13 user_key12
++ user_key11 user_key10 user_key9 user_key8 user_key7 user_key6 user_key5 user_key4
++ user_key3 user_key2 user_key1 user_key0 user_din15 user_din14 user_din13 user_din12
++ user_din11 user_din10 user_din9 user_din8 user_din7 user_din6 user_din5 user_din4
++ user_din3 user_din2 user_din1 user_din0 user_cin15 user_cin14 user_cin13 user_cin12
++ user_cin11 user_cin10 user_cin9 user_cin8 user_cin7 user_cin6 user_cin5 user_cin4
++ user_cin3 user_cin2 user_cin1 user_cin0 waddr3 waddr2 waddr1 waddr0
++ match15 match14 match13 match12 match11 match10 match9 match8
++ match7 match6 match5 match4 match3 match2 match1 match0
++ ] [
++ d_clk d_rst_n d_req_search d_req_write d_user_key15 d_user_key14 d_user_key13 d_user_key12
++ d_user_key11 d_user_key10 d_user_key9 d_user_key8 d_user_key7 d_user_key6 d_user_key5 d_user_key4
++ d_user_key3 d_user_key2 d_user_key1 d_user_key0 d_user_din15 d_user_din14 d_user_din13 d_user_din12
++ d_user_din11 d_user_din10 d_user_din9 d_user_din8 d_user_din7 d_user_din6 d_user_din5 d_user_din4
++ d_user_din3 d_user_din2 d_user_din1 d_user_din0 d_user_cin15 d_user_cin14 d_user_cin13 d_user_cin12
++ d_user_cin11 d_user_cin10 d_user_cin9 d_user_cin8 d_user_cin7 d_user_cin6 d_user_cin5 d_user_cin4
++ d_user_cin3 d_user_cin2 d_user_cin1 d_user_cin0 d_waddr3 d_waddr2 d_waddr1 d_waddr0
++ d_match15 d_match14 d_match13 d_match12 d_match11 d_match10 d_match9 d_match8
++ d_match7 d_match6 d_match5 d_match4 d_match3 d_match2 d_match1 d_match0
++ ] ctrl_in
+actrl [
++ d_clk d_rst_n d_req_search d_req_write d_user_key15 d_user_key14 d_user_key13 d_user_key12
++ d_user_key11 d_user_key10 d_user_key9 d_user_key8 d_user_key7 d_user_key6 d_user_key5 d_user_key4
++ d_user_key3 d_user_key2 d_user_key1 d_user_key0 d_user_din15 d_user_din14 d_user_din13 d_user_din12
++ d_user_din11 d_user_din10 d_user_din9 d_user_din8 d_user_din7 d_user_din6 d_user_din5 d_user_din4
++ d_user_din3 d_user_din2 d_user_din1 d_user_din0 d_user_cin15 d_user_cin14 d_user_cin13 d_user_cin12
++ d_user_cin11 d_user_cin10 d_user_cin9 d_user_cin8 d_user_cin7 d_user_cin6 d_user_cin5 d_user_cin4
++ d_user_cin3 d_user_cin2 d_user_cin1 d_user_cin0 d_waddr3 d_waddr2 d_waddr1 d_waddr0
++ d_match15 d_match14 d_match13 d_match12 d_match11 d_match10 d_match9 d_match8
++ d_match7 d_match6 d_match5 d_match4 d_match3 d_match2 d_match1 d_match0
++ ] [
++ q_ready q_addr3 q_addr2 q_addr1 q_addr0 q_hit q_valid q_search
++ q_write q_key15 q_key14 q_key13 q_key12 q_key11 q_key10 q_key9
++ q_key8 q_key7 q_key6 q_key5 q_key4 q_key3 q_key2 q_key1
++ q_key0 q_din15 q_din14 q_din13 q_din12 q_din11 q_din10 q_din9
++ q_din8 q_din7 q_din6 q_din5 q_din4 q_din3 q_din2 q_din1
++ q_din0 q_cin15 q_cin14 q_cin13 q_cin12 q_cin11 q_cin10 q_cin9
++ q_cin8 q_cin7 q_cin6 q_cin5 q_cin4 q_cin3 q_cin2 q_cin1
++ q_cin0 q_sel15 q_sel14 q_sel13 q_sel12 q_sel11 q_sel10 q_sel9
++ q_sel8 q_sel7 q_sel6 q_sel5 q_sel4 q_sel3 q_sel2 q_sel1
++ q_sel0
++ ] null tcam_ctrl_sim
+adac_ctrl [
++ q_ready q_addr3 q_addr2 q_addr1 q_addr0 q_hit q_valid q_search
++ q_write q_key15 q_key14 q_key13 q_key12 q_key11 q_key10 q_key9
++ q_key8 q_key7 q_key6 q_key5 q_key4 q_key3 q_key2 q_key1
++ q_key0 q_din15 q_din14 q_din13 q_din12 q_din11 q_din10 q_din9
++ q_din8 q_din7 q_din6 q_din5 q_din4 q_din3 q_din2 q_din1
++ q_din0 q_cin15 q_cin14 q_cin13 q_cin12 q_cin11 q_cin10 q_cin9
++ q_cin8 q_cin7 q_cin6 q_cin5 q_cin4 q_cin3 q_cin2 q_cin1
++ q_cin0 q_sel15 q_sel14 q_sel13 q_sel12 q_sel11 q_sel10 q_sel9
++ q_sel8 q_sel7 q_sel6 q_sel5 q_sel4 q_sel3 q_sel2 q_sel1
++ q_sel0
++ ] [
++ c_ready c_addr3 c_addr2 c_addr1 c_addr0 c_hit c_valid c_search
++ c_write c_key15 c_key14 c_key13 c_key12 c_key11 c_key10 c_key9
++ c_key8 c_key7 c_key6 c_key5 c_key4 c_key3 c_key2 c_key1
++ c_key0 c_din15 c_din14 c_din13 c_din12 c_din11 c_din10 c_din9
++ c_din8 c_din7 c_din6 c_din5 c_din4 c_din3 c_din2 c_din1
++ c_din0 c_cin15 c_cin14 c_cin13 c_cin12 c_cin11 c_cin10 c_cin9
++ c_cin8 c_cin7 c_cin6 c_cin5 c_cin4 c_cin3 c_cin2 c_cin1
++ c_cin0 c_sel15 c_sel14 c_sel13 c_sel12 c_sel11 c_sel10 c_sel9
++ c_sel8 c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
++ c_sel0
++ ] ctrl_out
+
+* every controller output enters the analog side through a kit buffer
+xbuf_ready ready c_ready vdd 0 sg13g2_buf_2
+xbuf_addr3 addr3 c_addr3 vdd 0 sg13g2_buf_2
+xbuf_addr2 addr2 c_addr2 vdd 0 sg13g2_buf_2
+xbuf_addr1 addr1 c_addr1 vdd 0 sg13g2_buf_2
+xbuf_addr0 addr0 c_addr0 vdd 0 sg13g2_buf_2
+xbuf_hit hit c_hit vdd 0 sg13g2_buf_2
+xbuf_valid valid c_valid vdd 0 sg13g2_buf_2
+xbuf_search search c_search vdd 0 sg13g2_buf_2
+xbuf_write write c_write vdd 0 sg13g2_buf_2
+xbuf_key15 key15 c_key15 vdd 0 sg13g2_buf_2
+xbuf_key14 key14 c_key14 vdd 0 sg13g2_buf_2
+xbuf_key13 key13 c_key13 vdd 0 sg13g2_buf_2
+xbuf_key12 key12 c_key12 vdd 0 sg13g2_buf_2
+xbuf_key11 key11 c_key11 vdd 0 sg13g2_buf_2
+xbuf_key10 key10 c_key10 vdd 0 sg13g2_buf_2
+xbuf_key9 key9 c_key9 vdd 0 sg13g2_buf_2
+xbuf_key8 key8 c_key8 vdd 0 sg13g2_buf_2
+xbuf_key7 key7 c_key7 vdd 0 sg13g2_buf_2
+xbuf_key6 key6 c_key6 vdd 0 sg13g2_buf_2
+xbuf_key5 key5 c_key5 vdd 0 sg13g2_buf_2
+xbuf_key4 key4 c_key4 vdd 0 sg13g2_buf_2
+xbuf_key3 key3 c_key3 vdd 0 sg13g2_buf_2
+xbuf_key2 key2 c_key2 vdd 0 sg13g2_buf_2
+xbuf_key1 key1 c_key1 vdd 0 sg13g2_buf_2
+xbuf_key0 key0 c_key0 vdd 0 sg13g2_buf_2
+xbuf_din15 din15 c_din15 vdd 0 sg13g2_buf_2
+xbuf_din14 din14 c_din14 vdd 0 sg13g2_buf_2
+xbuf_din13 din13 c_din13 vdd 0 sg13g2_buf_2
+xbuf_din12 din12 c_din12 vdd 0 sg13g2_buf_2
+xbuf_din11 din11 c_din11 vdd 0 sg13g2_buf_2
+xbuf_din10 din10 c_din10 vdd 0 sg13g2_buf_2
+xbuf_din9 din9 c_din9 vdd 0 sg13g2_buf_2
+xbuf_din8 din8 c_din8 vdd 0 sg13g2_buf_2
+xbuf_din7 din7 c_din7 vdd 0 sg13g2_buf_2
+xbuf_din6 din6 c_din6 vdd 0 sg13g2_buf_2
+xbuf_din5 din5 c_din5 vdd 0 sg13g2_buf_2
+xbuf_din4 din4 c_din4 vdd 0 sg13g2_buf_2
+xbuf_din3 din3 c_din3 vdd 0 sg13g2_buf_2
+xbuf_din2 din2 c_din2 vdd 0 sg13g2_buf_2
+xbuf_din1 din1 c_din1 vdd 0 sg13g2_buf_2
+xbuf_din0 din0 c_din0 vdd 0 sg13g2_buf_2
+xbuf_cin15 cin15 c_cin15 vdd 0 sg13g2_buf_2
+xbuf_cin14 cin14 c_cin14 vdd 0 sg13g2_buf_2
+xbuf_cin13 cin13 c_cin13 vdd 0 sg13g2_buf_2
+xbuf_cin12 cin12 c_cin12 vdd 0 sg13g2_buf_2
+xbuf_cin11 cin11 c_cin11 vdd 0 sg13g2_buf_2
+xbuf_cin10 cin10 c_cin10 vdd 0 sg13g2_buf_2
+xbuf_cin9 cin9 c_cin9 vdd 0 sg13g2_buf_2
+xbuf_cin8 cin8 c_cin8 vdd 0 sg13g2_buf_2
+xbuf_cin7 cin7 c_cin7 vdd 0 sg13g2_buf_2
+xbuf_cin6 cin6 c_cin6 vdd 0 sg13g2_buf_2
+xbuf_cin5 cin5 c_cin5 vdd 0 sg13g2_buf_2
+xbuf_cin4 cin4 c_cin4 vdd 0 sg13g2_buf_2
+xbuf_cin3 cin3 c_cin3 vdd 0 sg13g2_buf_2
+xbuf_cin2 cin2 c_cin2 vdd 0 sg13g2_buf_2
+xbuf_cin1 cin1 c_cin1 vdd 0 sg13g2_buf_2
+xbuf_cin0 cin0 c_cin0 vdd 0 sg13g2_buf_2
+xbuf_sel15 sel15 c_sel15 vdd 0 sg13g2_buf_2
+xbuf_sel14 sel14 c_sel14 vdd 0 sg13g2_buf_2
+xbuf_sel13 sel13 c_sel13 vdd 0 sg13g2_buf_2
+xbuf_sel12 sel12 c_sel12 vdd 0 sg13g2_buf_2
+xbuf_sel11 sel11 c_sel11 vdd 0 sg13g2_buf_2
+xbuf_sel10 sel10 c_sel10 vdd 0 sg13g2_buf_2
+xbuf_sel9 sel9 c_sel9 vdd 0 sg13g2_buf_2
+xbuf_sel8 sel8 c_sel8 vdd 0 sg13g2_buf_2
+xbuf_sel7 sel7 c_sel7 vdd 0 sg13g2_buf_2
+xbuf_sel6 sel6 c_sel6 vdd 0 sg13g2_buf_2
+xbuf_sel5 sel5 c_sel5 vdd 0 sg13g2_buf_2
+xbuf_sel4 sel4 c_sel4 vdd 0 sg13g2_buf_2
+xbuf_sel3 sel3 c_sel3 vdd 0 sg13g2_buf_2
+xbuf_sel2 sel2 c_sel2 vdd 0 sg13g2_buf_2
+xbuf_sel1 sel1 c_sel1 vdd 0 sg13g2_buf_2
+xbuf_sel0 sel0 c_sel0 vdd 0 sg13g2_buf_2
+
+* Bridges switch at half the corner's supply; the controller's outputs leave 150 ps after
+* a clock edge, about a kit flip-flop's clock-to-output delay, with 100 ps ramps.
+.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+.model tcam_ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tcam_ctrl_cosim.vvp"] delay=150p
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p
+
 .control
 set num_threads=1
 option klu
 
 * keep only what the checker reads
-save v(vdd) i(vdd) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5)
+save v(vdd) i(vdd) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(valid)
+save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5)
 save v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13)
 save v(match14) v(match15) v(xarr.eval_w15) v(xarr.lat_w15) v(xarr.pre_b_w15) v(xarr.sl0) v(xarr.sl1) v(xarr.sl2)
 save v(xarr.sl3) v(xarr.sl4) v(xarr.sl5) v(xarr.sl6) v(xarr.sl7) v(xarr.sl8) v(xarr.sl9) v(xarr.sl10)
@@ -56,6 +206,8 @@ save v(ccode11) v(ccode12) v(ccode13) v(ccode14) v(ccode15)
 * gear with trtol 0.1, where only the slow leakage tail moves and the TMAX of 1 ns sets the
 * steps. Both settings come from a comparison with 50 ps steps (README, Simulation cost).
 option method=trap trtol=$&ops_trtol
+* ngspice drops trtol to 1 for a circuit with XSPICE devices unless xtrtol says otherwise
+set xtrtol=$&ops_trtol
 stop when time > $&tidle
 run
 option method=gear trtol=0.1
@@ -101,7 +253,7 @@ let sl15 = v(xarr.sl15)
 let slb15 = v(xarr.slb15)
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.dat v(vdd) idd match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15
+wrdata pattern.dat v(vdd) idd ready addr0 addr1 addr2 addr3 hit valid match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15
 
 * report the run's cost
 rusage time totiter tranpoints accept rejected

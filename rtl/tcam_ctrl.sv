@@ -33,10 +33,13 @@ module tcam_ctrl (
     logic        second_half;
     op_t         op;
     op_t         last_op;
+    logic        launch;
+    logic        launch_key;
+    logic        launch_data;
     logic [15:0] key_hold;
     logic [15:0] din_hold;
     logic [15:0] cin_hold;
-    logic [3:0]  waddr_hold;
+    logic [15:0] sel_hold;
     logic [15:0] written;
     logic        op_full;
     logic        last_full;
@@ -45,19 +48,27 @@ module tcam_ctrl (
     // the second half of the one before, and ready marks it.
     assign ready = second_half;
 
-    // accept a request and close the previous operation
+    // Accept a request and close the previous operation at the start of the first half.
+    // The launch flags hold for the first half only, so the falling-edge registers need
+    // no decoding: the half-period path to them is one flip-flop and a multiplexer.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             second_half <= 1'b0;
             op          <= IDLE;
             last_op     <= IDLE;
+            launch      <= 1'b0;
+            launch_key  <= 1'b0;
+            launch_data <= 1'b0;
             key_hold    <= '0;
             din_hold    <= '0;
             cin_hold    <= '0;
-            waddr_hold  <= '0;
+            sel_hold    <= '0;
             written     <= '0;
             op_full     <= 1'b0;
             last_full   <= 1'b0;
+            addr        <= '0;
+            hit         <= 1'b0;
+            valid       <= 1'b0;
             SEARCH      <= 1'b1;
             WRITE       <= 1'b0;
         end else if (second_half) begin
@@ -65,13 +76,16 @@ module tcam_ctrl (
             last_op     <= op;
             last_full   <= op_full;
             op_full     <= &written;
+            launch      <= 1'b1;
+            launch_key  <= req_search && !req_write;
+            launch_data <= req_write;
+            sel_hold    <= req_write ? 16'(1) << waddr : '0;
             SEARCH      <= 1'b0;
             WRITE       <= 1'b0;
             if (req_write) begin
-                op         <= STORE;
-                din_hold   <= din;
-                cin_hold   <= cin;
-                waddr_hold <= waddr;
+                op       <= STORE;
+                din_hold <= din;
+                cin_hold <= cin;
                 written[waddr] <= 1'b1;
             end else if (req_search) begin
                 op       <= FIND;
@@ -82,38 +96,40 @@ module tcam_ctrl (
         end else begin
             // the idle slot after reset leaves SEARCH high, so every latch stays transparent
             second_half <= 1'b1;
+            launch      <= 1'b0;
+            launch_key  <= 1'b0;
+            launch_data <= 1'b0;
             if (op == FIND)
                 SEARCH <= 1'b1;
             if (op == STORE)
                 WRITE <= 1'b1;
-        end
-    end
 
-    // Launch the data in the middle of the first half, after every phase has closed, and
-    // register the last search's result while LAT is low.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            KEY   <= '0;
-            DIN   <= '0;
-            CIN   <= '0;
-            SEL   <= '0;
-            addr  <= '0;
-            hit   <= 1'b0;
-            valid <= 1'b0;
-        end else if (!second_half) begin
-            if (op == FIND)
-                KEY <= key_hold;
-            if (op == STORE) begin
-                DIN <= din_hold;
-                CIN <= cin_hold;
-            end
-            SEL <= (op == STORE) ? 16'(1) << waddr_hold : '0;
-
+            // Register the last search's result at the end of the first half: LAT has been
+            // low since its start and opens only after SEARCH rises through the phase driver.
             valid <= (last_op == FIND) && last_full;
             if (last_op == FIND) begin
                 addr <= lowest(MATCH);
                 hit  <= |MATCH;
             end
+        end
+    end
+
+    // launch the data in the middle of the first half, after every phase has closed
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            KEY <= '0;
+            DIN <= '0;
+            CIN <= '0;
+            SEL <= '0;
+        end else begin
+            if (launch_key)
+                KEY <= key_hold;
+            if (launch_data) begin
+                DIN <= din_hold;
+                CIN <= cin_hold;
+            end
+            if (launch)
+                SEL <= sel_hold;
         end
     end
 

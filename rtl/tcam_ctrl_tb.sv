@@ -101,6 +101,7 @@ module tcam_ctrl_tb;
     realtime     last_posedge = -1.0;
     realtime     last_negedge = -1.0;
     logic        launch_edge  = 1'b0;
+    logic        result_edge  = 1'b0;
     event        sampled;
 
     // requester state
@@ -244,6 +245,7 @@ module tcam_ctrl_tb;
     // track the operation halves
     always @(posedge clk) begin
         last_posedge = $realtime;
+        result_edge  = locked && !in_second_half;
         if (rst_n === 1'b0) begin
             reset_edges++;
             if (reset_edges >= 2) begin
@@ -267,7 +269,6 @@ module tcam_ctrl_tb;
                 -> sampled;
             end else begin
                 check_launch();
-                check_result();
                 in_second_half  = 1'b1;
             end
         end
@@ -298,7 +299,10 @@ module tcam_ctrl_tb;
             if (!in_second_half) begin
                 if (SEARCH !== 1'b0 || WRITE !== 1'b0)
                     fail($sformatf("SEARCH = %b, WRITE = %b in the first half", SEARCH, WRITE));
-            end else if (current.kind != NONE) begin
+            end else begin
+                check_result();
+            end
+            if (in_second_half && current.kind != NONE) begin
                 if (SEARCH !== (current.kind == SEARCH_OP) || WRITE !== (current.kind == WRITE_OP))
                     fail($sformatf("SEARCH = %b, WRITE = %b in the second half of a %s operation",
                                    SEARCH, WRITE, kind_name(current.kind)));
@@ -313,10 +317,16 @@ module tcam_ctrl_tb;
                            SEARCH, WRITE, ready));
     end
 
-    always @(KEY or DIN or CIN or SEL or addr or hit or valid) begin
+    always @(KEY or DIN or CIN or SEL) begin
         if (rst_n === 1'b1 && !($realtime == last_negedge && launch_edge))
-            fail($sformatf("KEY, DIN, CIN, SEL, addr, hit or valid moved off the launch edge (KEY = %h, DIN = %h, CIN = %h, SEL = %h, addr = %0d, hit = %b, valid = %b)",
-                           KEY, DIN, CIN, SEL, addr, hit, valid));
+            fail($sformatf("KEY, DIN, CIN or SEL moved off the launch edge (KEY = %h, DIN = %h, CIN = %h, SEL = %h)",
+                           KEY, DIN, CIN, SEL));
+    end
+
+    always @(addr or hit or valid) begin
+        if (rst_n === 1'b1 && !($realtime == last_posedge && result_edge))
+            fail($sformatf("addr, hit or valid moved off the end of a first half (addr = %0d, hit = %b, valid = %b)",
+                           addr, hit, valid));
     end
 
     // count unknown outputs at every clock edge

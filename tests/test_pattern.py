@@ -20,14 +20,15 @@ def step(points, time, level):
     points += [(time, points[-1][1]), (time + EDGE_NS, level)]
 
 
-def clean_run(schedule, idd=1e-3, leakage=2.56e-6, matches_at=None, sl_delay=None):
+def clean_run(schedule, idd=1e-3, leakage=2.56e-6, matches_at=None, sl_delay=None, results_at=None):
     """PWL points of every column of a run that does everything right."""
     period, t = schedule.period, schedule.start
-    matches_at, sl_delay = matches_at or {}, sl_delay or {}
+    matches_at, sl_delay, results_at = matches_at or {}, sl_delay or {}, results_at or {}
     waves = {"vdd": [(0.0, VDD)], "idd": [(0.0, idd)], "pre_b_far": [(0.0, VDD)]}
     waves.update({f"slb{b}": [(0.0, VDD)] for b in range(BITS)})
     groups = ("match", "dcode", "ccode", "sl")
-    for name in ["eval_far", "lat_far"] + [f"{group}{n}" for group in groups for n in range(16)]:
+    for name in (["eval_far", "lat_far", "hit", "valid"] + [f"addr{b}" for b in range(4)]
+                 + [f"{group}{n}" for group in groups for n in range(16)]):
         waves[name] = [(0.0, 0.0)]
     step(waves["idd"], schedule.leakage_window()[0] - EDGE_NS, leakage)
 
@@ -52,8 +53,18 @@ def clean_run(schedule, idd=1e-3, leakage=2.56e-6, matches_at=None, sl_delay=Non
         step(waves["pre_b_far"], t(k + 1) + 0.5, 0.0)
         step(waves["pre_b_far"], t(k + 1) + 0.5 * period, VDD)
         for w in range(WORDS):
-            level = matches_at.get((k, w), float(schedule.expected[k][w]))
+            level = matches_at.get((k, w), float(bool(schedule.expected[k][w])))
             step(waves[f"match{w}"], t(k + 1) + 0.2, level * VDD)
+
+    # register each result at the end of the next first half
+    for k, op in enumerate(schedule.ops[:-1]):
+        words = [w for w in range(WORDS) if op.kind == "search" and schedule.expected[k][w]]
+        result = {"valid": int(op.kind == "search" and schedule.valid[k]), "hit": int(bool(words))}
+        result.update({f"addr{b}": (words[0] if words else 0) >> b & 1 for b in range(4)})
+        result.update(results_at.get(k, {}))
+        for name, level in result.items():
+            if op.kind == "search" or name == "valid":
+                step(waves[name], t(k + 1) + 0.5 * period + 0.2, level * VDD)
     return waves
 
 
@@ -87,6 +98,7 @@ def run(tmp_path, schedule, **options):
 
 def test_pattern_file_has_the_required_cases():
     ops = parse_pattern(PATTERN)
+    assert all(op.kind in ("write", "search") for op in ops)
     writes = ops[:16]
     assert len(ops) == 49 and sum(op.kind == "search" for op in ops) == 32
     assert [op.word for op in writes] == list(range(16)) and writes[15].bits == "x" * 16
@@ -113,18 +125,40 @@ def test_pattern_file_has_the_required_cases():
     assert any(misses(rule, key) == 1 for key, rules in searches for rule in rules)
 
 
-@pytest.mark.parametrize("period, idle, stop", [(10, 40, 894), (5, 80, 649)])
+@pytest.mark.parametrize("period, idle, stop", [(10, 40, 901), (5, 80, 651)])
 def test_schedule_times(period, idle, stop):
     timing = Schedule(parse_pattern(PATTERN), period)
     levels = timing.levels()
+    lead = 1 + period
     assert len(timing.ops) == 49 + idle and timing.stop_ns == stop
-    assert timing.idle_start_ns == 4 + 49 * period
-    assert levels["search"][:2] == [(0.0, 1), (4.0, 0)]
-    assert levels["write"][1:3] == [(4 + period / 2, 1), (4 + period, 0)]
-    assert levels["sel0"][1] == (4 + period / 4, 1) and levels["key15"][1] == (4 + 16.25 * period, 1)
-    assert timing.sample_time(16) == 4 + 17.35 * period
-    assert [time for time, _ in timing.state_checks] == [4 + 16.2 * period, 4 + 33.2 * period]
-    assert timing.leakage_window() == (stop - 5, stop) and timing.window(16) == (4 + 16 * period, 4 + 17 * period)
+    assert timing.idle_start_ns == lead + 49 * period
+    assert timing.clock_start() == 1 and timing.reset_release() == pytest.approx(1 + 0.4 * period)
+    assert levels["rst_n"] == [(0.0, 0), (timing.reset_release(), 1)]
+    assert levels["req_write"][:3] == [(0.0, 0), (lead - period / 4, 1), (lead + 15.75 * period, 0)]
+    assert levels["req_search"][1] == (lead + 15.75 * period, 1)
+    assert levels["waddr0"][1] == (lead + 0.75 * period, 1) and levels["key15"][1] == (lead + 15.75 * period, 1)
+    assert timing.sample_time(16) == lead + 17.35 * period and timing.result_time(16) == lead + 17.75 * period
+    checks = [time for time, _ in timing.state_checks]
+    assert len(checks) == 17 and checks[15:] == [lead + 16.2 * period, lead + 33.2 * period]
+    assert [len(words) for _, words in timing.state_checks] == list(range(1, 17)) + [16]
+    assert timing.leakage_window() == (stop - 5, stop)
+    assert timing.window(16) == (lead + 16 * period, lead + 17 * period)
+
+
+def test_any_sequence_of_operations(tmp_path):
+    pattern = tmp_path / "rules.txt"
+    pattern.write_text("write 3 1x0x1x0x1x0x1x0x\nsearch 1000100010001000\nidle 2\n"
+                       + "".join(f"write {w} {w:016b}\n" for w in range(16) if w != 3)
+                       + "write 3 1x0x1x0x1x0x1x0x\nsearch 0000000000000101\nsearch 1000100010001000\n")
+    timing = Schedule(parse_pattern(pattern), 10)
+    kinds = [op.kind for op in timing.ops[:timing.pattern_ops]]
+    assert kinds == ["write", "search", "idle", "idle"] + ["write"] * 16 + ["search"] * 2
+
+    # before every word is written, only word 3 is predicted and the result is not valid
+    assert timing.expected[1] == [None] * 3 + [True] + [None] * 12 and not timing.valid[1]
+    assert timing.expected[20] == [w == 5 for w in range(16)] and timing.valid[20]
+    assert [w for w in range(16) if timing.expected[21][w]] == [3] and timing.valid[21]
+    assert timing.first_rules[3] == "1x0x1x0x1x0x1x0x" and timing.first_rules[0] == "0" * 16
 
 
 @pytest.mark.parametrize("period", [10, 5])
@@ -154,13 +188,13 @@ def test_one_bad_match_sample(tmp_path, schedule, level):
     assert figures["errors"] == 1 and f"op {k}" in log
 
 
-def test_lost_word_counts_at_both_state_checks(tmp_path, schedule):
+def test_lost_word_counts_at_every_state_check_after_its_write(tmp_path, schedule):
     waves = clean_run(schedule)
     waves["dcode6"] = [(0.0, 0.0)]
     data = write_dat(tmp_path / "pattern.dat", waves, schedule.stop_ns)
     code, figures, log = check("--period-ns", 10, "--data", data)
     assert code == 0, log
-    assert figures["state_errors"] == 2 and "word 6" in log
+    assert figures["state_errors"] == 11 and "word 6" in log
 
 
 def test_sl_before_eval_gives_negative_gap(tmp_path, schedule):
@@ -200,7 +234,7 @@ def test_broken_data_fails(tmp_path, schedule, how):
 
 @pytest.mark.parametrize("edit", [("write 3 0011", "write 3 z011"),
                                   ("search 0101101001011011", "search 010110100101101"),
-                                  ("write 15 1010xx0110100101", ""),
+                                  ("write 15 1010xx0110100101", "idle 0"),
                                   ("write 14 ", "write 16 ")])
 def test_bad_pattern_fails(tmp_path, schedule, edit):
     pattern = tmp_path / "pattern.txt"
@@ -229,11 +263,20 @@ def test_stimulus_matches_schedule(tmp_path, schedule):
             assert (start[cell + "_d"], start[cell + "_db"]) == (1 - written_d, written_d)
             assert (start[cell + "_c"], start[cell + "_cb"]) == (1 - written_c, written_c)
 
+    # the clock rises mid-edge at the start and middle of every operation
+    clock = re.search(r"^vclk_src clk_drv 0 pulse\(0 \{vdd\} (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)$", text, re.M)
+    delay, rise, fall, width, period = map(float, clock.groups())
+    assert delay + rise / 2 == pytest.approx(schedule.clock_start()) and period == 5
+    assert schedule.start(0) == pytest.approx(schedule.clock_start() + 2 * period)
+    assert rise == fall == EDGE_NS and delay + rise + width + fall / 2 == pytest.approx(schedule.clock_start() + 2.5)
+    assert "rclk clk_drv clk 500" in text
+
     # edges fall where the schedule puts them
     joined = text.replace("\n+", " ")
     sources = re.findall(r"^v(\w+)_src \w+ 0 pwl\(([^)]*)\)", joined, re.M)
-    assert len(sources) == 2 + 4 * 16
-    for net, body in sources:
+    assert len(sources) == 3 + 3 * 16 + 4
+    for node, body in sources:
+        net = node.removeprefix("user_")
         tokens = body.split()
         times = [float(token.rstrip("n") or 0) for token in tokens[::2]]
         values = [level[token] for token in tokens[1::2]]
@@ -244,7 +287,7 @@ def test_stimulus_matches_schedule(tmp_path, schedule):
         assert values[0] == expected[0][1]
         assert [level for _, level in edges] == [level for _, level in expected[1:]], net
         assert [time for time, _ in edges] == pytest.approx([time for time, _ in expected[1:]]), net
-        assert f"r{net} {net}_drv {net} 500" in text
+        assert f"r{node} {node}_drv {node} 500" in text
 
 
 @pytest.mark.parametrize("period, name", [(10, "pattern_stim_100mhz.spice"), (5, "pattern_stim_200mhz.spice")])
@@ -255,3 +298,31 @@ def test_committed_stimulus_is_current(tmp_path, period, name):
     body = [line for line in out.read_text().splitlines() if "make_stimulus.py" not in line]
     committed = [line for line in (ROOT / "benches" / name).read_text().splitlines() if "make_stimulus.py" not in line]
     assert body == committed, f"run make stimulus to renew {name}"
+
+
+def test_highest_index_first_is_an_error(tmp_path, schedule):
+    k = next(k for k in schedule.searches() if sum(bool(m) for m in schedule.expected[k]) > 1)
+    highest = max(w for w in range(WORDS) if schedule.expected[k][w])
+    code, figures, log = run(tmp_path, schedule, results_at={k: {f"addr{b}": highest >> b & 1 for b in range(4)}})
+    assert code == 0, log
+    assert figures["errors"] == 1 and f"op {k} " in log and "address" in log
+
+
+@pytest.mark.parametrize("kind, level", [("write", 1), ("idle", 1), ("search", 0)])
+def test_wrong_valid_is_an_error(tmp_path, schedule, kind, level):
+    k = [k for k, op in enumerate(schedule.ops[:-1]) if op.kind == kind][-1]
+    code, figures, log = run(tmp_path, schedule, results_at={k: {"valid": level}})
+    assert code == 0, log
+    assert figures["errors"] == 1 and f"op {k} " in log and "valid" in log
+
+
+def test_valid_before_every_word_is_written_is_an_error(tmp_path):
+    pattern = tmp_path / "early.txt"
+    pattern.write_text(PATTERN.read_text().replace("write 15 xxxxxxxxxxxxxxxx\n",
+                                                   "search 1100101011110000\nwrite 15 xxxxxxxxxxxxxxxx\n"))
+    early = Schedule(parse_pattern(pattern), 10)
+    assert early.ops[15].kind == "search" and not early.valid[15]
+    for results, errors in (({}, 0), ({15: {"valid": 1}}, 1)):
+        data = write_dat(tmp_path / "pattern.dat", clean_run(early, results_at=results), early.stop_ns)
+        code, figures, log = check("--period-ns", 10, "--data", data, "--pattern", pattern)
+        assert code == 0 and figures["errors"] == errors, log
