@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 PATTERN := tests/cases/pattern.txt
 STIMULI := benches/pattern_stim_100mhz.spice benches/pattern_stim_200mhz.spice
 
-.PHONY: all cells stimulus unit pattern pattern_fast crossings signoff pending test clean
+.PHONY: all cells stimulus unit pattern pattern_fast crossings flow signoff pending test clean
 
 all: cells
 
@@ -67,6 +67,10 @@ pattern_fast: cells layout
 # run the short benches at the corner crossings, outside CI
 crossings: cells layout
 	python3 benches/crossings.py ml_delay ml_hold drivers
+
+# tcam_ctrl through the OpenROAD flow, into build/flow
+flow:
+	sh flow/run.sh
 
 pending:
 	@echo "Unmet and unbuilt items (signoff/pending):"

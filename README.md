@@ -32,7 +32,8 @@ The Netlist column says how the match line was simulated: "extracted" means the 
 | Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 1.92 ns (samples from 1.70 to 1.92 ns) | extracted | ml_delay, ss_cold, 40 samples |
 | Search energy (search_energy) | at most 7 pJ at tt | 4.13 pJ | extracted | pattern, tt |
 | Model delay against the extracted match line (model_agreement) | within 15 % | not built yet | | |
-| Controller bench, reset test and flow rows | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | | |
+| Controller bench and reset test | 0 failures, 0 unknowns | not built yet | | |
+| Controller flow (flow_violations, flow_slack_slow, flow_slack_fast) | 0 violations, no negative slack at the slow and the fast corner | 3 setup violations and -0.0169 ns at slow, missed; 0.1246 ns at fast | routed tcam_ctrl | flow, once |
 | Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 18.2 nA 400 ns into the idle, missed | extracted | pattern, ff_hot |
 | Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | extracted | pattern_fast, tt |
 
@@ -62,7 +63,7 @@ The crossings of supply and temperature at every outer corner are in `doc/crossi
 | ml_stage | 86.56 um2 | 13.8 fF |
 
 `signoff/slice.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match for both blocks, word_delay met and its layout fault caught.
-`signoff/tcam.toml` ends SIGNOFF OPEN, because the six rows of the model, the controller and its flow are not built (`signoff/pending`).
+`signoff/tcam.toml` ends SIGNOFF OPEN, because the rows of the model and the controller are not built and two rows of the controller flow are missed (`signoff/pending`).
 
 ## Setting up and running
 
@@ -217,6 +218,51 @@ It also counts the words whose stored data or mask differ from the pattern after
 Its unit tests are in `tests/test_pattern.py`.
 
 The full operating point of the macro does not converge, so the pattern decks start the transient with `uic` from the `.ic` states, with SEARCH high, and the first operation starts at 4 ns.
+
+### Controller flow
+
+`make flow` (or `sh flow/run.sh`) runs tcam_ctrl through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform, from synthesis to the final report, and prints the figures of the routed block.
+You find every output of a run by hand in `build/flow/`, and signoff's bench `flow` puts them under its own run folder.
+`make lvs` is not run, because it fails as installed.
+The script exits non-zero when the flow fails or a report or figure is missing or cannot be read.
+
+The configuration is `flow/config.mk`, with the constraints in `flow/constraint.sdc`.
+
+| Setting | Value |
+|---|---|
+| Corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit, both repaired |
+| Clock | clk at 2.5 ns (200 MHz operation), 50 ps uncertainty, derate 0.95 early and 1.05 late |
+| User side | inputs 1.0 ns (reset 0.3 ns), outputs 0.3 ns, from the mean clock arrival |
+| Array side | KEY, DIN, CIN, SEL, SEARCH and WRITE 0.1 ns before the edge, MATCH 0.3 ns after it |
+| Ports | driven by sg13g2_buf_4, loaded with 10 fF |
+| Floorplan | core utilisation 35 %, placement density 0.60 |
+| Repair margins | 50 ps for setup and hold |
+| Clock tree | clusters of 8 at most, buffers every 100 um, repair after the tree in `flow/post_cts.tcl` |
+| Routing | tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 |
+| Fill | sg13g2_fill_1 and sg13g2_fill_2 only |
+
+Data launched on the falling edge is loaded from the rising-edge registers half a period earlier, and at the slow corner that half period is about 0.35 ns too short for the enable and priority logic.
+The falling-edge registers only drive ports, so `flow/post_cts.tcl` delays their clock with sg13g2_dlygate4sd1_1 cells, one or two on each clock pin, wherever the paths in have less slack than the paths out by more than one cell.
+It also reads the constraints again after the tree, so that the port budgets count from the mean clock arrival, and then repairs.
+The per-corner slacks and violation counts are written by `flow/corner_report.tcl` into `6_corners.rpt` at the final report.
+
+The figures below come from `signoff sim signoff/tcam.toml flow --corner tt -j 1`.
+
+| Figure | Result |
+|---|---|
+| Routing DRC violations | 0 |
+| Antenna violations | 0 |
+| Setup violations, slow | 3 (addr[1], addr[2] and addr[3] outputs) |
+| Hold violations, slow and fast | 0 |
+| Setup violations, fast | 0 |
+| Worst slack, slow | -0.0169 ns (setup) |
+| Worst slack, fast | 0.1246 ns (hold) |
+| Core area | 29,475 um2 |
+| Cells | 901, fillers not counted |
+
+The flow took 100 s of wall time and 147 CPU-seconds on 2 cores.
+The slow corner is missed by 17 ps, because the path into a falling-edge register and the path out of it to a port share one period, and together they need slightly more than 2.5 ns at 1.08 V and 125 C.
+A finer skew step (sg13g2_buf_1 after the delay cells) gave -0.122 ns, and a core of 50 % utilisation (with the array outputs still at 0.2 ns) gave -0.189 ns, because the routed port wires grow beyond the placement estimates from which the skew is chosen.
 
 ## Simulation cost
 

@@ -70,3 +70,22 @@ The figure is still above the steady leakage at tt, where the tail is large besi
 An ml_delay of one word with one search after the operating point gave 0.910 ns at tt, against 0.951 ns for the same search in the earlier two-word bench, where it came after a matching search.
 Cause: a matching search leaves the stack nodes at other levels than the operating point does, and the next mismatching search is about 4 % slower (0.950 ns in a one-word run with a matching search first).
 Fix: each of ml_delay's two transients runs a matching search first and measures the second search, which also checks that MATCH stays high through the matching one.
+
+## Reset recovery at the falling-edge registers
+
+The first flow run of tcam_ctrl missed recovery by 0.54 ns at the slow corner.
+Cause: rst_n had the 1.0 ns input delay of the other user inputs, but it is checked at the falling-edge registers half a period after the rising edge that releases it.
+Fix: rst_n is given 0.3 ns, the delay of a synchroniser register next to the block.
+
+## Half-period paths into the falling-edge registers
+
+At the slow corner the paths from second_half and MATCH into the falling-edge registers (KEY, DIN, CIN, SEL, addr, hit, valid) missed setup by up to 0.35 ns, and repair_timing could not recover them.
+Cause: the enable of 64 registers and the priority encoder of MATCH need about 1.3 ns after the clock, against 0.96 ns in half of the 2.5 ns period.
+Fix: after the tree, the clock of each falling-edge register is delayed by one or two sg13g2_dlygate4sd1_1 cells, which moves slack from its output port to its input paths.
+The skew must be chosen after the constraints are read again with the tree built. Chosen from the ideal-clock port budgets, it went on 10 registers only.
+The block still misses the slow corner by 17 ps on the addr outputs.
+
+## insert_buffer crash on a clock pin
+
+insert_buffer with -load_pins on a clock pin of the routed tree ended the CTS stage with signal 11 while it made up a name for the new cell.
+Fix: `flow/post_cts.tcl` passes -net with -buffer_name and -net_name.
