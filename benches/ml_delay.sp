@@ -215,6 +215,13 @@ while run le 2
   let tran_points = length(time)
   echo "tran_points = $&tran_points"
 
+  * keep the first transient's match line for the datasheet plot
+  if run eq 1
+    set wr_singlescale
+    set wr_vecnames
+    wrdata ml_wave.dat v(eval) v(ml) v(so) v(match)
+  end
+
   let vhalf = v(vdd)[0]/2
   let vhigh = 0.95*v(vdd)[0]
   let t_stop = time[length(time)-1]

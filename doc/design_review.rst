@@ -45,8 +45,9 @@ The last column names the run or test that shows the fix holds, and says where t
      - A highest-index-first controller passes every transistor row if the checker keeps encoding MATCH itself.
      - moderate
      - Once the controller drives the bench, errors compares its own ADDR, HIT and VALID.
-     - Not built yet: the controller is on the pending list.
-       Until then the checker encodes MATCH, and the pattern holds several multiple matches.
+     - ``benches/pattern_check.py`` reads the controller's ``addr``, ``hit`` and ``valid`` one operation after each search and compares them with the ternary rule over the pattern, which holds several multiple matches; MATCH is still checked bit by bit.
+       ``tests/test_pattern.py`` plants a highest-index-first address and a wrong ``valid`` into synthetic waveforms, and the checker counts each as an error.
+       ``tests/faults/encoder_highest_first.patch`` fails the controller bench with 182 failures.
    * - R6
      - A word-line driver sized for 32 access gates slows the WL edge by 40 to 50 % at sf_cold, the hardest write.
      - moderate
@@ -74,18 +75,18 @@ The last column names the run or test that shows the fix holds, and says where t
      - moderate
      - The controller holds VALID low until all 16 words have been written since reset.
        You should fill spare words with a copy of a rule in use.
-     - Not built yet: the rule stands in the controller's entry on the pending list, with its bench case.
+     - The controller bench searches before all words are written and checks that ``valid`` stays low; the pattern checker expects ``valid`` low before the sixteenth write (``tests/test_pattern.py``, a pattern with an early search).
    * - S3
      - VALID can be read as a level or as a strobe, and a level repeats one result over later writes and idle operations.
      - moderate
      - VALID is high for exactly one operation for each completed search, and low after writes and idle operations.
-     - Not built yet: controller bench case search, write, idle, search.
+     - The controller bench case search, write, idle, search, and its scoreboard over 2,400 random operations; the pattern checker counts a ``valid`` after a write or idle operation as an error.
    * - S4
      - No port shows which clock edge accepts a request, so a request held for one clock can be missed, and a write and a search together are undefined.
      - moderate
      - The controller gets a READY output, high in the clock whose closing edge samples requests and data.
        A write wins over a simultaneous search, which must be held until it is accepted.
-     - Not built yet: controller bench case.
+     - The controller bench cases of simultaneous requests (the held search is taken later), requests held across the wrong half and requests raised within the first half.
 
 Review of the first circuit
 ---------------------------
@@ -129,13 +130,13 @@ The cases below were fixed as their rows say.
    * - C5
      - MATCH of a mismatching word is high early in evaluate, so a reader outside the LAT-low window sees a false hit.
      - minor
-     - The controller registers MATCH only while LAT is low.
-     - Not built yet: the controller is on the pending list.
+     - The controller registers MATCH at the rising edge that ends the first half, while LAT is still low, and the datasheet says when MATCH is valid.
+     - The co-simulated pattern benches at every corner; the controller bench, whose array model holds every MATCH bit high for the first 1.4 ns of evaluate.
    * - C6
      - The pattern file accepts only one fixed sequence.
      - moderate
-     - Any sequence of write, search and idle lines.
-     - Not built yet: it comes with the co-simulated pattern test.
+     - ``benches/pattern_schedule.py`` takes any sequence of ``write``, ``search`` and ``idle [N]`` lines, and the expected results come from the ternary rule over the sequence, with words not yet written left unpredicted and ``valid`` low until all 16 are written.
+     - ``tests/test_pattern.py`` (a sequence with a search and idles before the writes); ``tests/cases/pattern.txt`` keeps the project's own sequence.
    * - C7
      - A model that takes C_ML from the extracted capacitors sees only the wiring.
      - serious

@@ -36,9 +36,6 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export TCAM_SDC = $(FLOW_DIR)/constraint.sdc
-export TCAM_SKEW_CELLS = sg13g2_dlygate4sd1_1
-export TCAM_SKEW_DELAYS_NS = 0.2
-export TCAM_SKEW_ROUNDS = 4
 
 # Routing grid
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl

@@ -277,9 +277,7 @@ The configuration is `flow/config.mk`, with the constraints in `flow/constraint.
 | Routing | tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 |
 | Fill | sg13g2_fill_1 and sg13g2_fill_2 only |
 
-Data launched on the falling edge is loaded from the rising-edge registers half a period earlier, and at the slow corner that half period is about 0.35 ns too short for the enable and priority logic.
-The falling-edge registers only drive ports, so `flow/post_cts.tcl` delays their clock with sg13g2_dlygate4sd1_1 cells, one or two on each clock pin, wherever the paths in have less slack than the paths out by more than one cell.
-It also reads the constraints again after the tree, so that the port budgets count from the mean clock arrival, and then repairs.
+`flow/post_cts.tcl` reads the constraints again after the tree, so that the port budgets count from the mean clock arrival, and then repairs.
 The per-corner slacks and violation counts are written by `flow/corner_report.tcl` into `6_corners.rpt` at the final report.
 
 The figures below come from `signoff sim signoff/tcam.toml flow --corner tt -j 1`.
@@ -288,17 +286,16 @@ The figures below come from `signoff sim signoff/tcam.toml flow --corner tt -j 1
 |---|---|
 | Routing DRC violations | 0 |
 | Antenna violations | 0 |
-| Setup violations, slow | 3 (addr[1], addr[2] and addr[3] outputs) |
+| Setup violations, slow | 0 |
 | Hold violations, slow and fast | 0 |
 | Setup violations, fast | 0 |
-| Worst slack, slow | -0.0169 ns (setup) |
-| Worst slack, fast | 0.1246 ns (hold) |
-| Core area | 29,475 um2 |
-| Cells | 901, fillers not counted |
+| Worst slack, slow | 0.1082 ns (setup) |
+| Worst slack, fast | 0.0931 ns (hold) |
+| Core area | 32,064 um2 |
+| Cells | 752, fillers not counted |
 
-The flow took 100 s of wall time and 147 CPU-seconds on 2 cores.
-The slow corner is missed by 17 ps, because the path into a falling-edge register and the path out of it to a port share one period, and together they need slightly more than 2.5 ns at 1.08 V and 125 C.
-A finer skew step (sg13g2_buf_1 after the delay cells) gave -0.122 ns, and a core of 50 % utilisation (with the array outputs still at 0.2 ns) gave -0.189 ns, because the routed port wires grow beyond the placement estimates from which the skew is chosen.
+The flow took 88 s of wall time and 128 CPU-seconds on 2 cores.
+The half-period paths from the rising-edge registers to the falling-edge ones carry only a launch flag and a multiplexer, and the result registers sit on the rising edge, so no clock skew is needed.
 
 ## Simulation cost
 

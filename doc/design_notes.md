@@ -86,11 +86,25 @@ Fix: rst_n is given 0.3 ns, the delay of a synchroniser register next to the blo
 
 At the slow corner the paths from second_half and MATCH into the falling-edge registers (KEY, DIN, CIN, SEL, addr, hit, valid) missed setup by up to 0.35 ns, and repair_timing could not recover them.
 Cause: the enable of 64 registers and the priority encoder of MATCH need about 1.3 ns after the clock, against 0.96 ns in half of the 2.5 ns period.
-Fix: after the tree, the clock of each falling-edge register is delayed by one or two sg13g2_dlygate4sd1_1 cells, which moves slack from its output port to its input paths.
-The skew must be chosen after the constraints are read again with the tree built. Chosen from the ideal-clock port budgets, it went on 10 registers only.
-The block still misses the slow corner by 17 ps on the addr outputs.
+Delaying the clock of each falling-edge register with sg13g2_dlygate4sd1_1 cells after the tree moved slack from the output ports to these paths, but the block still missed by 17 ps on the addr outputs, because the path into such a register and the one out of it to a port share one period.
+Fix: tcam_ctrl decodes the launch at the rising edge that accepts the request, into the flags launch, launch_key and launch_data and a one-hot sel_hold, so each falling-edge register sees one flip-flop and a multiplexer.
+The result registers (addr, hit, valid) moved to the rising edge that ends the first half, where LAT is still low, which gives the encoder and the output ports a whole period each.
+The flow then met both corners with no skew (0.108 ns at slow, 0.093 ns at fast), and the skew step was removed.
 
 ## insert_buffer crash on a clock pin
 
 insert_buffer with -load_pins on a clock pin of the routed tree ended the CTS stage with signal 11 while it made up a name for the new cell.
 Fix: `flow/post_cts.tcl` passes -net with -buffer_name and -net_name.
+
+## Controller outputs that never moved in co-simulation
+
+The first co-simulated pattern run wrote nothing and found no match: every output of tcam_ctrl stayed low, although the clock and requests reached it.
+Cause: ngspice's Icarus shim keeps one 32-bit word a port, so in a 72-bit input vector and a 73-bit output vector every bit above bit 31 was lost, the clock and reset among them.
+A test module showed it directly: a 32-bit port passed a register's output, a 33-bit port did not.
+Fix: `rtl/tcam_ctrl_cosim.sv` splits each direction into fixed words of at most 32 bits (in_0, in_1, in_2 and out_0, out_1, out_2), in the same order as the deck's node lists.
+
+## Step control dropped with the controller in the deck
+
+With tcam_ctrl in d_cosim, ngspice printed "Reducing trtol to 1 for xspice 'A' devices" and ignored the pattern bench's trtol of 10 or 7, which set its cost.
+Fix: the deck sets the control variable xtrtol to the same value, which ngspice takes in place of its reduction ("Override trtol to 10").
+The reset of tcam_ctrl is held across its first clock edges in the bench, because an asynchronous reset input that starts low gives the co-simulation no falling edge to act on.
