@@ -191,7 +191,7 @@ option klu
 * keep only what the checker reads
 save v(vdd) i(vdd) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(valid)
 * and the waveform plot's interface nets
-save v(clk) v(req_search) v(req_write) v(search) v(write) v(sel0) v(key0) v(xarr.ml0)
+save v(clk) v(req_search) v(req_write) v(search) v(write) v(sel15) v(key0) v(xarr.ml0)
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5)
 save v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13)
 save v(match14) v(match15) v(xarr.eval_w15) v(xarr.lat_w15) v(xarr.pre_b_w15) v(xarr.sl0) v(xarr.sl1) v(xarr.sl2)
@@ -256,7 +256,7 @@ let sl15 = v(xarr.sl15)
 let slb15 = v(xarr.slb15)
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.dat v(vdd) idd clk req_search req_write search write sel0 key0 ml0 ready addr0 addr1 addr2 addr3 hit valid match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15
+wrdata pattern.dat v(vdd) idd clk req_search req_write search write sel15 key0 ml0 ready addr0 addr1 addr2 addr3 hit valid match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15
 
 * report the run's cost
 rusage time totiter tranpoints accept rejected

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""Datasheet plots."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+# the model's delay rows, k mismatching bits
+MODEL_ROW = re.compile(r"^model_delay_k(\d+)$")
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"plots: {message}", file=sys.stderr)
+
+
+def read_values(path):
+    """Rows of signoff's values.csv as (row, where, value)."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}")
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise PlotError(f"{path} has no row, where and value columns")
+    try:
+        return [(row["row"], row["where"], float(row["value"])) for row in rows]
+    except ValueError as error:
+        raise PlotError(f"{path}: garbled value ({error})")
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file with a single time scale, time in ns."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}")
+    header = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()] if lines else []
+    missing = [name for name in ["time"] + names if name not in header]
+    if missing:
+        raise PlotError(f"{path} lacks columns {' '.join(missing)}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: garbled row ({error})")
+    table = {name: data[:, header.index(name)] for name in ["time"] + names}
+    table["time"] = table["time"] * 1e9
+    return table
+
+
+def corner_of(where):
+    return where.split()[0]
+
+
+def delay_against_bits(values, out):
+    """Model delay against mismatching bits at each corner, with the extracted single-bit delay."""
+    model = {}
+    for row, where, value in values:
+        found = MODEL_ROW.match(row)
+        if found:
+            model.setdefault(corner_of(where), {})[int(found.group(1))] = value
+    if not model:
+        raise PlotError("values hold no model_delay_k rows")
+    extracted = {}
+    for row, where, value in values:
+        if row == "mismatch_delay":
+            corner = corner_of(where)
+            extracted[corner] = max(value, extracted.get(corner, 0.0))
+
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=DPI)
+    for corner in sorted(model):
+        bits = sorted(model[corner])
+        line, = axes.plot(bits, [model[corner][k] for k in bits], marker="o", markersize=3,
+                          label=f"{corner} model")
+        if corner in extracted:
+            axes.plot([1], [extracted[corner]], marker="x", markersize=8, linestyle="none",
+                      color=line.get_color(), label=f"{corner} extracted, worse temperature")
+    axes.set_xscale("log", base=2)
+    axes.set_xticks([1, 2, 4, 8, 16], ["1", "2", "4", "8", "16"])
+    axes.set_xlabel("mismatching bits")
+    axes.set_ylabel("EVAL to SO delay (ns)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    progress(f"wrote {out} ({len(model)} corners)")
+
+
+def match_line(path, out, label):
+    """EVAL, ML and SO of the single-bit-mismatch search."""
+    table = read_wrdata(path, ["eval", "ml", "so", "match"])
+    figure, axes = plt.subplots(figsize=(5.2, 3.0), dpi=DPI)
+    for name in ("eval", "ml", "so", "match"):
+        axes.plot(table["time"], table[name], label=name.upper(), linewidth=1)
+    axes.set_xlim(10, 22)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    axes.set_title(label, fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=6, loc="center right")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    progress(f"wrote {out}")
+
+
+def write_and_search(path, out, start, stop, label):
+    """Interface waveforms of the co-simulated pattern test around one write and one search."""
+    names = ["clk", "req_write", "req_search", "ready", "write", "search", "sel15", "key0",
+             "ml0", "match0", "match15", "valid", "hit"]
+    table = read_wrdata(path, names)
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    if not inside.any():
+        raise PlotError(f"{path} holds no time between {start} and {stop} ns")
+    figure, axes = plt.subplots(figsize=(6.4, 5.6), dpi=DPI)
+    swing = max(float(table["clk"].max()), 1e-3)
+    for lane, name in enumerate(reversed(names)):
+        axes.plot(table["time"][inside], lane * 1.5 + table[name][inside] / swing, linewidth=0.9)
+        axes.text(start - 0.3, lane * 1.5 + 0.3, name.upper(), ha="right", fontsize=6)
+    axes.set_yticks([])
+    axes.set_xlim(start, stop)
+    axes.set_xlabel("time (ns)")
+    axes.set_title(label, fontsize=8)
+    axes.grid(True, axis="x", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    progress(f"wrote {out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet's curves.")
+    parser.add_argument("--values", help="signoff's spec/values.csv")
+    parser.add_argument("--ml-data", help="ml_wave.dat of an ml_delay run")
+    parser.add_argument("--ml-label", default="")
+    parser.add_argument("--pattern-data", help="pattern.dat of a pattern run")
+    parser.add_argument("--pattern-window", nargs=2, type=float, default=(330.0, 362.0))
+    parser.add_argument("--pattern-label", default="")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    if not (args.values or args.ml_data or args.pattern_data):
+        parser.error("give --values, --ml-data or --pattern-data")
+
+    out = Path(args.out)
+    try:
+        if args.values:
+            delay_against_bits(read_values(args.values), out / "delay_vs_bits.png")
+        if args.ml_data:
+            match_line(args.ml_data, out / "match_line.png", args.ml_label)
+        if args.pattern_data:
+            write_and_search(args.pattern_data, out / "write_search.png", *args.pattern_window,
+                             args.pattern_label)
+    except PlotError as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()
