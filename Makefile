@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 PATTERN := tests/cases/pattern.txt
 STIMULI := benches/pattern_stim_100mhz.spice benches/pattern_stim_200mhz.spice
 
-.PHONY: all cells stimulus unit pattern pattern_fast crossings signoff pending test clean
+.PHONY: all cells stimulus unit pattern pattern_fast model crossings signoff pending test clean
 
 all: cells
 
@@ -63,6 +63,10 @@ pattern: cells layout
 
 pattern_fast: cells layout
 	signoff sim signoff/tcam.toml pattern_fast --corner tt
+
+# the match-line model against the extracted word at typical
+model: cells layout
+	signoff sim signoff/tcam.toml model --corner tt
 
 # run the short benches at the corner crossings, outside CI
 crossings: cells layout

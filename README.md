@@ -31,7 +31,7 @@ The Netlist column says how the match line was simulated: "extracted" means the 
 | Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 524 mV | extracted | ml_hold, ff_hot |
 | Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 1.92 ns (samples from 1.70 to 1.92 ns) | extracted | ml_delay, ss_cold, 40 samples |
 | Search energy (search_energy) | at most 7 pJ at tt | 4.13 pJ | extracted | pattern, tt |
-| Model delay against the extracted match line (model_agreement) | within 15 % | not built yet | | |
+| Model delay against the extracted match line (model_agreement) | within 15 % | 1.63 % at tt, the largest (0.71 % at ss_cold to 1.63 %) | extracted | model, each corner |
 | Controller bench, reset test and flow rows | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | | |
 | Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 18.2 nA 400 ns into the idle, missed | extracted | pattern, ff_hot |
 | Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | extracted | pattern_fast, tt |
@@ -52,8 +52,11 @@ The project adds rows of its own.
 | Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 7.1 mV | extracted | ml_hold, ff_hot, 20 samples |
 | Column write under mismatch (column_write_mc) | written in every sample | written in all 20 | schematic | column_write, sf_cold, 20 samples |
 | Word of four drawn slices on the drawn stage, bit 15 mismatching (word_delay, `signoff/slice.toml`) | at most 3.0 ns | 1.78 ns at ss_cold, 0.96 ns at tt | extracted | slice_word, each corner |
+| Single-bit-mismatch delay of the match-line model (model_delay_k1) | at most 3.0 ns | 1.77 ns at ss_cold, 0.95 ns at tt | extracted | model, each corner |
+| False-miss probability of a matching word after 5 ns (false_miss) | at most 1e-9 a search at ff_hot | below 1e-300 in every sample (margin 56 to 69 sigma) | extracted | model_margin, ff_hot, 3 samples |
 
 The mean and sigma rows hold the margin at 6 sigma or more, which a false-miss probability of 1e-9 a search needs.
+The rows of the model benches (model_agreement, model_delay_k1 and false_miss) come from `signoff sim` runs of this commit's benches, `--corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 --samples 0` for model and `--corner ff_hot --samples 3` for model_margin, not from a CI run.
 The crossings of supply and temperature at every outer corner are in `doc/crossings.md`, where every row is met.
 
 | Drawn block | Area (signoff's area_um2) | Wiring capacitance |
@@ -62,7 +65,7 @@ The crossings of supply and temperature at every outer corner are in `doc/crossi
 | ml_stage | 86.56 um2 | 13.8 fF |
 
 `signoff/slice.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match for both blocks, word_delay met and its layout fault caught.
-`signoff/tcam.toml` ends SIGNOFF OPEN, because the six rows of the model, the controller and its flow are not built (`signoff/pending`).
+`signoff/tcam.toml` is expected to end SIGNOFF OPEN, because the five rows of the controller and its flow are not built (`signoff/pending`); a whole `signoff run` of this commit was not made.
 
 ## Setting up and running
 
@@ -83,6 +86,7 @@ python3 -m pip install -r requirements.txt && make test
 
 `make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, runs `signoff run signoff/tcam.toml` and then draws the layouts and runs `signoff run signoff/slice.toml`.
 The layouts alone are built by `make layout` (into `build/layout/`), and `make slice` signs them off.
+`make model` runs the match-line model bench at typical, about 15 CPU-seconds; its characterisation, decks and logs are in `build/signoff/tcam.sim.model/spec/model/tt/`.
 
 ## Design
 
@@ -161,9 +165,11 @@ A word whose SO never rises reports the 5 ns evaluate window as its delay.
 | Wiring capacitance, tcam_slice4 and ml_stage | 52.5 fF and 13.8 fF |
 | word_delay (at most 3.0 ns) | 0.96 ns at tt, 1.78 ns at ss_cold, 0.69 ns at ff_hot, 1.37 ns at sf_cold, 0.82 ns at fs_hot (CI run) |
 
-Two faults are planted for the fault check.
+Three faults are planted for the fault check.
 `tests/faults/crossed_compare_gates.patch` takes the data cell's drops from the crossed Metal1 tracks and is caught by LVS.
 `tests/faults/keeper_min_length.patch` draws the keeper 0.13 um long, which holds the match line, and is caught by mismatch_delay in `signoff/tcam.toml`: in the faults check of the CI run the line never tripped at tt, ss_cold and sf_cold at -40 C and at sf_cold at 105 C (4.98 to 4.99 ns, the end of the evaluate window), and ss_cold at 105 C took 3.37 ns.
+`tests/faults/precharge_gate_on_so.patch` lands the gate riser of the precharge device on the SO track instead of PRE_B, so the precharge device conducts through evaluate, and is aimed at model_delay_k1.
+In one run of the model bench on a copy of the worktree with the patch applied and `make layout` rebuilt, at tt, the model and the extracted word both reported the 5 ns window (error_pct 0), so model_delay_k1 failed and model_agreement could not catch it; the other corners were not run with this patch (an earlier draft of the same slip gave the window at ss_cold too).
 
 ### Departures from the published cell
 
@@ -201,6 +207,8 @@ The other blocks are simulated from their xschem schematics, with junction areas
 | drivers | The phase driver on its array loads, one column of the write path and one search-line driver | phase gaps, write_ok, sl_delay_ps |
 | column_write | One column of the write path with the other 15 rows' loads and one cell stored opposite | write_ok, write_ps |
 | slice_word (`signoff/slice.toml`) | Four extracted slices on the extracted stage, driven through 500 ohm, bit 15 mismatching | delay_ns |
+| model (command) | Characterises the extracted slice and stage at the corner, runs the match-line model, and simulates two extracted words with bit 15 mismatching through either compare path | error_pct, delay_k1_ns to delay_k16_ns, and the characterised figures |
+| model_margin (command) | In each mismatch sample, 40 extracted stages and 10 extracted slices (40 stacks) in one deck, and one extracted word for C_ML | false_miss_prob, margin_mean_mv, margin_sigma_mv |
 
 When SO of ml_delay or slice_word does not rise within the evaluate window, the bench prints the window as the delay and counts the search as wrong, so a line that never trips fails its row instead of voiding the run.
 ml_hold forces ML through a resistor that `alter` takes from 1 Tohm during the transient to 1 mohm for the DC sweep, so the trip comes from the very devices (and mismatch sample) that sensed the line.
@@ -217,6 +225,47 @@ It also counts the words whose stored data or mask differ from the pattern after
 Its unit tests are in `tests/test_pattern.py`.
 
 The full operating point of the macro does not converge, so the pattern decks start the transient with `uic` from the `.ic` states, with SEARCH high, and the first operation starts at 4 ns.
+
+### Match-line model
+
+`model/tcam_model.py` integrates the charge balance of one match line with k of its 16 bits mismatching,
+
+```
+C_ML dV/dt = I_keeper(V) - k I_stack(V) - (16 - k) I_leak(V)
+```
+
+from the precharged level to the sense trip by fourth-order Runge-Kutta in 1 ps steps, and adds the sense delay.
+A line that does not reach the trip within the 5 ns evaluate window reports the window.
+For a fully matching word (k = 0) it gives the margin, ML above the trip at the end of the window, and a false miss is a margin below 0.
+`model/model_bench.py` makes every parameter at the corner from the drawn blocks, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in these decks:
+
+| Deck | Circuit | Gives |
+|---|---|---|
+| dc.sp | Three slices with the word line high, so that the bit lines hold the stored states (one matching, one with bit 0 mismatching through SLB-D, one through SL-DB), a stage with SO held low and a stage with SO free, all on one swept ML | I_leak (a quarter of the matching slice), I_stack for each path (a mismatching slice less three leaks), I_keeper (with the precharge device off), the trip (SO at mid-supply) |
+| cml.sp | A matching extracted word with EVAL high, ML floating through the PRE_B and EVAL edges and then held by a switch on a source that falls to the trip and back, then to 200 mV below it and back; a stage alone on the same ramps; a slice with one mismatching bit and a matching one, ML held at VDD | the precharged level after the edges, C_ML from the falling and rising charge (the DC currents cancel), the slices' capacitance below the trip, the charge that a stack leaves on ML while its own nodes discharge (its turn-on time is that charge over its current) |
+| sense.sp | Seven stages, each on the slices' capacitance below the trip and a constant sink of 0.7 to 16 stack currents | the delay from ML at the trip to SO at mid-supply against the cells' current, with the keeper turning off and SO coupling back onto ML |
+| word.sp | Two extracted words as in slice_word, bit 15 mismatching through SLB-D and through SL-DB, PRE_B 200 ps before EVAL | the simulated delays that error_pct compares, the larger error of the two paths |
+
+The model's delay is the turn-on time, the integration to the trip and the sense delay at the cells' current there, on the slower path.
+C_ML must come out above 1.3 times the extracted wiring on ML, because the wiring alone (23.5 fF of the 37.5 to 41.9 fF) leaves out the junctions and gates, which sit in the device models.
+The PRE_B and EVAL edges lift a precharged line by 134 to 175 mV (to 1.35 V at tt), and the stacks turn on 45 to 105 ps after EVAL crosses mid-supply.
+Without these two terms the model was 28 % fast at tt, and with them it lies within 2 % at every corner (design notes).
+
+| Corner | Model delay, k = 1, 2, 4, 8, 16 (ns) | Extracted word (ns) | error_pct | C_ML (fF) | Trip (V) |
+|---|---|---|---|---|---|
+| tt | 0.949, 0.552, 0.340, 0.223, 0.158 | 0.965 | 1.63 | 37.97 | 0.700 |
+| ss_cold | 1.766, 0.978, 0.575, 0.363, 0.249 | 1.779 | 0.71 | 37.51 | 0.588 |
+| ff_hot | 0.680, 0.393, 0.241, 0.158, 0.112 | 0.687 | 0.94 | 40.97 | 0.828 |
+| sf_cold | 1.389, 0.780, 0.466, 0.300, 0.209 | 1.371 | 1.34 | 37.76 | 0.640 |
+| fs_hot | 0.810, 0.464, 0.281, 0.182, 0.127 | 0.819 | 1.19 | 41.91 | 0.765 |
+
+The false-miss probability needs mismatch, which reaches only a row with samples, so model_margin runs in each sample of false_miss at ff_hot.
+Each sample takes 40 stage instances (keeper with SO held low, and trip) and 40 stacks in 10 matching slices, every one its own instance line, and forms 40 words of one stage and four slices in a row.
+The model's margin of each word gives a mean and a spread, and the probability is that of a normal margin below 0.
+In the three samples the mean was 556 to 558 mV and the spread 8.1 to 9.9 mV, against 7.1 mV of match_margin_sigma from 20 samples of ml_hold, so the two agree within what 20 samples can tell (most of both is the sense trip's own mismatch, 8 to 10 mV across the 40 stages).
+The model's mean lies about 32 mV above ml_hold's 525 mV, because the real phase driver overlaps the PRE_B and EVAL edges more than the 100 ps PWL edges of the model bench, so the precharge device takes more of EVAL's kick (ml_hold's line rises 137 mV, the model's 175 mV).
+The probability is below the smallest double in every sample (56 to 69 sigma), so the bench also prints its log10 from the asymptotic tail (-685 to -1045).
+`tests/test_model.py` holds the unit tests of the model and of the bench's measures.
 
 ## Simulation cost
 
@@ -293,6 +342,32 @@ Every run kept 0 errors and 0 state errors.
 pattern takes trtol 10 and pattern_fast trtol 7 (`ops_trtol` in each deck), the cheapest settings that kept every figure within 2 %; the figures in brackets are those that missed.
 The two pattern benches cost about a third of their old settings.
 The 400 ns idle exists because the leakage 20 ns into the idle was a settling tail that the step setting moved by 3.5 % (1.9708 against 1.9021 nA a bit at tt, 1.4665 against 1.4176 at ss_cold, old against trtol 14); from 100 ns into the idle on, the settings agree within 0.5 % (design notes).
+
+The model bench runs three transients, each compared at a finer setting, the one taken and a coarser one, every setting halving or doubling TSTEP and TMAX of all three (cml, sense and word) together.
+The comparison ran `model/model_bench.py delay --steps CML,SENSE,WORD` (ps) in copies of the signoff run folders at tt and ss_cold.
+A setting was taken where every figure stayed within 1 % of the finer one.
+
+| Corner | cml, sense, word (ps) | C_ML fF | Start V | Turn-on ps | Sense ps | Word ns | Model k = 1 ns | Model k = 16 ns | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5, 2.5, 10 | 37.973 | 1.35050 | 66.63 | 246.94 | 0.96656 | 0.94940 | 0.15857 | 19.6 |
+| | 7, 5, 20, taken | 37.968 | 1.35054 | 66.48 | 246.93 | 0.96480 | 0.94921 | 0.15832 | 13.9 |
+| | 14, 10, 40 | 37.954 | 1.35062 | 64.64 (-3.0 %) | 246.90 | 0.95948 | 0.94717 | 0.15616 (-1.5 %) | 14.0 |
+| ss_cold | 5, 2.5, 10 | 37.519 | 1.21728 | 103.77 | 503.76 | 1.77945 | 1.76674 | 0.24904 | 22.4 |
+| | 7, 5, 20, taken | 37.514 | 1.21720 | 103.58 | 503.83 | 1.77809 | 1.76634 | 0.24881 | 14.4 |
+| | 14, 10, 40 | 37.498 | 1.21665 | 102.48 (-1.2 %) | 504.07 | 1.77374 | 1.76410 | 0.24733 | 12.0 |
+
+A run at 2.5, 1.25 and 5 ps at tt moved the word delay to 0.96694 ns and the model's to 0.94948 ns, so the finer setting had settled.
+The C_ML ramps take 1 ns; 0.5 and 2 ns ramps gave 37.65 and 38.37 fF at tt (37.97 at 1 ns), and model delays of 0.939 and 0.955 ns.
+The trip sweep of model_margin takes 2 mV steps; 0.5 mV steps gave the same mean (556.22 mV), spread (9.919 mV) and smallest margin in sample 1.
+
+| Bench | Runs | ngspice CPU s a run |
+|---|---|---|
+| model | tt, ss_cold, ff_hot, sf_cold, fs_hot | 17.0, 19.4, 14.7, 14.5, 17.8 |
+| model_margin | ff_hot, samples 1 to 3 | 10.4, 10.1, 13.2 |
+| model under precharge_gate_on_so | tt | 18.3 |
+
+These are the CPU times of the ngspice runs that the command started, from `getrusage`, printed as cpu_s; signoff's own share (extraction of the two blocks and the netlists) brought the five model corners to 88 CPU-seconds and the three samples to 53.
+In CI the two rows and the fault's five reruns of model_delay_k1 add about 3.5 CPU-minutes to the 97 of the last CI run, so the simulations come to about 100.5 CPU-minutes, at the budget; no CI run of this commit was made.
 
 ### CI run
 

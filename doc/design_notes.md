@@ -70,3 +70,24 @@ The figure is still above the steady leakage at tt, where the tail is large besi
 An ml_delay of one word with one search after the operating point gave 0.910 ns at tt, against 0.951 ns for the same search in the earlier two-word bench, where it came after a matching search.
 Cause: a matching search leaves the stack nodes at other levels than the operating point does, and the next mismatching search is about 4 % slower (0.950 ns in a one-word run with a matching search first).
 Fix: each of ml_delay's two transients runs a matching search first and measures the second search, which also checks that MATCH stays high through the matching one.
+
+## Model 28 % faster than the extracted line
+
+The first model started ML at VDD and took the sense delay from the stage driven by ideal ML ramps, and gave 0.69 ns at tt against 0.96 ns for the extracted word.
+Cause: the PRE_B and EVAL edges lift the floating line to about 1.35 V before it falls, SO couples back onto ML through the sense and keeper gates once it rises, and below the trip the search-line devices of the matching bits join their inner nodes to ML, so the slices alone hold about 51 fF there, more than the whole line above the trip (38 fF).
+An ideal ramp source hides the last two.
+Fix: the model starts from the level that the floating word reaches after the edges, and the sense table comes from the stage on the slices' capacitance below the trip with constant current sinks.
+That left the model 6 to 8 % fast at every corner, because a mismatching stack first discharges its own inner nodes and draws its settled current only 45 to 105 ps after EVAL crosses mid-supply.
+The bench now measures the charge that one stack leaves on ML while it turns on, and the model starts the stack that charge over its current later, which brought every corner within 2 %.
+
+## C_ML from a ramp past the trip
+
+A C_ML ramp that ran on to 200 mV below the trip gave 41.9 fF at tt instead of 38.0 fF from VDD to the trip.
+Cause: SO lags the ramp, so on the rising leg SO falls and the keeper turns back on where the falling leg still had them low and on, and the two legs no longer mirror.
+Fix: C_ML comes from a ramp that turns at the trip, and the capacitance below the trip from a second ramp with the stage's own current taken out.
+
+## Margin sweep that stopped above VDD
+
+The first margin bench gave a mean margin of 615 mV at ff_hot against 557 mV from the model bench.
+Cause: its keeper sweep ended 50 mV above VDD, and the interpolation held the keeper current there constant, while the kicked line starts 175 mV above VDD, where the keeper returns several times that current to VDD.
+Fix: every keeper sweep runs to 250 mV above VDD, and the model refuses a sweep that ends below the precharged level.
