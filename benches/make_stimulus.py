@@ -40,15 +40,6 @@ def pwl_source(net, changes):
     return lines
 
 
-def clock_source(schedule):
-    """Bench clock at twice the operation rate, rising at the start and middle of every operation."""
-    half = schedule.period / 2
-    delay = schedule.clock_start() - EDGE_NS / 2
-    return [f"vclk_src clk_drv 0 pulse(0 {{vdd}} {ns(delay)} {ns(EDGE_NS)} {ns(EDGE_NS)}"
-            f" {ns(half / 2 - EDGE_NS)} {ns(half)})",
-            f"rclk clk_drv clk {RESISTOR_OHM}"]
-
-
 def initial_conditions(rules):
     """A word never written starts at the complement of all wildcards."""
     lines = []
@@ -87,7 +78,6 @@ def render(schedule, command, pattern):
     ]
 
     # clock, reset, requests and data
-    out += [""] + clock_source(schedule)
     levels = schedule.levels()
     for net in NETS:
         out += [""] + pwl_source(net, levels[net])

@@ -27,7 +27,10 @@ STATE_CHECK = 0.2
 # nets that the bench drives into the controller, besides the clock
 DATA_NETS = ([f"{group}{bit}" for group in ("key", "din", "cin") for bit in range(BITS)]
              + [f"waddr{bit}" for bit in range(4)])
-NETS = ["rst_n", "req_search", "req_write"] + DATA_NETS
+NETS = ["clk", "rst_n", "req_search", "req_write"] + DATA_NETS
+# The clock stops low two operations into the idle, once the last result and the valid of
+# the first idle operation are registered, so the idle's supply current is leakage.
+CLOCK_TAIL_OPS = 2
 
 
 class PatternError(ValueError):
@@ -147,6 +150,10 @@ class Schedule:
         """First rising clock edge, one operation before the first."""
         return CLOCK_START_NS
 
+    def clock_stop(self):
+        """No rising clock edge from here on."""
+        return self.start(self.pattern_ops + CLOCK_TAIL_OPS)
+
     def key_changes(self):
         """Search ops whose key differs from the one already on the lines."""
         changed, previous = [], "0" * BITS
@@ -166,6 +173,12 @@ class Schedule:
         def drive(net, time, level):
             if levels[net][-1][1] != level:
                 levels[net].append((time, level))
+
+        half = self.period / 2
+        edges = int(round((self.clock_stop() - self.clock_start()) / half))
+        for n in range(edges):
+            drive("clk", self.clock_start() + n * half, 1)
+            drive("clk", self.clock_start() + (n + 0.5) * half, 0)
 
         drive("rst_n", self.reset_release(), 1)
         for k, op in enumerate(self.ops):

@@ -134,6 +134,13 @@ def test_schedule_times(period, idle, stop):
     assert timing.idle_start_ns == lead + 49 * period
     assert timing.clock_start() == 1 and timing.reset_release() == pytest.approx(1 + 0.4 * period)
     assert levels["rst_n"] == [(0.0, 0), (timing.reset_release(), 1)]
+
+    # the clock rises at the start and middle of every operation and stops in the idle
+    rises = [time for time, level in levels["clk"] if level == 1]
+    falls = [time for time, level in levels["clk"] if level == 0][1:]
+    assert rises[0] == 1 and rises[2] == timing.start(0) and rises[3] == timing.start(0) + period / 2
+    assert falls[0] == 1 + period / 4 and len(falls) == len(rises)
+    assert rises[-1] == pytest.approx(timing.start(51) - period / 2) and timing.clock_stop() == timing.start(51)
     assert levels["req_write"][:3] == [(0.0, 0), (lead - period / 4, 1), (lead + 15.75 * period, 0)]
     assert levels["req_search"][1] == (lead + 15.75 * period, 1)
     assert levels["waddr0"][1] == (lead + 0.75 * period, 1) and levels["key15"][1] == (lead + 15.75 * period, 1)
@@ -263,18 +270,10 @@ def test_stimulus_matches_schedule(tmp_path, schedule):
             assert (start[cell + "_d"], start[cell + "_db"]) == (1 - written_d, written_d)
             assert (start[cell + "_c"], start[cell + "_cb"]) == (1 - written_c, written_c)
 
-    # the clock rises mid-edge at the start and middle of every operation
-    clock = re.search(r"^vclk_src clk_drv 0 pulse\(0 \{vdd\} (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)$", text, re.M)
-    delay, rise, fall, width, period = map(float, clock.groups())
-    assert delay + rise / 2 == pytest.approx(schedule.clock_start()) and period == 5
-    assert schedule.start(0) == pytest.approx(schedule.clock_start() + 2 * period)
-    assert rise == fall == EDGE_NS and delay + rise + width + fall / 2 == pytest.approx(schedule.clock_start() + 2.5)
-    assert "rclk clk_drv clk 500" in text
-
     # edges fall where the schedule puts them
     joined = text.replace("\n+", " ")
     sources = re.findall(r"^v(\w+)_src \w+ 0 pwl\(([^)]*)\)", joined, re.M)
-    assert len(sources) == 3 + 3 * 16 + 4
+    assert len(sources) == 4 + 3 * 16 + 4
     for node, body in sources:
         net = node.removeprefix("user_")
         tokens = body.split()
