@@ -36,7 +36,7 @@ The last column names the run or test that shows the fix holds, and says where t
      - ``tests/faults/keeper_min_length.patch`` (keeper drawn 0.13 um long in ``layout/ml_stage.tcl``) is aimed at ``mismatch_delay``, a ten-run row of ml_delay.
        In the faults check of the CI run of dc38a5b the line never tripped at tt, ss_cold and sf_cold at -40 C and sf_cold at 105 C (4.98 to 4.99 ns, the end of the evaluate window).
        ``tests/faults/precharge_gate_on_so.patch`` (the precharge gate riser on the SO track in ``layout/ml_stage.tcl``) is aimed at ``model_delay_k1``, a five-run row of the model bench; one run at tt with the patch gave the 5 ns window for the model and the extracted word.
-       The logic fault is on the pending list.
+       ``tests/faults/encoder_highest_first.patch`` (highest-index-first encoding in ``rtl/tcam_ctrl.sv``) is aimed at ``controller_bench``.
    * - R4
      - A slice drawn with a spacing error or swapped stack gates passes a configuration of kind models, which runs no DRC or LVS.
      - serious
@@ -143,6 +143,7 @@ The cases below were fixed as their rows say.
      - serious
      - C_ML measured by simulation on the extracted word.
      - ``model/model_bench.py`` takes C_ML from the charge of a ramp on the extracted word (37.5 to 41.9 fF against 23.5 fF of wiring), and ``tests/test_model.py`` checks that a C_ML within 1.3 times the wiring is refused.
+       The spreads come from 40 separate stage and stack instances in each of three mismatch samples at ff_hot (row ``false_miss``), and a test fails on a zero spread; ``model_agreement`` holds at every corner.
 
 Corners and mismatch
 --------------------

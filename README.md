@@ -6,16 +6,21 @@ A search compares a 16-bit key with every stored word in one operation at 100 MH
 It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
 
 ```
- KEY[15:0]  DIN[15:0] CIN[15:0]  SEL[15:0]   SEARCH  WRITE            MATCH[15:0]
-     |          |        |           |          |       |                  ^
-     v          v        v           v          v       v                  |
- sl_driver x16  write_driver x16  wl_driver x16  phase_driver               |
-     | SL SLB   | BL BLB MBL MBLB    | WL         | PRE_B EVAL LAT BLPRE_B WE WLEN
-     v          v                    v            v                        |
- +------------------------------------------------------------------------+|
- | tcam_cell 16 x 16 --ML[i]--> ml_precharge --> ml_sense -----------------++
- |                              (PMOS, keeper)   (skewed inverter, latch)  |
- +------------------------------------------------------------------------+
+ clk rst_n  req_search req_write  key din cin waddr      ready addr[3:0] hit valid
+   |           |                     |                     ^
+   v           v                     v                     |
+ +---------------------------------------------------------------------------+
+ | tcam_ctrl (SystemVerilog): request and data registers, phases, encoder     |
+ +---------------------------------------------------------------------------+
+   | KEY[15:0]    | DIN CIN[15:0]      | SEL[15:0]   | SEARCH WRITE     ^ MATCH[15:0]
+   v              v                    v             v                  |
+ sl_driver x16  write_driver x16    wl_driver x16  phase_driver         |
+   | SL SLB       | BL BLB MBL MBLB    | WL          | PRE_B EVAL LAT BLPRE_B WE WLEN
+   v              v                    v             v                  |
+ +---------------------------------------------------------------------+|
+ | tcam_cell 16 x 16 --ML[i]--> ml_precharge --> ml_sense --------------++
+ |                              (PMOS, keeper)   (skewed inverter, latch)
+ +---------------------------------------------------------------------+
 ```
 
 ## Results
@@ -210,7 +215,7 @@ The other blocks are simulated from their xschem schematics, with junction areas
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| pattern | The whole macro (about 5,600 transistors). It writes the 16 words of `tests/cases/pattern.txt`, runs 16 searches, rewrites word 15, runs 16 more searches at 100 MHz and idles for 400 ns. | errors, state_errors, energy_pj, leakage_na_per_bit, eval_sl_gap_ps, lat_pre_gap_ps |
+| pattern | The whole macro (about 5,900 transistors) driven by tcam_ctrl in co-simulation. It writes the 16 words of `tests/cases/pattern.txt`, runs 16 searches, rewrites word 15, runs 16 more searches at 100 MHz and idles for 400 ns. | errors, state_errors, energy_pj, leakage_na_per_bit, eval_sl_gap_ps, lat_pre_gap_ps |
 | pattern_fast | The same at 200 MHz | the same |
 | ml_delay | One word with its real search-line and phase drivers and the other 15 rows as gate loads, bit 15 (the farthest) mismatching; two transients in one run, one for each polarity of the stored bit | delay_ns, the worse polarity, match_errors, stored_errors |
 | ml_hold | One word, all 16 bits compared and matching, 5 ns evaluate, then a DC sweep of the word's own sense inverter for its trip | margin_mv |
@@ -225,17 +230,26 @@ When SO of ml_delay or slice_word does not rise within the evaluate window, the 
 ml_hold forces ML through a resistor that `alter` takes from 1 Tohm during the transient to 1 mohm for the DC sweep, so the trip comes from the very devices (and mismatch sample) that sensed the line.
 `make crossings` runs ml_delay, ml_hold and drivers at the four outer corners with the supply and temperature at both ends of their ranges and writes `doc/crossings.md`.
 
-The pattern bench drives the macro's inputs from PWL sources through 500 ohm with 100 ps edges, in the order of the operation table above, and loads each MATCH output with one kit inverter.
-Its stimulus (`benches/pattern_stim_100mhz.spice` and `pattern_stim_200mhz.spice`) is generated from the pattern file by `make stimulus` and committed.
-Every data and mask cell starts at the complement of the value it will be written (by `.ic`), so every write must flip its cell.
-The first 16 searches run with word 15 holding all wildcards, and the last 16 after word 15 was rewritten, so the pattern holds multiple matches, a catch-all hit, searches that match nothing, single-bit mismatches and a full match followed by the all-bits-inverted key.
+The pattern benches drive the macro through tcam_ctrl in co-simulation.
+The controller runs in Icarus Verilog inside ngspice's d_cosim (simulation `ivlng`, compiled by `make rtl` into `build/rtl/tcam_ctrl_cosim.vvp`).
+The bench clock, reset, requests and user data come from PWL sources through 500 ohm with 100 ps edges and enter the controller through threshold bridges at half the corner's supply, with 20 ps delays.
+Every controller output leaves through a bridge to the corner's supply (150 ps after its clock edge, about a kit flip-flop's clock-to-output delay, with 100 ps ramps) and a kit sg13g2_buf_2 at transistor level, so KEY, DIN, CIN, SEL, SEARCH and WRITE reach the array's drivers from standard cells, and each MATCH output is loaded with one kit inverter and read back by the controller.
+ngspice's Icarus shim carries at most 32 bits a port, so `rtl/tcam_ctrl_cosim.sv` gives the co-simulation fixed input and output vectors split into 32-bit words (design notes).
+The bench clock stops low two operations into the idle, so that the idle current is leakage, with the controller's standard-cell logic outside the transistor netlist.
 
-`benches/pattern_check.py` reads the waveforms that the deck writes.
-It counts as an error every search whose 16 MATCH bits, lowest-index address or hit flag differ from the ternary match rule applied to the pattern file, and every search whose MATCH sample lies between 20 % and 80 % of the supply.
-It also counts the words whose stored data or mask differ from the pattern after each write group (state_errors), and reports the search energy, the idle leakage (the supply current over the last 5 ns of the 400 ns idle, over 256 bits) and the two phase gaps at the far word.
+The pattern file is any sequence of `write W BITS`, `search KEY` and `idle [N]` lines (bits MSB first, `x` a wildcard in a write).
+The stimulus of `tests/cases/pattern.txt` (`benches/pattern_stim_100mhz.spice` and `pattern_stim_200mhz.spice`) is generated by `make stimulus` and committed; for a rule set of your own, run `benches/make_stimulus.py` on your file and point the bench and its checker's `--pattern` at it.
+Every data and mask cell starts at the complement of the first value written to it (by `.ic`), so every write must flip its cell.
+The project's pattern writes all 16 words, runs 16 searches with word 15 holding all wildcards, rewrites word 15 and runs 16 more, so it holds multiple matches, a catch-all hit, searches that match nothing, single-bit mismatches and a full match followed by the all-bits-inverted key.
+
+`benches/pattern_check.py` reads the waveforms that the deck writes and applies the ternary match rule over the sequence.
+It counts as an error every operation whose result from the controller is wrong: after a search, addr, hit and valid one operation later (valid low while some word has not been written since reset), and after a write or idle operation, valid high.
+A search also counts as an error when one of its MATCH bits differs from the rule or lies between 20 % and 80 % of the supply, for every word already written.
+It also counts the words whose stored data or mask differ from the sequence after every write (state_errors), and reports the search energy (controller output buffers included), the idle leakage (the supply current over the last 5 ns of the 400 ns idle, over 256 bits) and the two phase gaps at the far word.
 Its unit tests are in `tests/test_pattern.py`.
 
-The full operating point of the macro does not converge, so the pattern decks start the transient with `uic` from the `.ic` states, with SEARCH high, and the first operation starts at 4 ns.
+The full operating point of the macro does not converge, so the pattern decks start the transient with `uic` from the `.ic` states.
+Reset is held low across the first clock edges at 1 ns, which puts SEARCH high so that every latch starts transparent, and the first operation starts one period after the clock.
 
 ### Controller bench
 

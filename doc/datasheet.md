@@ -1,0 +1,98 @@
+# nascent-match datasheet
+
+nascent-match is a ternary content-addressable memory of 16 words by 16 bits for the IHP SG13G2 1.2 V MOS devices.
+Each bit stores 0, 1 or a wildcard, and a search compares a 16-bit key with every word at once and returns the lowest matching word's address with a hit flag.
+The macro is the address and frame-type filter of a low-power radio receiver, and it runs untrimmed from 1.08 to 1.32 V and from -40 to 105 C.
+It contains the array with its precharge, sense and latch stages, the search-line, write and word-line drivers, the phase driver and the synthesised controller tcam_ctrl.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | Clock at twice the operation rate: 200 MHz for 100 MHz operation, 400 MHz for 200 MHz operation |
+| rst_n | in | Asynchronous reset, active low; hold it low across at least one rising and one falling clock edge |
+| req_search | in | Search request, sampled with key at the closing edge of a ready clock |
+| req_write | in | Write request, sampled with din, cin and waddr at the closing edge of a ready clock; it wins over a simultaneous search |
+| key[15:0] | in | Search key |
+| din[15:0] | in | Data to store; a wildcard bit stores 0 |
+| cin[15:0] | in | Compare enable of each bit: 1 compares, 0 stores a wildcard |
+| waddr[3:0] | in | Word to write |
+| ready | out | High in the clock whose closing edge samples the requests and data |
+| addr[3:0] | out | Lowest matching word of the last search |
+| hit | out | At least one word matched the last search |
+| valid | out | addr and hit hold the result of a search; high for exactly one operation for each search |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Operation
+
+Every operation takes two clocks, a first half and a second half.
+ready is high in the second half, and its closing edge starts the next operation: it takes a request and closes the operation before it.
+In the middle of the first half the controller launches the key, or the write data and word select, after every phase of the array has closed.
+In the second half the array evaluates the search or writes the word.
+A request that is not present at a closing edge of a ready clock is not taken, so hold a request until you see it accepted at such an edge.
+A search requested together with a write waits, and you must keep it requested until a later ready clock takes it.
+
+The result of a search appears one operation later.
+addr, hit and valid change at the rising edge that ends the first half of the next operation and hold for one operation, so sample them at the closing edge of that operation's ready clock, the edge that also takes your next request.
+valid is high for exactly one operation after each search and low after writes and idle operations.
+It stays low after reset until all 16 words have been written.
+
+![One write and one search](write_search.png)
+
+The figure shows the rewrite of word 15 and the search that follows it in the co-simulated pattern test at tt and 100 MHz (pattern bench): SEL15 rises in the first half of the write, WRITE for its second half, and SEARCH for the second half of the search.
+ML0 falls in that evaluate, because word 0 does not match, MATCH0 falls with it, and MATCH15 stays high.
+valid and hit rise at the end of the first half of the operation after the search.
+
+### Using the macro
+
+- Write every word after reset before you rely on a result. Words that have not been written keep their power-up contents and can match any key, which is why valid stays low until all 16 are written. Fill spare words with a copy of a rule in use.
+- A word with every bit a wildcard matches every key, so place a catch-all rule in the highest word, where the lowest-index priority gives it the last say.
+- Stop the clock low in the second half of an idle operation to save power. The leakage figures below assume a stopped clock.
+- The array's own MATCH outputs are valid only while LAT is low, in the first half of the operation after a search. A mismatching word shows MATCH high for the first 0.75 ns of evaluate at tt and about 1.4 ns at ss_cold. The controller registers MATCH at the end of that first half, so you never see this.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Operation rate | 100 MHz (200 MHz tested at tt) |
+| Process corners signed off | tt, ss at 1.08 V and -40 C, ff at 1.32 V and 105 C, sf at 1.08 V and -40 C, fs at 1.32 V and 105 C |
+
+## Results
+
+RESULTS_TABLE
+
+## Area
+
+| Block | Area |
+|---|---|
+| tcam_slice4, four ternary cells (drawn) | 175.15 um2 |
+| Ternary cell (a quarter of the slice) | 43.8 um2, against the 25 um2 budget |
+| ml_stage, precharge, keeper, sense and latch (drawn) | 86.56 um2 |
+| Word of four slices and one stage | 787.2 um2 |
+| Array of 16 words | 12,595 um2 |
+| tcam_ctrl standard cells (routed) | 14,762 um2 of cells in a 32,064 um2 core |
+
+The drivers and the phase driver are not drawn yet, so an estimate of the whole macro is the array and the controller, about 27,400 um2 of devices, plus the drivers.
+The cell misses its 25 um2 budget by 75 %, because both 6T cells and the four-high compare stack are drawn with rule-width wiring on Metal1 and Metal2 in a four-cell slice.
+
+## Energy and leakage
+
+ENERGY_TABLE
+
+## Curves
+
+![Model delay against mismatching bits](delay_vs_bits.png)
+
+The model's delay from EVAL to SO at mid-supply falls as about 1/k with k mismatching bits, and the crosses are the extracted word's single-bit delay at the worse temperature of each corner (model and ml_delay benches).
+
+![Match line at ss_cold](match_line.png)
+
+The single-bit mismatch at ss_cold and -40 C, the slowest case, on the extracted word (ml_delay bench): ML falls from the precharged level until SO rises, and MATCH falls.
+
+![Drawn slice of four cells](tcam_slice4.png)
+
+![Drawn precharge, sense and latch stage](ml_stage.png)
+
+The plots are made by `doc/plots.py` from signoff's `spec/values.csv` and the runs' waveform files, as the README's Datasheet section says.
