@@ -24,7 +24,7 @@ LAYOUTS := tcam_slice4 ml_stage
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout slice pictures rtl
+.PHONY: layout slice pictures curves rtl
 
 # controller for the co-simulated pattern benches
 rtl: build/rtl/tcam_ctrl_cosim.vvp
@@ -56,6 +56,15 @@ slice: cells layout
 pictures: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/tcam_slice4.gds doc/tcam_slice4.png 1400
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/ml_stage.gds doc/ml_stage.png 900
+
+# datasheet curves from a finished signoff run of signoff/tcam.toml
+RUN := build/signoff/tcam
+curves:
+	python3 doc/plots.py --values $(RUN)/spec/values.csv \
+	  --ml-data $(RUN)/spec/ml_delay/ss_cold_temp_-40/ml_wave.dat \
+	  --ml-label "ml_delay, ss_cold, -40 C, extracted word, bit 15 stored 1 and searched with 0" \
+	  --pattern-data $(RUN)/spec/pattern/tt/pattern.dat \
+	  --pattern-label "pattern, tt, 100 MHz: write 15 1010xx0110100101, then search 1010110110100101"
 
 # regenerate the committed pattern stimuli
 stimulus:

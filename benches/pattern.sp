@@ -6,7 +6,9 @@
 * start from the .ic states with SEARCH high; the full operating point does not converge
 .tran 100p 901n 0 1n uic
 
-* truncation-error tolerance of the operations: kept every figure within 2 % of 50 ps steps at tt and ss_cold
-.csparam ops_trtol=10
+* Truncation-error tolerance of the operations. With the controller in co-simulation, 10 and 14
+* stopped with a collapsed time step during writes at ss_cold, and 7 ran at tt and ss_cold
+* (README, Simulation cost).
+.csparam ops_trtol=7
 
 .end

@@ -128,6 +128,7 @@ def write_and_search(path, out, start, stop, label):
     figure, axes = plt.subplots(figsize=(6.4, 5.6), dpi=DPI)
     swing = max(float(table["clk"].max()), 1e-3)
     for lane, name in enumerate(reversed(names)):
+        axes.axhline(lane * 1.5, color="0.85", linewidth=0.5)
         axes.plot(table["time"][inside], lane * 1.5 + table[name][inside] / swing, linewidth=0.9)
         axes.text(start - 0.3, lane * 1.5 + 0.3, name.upper(), ha="right", fontsize=6)
     axes.set_yticks([])
@@ -147,7 +148,7 @@ def main(argv=None):
     parser.add_argument("--ml-data", help="ml_wave.dat of an ml_delay run")
     parser.add_argument("--ml-label", default="")
     parser.add_argument("--pattern-data", help="pattern.dat of a pattern run")
-    parser.add_argument("--pattern-window", nargs=2, type=float, default=(330.0, 362.0))
+    parser.add_argument("--pattern-window", nargs=2, type=float, default=(326.0, 362.0))
     parser.add_argument("--pattern-label", default="")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)

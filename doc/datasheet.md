@@ -40,8 +40,8 @@ It stays low after reset until all 16 words have been written.
 ![One write and one search](write_search.png)
 
 The figure shows the rewrite of word 15 and the search that follows it in the co-simulated pattern test at tt and 100 MHz (pattern bench): SEL15 rises in the first half of the write, WRITE for its second half, and SEARCH for the second half of the search.
-ML0 falls in that evaluate, because word 0 does not match, MATCH0 falls with it, and MATCH15 stays high.
-valid and hit rise at the end of the first half of the operation after the search.
+ML0 falls in that evaluate, because word 0 does not match, while MATCH15 stays high for the full match of word 15.
+valid is low for the operation after the write, and it rises with hit high (addr 15) at the end of the first half of the operation after the search.
 
 ### Using the macro
 
