@@ -439,6 +439,27 @@ pattern takes trtol 10 and pattern_fast trtol 7 (`ops_trtol` in each deck), the 
 The two pattern benches cost about a third of their old settings.
 The 400 ns idle exists because the leakage 20 ns into the idle was a settling tail that the step setting moved by 3.5 % (1.9708 against 1.9021 nA a bit at tt, 1.4665 against 1.4176 at ss_cold, old against trtol 14); from 100 ns into the idle on, the settings agree within 0.5 % (design notes).
 
+With tcam_ctrl in co-simulation the pattern benches were measured again at tt and ss_cold, `tran 100p T 0 1n` as before, since that comparison was made without the controller.
+
+| Bench, corner | Setting | Energy pJ | Leakage nA a bit | EVAL to SL ps | LAT to PRE_B ps | CPU s | Points | Iterations |
+|---|---|---|---|---|---|---|---|---|
+| pattern, tt | trtol 14 | 4.3437 | 0.25503 | 2066.6 | 347.31 | 927 | 5,212 | 24,636 |
+| | trtol 10 | 4.3118 | 0.25502 | 2093.9 | 347.30 | 942 | 5,661 | 24,888 |
+| | trtol 7, taken | 4.3125 | 0.25497 | 2119.1 | 335.88 | 1,123 | 6,248 | 28,115 |
+| | trtol 10, reltol 2e-3 through the operations | time step collapsed at 67.0 ns | | | | | | |
+| pattern, ss_cold | trtol 14 | time step collapsed at 57.3 ns | | | | | | |
+| | trtol 10 | time step collapsed at 87.1 ns | | | | | | |
+| | trtol 7, taken | 3.3607 | 0.06445 | 1952.8 | 433.27 | 1,197 | 6,061 | 29,002 |
+| | trtol 10, reltol 2e-3 through the operations | time step collapsed at 17.2 ns | | | | | | |
+| pattern_fast, tt | trtol 7, kept | 4.2859 | 0.2552 | 859.87 | 335.88 | 1,011 | 5,608 | |
+
+Every run that finished kept 0 errors and 0 state errors.
+At trtol 10 and 14 the run at ss_cold stopped with "Timestep too small" (a step of 1.25e-21 s) about 1 ns into a write, so the pattern bench takes trtol 7, the setting of pattern_fast, which ran at both corners.
+ngspice lowers trtol to 1 for a circuit with XSPICE devices unless the control variable xtrtol is set; a 20-operation run at tt cost 21,671 iterations there against 12,312 at trtol 10, so the decks set xtrtol to their ops_trtol.
+Co-simulation costs about 20 % more iterations than the PWL bench at the same trtol (24,888 against 20,969 at 10, 28,115 against 23,219 at 7, tt), because every clock edge is a breakpoint where ngspice restarts with small steps: in the operations of the tt run, each of the four clock edges of an operation took about ten time points in the 0.5 ns after it, the falling edge of the second half too, where only the clock and the requests move.
+A clock made smooth by a tanh of a sine, with no breakpoints, cost more (20,060 iterations on the 20-operation run at trtol 1), because the truncation error then held the steps short through every edge.
+The same encoder slip as the planted logic fault (highest matching word first), compiled into the co-simulated controller, gave errors = 17 in the pattern bench at tt, one for every search with several matches.
+
 The model bench runs three transients, each compared at a finer setting, the one taken and a coarser one, every setting halving or doubling TSTEP and TMAX of all three (cml, sense and word) together.
 The comparison ran `model/model_bench.py delay --steps CML,SENSE,WORD` (ps) in copies of the signoff run folders at tt and ss_cold.
 A setting was taken where every figure stayed within 1 % of the finer one.

@@ -129,3 +129,11 @@ Fix: C_ML comes from a ramp that turns at the trip, and the capacitance below th
 The first margin bench gave a mean margin of 615 mV at ff_hot against 557 mV from the model bench.
 Cause: its keeper sweep ended 50 mV above VDD, and the interpolation held the keeper current there constant, while the kicked line starts 175 mV above VDD, where the keeper returns several times that current to VDD.
 Fix: every keeper sweep runs to 250 mV above VDD, and the model refuses a sweep that ends below the precharged level.
+
+## Time step collapsed in writes at ss_cold
+
+The co-simulated pattern bench at ss_cold stopped with "Timestep too small" (a step of 1.25e-21 s) about 1 ns into the write of word 7 at trtol 10, and into the write of word 4 at trtol 14, while tt ran through at both.
+No controller input or output moved near those times, so the collapse came from the analog step control on the cell flip with trapezoidal steps that large.
+ngspice lowers trtol to 1 for XSPICE circuits for this kind of reason, but that costs about 75 % more iterations.
+Fix: the pattern bench takes trtol 7 through the operations, as pattern_fast already did, which ran at tt and ss_cold.
+A run that stops this way is void in signoff, and the deck's `resume` after it starts a second transient whose controller cannot restart ("This VVP simulation has already run"), so such a run never passes.
