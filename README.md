@@ -274,13 +274,14 @@ A scoreboard applies the ternary rule to what was written and checks every opera
 | req_write, req_search, ready | Requests are taken only at the closing edge of the clock in which ready is high. A write wins over a simultaneous search, which stays requested and must be taken in a later slot. |
 | SEARCH, WRITE | Both change only on rising edges and are low in the first half. The one requested is high in the second half. |
 | KEY, DIN, CIN, SEL | They change only on the falling edge in the first half. SEL is one-hot (waddr) for a write and zero otherwise. KEY changes only for a search, and DIN and CIN only for a write. |
-| addr, hit, valid | They change only on that falling edge in the next operation. valid is high for one operation after each search that was accepted once all 16 words had been written since reset, and low otherwise. hit and addr (lowest index first) follow the ternary rule. |
+| addr, hit, valid | They change only on the rising edge that ends the first half of the next operation, while LAT is still low. valid is high for one operation after each search that was accepted once all 16 words had been written since reset, and low otherwise. hit and addr (lowest index first) follow the ternary rule. |
 | Every output in reset | SEARCH is high, and WRITE, ready, valid and SEL are low. |
 
 failures counts every check that missed, and the bench prints each one with its time and the values that differed.
 operations counts the operations checked.
 The reset test starts with every input unknown and counts every output that is X or Z at any clock edge after reset was first applied (unknown_outputs).
 The planted fault `tests/faults/encoder_highest_first.patch` makes the encoder report the highest matching word, and the bench fails it on the searches with several matches (182 failures in signoff's faults check, run on that fault alone).
+
 ### Controller flow
 
 `make flow` (or `sh flow/run.sh`) runs tcam_ctrl through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform, from synthesis to the final report, and prints the figures of the routed block.
