@@ -90,9 +90,10 @@ def check(ch):
             f"C_ML {ch.c_ml * 1e15:.2f} fF is within {DEVICE_SHARE} times the wiring alone "
             f"({ch.c_wiring * 1e15:.2f} fF), so it holds no device charge")
 
-    # the phase edges lift a precharged line by some tens of millivolts
-    if not ch.vdd - 0.05 < ch.v_start < ch.vdd + 0.3:
-        raise CharacterisationError(f"precharged level {ch.v_start:.4g} V is outside VDD - 50 mV to VDD + 300 mV")
+    # The phase edges lift a precharged line by some tens of millivolts. A line that starts
+    # lower is a weak or missing precharge, which the delay and margin report as a failure.
+    if not 0 <= ch.v_start < ch.vdd + 0.3:
+        raise CharacterisationError(f"precharged level {ch.v_start:.4g} V is outside 0 to VDD + 300 mV")
     t_on = turn_on_time(ch, "d1")
     if not -0.1e-9 < t_on < WINDOW:
         raise CharacterisationError(f"stack turn-on of {t_on * 1e12:.4g} ps is outside -100 ps to the window")
@@ -175,6 +176,8 @@ def search_delay(ch, k, path="d1", window=WINDOW):
     """
     if not 1 <= k <= BITS:
         raise ValueError(f"k = {k} mismatching bits is outside 1 to {BITS}")
+    if precharged_level(ch) <= ch.trip_v:
+        return window, False
     t_on = turn_on_time(ch, path)
     t_trip, v = integrate(ch, k, path, stop=window - t_on, trip=ch.trip_v)
     if v > ch.trip_v or ml_slope(ch, ch.trip_v, k, path) >= 0:

@@ -64,6 +64,18 @@ def test_turn_on_and_start_level_add_to_the_delay():
     assert tm.search_delay(ch, 1)[0] == pytest.approx(1e-9 + 1.4e-9 + 100e-12, rel=1e-4)
 
 
+def test_line_that_never_precharges_fails_its_search():
+    print("a line left at 0.19 V, below the 0.6 V trip, reports the window; 0.9 V still senses")
+    low = line(v_start=0.19)
+    tm.check(low)
+    assert tm.search_delay(low, 1) == (tm.WINDOW, False)
+    assert tm.match_margin(low) < 0
+    weak = line(v_start=0.9)
+    assert tm.search_delay(weak, 1)[0] == pytest.approx(40e-15 * 0.3 / 20e-6 + 100e-12, rel=1e-4)
+    with pytest.raises(tm.CharacterisationError):
+        tm.check(line(v_start=1.6))
+
+
 def test_sense_delay_from_the_table():
     ch = line(sense_current=[10e-6, 40e-6], sense_delay=[300e-12, 100e-12])
     print("sense delay half way between 10 and 40 uA on a log scale: 200 ps")

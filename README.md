@@ -83,7 +83,7 @@ The two controller rows come from `signoff sim signoff/tcam.toml controller --co
 
 ## Setting up and running
 
-You need the tools of a `chip` machine (ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`) and the project's sign-off command `signoff`.
+You need the tools of a `chip` machine (ngspice 45 with its Icarus shim `ivlng`, xschem, Magic, Netgen, KLayout, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`) and the project's sign-off command `signoff`.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the pattern test at typical (the main job):
@@ -101,6 +101,8 @@ python3 -m pip install -r requirements.txt && make test
 `make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, runs `signoff run signoff/tcam.toml` and then draws the layouts and runs `signoff run signoff/slice.toml`.
 The layouts alone are built by `make layout` (into `build/layout/`), and `make slice` signs them off.
 `make model` runs the match-line model bench at typical, about 15 CPU-seconds; its characterisation, decks and logs are in `build/signoff/tcam.sim.model/spec/model/tt/`.
+`make rtl` compiles the co-simulated controller, `make controller` runs its Icarus testbench and `make flow` runs it through OpenROAD into `build/flow/`.
+`make curves` draws the datasheet's curves (`doc/plots.py`, which needs matplotlib from `requirements.txt`) from a finished `signoff run signoff/tcam.toml`.
 
 ## Design
 

@@ -137,3 +137,9 @@ No controller input or output moved near those times, so the collapse came from 
 ngspice lowers trtol to 1 for XSPICE circuits for this kind of reason, but that costs about 75 % more iterations.
 Fix: the pattern bench takes trtol 7 through the operations, as pattern_fast already did, which ran at tt and ss_cold.
 A run that stops this way is void in signoff, and the deck's `resume` after it starts a second transient whose controller cannot restart ("This VVP simulation has already run"), so such a run never passes.
+
+## Planted precharge slip voided the model run at fs_hot
+
+In the first CI run with the precharge fault, the model bench stopped at fs_hot with "precharged level 0.1875 V is outside VDD - 50 mV to VDD + 300 mV", so model_delay_k1 gave no value there and signoff's faults check failed although the four other corners reported the 5 ns window.
+Cause: with the precharge gate on SO the line never charges at fs_hot, and the model took a low starting level for a garbled characterisation.
+Fix: the model refuses only a starting level outside 0 to VDD + 300 mV, and a line that starts at or below the trip reports the window as its delay, so the slip fails the row at every corner (5 ns at fs_hot in one run with the patch).
