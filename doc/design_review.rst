@@ -49,6 +49,7 @@ The last column names the run or test that shows the fix holds, and says where t
      - ``benches/pattern_check.py`` reads the controller's ``addr``, ``hit`` and ``valid`` one operation after each search and compares them with the ternary rule over the pattern, which holds several multiple matches; MATCH is still checked bit by bit.
        ``tests/test_pattern.py`` plants a highest-index-first address and a wrong ``valid`` into synthetic waveforms, and the checker counts each as an error.
        ``tests/faults/encoder_highest_first.patch`` fails the controller bench with 182 failures.
+       The same slip compiled into the co-simulated controller gave ``errors = 17`` in the pattern bench at tt, one for every search with several matches (README, Simulation cost).
    * - R6
      - A word-line driver sized for 32 access gates slows the WL edge by 40 to 50 % at sf_cold, the hardest write.
      - moderate
@@ -109,8 +110,9 @@ The cases below were fixed as their rows say.
        Every short bench was held to 5 ps or 2 ps steps by its TSTEP.
      - serious
      - Every bench takes TSTEP and TMAX from a measured comparison at tt and ss_cold (README, Simulation cost), and ml_delay holds one word.
-       The pattern benches run ``tran 100p T 0 1n``, trapezoidal through the operations (trtol 10 at 100 MHz, 7 at 200 MHz) and gear in a 400 ns idle whose last 5 ns give the leakage, at about a third of their old cost.
-     - The comparison tables and the CI run's CPU and wall time in the README.
+       The pattern benches run ``tran 100p T 0 1n``, trapezoidal through the operations and gear in a 400 ns idle whose last 5 ns give the leakage, at about a third of their old cost.
+       With tcam_ctrl in co-simulation both take trtol 7, because 10 and 14 collapsed the time step in writes at ss_cold, and they cost about 20 % more iterations than the PWL benches.
+     - The comparison tables and the CI run's CPU and wall time in the README, which says that the simulations now take more than the project's own budget of 100 CPU-minutes.
    * - C2
      - ml_hold took the trip from a separate probe inverter, which draws its own mismatch sample.
      - serious

@@ -25,8 +25,9 @@ It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit dc38a5b, whose benches and circuits this commit keeps unchanged (`signoff run signoff/tcam.toml` and `signoff run signoff/slice.toml`, ngspice 45).
-The Netlist column says how the match line was simulated: "extracted" means the drawn slice and stage from their Magic layouts with the other blocks from their xschem schematics and the estimated wire loads of the levels above.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 1c77af6 (`signoff run signoff/tcam.toml` and `signoff run signoff/slice.toml`, ngspice 45), unless its Run column names another run.
+The Netlist column says how the match line was simulated: "extracted" means the drawn slice and stage from their Magic layouts with the other blocks from their xschem schematics and the estimated wire loads of the levels above, and "model" means the Python match-line model with its parameters from the extracted blocks.
+The pattern benches run the whole macro driven by tcam_ctrl in co-simulation.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
@@ -35,24 +36,22 @@ The Netlist column says how the match line was simulated: "extracted" means the 
 | Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns | 1.77 ns at ss_cold and -40 C (worst), 0.97 ns at tt and 105 C | extracted | ml_delay, each corner at -40 C and 105 C |
 | Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 524 mV | extracted | ml_hold, ff_hot |
 | Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 1.92 ns (samples from 1.70 to 1.92 ns) | extracted | ml_delay, ss_cold, 40 samples |
-| Search energy (search_energy) | at most 7 pJ at tt | 4.13 pJ | extracted | pattern, tt |
-| Model delay against the extracted match line (model_agreement) | within 15 % | not built yet | | |
-| Controller bench (controller_bench) | 0 failures | 0 failures in 2,507 operations | RTL | controller, tt, `signoff sim` |
-| Controller reset test (controller_reset) | 0 unknown outputs | 0 | RTL | controller, tt, `signoff sim` |
-| Flow rows (flow_violations, flow_slack_slow, flow_slack_fast) | 0 violations, no negative slack | not built yet | | |
-| Controller bench and reset test | 0 failures, 0 unknowns | not built yet | | |
-| Controller flow (flow_violations, flow_slack_slow, flow_slack_fast) | 0 violations, no negative slack at the slow and the fast corner | 3 setup violations and -0.0169 ns at slow, missed; 0.1246 ns at fast | routed tcam_ctrl | flow, once |
-| Model delay against the extracted match line (model_agreement) | within 15 % | 1.63 % at tt, the largest (0.71 % at ss_cold to 1.63 %) | extracted | model, each corner |
-| Controller bench, reset test and flow rows | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | | |
-| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 18.2 nA 400 ns into the idle, missed | extracted | pattern, ff_hot |
+| Search energy (search_energy) | at most 7 pJ at tt | 4.31 pJ, the controller's output buffers included | extracted | pattern, tt |
+| Model delay against the extracted match line (model_agreement) | within 15 % | 1.63 % at tt, the largest (0.71 % at ss_cold) | model against extracted | model, each corner |
+| Controller bench (controller_bench) | 0 failures | 0 failures in 2,507 operations | RTL | controller |
+| Controller reset test (controller_reset) | 0 unknown outputs | 0 | RTL | controller |
+| Controller flow violations (flow_violations) | 0 | 0 (routing DRC, antenna, setup and hold at both corners) | routed tcam_ctrl | flow |
+| Worst slack at the slow corner (flow_slack_slow) | at least 0 | 0.108 ns (setup) | routed tcam_ctrl | flow |
+| Worst slack at the fast corner (flow_slack_fast) | at least 0 | 0.093 ns (hold) | routed tcam_ctrl | flow |
+| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 23.3 nA 400 ns into the idle, missed | extracted | pattern, ff_hot |
 | Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | extracted | pattern_fast, tt |
 
 The project adds rows of its own.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Stored states after both write groups (stored_states) | 0 words wrong | 0 at every corner | extracted | pattern, each corner |
-| First SL edge after EVAL falls at the far word (key_after_eval) | at least 100 ps | 1962 ps at ss_cold, the smallest | extracted | pattern, each corner |
+| Stored states after every write (stored_states) | 0 words wrong | 0 at every corner | extracted | pattern, each corner |
+| First SL edge after EVAL falls at the far word (key_after_eval) | at least 100 ps | 1953 ps at ss_cold, the smallest | extracted | pattern, each corner |
 | Smallest phase gap at the far ends (phase_gaps) | at least 100 ps | 144 ps at ff_hot | schematic | drivers, each corner |
 | Column write of a cell stored opposite (column_write) | written | written at every corner | schematic | drivers, each corner |
 | KEY to SL and SLB at the far row (key_to_far_row) | at most 1000 ps | 229 ps at ss_cold | schematic | drivers, each corner |
@@ -63,11 +62,12 @@ The project adds rows of its own.
 | Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 7.1 mV | extracted | ml_hold, ff_hot, 20 samples |
 | Column write under mismatch (column_write_mc) | written in every sample | written in all 20 | schematic | column_write, sf_cold, 20 samples |
 | Word of four drawn slices on the drawn stage, bit 15 mismatching (word_delay, `signoff/slice.toml`) | at most 3.0 ns | 1.78 ns at ss_cold, 0.96 ns at tt | extracted | slice_word, each corner |
-| Single-bit-mismatch delay of the match-line model (model_delay_k1) | at most 3.0 ns | 1.77 ns at ss_cold, 0.95 ns at tt | extracted | model, each corner |
-| False-miss probability of a matching word after 5 ns (false_miss) | at most 1e-9 a search at ff_hot | below 1e-300 in every sample (margin 56 to 69 sigma) | extracted | model_margin, ff_hot, 3 samples |
+| Single-bit-mismatch delay of the model (model_delay_k1) | at most 3.0 ns | 1.77 ns at ss_cold, 0.95 ns at tt | model | model, each corner |
+| Model delay with 2, 4, 8 and 16 mismatching bits (model_delay_k2 to model_delay_k16) | at most 3.0 ns | 0.98, 0.57, 0.36 and 0.25 ns at ss_cold, the slowest | model | model, each corner |
+| False-miss probability of a matching word after 5 ns (false_miss) | at most 1e-9 a search at ff_hot | below 1e-300 in every sample (margin mean 556 to 558 mV, spread 8.1 to 9.9 mV over 40 instances) | model | model_margin, ff_hot, 3 samples |
 
 The mean and sigma rows hold the margin at 6 sigma or more, which a false-miss probability of 1e-9 a search needs.
-The rows of the model benches (model_agreement, model_delay_k1 and false_miss) come from `signoff sim` runs of this commit's benches, `--corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 --samples 0` for model and `--corner ff_hot --samples 3` for model_margin, not from a CI run.
+The model's margin spread over 40 separate stage and stack instances (8.1 to 9.9 mV) is close to the 7.1 mV of match_margin_sigma, and both are set mostly by the sense trip's own mismatch.
 The crossings of supply and temperature at every outer corner are in `doc/crossings.md`, where every row is met.
 
 | Drawn block | Area (signoff's area_um2) | Wiring capacitance |
@@ -75,11 +75,11 @@ The crossings of supply and temperature at every outer corner are in `doc/crossi
 | tcam_slice4 (four ternary cells) | 175.15 um2, 43.8 um2 a cell against the 25 um2 budget | 52.5 fF |
 | ml_stage | 86.56 um2 | 13.8 fF |
 
-`signoff/slice.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match for both blocks, word_delay met and its layout fault caught.
-In that run `signoff/tcam.toml` ended SIGNOFF OPEN, because the six rows of the model, the controller and its flow were not built.
-The two controller rows come from `signoff sim signoff/tcam.toml controller --corner tt` on the committed bench, not from a CI run, and the four other rows stay on `signoff/pending`.
-`signoff/tcam.toml` ends SIGNOFF OPEN, because the rows of the model and the controller are not built and two rows of the controller flow are missed (`signoff/pending`).
-`signoff/tcam.toml` is expected to end SIGNOFF OPEN, because the five rows of the controller and its flow are not built (`signoff/pending`); a whole `signoff run` of this commit was not made.
+Both configurations end SIGNOFF PASS in that run.
+`signoff/tcam.toml` meets all 29 items of its rows and catches its three planted faults (the short keeper on mismatch_delay, the precharge gate on SO on model_delay_k1, the highest-index-first encoder on controller_bench).
+`signoff/slice.toml` has zero DRC errors, an LVS match for both blocks, word_delay met and its layout fault caught.
+The only figure missed is the leakage stretch row, which gates nothing and stands on `signoff/pending`.
+The datasheet for an integrator is `doc/datasheet.md`.
 
 ## Setting up and running
 
@@ -181,12 +181,11 @@ A word whose SO never rises reports the 5 ns evaluate window as its delay.
 | Wiring capacitance, tcam_slice4 and ml_stage | 52.5 fF and 13.8 fF |
 | word_delay (at most 3.0 ns) | 0.96 ns at tt, 1.78 ns at ss_cold, 0.69 ns at ff_hot, 1.37 ns at sf_cold, 0.82 ns at fs_hot (CI run) |
 
-Two faults are planted in the layout scripts for the fault check.
-Three faults are planted for the fault check.
+Three faults are planted in the layout scripts for the fault check, and one in tcam_ctrl (Controller bench below).
 `tests/faults/crossed_compare_gates.patch` takes the data cell's drops from the crossed Metal1 tracks and is caught by LVS.
-`tests/faults/keeper_min_length.patch` draws the keeper 0.13 um long, which holds the match line, and is caught by mismatch_delay in `signoff/tcam.toml`: in the faults check of the CI run the line never tripped at tt, ss_cold and sf_cold at -40 C and at sf_cold at 105 C (4.98 to 4.99 ns, the end of the evaluate window), and ss_cold at 105 C took 3.37 ns.
+`tests/faults/keeper_min_length.patch` draws the keeper 0.13 um long, which holds the match line, and is caught by mismatch_delay in `signoff/tcam.toml`: in the faults check of an earlier CI run (dc38a5b) the line never tripped at tt, ss_cold and sf_cold at -40 C and at sf_cold at 105 C (4.98 to 4.99 ns, the end of the evaluate window), and ss_cold at 105 C took 3.37 ns.
 `tests/faults/precharge_gate_on_so.patch` lands the gate riser of the precharge device on the SO track instead of PRE_B, so the precharge device conducts through evaluate, and is aimed at model_delay_k1.
-In one run of the model bench on a copy of the worktree with the patch applied and `make layout` rebuilt, at tt, the model and the extracted word both reported the 5 ns window (error_pct 0), so model_delay_k1 failed and model_agreement could not catch it; the other corners were not run with this patch (an earlier draft of the same slip gave the window at ss_cold too).
+In the faults check of the CI run of 1c77af6 the model and the extracted word reported the 5 ns window at every corner, so model_delay_k1 failed there; model_agreement cannot catch this slip, because the model and the line move together.
 
 ### Departures from the published cell
 
@@ -325,6 +324,8 @@ The figures below come from `signoff sim signoff/tcam.toml flow --corner tt -j 1
 
 The flow took 88 s of wall time and 128 CPU-seconds on 2 cores.
 The half-period paths from the rising-edge registers to the falling-edge ones carry only a launch flag and a multiplexer, and the result registers sit on the rising edge, so no clock skew is needed.
+The CI run gave the same figures (flow bench in `signoff run`).
+
 ### Match-line model
 
 `model/tcam_model.py` integrates the charge balance of one match line with k of its 16 bits mismatching,
@@ -487,25 +488,29 @@ The trip sweep of model_margin takes 2 mV steps; 0.5 mV steps gave the same mean
 | model under precharge_gate_on_so | tt | 18.3 |
 
 These are the CPU times of the ngspice runs that the command started, from `getrusage`, printed as cpu_s; signoff's own share (extraction of the two blocks and the netlists) brought the five model corners to 88 CPU-seconds and the three samples to 53.
-In CI the two rows and the fault's five reruns of model_delay_k1 add about 3.5 CPU-minutes to the 97 of the last CI run, so the simulations come to about 100.5 CPU-minutes, at the budget; no CI run of this commit was made.
+In the CI run below the model benches took 94 CPU-seconds (model), 40 (model_margin) and 163 (the precharge slip's five reruns), by their cpu_s.
 
 ### CI run
 
-A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit dc38a5b took 18 minutes 47 seconds of wall time on an 8-core machine and 101 CPU-minutes (6,073 s of user time, from `/usr/bin/time -v bash .ci/run`), tools, netlisting, layout, DRC, LVS and unit tests included.
-Its simulations took 5,847 CPU-seconds (97 CPU-minutes) of ngspice analysis time, within the budget of 100, as the run logs give it:
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 1c77af6 took 26 minutes 21 seconds of wall time on an 8-core machine and 155 CPU-minutes (9,310 s of user time, from `/usr/bin/time -v bash .ci/run`), tools, netlisting, layout, DRC, LVS, the OpenROAD flow (131 CPU-seconds) and unit tests included.
+Its simulations took 8,934 CPU-seconds (149 CPU-minutes) of ngspice analysis time, as the run logs give it, and so miss the project's budget of 100 CPU-minutes by half:
 
 | Bench | Runs | CPU s in all | Slowest run, CPU s |
 |---|---|---|---|
-| pattern | 5 corners | 3,838 | 824 |
-| pattern_fast | 1 | 782 | 782 |
-| ml_delay | 50 (10 corner and temperature runs, 40 samples) | 723 | 18.5 |
-| ml_delay under the planted short keeper | 11 | 182 | 22.9 |
-| ml_hold | 21 (1 run and 20 samples) | 243 | 14.6 |
-| drivers | 5 | 46 | 10.3 |
-| column_write | 20 samples | 32 | 2.1 |
+| pattern | 5 corners | 6,214 | 1,319 (sf_cold) |
+| pattern_fast | 1 | 1,084 | 1,084 |
+| ml_delay | 50 (10 corner and temperature runs, 40 samples) | 850 | 12.7 |
+| ml_hold | 21 (1 run and 20 samples) | 256 | 12.9 |
+| model under the planted precharge slip | 5 | 163 | 65.8 |
+| ml_delay under the planted short keeper | 10 | 146 | 11.1 |
+| model | 5 | 94 | 20.7 |
+| drivers | 5 | 56 | 13.0 |
+| model_margin | 3 samples | 40 | 14.5 |
+| column_write | 20 samples | 31 | 1.8 |
 
-So every pattern corner stayed within 14 CPU-minutes, pattern_fast within 13 and every other run within 23 CPU-seconds.
-slice_word (5 runs in `signoff/slice.toml`) prints no analysis time; the checks of that configuration took 16 s of wall time in all, as signoff printed them.
-A second clean-clone run, of commit 8db8c06 (the same benches, with documentation, row wording and minute limits changed), took 20 minutes 15 seconds and 109 CPU-minutes of user time and gave the same spec/values.csv.
-A 2-core machine runs the same 101 CPU-minutes in about 51 minutes plus the serial set-up, within CI's 120.
-The pattern benches have limits of 28 and 32 minutes (`minutes` in `signoff/tcam.toml`), twice the slowest pattern corner of this run (824 s) and of pattern_fast in the comparison (949 s).
+The model benches' figures are their own sum of ngspice CPU time (cpu_s); slice_word and the controller bench print no analysis time.
+The pattern benches grew from 4,620 to 7,298 CPU-seconds when tcam_ctrl took over in co-simulation: every clock edge is a breakpoint (about 20 % more iterations at the same trtol), and trtol had to go from 10 to 7 at 100 MHz to run through the writes at ss_cold (Simulation cost above).
+Neither a larger trtol, a looser reltol nor a clock without breakpoints ran cheaper at every corner, and the rows fix the five pattern corners, the 40 delay samples and the 20 margin samples, so the budget stays missed.
+A first run of the previous commit b5a773a gave the same spec/values.csv and failed only the faults check, because the model bench stopped at fs_hot under the precharge slip (design notes).
+On a 2-core machine the 155 CPU-minutes take about 80 minutes plus the serial set-up, so CI still fits its 120 minutes there, with the five pattern corners and pattern_fast (about 20 CPU-minutes each) as the long pole.
+The pattern benches have limits of 40 and 34 minutes (`minutes` in `signoff/tcam.toml`), about twice their slowest runs in the comparison.

@@ -37,6 +37,16 @@ addr, hit and valid change at the rising edge that ends the first half of the ne
 valid is high for exactly one operation after each search and low after writes and idle operations.
 It stays low after reset until all 16 words have been written.
 
+The controller is timed by the OpenROAD flow at a 2.5 ns clock (200 MHz operation) with a 5 % derate at the kit's slow and fast corners, with these budgets at its pins.
+
+| Pin | Budget |
+|---|---|
+| clk | 2.5 ns at 200 MHz operation, 5 ns at 100 MHz |
+| req_search, req_write, key, din, cin, waddr | arrive at most 1.0 ns after a rising edge, hold at least 0.1 ns after it |
+| rst_n | released at most 0.3 ns after a rising edge, as from a synchroniser register |
+| ready, addr, hit, valid | settle at least 0.3 ns before the next rising edge |
+| Every pin | driven as by sg13g2_buf_4, loaded with 10 fF |
+
 ![One write and one search](write_search.png)
 
 The figure shows the rewrite of word 15 and the search that follows it in the co-simulated pattern test at tt and 100 MHz (pattern bench): SEL15 rises in the first half of the write, WRITE for its second half, and SEARCH for the second half of the search.
@@ -61,7 +71,23 @@ valid is low for the operation after the write, and it rises with hit high (addr
 
 ## Results
 
-RESULTS_TABLE
+Every figure is at the corners of the operating conditions and comes from the CI run named in the README's Results section, from the bench given in the last column.
+"Extracted" is the drawn slice and stage from their layouts with the other blocks from their schematics, "model" the Python match-line model from the extracted blocks, and "RTL" or "routed" the controller in Icarus or after the OpenROAD flow.
+
+| Parameter | Limit | Result | Source | Bench |
+|---|---|---|---|---|
+| Pattern test, every hit, address and multiple match | 0 errors at every corner | 0 errors at every corner | extracted | pattern |
+| Pattern test at 200 MHz | 0 errors at tt | 0 errors | extracted | pattern_fast |
+| Single-bit-mismatch delay, EVAL to SO | at most 3.0 ns | 1.77 ns worst (ss_cold, -40 C), 0.97 ns at tt | extracted | ml_delay |
+| Same, worst of 40 mismatch samples at ss_cold | at most 4.0 ns | 1.92 ns | extracted | ml_delay |
+| Matching word above the sense trip after 5 ns, ff_hot | at least 150 mV | 524 mV, 514 mV worst of 20 mismatch samples (sigma 7.1 mV) | extracted | ml_hold |
+| False-miss probability of a matching word, ff_hot | at most 1e-9 a search | below 1e-300 | model | model_margin |
+| Model delay against the extracted line | within 15 % | 1.63 % worst | model | model |
+| Controller bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 over 2,507 operations | RTL | controller |
+| Controller timing at 2.5 ns (200 MHz operation), 5 % derate | no violation, no negative slack | 0 violations, 0.108 ns slow, 0.093 ns fast | routed | flow |
+| KEY to SL and SLB at the far row | at most 1000 ps | 229 ps (ss_cold) | schematic | drivers |
+| Smallest phase gap at the far ends | at least 100 ps | 144 ps (ff_hot) | schematic | drivers |
+| Column write of a cell stored opposite, sf_cold, 20 mismatch samples | written | written in every sample | schematic | column_write |
 
 ## Area
 
@@ -79,7 +105,16 @@ The cell misses its 25 um2 budget by 75 %, because both 6T cells and the four-hi
 
 ## Energy and leakage
 
-ENERGY_TABLE
+| Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Search energy at 100 MHz, pJ a search | 4.31 | 3.36 | 5.75 | 3.42 | 5.44 |
+| Leakage, nA a ternary bit, clock stopped | 0.255 | 0.064 | 23.3 | 0.093 | 4.27 |
+
+The search energy is the supply energy of each search operation averaged over the pattern test's 32 searches (pattern bench), with the array, drivers, sense stages and the controller's output buffers.
+The limit is 7 pJ at tt, and at 200 MHz the figure is 4.29 pJ.
+The leakage is the supply current over the last 5 ns of a 400 ns idle after the pattern, with the clock stopped, over 256 bits.
+The stretch goal of 4 nA a bit at ff_hot is missed by a factor of 5.8, and no attempt to cut it has been made yet.
+The controller's own logic is simulated in Icarus and adds no current to these figures; its Liberty leakage at the slow corner (1.08 V, 125 C) from the flow's power report is 0.57 uW, about 2 nA a bit.
 
 ## Curves
 

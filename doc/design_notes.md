@@ -94,7 +94,7 @@ The flow then met both corners with no skew (0.108 ns at slow, 0.093 ns at fast)
 ## insert_buffer crash on a clock pin
 
 insert_buffer with -load_pins on a clock pin of the routed tree ended the CTS stage with signal 11 while it made up a name for the new cell.
-Fix: `flow/post_cts.tcl` passes -net with -buffer_name and -net_name.
+Fix: the skew step passed -net with -buffer_name and -net_name; that step was removed later, when tcam_ctrl met timing without skew.
 
 ## Controller outputs that never moved in co-simulation
 
