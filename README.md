@@ -514,3 +514,5 @@ Neither a larger trtol, a looser reltol nor a clock without breakpoints ran chea
 A first run of the previous commit b5a773a gave the same spec/values.csv and failed only the faults check, because the model bench stopped at fs_hot under the precharge slip (design notes).
 On a 2-core machine the 155 CPU-minutes take about 80 minutes plus the serial set-up, so CI still fits its 120 minutes there, with the five pattern corners and pattern_fast (about 20 CPU-minutes each) as the long pole.
 The pattern benches have limits of 40 and 34 minutes (`minutes` in `signoff/tcam.toml`), about twice their slowest runs in the comparison.
+Against the run budgets of the architecture, every pattern corner stays within 25 CPU-minutes (22 at most), but pattern_fast took 18.1 against its 18, and the whole run 155 against about 180 CPU-minutes.
+The missed budget stands on `signoff/pending` as ci_cpu_budget.

@@ -130,4 +130,4 @@ The single-bit mismatch at ss_cold and -40 C, the slowest case, on the extracted
 
 ![Drawn precharge, sense and latch stage](ml_stage.png)
 
-The plots are made by `doc/plots.py` from signoff's `spec/values.csv` and the runs' waveform files, as the README's Datasheet section says.
+The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit 1c77af6, and the layout pictures by `layout/plot.py` (`make pictures`).
