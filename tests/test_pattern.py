@@ -129,9 +129,9 @@ def test_pattern_file_has_the_required_cases():
 def test_schedule_times(period, idle, stop):
     timing = Schedule(parse_pattern(PATTERN), period)
     levels = timing.levels()
-    lead = 1 + period
+    first_op = 1 + period
     assert len(timing.ops) == 49 + idle and timing.stop_ns == stop
-    assert timing.idle_start_ns == lead + 49 * period
+    assert timing.idle_start_ns == first_op + 49 * period
     assert timing.clock_start() == 1 and timing.reset_release() == pytest.approx(1 + 0.4 * period)
     assert levels["rst_n"] == [(0.0, 0), (timing.reset_release(), 1)]
 
@@ -141,15 +141,15 @@ def test_schedule_times(period, idle, stop):
     assert rises[0] == 1 and rises[2] == timing.start(0) and rises[3] == timing.start(0) + period / 2
     assert falls[0] == 1 + period / 4 and len(falls) == len(rises)
     assert rises[-1] == pytest.approx(timing.start(51) - period / 2) and timing.clock_stop() == timing.start(51)
-    assert levels["req_write"][:3] == [(0.0, 0), (lead - period / 4, 1), (lead + 15.75 * period, 0)]
-    assert levels["req_search"][1] == (lead + 15.75 * period, 1)
-    assert levels["waddr0"][1] == (lead + 0.75 * period, 1) and levels["key15"][1] == (lead + 15.75 * period, 1)
-    assert timing.sample_time(16) == lead + 17.35 * period and timing.result_time(16) == lead + 17.75 * period
+    assert levels["req_write"][:3] == [(0.0, 0), (first_op - period / 4, 1), (first_op + 15.75 * period, 0)]
+    assert levels["req_search"][1] == (first_op + 15.75 * period, 1)
+    assert levels["waddr0"][1] == (first_op + 0.75 * period, 1) and levels["key15"][1] == (first_op + 15.75 * period, 1)
+    assert timing.sample_time(16) == first_op + 17.35 * period and timing.result_time(16) == first_op + 17.75 * period
     checks = [time for time, _ in timing.state_checks]
-    assert len(checks) == 17 and checks[15:] == [lead + 16.2 * period, lead + 33.2 * period]
+    assert len(checks) == 17 and checks[15:] == [first_op + 16.2 * period, first_op + 33.2 * period]
     assert [len(words) for _, words in timing.state_checks] == list(range(1, 17)) + [16]
     assert timing.leakage_window() == (stop - 5, stop)
-    assert timing.window(16) == (lead + 16 * period, lead + 17 * period)
+    assert timing.window(16) == (first_op + 16 * period, first_op + 17 * period)
 
 
 def test_any_sequence_of_operations(tmp_path):
