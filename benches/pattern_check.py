@@ -31,7 +31,7 @@ def progress(message):
     print(f"pattern_check: {message}", file=sys.stderr)
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     """Columns of an ngspice wrdata file by name, time in ns."""
     try:
         lines = Path(path).read_text().splitlines()
@@ -42,7 +42,7 @@ def read_table(path):
 
     # accept both match0 and v(match0)
     names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise CheckError(f"{path} lacks columns {' '.join(missing)}")
 
@@ -53,7 +53,7 @@ def read_table(path):
     if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         raise CheckError(f"{path}: garbled row")
 
-    table = {name: data[:, names.index(name)] for name in COLUMNS}
+    table = {name: data[:, names.index(name)] for name in columns}
     table["time"] = table["time"] * 1e9
     if len(table["time"]) < 2 or np.any(np.diff(table["time"]) < 0):
         raise CheckError(f"{path}: time does not increase")

@@ -11,7 +11,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pattern_check  # noqa: E402
 
 # the model's delay rows, k mismatching bits
 MODEL_ROW = re.compile(r"^model_delay_k(\d+)$")
@@ -42,30 +44,19 @@ def read_values(path):
 
 
 def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file with a single time scale, time in ns."""
+    """Columns of an ngspice wrdata file, time in ns, read as the pattern checker reads them."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-    header = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()] if lines else []
-    missing = [name for name in ["time"] + names if name not in header]
-    if missing:
-        raise PlotError(f"{path} lacks columns {' '.join(missing)}")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise PlotError(f"{path}: garbled row ({error})")
-    table = {name: data[:, header.index(name)] for name in ["time"] + names}
-    table["time"] = table["time"] * 1e9
-    return table
+        return pattern_check.read_table(path, ["time"] + names)
+    except pattern_check.CheckError as error:
+        raise PlotError(str(error))
 
 
 def corner_of(where):
     return where.split()[0]
 
 
-def delay_against_bits(values, out):
-    """Model delay against mismatching bits at each corner, with the extracted single-bit delay."""
+def model_delays(values):
+    """{corner: {k: delay ns}} from the model_delay_k rows."""
     model = {}
     for row, where, value in values:
         found = MODEL_ROW.match(row)
@@ -73,11 +64,22 @@ def delay_against_bits(values, out):
             model.setdefault(corner_of(where), {})[int(found.group(1))] = value
     if not model:
         raise PlotError("values hold no model_delay_k rows")
+    return model
+
+
+def extracted_delays(values):
+    """{corner: worse single-bit delay ns} of the mismatch_delay rows over their temperatures."""
     extracted = {}
     for row, where, value in values:
         if row == "mismatch_delay":
             corner = corner_of(where)
-            extracted[corner] = max(value, extracted.get(corner, 0.0))
+            extracted[corner] = max(value, extracted.get(corner, value))
+    return extracted
+
+
+def delay_against_bits(values, out):
+    """Model delay against mismatching bits at each corner, with the extracted single-bit delay."""
+    model, extracted = model_delays(values), extracted_delays(values)
 
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=DPI)
     for corner in sorted(model):
