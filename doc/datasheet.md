@@ -91,19 +91,21 @@ Every figure is at the corners of the operating conditions and comes from the CI
 
 ## Area
 
-| Block | Area |
-|---|---|
-| tcam_slice4, four ternary cells (drawn) | 175.15 um2 |
-| Ternary cell (a quarter of the slice) | 43.8 um2, against the 25 um2 budget |
-| ml_stage, precharge, keeper, sense and latch (drawn) | 86.56 um2 |
-| Word of four slices and one stage | 787.2 um2 |
-| Array of 16 words | 12,595 um2 |
-| tcam_ctrl standard cells (routed) | 14,762 um2 of cells in a 32,064 um2 core |
+| Block | Area | Source |
+|---|---|---|
+| tcam_slice4, four ternary cells | 175.15 um2 | layout, signoff's area_um2 in the CI run |
+| Ternary cell (a quarter of the slice) | 43.8 um2, against the 25 um2 budget | layout |
+| ml_stage, precharge, keeper, sense and latch | 86.56 um2 | layout, signoff's area_um2 in the CI run |
+| Word of four slices and one stage | 787.2 um2 | estimate from the two layouts |
+| Array of 16 words | 12,595 um2 | estimate from the two layouts |
+| tcam_ctrl standard cells | 14,762 um2 of cells in a 32,064 um2 core | routed, flow bench in the CI run |
 
 The drivers and the phase driver are not drawn yet, so an estimate of the whole macro is the array and the controller, about 27,400 um2 of devices, plus the drivers.
 The cell misses its 25 um2 budget by 75 %, because both 6T cells and the four-high compare stack are drawn with rule-width wiring on Metal1 and Metal2 in a four-cell slice.
 
 ## Energy and leakage
+
+Both rows come from the pattern bench of the CI run named in the README, on the extracted slice and stage with the other blocks from their schematics.
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -111,7 +113,7 @@ The cell misses its 25 um2 budget by 75 %, because both 6T cells and the four-hi
 | Leakage, nA a ternary bit, clock stopped | 0.255 | 0.064 | 23.3 | 0.093 | 4.27 |
 
 The search energy is the supply energy of each search operation averaged over the pattern test's 32 searches (pattern bench), with the array, drivers, sense stages and the controller's output buffers.
-The limit is 7 pJ at tt, and at 200 MHz the figure is 4.29 pJ.
+The limit is 7 pJ at tt, and at 200 MHz the figure is 4.29 pJ (pattern_fast, tt).
 The leakage is the supply current over the last 5 ns of a 400 ns idle after the pattern, with the clock stopped, over 256 bits.
 The stretch goal of 4 nA a bit at ff_hot is missed by a factor of 5.8, and no attempt to cut it has been made yet.
 The controller's own logic is simulated in Icarus and adds no current to these figures; its Liberty leakage at the slow corner (1.08 V, 125 C) from the flow's power report is 0.57 uW, about 2 nA a bit.
