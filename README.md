@@ -512,6 +512,7 @@ The model benches' figures are their own sum of ngspice CPU time (cpu_s); slice_
 The pattern benches grew from 4,620 to 7,298 CPU-seconds when tcam_ctrl took over in co-simulation: every clock edge is a breakpoint (about 20 % more iterations at the same trtol), and trtol had to go from 10 to 7 at 100 MHz to run through the writes at ss_cold (Simulation cost above).
 Neither a larger trtol, a looser reltol nor a clock without breakpoints ran cheaper at every corner, and the rows fix the five pattern corners, the 40 delay samples and the 20 margin samples, so the budget stays missed.
 A second clean-clone run, of commit 866a810 (documentation, the pending list and a test's variable name changed), took 21 minutes 48 seconds and 125 CPU-minutes of user time on a machine with nothing else running, ended SIGNOFF PASS on both configurations and gave the same spec/values.csv.
+A third clean-clone run, of commit 1a94eed (the plot script reads waveforms through the pattern checker's reader, and its row picking has tests), took 25 minutes 10 seconds and 149 CPU-minutes of user time, with 8,599 CPU-seconds (143 CPU-minutes) of simulation, ended SIGNOFF PASS on both configurations and gave the same spec/values.csv.
 A first run of the previous commit b5a773a gave the same spec/values.csv and failed only the faults check, because the model bench stopped at fs_hot under the precharge slip (design notes).
 On a 2-core machine the 155 CPU-minutes take about 80 minutes plus the serial set-up, so CI still fits its 120 minutes there, with the five pattern corners and pattern_fast (about 20 CPU-minutes each) as the long pole.
 The pattern benches have limits of 40 and 34 minutes (`minutes` in `signoff/tcam.toml`), about twice their slowest runs in the comparison.
