@@ -15,8 +15,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import pattern_check  # noqa: E402
 
-# the model's delay rows, k mismatching bits
+# delay rows with k mismatching bits: the model's, and the extracted words of the model bench
 MODEL_ROW = re.compile(r"^model_delay_k(\d+)$")
+WORD_ROW = re.compile(r"^extracted_delay_k(\d+)$")
+BITS = 16
 DPI = 100
 
 
@@ -55,16 +57,28 @@ def corner_of(where):
     return where.split()[0]
 
 
-def model_delays(values):
-    """{corner: {k: delay ns}} from the model_delay_k rows."""
-    model = {}
+def delays_by_bits(values, pattern, rows):
+    """{corner: {k: delay ns}} from the rows that match a pattern with k in its group."""
+    delays = {}
     for row, where, value in values:
-        found = MODEL_ROW.match(row)
+        found = pattern.match(row)
         if found:
-            model.setdefault(corner_of(where), {})[int(found.group(1))] = value
-    if not model:
-        raise PlotError("values hold no model_delay_k rows")
-    return model
+            k = int(found.group(1))
+            if not 1 <= k <= BITS:
+                raise PlotError(f"row {row} names {k} mismatching bits, outside 1 to {BITS}")
+            delays.setdefault(corner_of(where), {})[k] = value
+    if not delays:
+        raise PlotError(f"values hold no {rows} rows")
+    return delays
+
+
+def model_delays(values):
+    return delays_by_bits(values, MODEL_ROW, "model_delay_k")
+
+
+def word_delays(values):
+    """{corner: {k: delay ns}} of the extracted words that the model bench simulates."""
+    return delays_by_bits(values, WORD_ROW, "extracted_delay_k")
 
 
 def extracted_delays(values):
@@ -78,23 +92,39 @@ def extracted_delays(values):
 
 
 def delay_against_bits(values, out):
-    """Model delay against mismatching bits at each corner, with the extracted single-bit delay."""
-    model, extracted = model_delays(values), extracted_delays(values)
+    """Model delay against mismatching bits at each corner, with the extracted words of the model
+    bench and the extracted single-bit delay of ml_delay."""
+    model, words, extracted = model_delays(values), word_delays(values), extracted_delays(values)
+    if set(words) != set(model):
+        raise PlotError(f"model rows at {', '.join(sorted(model))} but extracted word rows at "
+                        f"{', '.join(sorted(words))}")
 
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=DPI)
+    curves = []
     for corner in sorted(model):
         bits = sorted(model[corner])
-        line, = axes.plot(bits, [model[corner][k] for k in bits], marker="o", markersize=3,
-                          label=f"{corner} model")
+        line, = axes.plot(bits, [model[corner][k] for k in bits], marker="o", markersize=3, label=corner)
+        curves.append(line)
+        color = line.get_color()
+        bits = sorted(words[corner])
+        axes.plot(bits, [words[corner][k] for k in bits], marker="s", markersize=6, linestyle="none",
+                  markerfacecolor="none", color=color)
         if corner in extracted:
-            axes.plot([1], [extracted[corner]], marker="x", markersize=8, linestyle="none",
-                      color=line.get_color(), label=f"{corner} extracted, worse temperature")
+            axes.plot([1], [extracted[corner]], marker="x", markersize=8, linestyle="none", color=color)
+
+    # key the markers apart from the corners' colours
+    kinds = [axes.plot([], [], marker="o", markersize=3, color="0.3", label="model")[0],
+             axes.plot([], [], marker="s", markersize=6, linestyle="none", markerfacecolor="none", color="0.3",
+                       label="extracted word, model bench")[0],
+             axes.plot([], [], marker="x", markersize=8, linestyle="none", color="0.3",
+                       label="extracted line, ml_delay, worse temperature")[0]]
     axes.set_xscale("log", base=2)
     axes.set_xticks([1, 2, 4, 8, 16], ["1", "2", "4", "8", "16"])
     axes.set_xlabel("mismatching bits")
     axes.set_ylabel("EVAL to SO delay (ns)")
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=6)
+    axes.add_artist(axes.legend(handles=curves, fontsize=6, loc="upper right"))
+    axes.legend(handles=kinds, fontsize=6, loc="upper center")
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

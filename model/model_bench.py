@@ -442,57 +442,106 @@ def characterise_sense(env, trip, stack, keeper, c_rest):
     return np.array(SENSE_MULTIPLES) * stack, np.array(delays)
 
 
-# The extracted word with one bit mismatching
+# The extracted words
 
 WORD_T_EVAL = 2.0e-9
 WORD_T_PRE = WORD_T_EVAL - PRE_TO_EVAL
 
+# k of the larger words, besides the two single-bit words
+WORD_KS = (2, 4, 16)
 
-def word_deck(env):
-    """Two words, bit 15 mismatching through SLB-D (stored 1) and through SL-DB (stored 0)."""
-    deck = Deck("model_word: extracted match line with bit 15 mismatching, both compare paths", env)
+
+def mismatching_word(k, path):
+    """The 16 (stored, key) pairs of a word whose k highest bits mismatch through one path,
+    d1 (stored 1, key 0, through SLB-D) or d0 (stored 0, key 1, through SL-DB)."""
+    if path not in ("d1", "d0"):
+        raise ValueError(f"compare path '{path}' is neither d1 nor d0")
+    if not 1 <= k <= tm.BITS:
+        raise ValueError(f"k = {k} mismatching bits is outside 1 to {tm.BITS}")
+    stored = 1 if path == "d1" else 0
+    return [(stored, stored)] * (tm.BITS - k) + [(stored, 1 - stored)] * k
+
+
+def search_words(ch):
+    """Bit 15 through either path, and the larger words through the model's slower path.
+
+    The mismatching bits take the highest indices, farthest from the stage. A larger word
+    keeps to the model's slower path, so that it checks the delay that the model prints. The
+    two stacks are the same devices, so a key that mixes the paths is no slower (a word with
+    the paths alternating came within 0.1 % of both pure words at tt).
+    """
+    words = {"d1": mismatching_word(1, "d1"), "d0": mismatching_word(1, "d0")}
+    paths = {k: tm.slower_path(ch, k) for k in WORD_KS}
+    words.update({f"k{k}": mismatching_word(k, paths[k]) for k in WORD_KS})
+    return words, paths
+
+
+def word_deck(env, words):
+    """Each word on its own phase resistors, stage and four slices, from named (stored, key) pairs."""
+    deck = Deck("model_word: extracted match lines, the highest bits mismatching", env)
     stop = WORD_T_EVAL + tm.WINDOW + 0.5e-9
     deck.add("* drive the phases through 500 ohm: LAT closes, PRE_B ends the precharge, then EVAL and LAT rise",
              f"vpre pre_src 0 pwl(0 0 {WORD_T_PRE:.4g} 0 {WORD_T_PRE + EDGE:.4g} {{vdd}})",
              f"veval eval_src 0 pwl(0 0 {WORD_T_EVAL:.4g} 0 {WORD_T_EVAL + EDGE:.4g} {{vdd}})",
              f"vlat lat_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0 {WORD_T_EVAL:.4g} 0 {WORD_T_EVAL + EDGE:.4g} {{vdd}})")
     levels, vectors = [], []
-    for path, stored in (("d1", 1), ("d0", 0)):
-        cells = [(stored, stored)] * (SLICES * CELLS - 1) + [(stored, 1 - stored)]
-        name = f"w{path}"
-        deck.add(f"rpre_{name} pre_src {name}_pre_b {DRIVE_OHMS}", f"reval_{name} eval_src {name}_eval {DRIVE_OHMS}",
+    for word, cells in words.items():
+        name = f"w{word}"
+        bits = [str(bit) for bit, (stored, key) in enumerate(cells) if stored != key]
+        deck.add(f"* word {word}: bits {', '.join(bits)} mismatching",
+                 f"rpre_{name} pre_src {name}_pre_b {DRIVE_OHMS}", f"reval_{name} eval_src {name}_eval {DRIVE_OHMS}",
                  f"rlat_{name} lat_src {name}_lat {DRIVE_OHMS}",
                  *word_lines(f"x{name}", cells, f"{name}_ml", f"{name}_eval", f"{name}_pre_b", f"{name}_lat",
                              f"{name}_so"))
-        word = word_levels(env.flat, f"x{name}", cells)
-        deck.add(*ic_lines(word))
-        levels += word
+        levels_of_word = word_levels(env.flat, f"x{name}", cells)
+        deck.add(*ic_lines(levels_of_word))
+        levels += levels_of_word
         vectors += [f"v({name}_eval)", f"v({name}_ml)", f"v({name}_so)"]
     vectors += [f"v({name})" for name, _ in levels]
     deck.control(f"tran {STEPS['word']:.4g} {stop:.4g} 0 {STEPS['word']:.4g}", *wrdata("word.txt", vectors))
     return deck, vectors, levels
 
 
-def simulate_word(env):
-    deck, vectors, levels = word_deck(env)
+def word_delay(time, evaluate, so, vdd, window=tm.WINDOW):
+    """EVAL at mid-supply to SO rising through mid-supply; an SO that rises after the window,
+    or never, reports the window."""
+    t_eval = first_crossing(time, evaluate, vdd / 2, rising=True)
+    if t_eval is None:
+        raise BenchError("EVAL never rose in the word transient")
+    t_so = first_crossing(time, so, vdd / 2, rising=True, after=t_eval)
+    return window if t_so is None or t_so - t_eval > window else t_so - t_eval
+
+
+def simulate_words(env, words):
+    deck, vectors, levels = word_deck(env, words)
     env.run("word", deck)
     table = read_tables(env.dir / "word.txt", vectors, "time")
     check_stored(table, levels, env.vdd, "word transient")
-    time, delays = table["time"], {}
-    for path in ("d1", "d0"):
-        t_eval = first_crossing(time, table[f"v(w{path}_eval)"], env.vdd / 2, rising=True)
-        if t_eval is None:
-            raise BenchError("EVAL never rose in the word transient")
-        t_so = first_crossing(time, table[f"v(w{path}_so)"], env.vdd / 2, rising=True, after=t_eval)
-        delays[path] = tm.WINDOW if t_so is None or t_so - t_eval > tm.WINDOW else t_so - t_eval
-    return delays
+    return word_delays(table, words, env.vdd)
+
+
+def word_delays(table, words, vdd):
+    return {word: word_delay(table["time"], table[f"v(w{word}_eval)"], table[f"v(w{word}_so)"], vdd)
+            for word in words}
+
+
+def single_bit_delay(simulated):
+    """The slower of the two single-bit words."""
+    return max(simulated["d1"], simulated["d0"])
 
 
 # Figures
 
+def percent_error(model, simulated):
+    """Model delay against a simulated one, absolute, in percent."""
+    if not simulated > 0:
+        raise BenchError(f"simulated delay {simulated} s is not positive")
+    return 100 * abs(model - simulated) / simulated
+
+
 def worst_error(model, simulated):
     """Largest model error against the simulated delays, percent, over the compare paths."""
-    errors = {path: 100 * abs(model[path] - simulated[path]) / simulated[path] for path in simulated}
+    errors = {path: percent_error(model[path], simulated[path]) for path in model}
     path = max(errors, key=errors.get)
     return errors[path], path
 
@@ -511,7 +560,8 @@ def characterise(env):
 
 def delay_bench(env):
     ch = characterise(env)
-    simulated = simulate_word(env)
+    words, paths = search_words(ch)
+    simulated = simulate_words(env, words)
     model = {path: tm.search_delay(ch, 1, path)[0] for path in ("d1", "d0")}
     error, path = worst_error(model, simulated)
 
@@ -530,6 +580,12 @@ def delay_bench(env):
         print(f"model_delay_{p}_ns = {model[p] * 1e9:.5f}")
     print(f"error_pct = {error:.3f}")
     print(f"model: largest error on the {path} path")
+    print(f"sim_delay_k1_ns = {single_bit_delay(simulated) * 1e9:.5f}")
+    for k in WORD_KS:
+        delay = tm.search_delay(ch, k, paths[k])[0]
+        print(f"model: {k} bits mismatching through the {paths[k]} path, model {delay * 1e9:.5f} ns")
+        print(f"sim_delay_k{k}_ns = {simulated[f'k{k}'] * 1e9:.5f}")
+        print(f"error_k{k}_pct = {percent_error(delay, simulated[f'k{k}']):.3f}")
     for k in KS:
         delay, tripped = tm.search_delay(ch, k, tm.slower_path(ch, k))
         if not tripped:

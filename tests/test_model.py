@@ -3,6 +3,7 @@
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -145,6 +146,114 @@ def test_worst_error_in_both_orders():
     simulated = {"d1": 1.0e-9, "d0": 1.0e-9}
     assert mb.worst_error({"d1": 1.2e-9, "d0": 1.05e-9}, simulated) == (pytest.approx(20.0), "d1")
     assert mb.worst_error({"d1": 1.05e-9, "d0": 0.8e-9}, simulated) == (pytest.approx(20.0), "d0")
+    print("the larger words' delays do not enter the single-bit error")
+    simulated.update(k2=0.1e-9)
+    assert mb.worst_error({"d1": 1.2e-9, "d0": 1.05e-9}, simulated) == (pytest.approx(20.0), "d1")
+
+
+def test_percent_error_of_a_fast_and_a_slow_model():
+    print("0.9 and 1.1 ns against 1.0 ns are both 10 %; 1.0 ns against 0.8 ns is 25 %")
+    assert mb.percent_error(0.9e-9, 1.0e-9) == pytest.approx(10.0)
+    assert mb.percent_error(1.1e-9, 1.0e-9) == pytest.approx(10.0)
+    assert mb.percent_error(1.0e-9, 0.8e-9) == pytest.approx(25.0)
+    print("a simulated delay of zero or not a number is refused")
+    for simulated in (0.0, -1e-9, math.nan):
+        with pytest.raises(mb.BenchError, match="not positive"):
+            mb.percent_error(1e-9, simulated)
+
+
+def test_slower_single_bit_word_in_both_orders():
+    print("the slower of the two single-bit words, whichever path it is")
+    assert mb.single_bit_delay({"d1": 0.97e-9, "d0": 0.95e-9, "k2": 0.6e-9}) == 0.97e-9
+    assert mb.single_bit_delay({"d1": 0.95e-9, "d0": 0.97e-9, "k2": 0.6e-9}) == 0.97e-9
+    with pytest.raises(KeyError):
+        mb.single_bit_delay({"d1": 0.95e-9})
+
+
+# Extracted words
+
+def test_mismatching_words():
+    print("two bits through SLB-D: bits 14 and 15 store 1 against a key of 0, the rest match at 1")
+    word = mb.mismatching_word(2, "d1")
+    assert word == [(1, 1)] * 14 + [(1, 0)] * 2
+    print("16 bits through SL-DB: every bit stores 0 against a key of 1")
+    assert mb.mismatching_word(16, "d0") == [(0, 1)] * 16
+    assert mb.mismatching_word(1, "d0") == [(0, 0)] * 15 + [(0, 1)]
+    for k, path in ((0, "d1"), (17, "d1"), (2, "d2")):
+        with pytest.raises(ValueError):
+            mb.mismatching_word(k, path)
+
+
+@pytest.mark.parametrize("stacks, path", [((20e-6, 10e-6), "d0"), ((10e-6, 20e-6), "d1")])
+def test_larger_words_take_the_slower_path(stacks, path):
+    print(f"stacks of {stacks[0] * 1e6:.0f} and {stacks[1] * 1e6:.0f} uA: the larger words mismatch through {path}")
+    words, paths = mb.search_words(line(stack=stacks[0], stack_d0=stacks[1]))
+    assert paths == {k: path for k in mb.WORD_KS}
+    assert words["d1"] == mb.mismatching_word(1, "d1") and words["d0"] == mb.mismatching_word(1, "d0")
+    for k in mb.WORD_KS:
+        assert words[f"k{k}"] == mb.mismatching_word(k, path)
+
+
+def test_word_deck_gives_every_word_its_own_instances():
+    env = SimpleNamespace(header="header.spice", netlist="cells.spice", flat=True)
+    words = {"d1": mb.mismatching_word(1, "d1"), "k4": mb.mismatching_word(4, "d0")}
+    text, vectors, levels = mb.word_deck(env, words)
+    text = text.text()
+    print("two words: eight slices, two stages, no multiplier, bits 12 to 15 of k4 on SL-DB")
+    assert sum(line.endswith(" tcam_slice4") for line in text.splitlines()) == 8
+    assert sum(line.endswith(" ml_stage") for line in text.splitlines()) == 2
+    assert " m=" not in text.lower()
+    assert "* word k4: bits 12, 13, 14, 15 mismatching" in text
+    # bit lines idle high, key 1 (SL high, SLB low) and D started low in the four cells of the far slice
+    far = next(line for line in text.splitlines() if line.startswith("xwk4s3 "))
+    assert far.split()[1:25] == (["vdd"] * 4 + ["vdd", "0"]) * 4
+    assert ".ic v(xwk4s3.xc3_d)=0" in text and ".ic v(xwk4s3.xc3_db)={vdd}" in text
+    print("the single-bit word on SLB-D: key 0 in bit 15 alone, D started high")
+    far = next(line for line in text.splitlines() if line.startswith("xwd1s3 ")).split()
+    assert far[5:25:6] == ["vdd", "vdd", "vdd", "0"] and far[6:25:6] == ["0", "0", "0", "vdd"]
+    assert ".ic v(xwd1s3.xc3_d)={vdd}" in text
+    assert {"v(wk4_eval)", "v(wk4_so)", "v(wd1_so)"} <= set(vectors)
+    assert len(levels) == 2 * 16 * 4
+
+
+def word_waves(so_rise):
+    time = np.linspace(0, 8e-9, 8001)
+    evaluate = np.clip((time - 2.0e-9) / 100e-12, 0, 1) * VDD
+    # SO glitches high before EVAL and falls again, to test that only a rise after EVAL counts
+    glitch = (time > 0.5e-9) & (time < 0.8e-9)
+    rise = np.zeros_like(time) if so_rise is None else np.clip((time - so_rise) / 100e-12, 0, 1)
+    return time, evaluate, VDD * np.maximum(glitch, rise)
+
+
+def test_word_delay_from_eval_to_so():
+    print("EVAL at mid-supply at 2.05 ns, SO at mid-supply at 3.00 ns: 0.95 ns")
+    time, evaluate, so = word_waves(2.95e-9)
+    assert mb.word_delay(time, evaluate, so, VDD) == pytest.approx(0.95e-9, rel=1e-3)
+    print("EVAL and SO swapped: SO has no rising edge after the first crossing of EVAL")
+    assert mb.word_delay(time, so, evaluate, VDD) != pytest.approx(0.95e-9, rel=0.2)
+    print("an SO that never rises, or rises after 5 ns, reports the window")
+    assert mb.word_delay(*word_waves(None), VDD) == tm.WINDOW
+    assert mb.word_delay(*word_waves(7.1e-9), VDD) == tm.WINDOW
+    print("a flat EVAL fails")
+    with pytest.raises(mb.BenchError, match="EVAL"):
+        mb.word_delay(time, np.zeros_like(time), so, VDD)
+
+
+def test_word_delays_from_a_table(tmp_path):
+    time, evaluate, so = word_waves(2.95e-9)
+    _, _, never = word_waves(None)
+    columns = {"time": time, "v(wd1_eval)": evaluate, "v(wd1_so)": so, "v(wk2_eval)": evaluate, "v(wk2_so)": never}
+    path = tmp_path / "word.txt"
+    path.write_text(" ".join(columns) + "\n"
+                    + "".join(" ".join(f"{wave[i]:.6e}" for wave in columns.values()) + "\n"
+                              for i in range(len(time))))
+    print("a word that trips at 0.95 ns and one that never trips: 0.95 ns and the window")
+    table = mb.read_tables(path, list(columns)[1:], "time")
+    assert mb.word_delays(table, ["d1", "k2"], VDD) == {"d1": pytest.approx(0.95e-9, rel=1e-3), "k2": tm.WINDOW}
+    print("a table without the k2 word's SO fails")
+    path.write_text(path.read_text().replace("v(wk2_so)", "v(wk2_s0)", 1))
+    with pytest.raises(tm.CharacterisationError, match="lacks"):
+        mb.read_tables(path, list(columns)[1:], "time")
 
 
 # Matching word
