@@ -45,5 +45,5 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # the router never saw
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Per-corner timing summary
+# Per-corner timing and power summary
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl

@@ -60,6 +60,85 @@ def corner_timing(text, corners=("slow", "fast")):
     return timing
 
 
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_COLUMNS = ("internal", "switching", "leakage", "total")
+NUMBER = r"-?\d+(?:\.\d+)?(?:e[+-]?\d+)?"
+PERCENT = r"-?\d+(?:\.\d+)?%"
+
+
+def corner_power(text, corners=("slow", "fast")):
+    """Return {corner: {"supply_v": volts, column: watts}} from the Total rows of 6_power.rpt."""
+    blocks = {}
+    block = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+
+        # Start a corner
+        match = re.fullmatch(r"Corner: (\w+)", line.strip())
+        if match:
+            corner = match.group(1)
+            if corner in blocks:
+                raise ReportError(f"line {number} repeats corner {corner}")
+            block = blocks[corner] = {"groups": {}}
+            continue
+        if block is None:
+            raise ReportError(f"line {number} of the power report precedes every corner: {line!r}")
+
+        # Read the supply
+        match = re.fullmatch(rf"Supply: ({NUMBER}) V", line.strip())
+        if match:
+            if "supply_v" in block:
+                raise ReportError(f"line {number} repeats the supply of corner {corner}")
+            block["supply_v"] = float(match.group(1))
+            continue
+
+        # Skip the table frame
+        if words == ["Group", "Internal", "Switching", "Leakage", "Total"]:
+            continue
+        if words == ["Power", "Power", "Power", "Power", "(Watts)"]:
+            continue
+        if re.fullmatch(r"-+", line.strip()):
+            continue
+        if len(words) == 3 and all(re.fullmatch(PERCENT, word) for word in words):
+            continue
+
+        # Read a group row
+        if (len(words) == 6 and words[0] in POWER_GROUPS + ("Total",)
+                and all(re.fullmatch(NUMBER, word) for word in words[1:5])
+                and re.fullmatch(PERCENT, words[5])):
+            if words[0] in block["groups"]:
+                raise ReportError(f"line {number} repeats the {words[0]} row of corner {corner}")
+            block["groups"][words[0]] = [float(word) for word in words[1:5]]
+            continue
+
+        raise ReportError(f"line {number} of the power report cannot be read: {line!r}")
+
+    power = {}
+    for corner in corners:
+        if corner not in blocks:
+            raise ReportError(f"the power report has no corner {corner}")
+        block = blocks[corner]
+        if "supply_v" not in block or block["supply_v"] <= 0:
+            raise ReportError(f"the power report gives no supply for corner {corner}")
+        for group in POWER_GROUPS + ("Total",):
+            if group not in block["groups"]:
+                raise ReportError(f"the power report has no {group} row for corner {corner}")
+        total = block["groups"]["Total"]
+
+        # Check the groups against the total, so a garbled digit cannot pass
+        for index, column in enumerate(POWER_COLUMNS):
+            added = sum(block["groups"][group][index] for group in POWER_GROUPS)
+            if abs(added - total[index]) > 1e-4 * abs(total[index]) + 1e-15:
+                raise ReportError(f"the {column} power of corner {corner} does not add up")
+        if total[2] < 0:
+            raise ReportError(f"the leakage power of corner {corner} is negative")
+
+        power[corner] = dict(zip(POWER_COLUMNS, total), supply_v=block["supply_v"])
+    return power
+
+
 def design_size(text):
     """Return the core area in um2 and the count of cells other than fillers from 6_report.json."""
     try:
@@ -84,6 +163,7 @@ def figures(work, platform, design, variant="base"):
     drc = drc_violations(read(reports / "5_route_drc.rpt"))
     antennas = antenna_violations(read(logs / "5_2_route.log"))
     timing = corner_timing(read(reports / "6_corners.rpt"))
+    power = corner_power(read(reports / "6_power.rpt"))
     area, cells = design_size(read(logs / "6_report.json"))
 
     result = {"drc_violations": drc, "antenna_violations": antennas}
@@ -97,6 +177,14 @@ def figures(work, platform, design, variant="base"):
     result["violations"] = drc + antennas + timing_violations
     result["core_area_um2"] = area
     result["cell_count"] = cells
+
+    # Report leakage only, because without an activity file the internal and
+    # switching columns rest on default toggle rates
+    for corner, values in power.items():
+        leakage_nw = values["leakage"] * 1e9
+        result[f"supply_{corner}_v"] = values["supply_v"]
+        result[f"leakage_{corner}_nw"] = leakage_nw
+        result[f"leakage_{corner}_na"] = leakage_nw / values["supply_v"]
     return result
 
 

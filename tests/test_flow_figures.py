@@ -23,6 +23,7 @@ def work_folder(tmp_path, corners="corners_met.rpt", drc="route_drc.rpt"):
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     shutil.copy(CASES / corners, reports / "6_corners.rpt")
+    shutil.copy(CASES / "power.rpt", reports / "6_power.rpt")
     if drc:
         shutil.copy(CASES / drc, reports / "5_route_drc.rpt")
     else:
@@ -79,7 +80,7 @@ def test_clean_run_has_no_violations(tmp_path):
     assert result["cell_count"] == 928
 
 
-@pytest.mark.parametrize("report", ["5_route_drc.rpt", "6_corners.rpt"])
+@pytest.mark.parametrize("report", ["5_route_drc.rpt", "6_corners.rpt", "6_power.rpt"])
 def test_missing_report_fails(tmp_path, report, capsys):
     work = work_folder(tmp_path)
     (work / "reports/ihp-sg13g2/tcam_ctrl/base" / report).unlink()
@@ -99,6 +100,66 @@ def test_garbled_corner_line_fails(line):
         figures.corner_timing(case("corners_met.rpt") + line + "\n")
 
 
+def power_blocks():
+    slow, fast = case("power.rpt").split("Corner: fast\n")
+    return slow, "Corner: fast\n" + fast
+
+
+def test_reads_leakage_and_supply_of_each_corner():
+    power = figures.corner_power(case("power.rpt"))
+    assert power["slow"]["leakage"] == pytest.approx(9.72e-07, rel=1e-6)
+    assert power["slow"]["supply_v"] == 1.08
+    assert power["fast"]["leakage"] == pytest.approx(6.6e-07, rel=1e-6)
+    assert power["fast"]["supply_v"] == 1.32
+
+
+@pytest.mark.parametrize("order", ["slow first", "fast first"])
+def test_leakage_figures_of_each_corner(tmp_path, order):
+    slow, fast = power_blocks()
+    work = work_folder(tmp_path)
+    if order == "fast first":
+        (work / "reports/ihp-sg13g2/tcam_ctrl/base/6_power.rpt").write_text(fast + slow)
+    result = figures.figures(work, "ihp-sg13g2", "tcam_ctrl")
+    assert result["leakage_fast_nw"] == pytest.approx(660.0, rel=1e-6)
+    assert result["leakage_fast_na"] == pytest.approx(500.0, rel=1e-6)
+    assert result["leakage_slow_nw"] == pytest.approx(972.0, rel=1e-6)
+    assert result["leakage_slow_na"] == pytest.approx(900.0, rel=1e-6)
+    assert result["supply_fast_v"] == 1.32
+
+
+def test_missing_power_corner_fails():
+    slow, _ = power_blocks()
+    with pytest.raises(figures.ReportError, match="no corner fast"):
+        figures.corner_power(slow)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("6.600000e-07 8.100660e-03", "6.6OOOOOe-07 8.100660e-03"),
+    ("6.600000e-07 8.100660e-03", "6.600000e-04 8.100660e-03"),
+    ("2.500000e-07", "2.500000e-10"),
+    ("Supply: 1.320 V", "Supply: 1.320"),
+    ("Supply: 1.320 V", "Supply: 0.000 V"),
+    ("Supply: 1.320 V", ""),
+    ("Power (Watts)", "Power (Milliwatts)"),
+    ("Pad                  0.000000e+00", "Pad                  nan"),
+    ("Corner: slow", "Corner slow"),
+    ("Corner: fast", "Leakage 6.600000e-07\nCorner: fast"),
+    ("Corner: fast", "Corner: slow"),
+])
+def test_garbled_power_report_fails(old, new):
+    text = case("power.rpt")
+    assert old in text
+    with pytest.raises(figures.ReportError):
+        figures.corner_power(text.replace(old, new))
+
+
+def test_power_report_needs_every_row():
+    text = "".join(line for line in case("power.rpt").splitlines(keepends=True)
+                   if not (line.startswith("Total") and "6.600000e-07" in line))
+    with pytest.raises(figures.ReportError, match="no Total row for corner fast"):
+        figures.corner_power(text)
+
+
 def test_garbled_metrics_fail():
     with pytest.raises(figures.ReportError):
         figures.design_size('{"finish__design__core__area": 29474.9')
@@ -112,3 +173,5 @@ def test_prints_every_figure(tmp_path, capsys):
     assert "violations = 1\n" in out
     assert "slack_slow_ns = 0.0123\n" in out
     assert "core_area_um2 = 29474.9000\n" in out
+    assert "leakage_fast_nw = 660.0000\n" in out
+    assert "leakage_fast_na = 500.0000\n" in out
