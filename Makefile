@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 PATTERN := tests/cases/pattern.txt
 STIMULI := benches/pattern_stim_100mhz.spice benches/pattern_stim_200mhz.spice
 
-.PHONY: all cells stimulus unit controller pattern pattern_fast model crossings flow signoff pending test clean
+.PHONY: all cells stimulus unit controller pattern pattern_fast pattern_file shuffled model crossings flow signoff pending test clean
 
 all: cells
 
@@ -66,10 +66,23 @@ curves:
 	  --pattern-data $(RUN)/spec/pattern/tt/pattern.dat \
 	  --pattern-label "pattern, tt, 100 MHz: write 15 1010xx0110100101, then search 1010110110100101"
 
-# regenerate the committed pattern stimuli
+# regenerate the committed pattern stimuli and the shuffled patterns
+SHUFFLED := tests/cases/pattern_shuffled_1.txt tests/cases/pattern_shuffled_2.txt
 stimulus:
 	python3 benches/make_stimulus.py --period-ns 10 --pattern $(PATTERN) --out benches/pattern_stim_100mhz.spice
 	python3 benches/make_stimulus.py --period-ns 5 --pattern $(PATTERN) --out benches/pattern_stim_200mhz.spice
+	python3 benches/random_pattern.py --seed 1 --out tests/cases/pattern_shuffled_1.txt
+	python3 benches/random_pattern.py --seed 2 --out tests/cases/pattern_shuffled_2.txt
+
+# a pattern file of your own through the pattern bench: make pattern_file RULES=my_rules.txt CORNERS=tt,ss_cold
+RULES ?= $(PATTERN)
+CORNERS ?= tt
+pattern_file: cells layout rtl
+	python3 benches/run_patterns.py --corners $(CORNERS) --jobs 2 $(RULES)
+
+# the shuffled patterns at the slow and fast corners, outside CI, recorded in doc/pattern_runs.md
+shuffled: cells layout rtl
+	python3 benches/run_patterns.py --corners ss_cold,ff_hot --jobs 4 --record doc/pattern_runs.md $(SHUFFLED)
 
 unit:
 	python3 -m pytest -q tests

@@ -93,6 +93,10 @@ def render(schedule, command, pattern):
     return "\n".join(out) + "\n"
 
 
+def write(schedule, command, pattern, out):
+    Path(out).write_text(render(schedule, command, pattern))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the PWL stimulus of the TCAM pattern test.")
     parser.add_argument("--period-ns", type=float, required=True)
@@ -108,7 +112,7 @@ def main(argv=None):
     schedule = Schedule(operations, args.period_ns)
     command = (f"python3 benches/make_stimulus.py --period-ns {args.period_ns:g}"
                f" --pattern {args.pattern} --out {args.out}")
-    Path(args.out).write_text(render(schedule, command, args.pattern))
+    write(schedule, command, args.pattern, args.out)
     print(f"make_stimulus: {len(schedule.ops)} ops, stop at {schedule.stop_ns:g} ns, wrote {args.out}")
 
 

@@ -16,7 +16,7 @@ HIGH = 0.8
 LOW = 0.2
 END_TOLERANCE_NS = 1e-3
 
-COLUMNS = (["time", "vdd", "idd", "eval_far", "lat_far", "pre_b_far", "hit", "valid"]
+COLUMNS = (["time", "vdd", "idd", "idd_logic", "eval_far", "lat_far", "pre_b_far", "hit", "valid"]
            + [f"addr{b}" for b in range(4)]
            + [f"match{w}" for w in range(WORDS)]
            + [f"{name}{b}" for name in ("sl", "slb") for b in range(BITS)]
@@ -197,15 +197,19 @@ def figures(table, schedule):
     if table["time"][-1] < stop - END_TOLERANCE_NS:
         raise CheckError(f"data end at {table['time'][-1]:g} ns, before the stop time {stop:g} ns")
 
-    power = table["vdd"] * table["idd"]
+    # Energy counts the controller's output buffers and MATCH loads with the macro, as they
+    # switch with every search. Leakage counts the analog macro alone, because those cells are logic.
+    power = table["vdd"] * (table["idd"] + table["idd_logic"])
     energies = [integral(table, power, *schedule.window(k)) for k in schedule.searches()]
     leakage = integral(table, table["idd"], start, stop) / (stop - start)
+    logic_leakage = integral(table, table["idd_logic"], start, stop) / (stop - start)
 
     return {
         "errors": count_errors(table, schedule),
         "state_errors": count_state_errors(table, schedule),
         "energy_pj": np.mean(energies) * 1e3,
         "leakage_na_per_bit": leakage / (WORDS * BITS) * 1e9,
+        "logic_leakage_na": logic_leakage * 1e9,
         "eval_sl_gap_ps": eval_sl_gap(table, schedule),
         "lat_pre_gap_ps": lat_pre_gap(table, schedule),
         "searches": len(energies),

@@ -4,7 +4,7 @@
 .include benches/pattern_macro.spice
 
 * start from the .ic states with SEARCH high; the full operating point does not converge
-.tran 100p 651n 0 1n uic
+.tran 100p {tstop_ns*1e-9} 0 1n uic
 
 * truncation-error tolerance of the operations: trtol 10 moved the EVAL-to-SL gap by 3.1 % at ss_cold; 7 kept every figure within 2 %
 .csparam ops_trtol=7

@@ -4,8 +4,9 @@
 .include spice/tcam_word.spice
 .include spice/tcam_array.spice
 
-* supply
+* supplies: the analog macro, and the controller's output buffers and MATCH loads apart
 vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
 
 * macro
 xarr
@@ -18,22 +19,22 @@ xarr
 + vdd 0 tcam_array
 
 * one kit inverter on each MATCH output
-xload0 nload0 match0 vdd 0 sg13g2_inv_1
-xload1 nload1 match1 vdd 0 sg13g2_inv_1
-xload2 nload2 match2 vdd 0 sg13g2_inv_1
-xload3 nload3 match3 vdd 0 sg13g2_inv_1
-xload4 nload4 match4 vdd 0 sg13g2_inv_1
-xload5 nload5 match5 vdd 0 sg13g2_inv_1
-xload6 nload6 match6 vdd 0 sg13g2_inv_1
-xload7 nload7 match7 vdd 0 sg13g2_inv_1
-xload8 nload8 match8 vdd 0 sg13g2_inv_1
-xload9 nload9 match9 vdd 0 sg13g2_inv_1
-xload10 nload10 match10 vdd 0 sg13g2_inv_1
-xload11 nload11 match11 vdd 0 sg13g2_inv_1
-xload12 nload12 match12 vdd 0 sg13g2_inv_1
-xload13 nload13 match13 vdd 0 sg13g2_inv_1
-xload14 nload14 match14 vdd 0 sg13g2_inv_1
-xload15 nload15 match15 vdd 0 sg13g2_inv_1
+xload0 nload0 match0 vddl 0 sg13g2_inv_1
+xload1 nload1 match1 vddl 0 sg13g2_inv_1
+xload2 nload2 match2 vddl 0 sg13g2_inv_1
+xload3 nload3 match3 vddl 0 sg13g2_inv_1
+xload4 nload4 match4 vddl 0 sg13g2_inv_1
+xload5 nload5 match5 vddl 0 sg13g2_inv_1
+xload6 nload6 match6 vddl 0 sg13g2_inv_1
+xload7 nload7 match7 vddl 0 sg13g2_inv_1
+xload8 nload8 match8 vddl 0 sg13g2_inv_1
+xload9 nload9 match9 vddl 0 sg13g2_inv_1
+xload10 nload10 match10 vddl 0 sg13g2_inv_1
+xload11 nload11 match11 vddl 0 sg13g2_inv_1
+xload12 nload12 match12 vddl 0 sg13g2_inv_1
+xload13 nload13 match13 vddl 0 sg13g2_inv_1
+xload14 nload14 match14 vddl 0 sg13g2_inv_1
+xload15 nload15 match15 vddl 0 sg13g2_inv_1
 
 * controller: tcam_ctrl in Icarus, in order of its input and output vectors, MSB first
 aadc_ctrl [
@@ -104,79 +105,79 @@ adac_ctrl [
 + ] ctrl_out
 
 * every controller output enters the analog side through a kit buffer
-xbuf_ready ready c_ready vdd 0 sg13g2_buf_2
-xbuf_addr3 addr3 c_addr3 vdd 0 sg13g2_buf_2
-xbuf_addr2 addr2 c_addr2 vdd 0 sg13g2_buf_2
-xbuf_addr1 addr1 c_addr1 vdd 0 sg13g2_buf_2
-xbuf_addr0 addr0 c_addr0 vdd 0 sg13g2_buf_2
-xbuf_hit hit c_hit vdd 0 sg13g2_buf_2
-xbuf_valid valid c_valid vdd 0 sg13g2_buf_2
-xbuf_search search c_search vdd 0 sg13g2_buf_2
-xbuf_write write c_write vdd 0 sg13g2_buf_2
-xbuf_key15 key15 c_key15 vdd 0 sg13g2_buf_2
-xbuf_key14 key14 c_key14 vdd 0 sg13g2_buf_2
-xbuf_key13 key13 c_key13 vdd 0 sg13g2_buf_2
-xbuf_key12 key12 c_key12 vdd 0 sg13g2_buf_2
-xbuf_key11 key11 c_key11 vdd 0 sg13g2_buf_2
-xbuf_key10 key10 c_key10 vdd 0 sg13g2_buf_2
-xbuf_key9 key9 c_key9 vdd 0 sg13g2_buf_2
-xbuf_key8 key8 c_key8 vdd 0 sg13g2_buf_2
-xbuf_key7 key7 c_key7 vdd 0 sg13g2_buf_2
-xbuf_key6 key6 c_key6 vdd 0 sg13g2_buf_2
-xbuf_key5 key5 c_key5 vdd 0 sg13g2_buf_2
-xbuf_key4 key4 c_key4 vdd 0 sg13g2_buf_2
-xbuf_key3 key3 c_key3 vdd 0 sg13g2_buf_2
-xbuf_key2 key2 c_key2 vdd 0 sg13g2_buf_2
-xbuf_key1 key1 c_key1 vdd 0 sg13g2_buf_2
-xbuf_key0 key0 c_key0 vdd 0 sg13g2_buf_2
-xbuf_din15 din15 c_din15 vdd 0 sg13g2_buf_2
-xbuf_din14 din14 c_din14 vdd 0 sg13g2_buf_2
-xbuf_din13 din13 c_din13 vdd 0 sg13g2_buf_2
-xbuf_din12 din12 c_din12 vdd 0 sg13g2_buf_2
-xbuf_din11 din11 c_din11 vdd 0 sg13g2_buf_2
-xbuf_din10 din10 c_din10 vdd 0 sg13g2_buf_2
-xbuf_din9 din9 c_din9 vdd 0 sg13g2_buf_2
-xbuf_din8 din8 c_din8 vdd 0 sg13g2_buf_2
-xbuf_din7 din7 c_din7 vdd 0 sg13g2_buf_2
-xbuf_din6 din6 c_din6 vdd 0 sg13g2_buf_2
-xbuf_din5 din5 c_din5 vdd 0 sg13g2_buf_2
-xbuf_din4 din4 c_din4 vdd 0 sg13g2_buf_2
-xbuf_din3 din3 c_din3 vdd 0 sg13g2_buf_2
-xbuf_din2 din2 c_din2 vdd 0 sg13g2_buf_2
-xbuf_din1 din1 c_din1 vdd 0 sg13g2_buf_2
-xbuf_din0 din0 c_din0 vdd 0 sg13g2_buf_2
-xbuf_cin15 cin15 c_cin15 vdd 0 sg13g2_buf_2
-xbuf_cin14 cin14 c_cin14 vdd 0 sg13g2_buf_2
-xbuf_cin13 cin13 c_cin13 vdd 0 sg13g2_buf_2
-xbuf_cin12 cin12 c_cin12 vdd 0 sg13g2_buf_2
-xbuf_cin11 cin11 c_cin11 vdd 0 sg13g2_buf_2
-xbuf_cin10 cin10 c_cin10 vdd 0 sg13g2_buf_2
-xbuf_cin9 cin9 c_cin9 vdd 0 sg13g2_buf_2
-xbuf_cin8 cin8 c_cin8 vdd 0 sg13g2_buf_2
-xbuf_cin7 cin7 c_cin7 vdd 0 sg13g2_buf_2
-xbuf_cin6 cin6 c_cin6 vdd 0 sg13g2_buf_2
-xbuf_cin5 cin5 c_cin5 vdd 0 sg13g2_buf_2
-xbuf_cin4 cin4 c_cin4 vdd 0 sg13g2_buf_2
-xbuf_cin3 cin3 c_cin3 vdd 0 sg13g2_buf_2
-xbuf_cin2 cin2 c_cin2 vdd 0 sg13g2_buf_2
-xbuf_cin1 cin1 c_cin1 vdd 0 sg13g2_buf_2
-xbuf_cin0 cin0 c_cin0 vdd 0 sg13g2_buf_2
-xbuf_sel15 sel15 c_sel15 vdd 0 sg13g2_buf_2
-xbuf_sel14 sel14 c_sel14 vdd 0 sg13g2_buf_2
-xbuf_sel13 sel13 c_sel13 vdd 0 sg13g2_buf_2
-xbuf_sel12 sel12 c_sel12 vdd 0 sg13g2_buf_2
-xbuf_sel11 sel11 c_sel11 vdd 0 sg13g2_buf_2
-xbuf_sel10 sel10 c_sel10 vdd 0 sg13g2_buf_2
-xbuf_sel9 sel9 c_sel9 vdd 0 sg13g2_buf_2
-xbuf_sel8 sel8 c_sel8 vdd 0 sg13g2_buf_2
-xbuf_sel7 sel7 c_sel7 vdd 0 sg13g2_buf_2
-xbuf_sel6 sel6 c_sel6 vdd 0 sg13g2_buf_2
-xbuf_sel5 sel5 c_sel5 vdd 0 sg13g2_buf_2
-xbuf_sel4 sel4 c_sel4 vdd 0 sg13g2_buf_2
-xbuf_sel3 sel3 c_sel3 vdd 0 sg13g2_buf_2
-xbuf_sel2 sel2 c_sel2 vdd 0 sg13g2_buf_2
-xbuf_sel1 sel1 c_sel1 vdd 0 sg13g2_buf_2
-xbuf_sel0 sel0 c_sel0 vdd 0 sg13g2_buf_2
+xbuf_ready ready c_ready vddl 0 sg13g2_buf_2
+xbuf_addr3 addr3 c_addr3 vddl 0 sg13g2_buf_2
+xbuf_addr2 addr2 c_addr2 vddl 0 sg13g2_buf_2
+xbuf_addr1 addr1 c_addr1 vddl 0 sg13g2_buf_2
+xbuf_addr0 addr0 c_addr0 vddl 0 sg13g2_buf_2
+xbuf_hit hit c_hit vddl 0 sg13g2_buf_2
+xbuf_valid valid c_valid vddl 0 sg13g2_buf_2
+xbuf_search search c_search vddl 0 sg13g2_buf_2
+xbuf_write write c_write vddl 0 sg13g2_buf_2
+xbuf_key15 key15 c_key15 vddl 0 sg13g2_buf_2
+xbuf_key14 key14 c_key14 vddl 0 sg13g2_buf_2
+xbuf_key13 key13 c_key13 vddl 0 sg13g2_buf_2
+xbuf_key12 key12 c_key12 vddl 0 sg13g2_buf_2
+xbuf_key11 key11 c_key11 vddl 0 sg13g2_buf_2
+xbuf_key10 key10 c_key10 vddl 0 sg13g2_buf_2
+xbuf_key9 key9 c_key9 vddl 0 sg13g2_buf_2
+xbuf_key8 key8 c_key8 vddl 0 sg13g2_buf_2
+xbuf_key7 key7 c_key7 vddl 0 sg13g2_buf_2
+xbuf_key6 key6 c_key6 vddl 0 sg13g2_buf_2
+xbuf_key5 key5 c_key5 vddl 0 sg13g2_buf_2
+xbuf_key4 key4 c_key4 vddl 0 sg13g2_buf_2
+xbuf_key3 key3 c_key3 vddl 0 sg13g2_buf_2
+xbuf_key2 key2 c_key2 vddl 0 sg13g2_buf_2
+xbuf_key1 key1 c_key1 vddl 0 sg13g2_buf_2
+xbuf_key0 key0 c_key0 vddl 0 sg13g2_buf_2
+xbuf_din15 din15 c_din15 vddl 0 sg13g2_buf_2
+xbuf_din14 din14 c_din14 vddl 0 sg13g2_buf_2
+xbuf_din13 din13 c_din13 vddl 0 sg13g2_buf_2
+xbuf_din12 din12 c_din12 vddl 0 sg13g2_buf_2
+xbuf_din11 din11 c_din11 vddl 0 sg13g2_buf_2
+xbuf_din10 din10 c_din10 vddl 0 sg13g2_buf_2
+xbuf_din9 din9 c_din9 vddl 0 sg13g2_buf_2
+xbuf_din8 din8 c_din8 vddl 0 sg13g2_buf_2
+xbuf_din7 din7 c_din7 vddl 0 sg13g2_buf_2
+xbuf_din6 din6 c_din6 vddl 0 sg13g2_buf_2
+xbuf_din5 din5 c_din5 vddl 0 sg13g2_buf_2
+xbuf_din4 din4 c_din4 vddl 0 sg13g2_buf_2
+xbuf_din3 din3 c_din3 vddl 0 sg13g2_buf_2
+xbuf_din2 din2 c_din2 vddl 0 sg13g2_buf_2
+xbuf_din1 din1 c_din1 vddl 0 sg13g2_buf_2
+xbuf_din0 din0 c_din0 vddl 0 sg13g2_buf_2
+xbuf_cin15 cin15 c_cin15 vddl 0 sg13g2_buf_2
+xbuf_cin14 cin14 c_cin14 vddl 0 sg13g2_buf_2
+xbuf_cin13 cin13 c_cin13 vddl 0 sg13g2_buf_2
+xbuf_cin12 cin12 c_cin12 vddl 0 sg13g2_buf_2
+xbuf_cin11 cin11 c_cin11 vddl 0 sg13g2_buf_2
+xbuf_cin10 cin10 c_cin10 vddl 0 sg13g2_buf_2
+xbuf_cin9 cin9 c_cin9 vddl 0 sg13g2_buf_2
+xbuf_cin8 cin8 c_cin8 vddl 0 sg13g2_buf_2
+xbuf_cin7 cin7 c_cin7 vddl 0 sg13g2_buf_2
+xbuf_cin6 cin6 c_cin6 vddl 0 sg13g2_buf_2
+xbuf_cin5 cin5 c_cin5 vddl 0 sg13g2_buf_2
+xbuf_cin4 cin4 c_cin4 vddl 0 sg13g2_buf_2
+xbuf_cin3 cin3 c_cin3 vddl 0 sg13g2_buf_2
+xbuf_cin2 cin2 c_cin2 vddl 0 sg13g2_buf_2
+xbuf_cin1 cin1 c_cin1 vddl 0 sg13g2_buf_2
+xbuf_cin0 cin0 c_cin0 vddl 0 sg13g2_buf_2
+xbuf_sel15 sel15 c_sel15 vddl 0 sg13g2_buf_2
+xbuf_sel14 sel14 c_sel14 vddl 0 sg13g2_buf_2
+xbuf_sel13 sel13 c_sel13 vddl 0 sg13g2_buf_2
+xbuf_sel12 sel12 c_sel12 vddl 0 sg13g2_buf_2
+xbuf_sel11 sel11 c_sel11 vddl 0 sg13g2_buf_2
+xbuf_sel10 sel10 c_sel10 vddl 0 sg13g2_buf_2
+xbuf_sel9 sel9 c_sel9 vddl 0 sg13g2_buf_2
+xbuf_sel8 sel8 c_sel8 vddl 0 sg13g2_buf_2
+xbuf_sel7 sel7 c_sel7 vddl 0 sg13g2_buf_2
+xbuf_sel6 sel6 c_sel6 vddl 0 sg13g2_buf_2
+xbuf_sel5 sel5 c_sel5 vddl 0 sg13g2_buf_2
+xbuf_sel4 sel4 c_sel4 vddl 0 sg13g2_buf_2
+xbuf_sel3 sel3 c_sel3 vddl 0 sg13g2_buf_2
+xbuf_sel2 sel2 c_sel2 vddl 0 sg13g2_buf_2
+xbuf_sel1 sel1 c_sel1 vddl 0 sg13g2_buf_2
+xbuf_sel0 sel0 c_sel0 vddl 0 sg13g2_buf_2
 
 * Bridges switch at half the corner's supply; the controller's outputs leave 150 ps after
 * a clock edge, about a kit flip-flop's clock-to-output delay, with 100 ps ramps.
@@ -184,12 +185,14 @@ xbuf_sel0 sel0 c_sel0 vdd 0 sg13g2_buf_2
 .model tcam_ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tcam_ctrl_cosim.vvp"] delay=150p
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p
 
+.csparam tstop={tstop_ns*1e-9}
+
 .control
 set num_threads=1
 option klu
 
 * keep only what the checker reads
-save v(vdd) i(vdd) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(valid)
+save v(vdd) i(vdd) i(vddl) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(valid)
 * and the waveform plot's interface nets
 save v(clk) v(req_search) v(req_write) v(search) v(write) v(sel15) v(key0) v(xarr.ml0)
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5)
@@ -204,20 +207,34 @@ save v(dcode11) v(dcode12) v(dcode13) v(dcode14) v(dcode15) v(ccode0) v(ccode1) 
 save v(ccode3) v(ccode4) v(ccode5) v(ccode6) v(ccode7) v(ccode8) v(ccode9) v(ccode10)
 save v(ccode11) v(ccode12) v(ccode13) v(ccode14) v(ccode15)
 
-* The operations run trapezoidal with the deck's ops_trtol; the idle after the last one runs
-* gear with trtol 0.1, where only the slow leakage tail moves and the TMAX of 1 ns sets the
-* steps. Both settings come from a comparison with 50 ps steps (README, Simulation cost).
-option method=trap trtol=$&ops_trtol
+* Run gear through the operations. Trapezoidal steps ring point to point on the stiff outputs
+* of the controller's buffers and collapsed the time step in writes at ss_cold and sf_cold.
+* The idle after the last operation runs trtol 0.1, where only the slow leakage tail moves and
+* the TMAX of 1 ns sets the steps (doc/simulation_cost.md).
+option method=gear trtol=$&ops_trtol
 * ngspice drops trtol to 1 for a circuit with XSPICE devices unless xtrtol says otherwise
 set xtrtol=$&ops_trtol
 stop when time > $&tidle
 run
+
+* stop at a failed analysis: a resumed run would go on without its co-simulated controller
+let t_end = time[length(time) - 1]
+if t_end < $&tidle
+  echo "pattern: run stopped at $&t_end s, before the idle at $&tidle s"
+  quit 1
+end
 option method=gear trtol=0.1
 delete all
 resume
+let t_end = time[length(time) - 1]
+if t_end < $&tstop - 1e-12
+  echo "pattern: run stopped at $&t_end s, before the stop time $&tstop s"
+  quit 1
+end
 
 * name the checker's columns
 let idd = -i(vdd)
+let idd_logic = -i(vddl)
 let ml0 = v(xarr.ml0)
 let eval_far = v(xarr.eval_w15)
 let lat_far = v(xarr.lat_w15)
@@ -256,7 +273,7 @@ let sl15 = v(xarr.sl15)
 let slb15 = v(xarr.slb15)
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.dat v(vdd) idd clk req_search req_write search write sel15 key0 ml0 ready addr0 addr1 addr2 addr3 hit valid match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15
+wrdata pattern.dat v(vdd) idd idd_logic clk req_search req_write search write sel15 key0 ml0 ready addr0 addr1 addr2 addr3 hit valid match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15
 
 * report the run's cost
 rusage time totiter tranpoints accept rejected

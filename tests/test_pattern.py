@@ -20,17 +20,19 @@ def step(points, time, level):
     points += [(time, points[-1][1]), (time + EDGE_NS, level)]
 
 
-def clean_run(schedule, idd=1e-3, leakage=2.56e-6, matches_at=None, sl_delay=None, results_at=None):
+def clean_run(schedule, idd=1e-3, leakage=2.56e-6, idd_logic=2e-4, logic_leakage=3e-7, matches_at=None,
+              sl_delay=None, results_at=None):
     """PWL points of every column of a run that does everything right."""
     period, t = schedule.period, schedule.start
     matches_at, sl_delay, results_at = matches_at or {}, sl_delay or {}, results_at or {}
-    waves = {"vdd": [(0.0, VDD)], "idd": [(0.0, idd)], "pre_b_far": [(0.0, VDD)]}
+    waves = {"vdd": [(0.0, VDD)], "idd": [(0.0, idd)], "idd_logic": [(0.0, idd_logic)], "pre_b_far": [(0.0, VDD)]}
     waves.update({f"slb{b}": [(0.0, VDD)] for b in range(BITS)})
     groups = ("match", "dcode", "ccode", "sl")
     for name in (["eval_far", "lat_far", "hit", "valid"] + [f"addr{b}" for b in range(4)]
                  + [f"{group}{n}" for group in groups for n in range(16)]):
         waves[name] = [(0.0, 0.0)]
     step(waves["idd"], schedule.leakage_window()[0] - EDGE_NS, leakage)
+    step(waves["idd_logic"], schedule.leakage_window()[0] - EDGE_NS, logic_leakage)
 
     # store the writes
     for k, op in enumerate(schedule.ops):
@@ -173,8 +175,9 @@ def test_clean_run(tmp_path, period):
     code, figures, log = run(tmp_path, Schedule(parse_pattern(PATTERN), period))
     assert code == 0, log
     assert figures["errors"] == 0 and figures["state_errors"] == 0 and figures["searches"] == 32
-    assert figures["energy_pj"] == pytest.approx(1.2 * period, rel=0.01)
+    assert figures["energy_pj"] == pytest.approx(1.44 * period, rel=0.01)
     assert figures["leakage_na_per_bit"] == pytest.approx(10, rel=0.01)
+    assert figures["logic_leakage_na"] == pytest.approx(300, rel=0.01)
     assert figures["eval_sl_gap_ps"] == pytest.approx(250 * period + 100)
     assert figures["lat_pre_gap_ps"] == pytest.approx(400)
 
@@ -182,8 +185,16 @@ def test_clean_run(tmp_path, period):
 def test_energy_and_leakage_scale(tmp_path, schedule):
     code, figures, log = run(tmp_path, schedule, idd=2e-3, leakage=5.12e-6)
     assert code == 0, log
-    assert figures["energy_pj"] == pytest.approx(24, rel=0.01)
+    assert figures["energy_pj"] == pytest.approx(26.4, rel=0.01)
     assert figures["leakage_na_per_bit"] == pytest.approx(20, rel=0.01)
+
+
+@pytest.mark.parametrize("macro, logic", [(2.56e-6, 1.28e-6), (1.28e-6, 2.56e-6)])
+def test_logic_leakage_stays_apart(tmp_path, schedule, macro, logic):
+    code, figures, log = run(tmp_path, schedule, leakage=macro, logic_leakage=logic)
+    assert code == 0, log
+    assert figures["leakage_na_per_bit"] == pytest.approx(macro / 256 * 1e9, rel=0.01)
+    assert figures["logic_leakage_na"] == pytest.approx(logic * 1e9, rel=0.01)
 
 
 @pytest.mark.parametrize("level", [0.0, 1.0, 0.5])
@@ -227,11 +238,11 @@ def damage(path, how):
     path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("how", ["missing column", "truncated", "garbled", "missing file"])
+@pytest.mark.parametrize("how", ["missing column", "missing logic supply", "truncated", "garbled", "missing file"])
 def test_broken_data_fails(tmp_path, schedule, how):
     waves = clean_run(schedule)
     data = write_dat(tmp_path / "pattern.dat", waves, schedule.stop_ns,
-                     drop=["lat_far"] if how == "missing column" else ())
+                     drop={"missing column": ["lat_far"], "missing logic supply": ["idd_logic"]}.get(how, ()))
     damage(data, how)
     if how == "missing file":
         data.unlink()
@@ -325,3 +336,42 @@ def test_valid_before_every_word_is_written_is_an_error(tmp_path):
         data = write_dat(tmp_path / "pattern.dat", clean_run(early, results_at=results), early.stop_ns)
         code, figures, log = check("--period-ns", 10, "--data", data, "--pattern", pattern)
         assert code == 0 and figures["errors"] == errors, log
+
+
+GENERATED = {1: ROOT / "tests/cases/pattern_shuffled_1.txt", 2: ROOT / "tests/cases/pattern_shuffled_2.txt"}
+
+
+@pytest.mark.parametrize("seed", sorted(GENERATED))
+def test_committed_shuffled_pattern_is_current(tmp_path, seed):
+    out = tmp_path / "pattern.txt"
+    subprocess.run([sys.executable, "benches/random_pattern.py", "--seed", str(seed), "--out", out],
+                   cwd=ROOT, check=True)
+    body = [line for line in out.read_text().splitlines() if "random_pattern.py" not in line]
+    committed = [line for line in GENERATED[seed].read_text().splitlines() if "random_pattern.py" not in line]
+    assert body == committed, f"regenerate {GENERATED[seed].name} with benches/random_pattern.py"
+
+
+@pytest.mark.parametrize("seed", sorted(GENERATED))
+def test_shuffled_pattern_has_the_required_cases(seed):
+    ops = parse_pattern(GENERATED[seed])
+    timing = Schedule(ops, 10)
+    writes = [k for k, op in enumerate(ops) if op.kind == "write"]
+    first_writes = [ops[k].word for k in writes][:WORDS]
+    assert sorted(first_writes) == list(range(WORDS)) and first_writes != list(range(WORDS))
+
+    # a search before the last first write, with valid low
+    last_first_write = writes[WORDS - 1]
+    early = [k for k in timing.searches() if k < last_first_write]
+    assert early and not any(timing.valid[k] for k in early)
+
+    # idles, rewrites, several matches and keys that match nothing
+    assert any(op.kind == "idle" for op in ops) and len(writes) > WORDS
+    later = [k for k in timing.searches() if k > writes[-1]]
+    assert later and all(timing.valid[k] for k in later)
+    hits = [sum(bool(m) for m in timing.expected[k]) for k in timing.searches() if timing.valid[k]]
+    assert max(hits) > 1 and 0 in hits
+
+
+def test_seeds_give_other_patterns():
+    assert GENERATED[1].read_text().splitlines()[3:] != GENERATED[2].read_text().splitlines()[3:]
+
