@@ -70,7 +70,7 @@ curves:
 SHUFFLED := tests/cases/pattern_shuffled_1.txt tests/cases/pattern_shuffled_2.txt
 stimulus:
 	python3 benches/make_stimulus.py --period-ns 10 --pattern $(PATTERN) --out benches/pattern_stim_100mhz.spice
-	python3 benches/make_stimulus.py --period-ns 5 --pattern $(PATTERN) --out benches/pattern_stim_200mhz.spice
+	python3 benches/make_stimulus.py --period-ns 5 --idle-ns 20 --pattern $(PATTERN) --out benches/pattern_stim_200mhz.spice
 	python3 benches/random_pattern.py --seed 1 --out tests/cases/pattern_shuffled_1.txt
 	python3 benches/random_pattern.py --seed 2 --out tests/cases/pattern_shuffled_2.txt
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pattern_schedule import BITS, EDGE_NS, NETS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
+from pattern_schedule import BITS, EDGE_NS, IDLE_NS, NETS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
 
 RESISTOR_OHM = 500
 POINTS_PER_LINE = 6
@@ -102,6 +102,7 @@ def main(argv=None):
     parser.add_argument("--period-ns", type=float, required=True)
     parser.add_argument("--pattern", default="tests/cases/pattern.txt")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--idle-ns", type=float, default=IDLE_NS, help="idle after the pattern")
     args = parser.parse_args(argv)
 
     try:
@@ -109,8 +110,12 @@ def main(argv=None):
     except (OSError, PatternError) as error:
         sys.exit(f"make_stimulus: {error}")
 
-    schedule = Schedule(operations, args.period_ns)
-    command = (f"python3 benches/make_stimulus.py --period-ns {args.period_ns:g}"
+    try:
+        schedule = Schedule(operations, args.period_ns, args.idle_ns)
+    except PatternError as error:
+        sys.exit(f"make_stimulus: {error}")
+    idle = "" if args.idle_ns == IDLE_NS else f" --idle-ns {args.idle_ns:g}"
+    command = (f"python3 benches/make_stimulus.py --period-ns {args.period_ns:g}{idle}"
                f" --pattern {args.pattern} --out {args.out}")
     write(schedule, command, args.pattern, args.out)
     print(f"make_stimulus: {len(schedule.ops)} ops, stop at {schedule.stop_ns:g} ns, wrote {args.out}")

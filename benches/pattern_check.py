@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pattern_schedule import BITS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
+from pattern_schedule import BITS, IDLE_NS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
 
 HIGH = 0.8
 LOW = 0.2
@@ -204,7 +204,7 @@ def figures(table, schedule):
     leakage = integral(table, table["idd"], start, stop) / (stop - start)
     logic_leakage = integral(table, table["idd_logic"], start, stop) / (stop - start)
 
-    return {
+    results = {
         "errors": count_errors(table, schedule),
         "state_errors": count_state_errors(table, schedule),
         "energy_pj": np.mean(energies) * 1e3,
@@ -215,12 +215,19 @@ def figures(table, schedule):
         "searches": len(energies),
     }
 
+    # A short idle ends while the supply current still settles, so it gives no leakage.
+    if stop - schedule.idle_start_ns < IDLE_NS - END_TOLERANCE_NS:
+        progress(f"idle of {stop - schedule.idle_start_ns:g} ns, shorter than {IDLE_NS:g} ns: no leakage figures")
+        del results["leakage_na_per_bit"], results["logic_leakage_na"]
+    return results
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Judge the waveforms of the TCAM pattern test.")
     parser.add_argument("--period-ns", type=float, required=True)
     parser.add_argument("--pattern", default="tests/cases/pattern.txt")
     parser.add_argument("--data", help="default: $SIGNOFF_DIR/pattern.dat")
+    parser.add_argument("--idle-ns", type=float, default=IDLE_NS, help="idle after the pattern, as in the stimulus")
     args = parser.parse_args(argv)
 
     if args.data is None:
@@ -229,7 +236,7 @@ def main(argv=None):
         args.data = os.path.join(os.environ["SIGNOFF_DIR"], "pattern.dat")
 
     try:
-        schedule = Schedule(parse_pattern(args.pattern), args.period_ns)
+        schedule = Schedule(parse_pattern(args.pattern), args.period_ns, args.idle_ns)
         progress(f"{len(schedule.searches())} searches at {args.period_ns:g} ns, reading {args.data}")
         table = read_table(args.data)
         progress(f"{len(table['time'])} rows up to {table['time'][-1]:g} ns")

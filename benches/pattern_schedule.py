@@ -93,13 +93,15 @@ def matches(rule, key):
 
 
 class Schedule:
-    def __init__(self, operations, period_ns):
+    def __init__(self, operations, period_ns, idle_ns=IDLE_NS):
         self.period = float(period_ns)
         self.pattern_ops = len(operations)
-        idle = math.ceil(IDLE_NS / self.period - 1e-9)
+        idle = math.ceil(idle_ns / self.period - 1e-9)
+        if idle < CLOCK_TAIL_OPS + 1:
+            raise PatternError(f"an idle of {idle_ns:g} ns is shorter than {CLOCK_TAIL_OPS + 1} operations")
         self.ops = list(operations) + [Operation("idle")] * idle
         self.idle_start_ns = self.start(self.pattern_ops)
-        self.stop_ns = self.idle_start_ns + IDLE_NS
+        self.stop_ns = self.idle_start_ns + idle * self.period
 
         # Replay the writes. A word never written has power-up contents, so its MATCH is
         # not predicted, and valid stays low until every word has been written.

@@ -15,8 +15,9 @@ from make_stimulus import write  # noqa: E402
 from pattern_schedule import PatternError, Schedule, parse_pattern  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = {10.0: ("pattern", "benches/pattern.sp", "benches/pattern_stim_100mhz.spice"),
-           5.0: ("pattern_fast", "benches/pattern_fast.sp", "benches/pattern_stim_200mhz.spice")}
+# bench, deck, its stimulus and its idle after the pattern
+BENCHES = {10.0: ("pattern", "benches/pattern.sp", "benches/pattern_stim_100mhz.spice", 400.0),
+           5.0: ("pattern_fast", "benches/pattern_fast.sp", "benches/pattern_stim_200mhz.spice", 20.0)}
 FIGURES = ["errors", "state_errors", "energy_pj", "leakage_na_per_bit", "eval_sl_gap_ps", "lat_pre_gap_ps",
            "searches"]
 COST = {"cpu_s": re.compile(r"^Total analysis time \(seconds\) = (\S+)"),
@@ -45,8 +46,8 @@ def deck_text(template, stimulus, old_stimulus):
 
 def prepare(pattern, period_ns, folder):
     """Stimulus, deck and configuration of one pattern file, in folder (relative to the root)."""
-    bench, template, old_stimulus = BENCHES[period_ns]
-    schedule = Schedule(parse_pattern(pattern), period_ns)
+    bench, template, old_stimulus, idle_ns = BENCHES[period_ns]
+    schedule = Schedule(parse_pattern(pattern), period_ns, idle_ns)
     (ROOT / folder).mkdir(parents=True, exist_ok=True)
 
     stimulus = f"{folder}/stimulus.spice"
@@ -60,7 +61,8 @@ def prepare(pattern, period_ns, folder):
     (ROOT / config).write_text(
         'include = "signoff/tcam.toml"\n\n[[bench]]\n'
         f'name = "{name}"\ndeck = "{deck}"\n'
-        f'post = "python3 benches/pattern_check.py --period-ns {period_ns:g} --pattern {pattern}"\n'
+        f'post = "python3 benches/pattern_check.py --period-ns {period_ns:g} --idle-ns {idle_ns:g}'
+        f' --pattern {pattern}"\n'
         "minutes = 60\n")
     return name, config
 

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from pattern_schedule import BITS, EDGE_NS, WORDS, Schedule, codes, matches, parse_pattern  # noqa: E402
+from pattern_schedule import BITS, EDGE_NS, WORDS, PatternError, Schedule, codes, matches, parse_pattern  # noqa: E402
 
 PATTERN = ROOT / "tests/cases/pattern.txt"
 VDD = 1.2
@@ -127,9 +127,9 @@ def test_pattern_file_has_the_required_cases():
     assert any(misses(rule, key) == 1 for key, rules in searches for rule in rules)
 
 
-@pytest.mark.parametrize("period, idle, stop", [(10, 40, 901), (5, 80, 651)])
-def test_schedule_times(period, idle, stop):
-    timing = Schedule(parse_pattern(PATTERN), period)
+@pytest.mark.parametrize("period, idle_ns, idle, stop", [(10, 400, 40, 901), (5, 20, 4, 271)])
+def test_schedule_times(period, idle_ns, idle, stop):
+    timing = Schedule(parse_pattern(PATTERN), period, idle_ns)
     levels = timing.levels()
     first_op = 1 + period
     assert len(timing.ops) == 49 + idle and timing.stop_ns == stop
@@ -300,10 +300,10 @@ def test_stimulus_matches_schedule(tmp_path, schedule):
         assert f"r{node} {node}_drv {node} 500" in text
 
 
-@pytest.mark.parametrize("period, name", [(10, "pattern_stim_100mhz.spice"), (5, "pattern_stim_200mhz.spice")])
-def test_committed_stimulus_is_current(tmp_path, period, name):
+@pytest.mark.parametrize("period, idle, name", [(10, 400, "pattern_stim_100mhz.spice"), (5, 20, "pattern_stim_200mhz.spice")])
+def test_committed_stimulus_is_current(tmp_path, period, idle, name):
     out = tmp_path / name
-    subprocess.run([sys.executable, "benches/make_stimulus.py", "--period-ns", str(period),
+    subprocess.run([sys.executable, "benches/make_stimulus.py", "--period-ns", str(period), "--idle-ns", str(idle),
                     "--pattern", "tests/cases/pattern.txt", "--out", out], cwd=ROOT, check=True)
     body = [line for line in out.read_text().splitlines() if "make_stimulus.py" not in line]
     committed = [line for line in (ROOT / "benches" / name).read_text().splitlines() if "make_stimulus.py" not in line]
@@ -375,3 +375,16 @@ def test_shuffled_pattern_has_the_required_cases(seed):
 def test_seeds_give_other_patterns():
     assert GENERATED[1].read_text().splitlines()[3:] != GENERATED[2].read_text().splitlines()[3:]
 
+
+
+def test_short_idle_gives_no_leakage(tmp_path):
+    timing = Schedule(parse_pattern(PATTERN), 5, 20)
+    data = write_dat(tmp_path / "pattern.dat", clean_run(timing), timing.stop_ns)
+    code, figures, log = check("--period-ns", 5, "--idle-ns", 20, "--data", data)
+    assert code == 0, log
+    assert figures["errors"] == 0 and "leakage_na_per_bit" not in figures and "logic_leakage_na" not in figures
+
+
+def test_idle_shorter_than_the_clock_tail_fails():
+    with pytest.raises(PatternError):
+        Schedule(parse_pattern(PATTERN), 10, 20)

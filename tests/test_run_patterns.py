@@ -67,7 +67,7 @@ def test_deck_without_its_stimulus_fails(tmp_path):
 
 @pytest.mark.parametrize("period, bench", [(10.0, "pattern"), (5.0, "pattern_fast")])
 def test_committed_decks_take_a_new_stimulus(period, bench):
-    name, template, stimulus = run_patterns.BENCHES[period]
+    name, template, stimulus, idle = run_patterns.BENCHES[period]
     assert name == bench
     text = run_patterns.deck_text(ROOT / template, "build/patterns/x/stimulus.spice", stimulus)
     assert ".include build/patterns/x/stimulus.spice" in text and "tstop_ns" in text
