@@ -24,7 +24,7 @@ COST = {"cpu_s": re.compile(r"^Total analysis time \(seconds\) = (\S+)"),
         "iterations": re.compile(r"^Total iterations = (\S+)"),
         "points": re.compile(r"^time_points = (\S+)")}
 FAILURES = [re.compile(pattern) for pattern in (r"[Tt]imestep too small.*", r"run stopped .*", r".*aborted.*",
-                                                r"pattern_check: .*", r"co-simulat.*")]
+                                                r"pattern_check: (?!\d+ searches|\d+ rows|idle of).*", r"co-simulat.*")]
 
 
 class RunError(Exception):
@@ -73,6 +73,10 @@ def read_run(folder):
     if len(logs) != 1:
         raise RunError(f"{folder} holds {len(logs)} run logs, expected 1")
     text = logs[0].read_text(errors="replace")
+    # the checker's figures, where the deck got as far as its post step
+    post = logs[0].with_name("post.log")
+    if post.is_file():
+        text += "\n" + post.read_text(errors="replace")
     figures = {}
     for line in text.splitlines():
         match = re.match(r"^(\w+) = (\S+)\s*$", line)

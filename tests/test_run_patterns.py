@@ -14,6 +14,8 @@ No. of Data Rows : 6061
 Total analysis time (seconds) = 1197.25
 Total iterations = 29002
 time_points = 6061
+"""
+POST = """pattern_check: 32 searches at 10 ns, reading pattern.dat
 errors = 0
 state_errors = 0
 energy_pj = 3.3607
@@ -24,15 +26,17 @@ searches = 32
 """
 
 
-def run_folder(tmp_path, text):
+def run_folder(tmp_path, text, post=None):
     log = tmp_path / "spec" / "pattern_x" / "ss_cold" / "run.log"
     log.parent.mkdir(parents=True)
     log.write_text(text)
+    if post is not None:
+        log.with_name("post.log").write_text(post)
     return tmp_path
 
 
 def test_figures_and_cost_of_a_run(tmp_path):
-    figures, failure = run_patterns.read_run(run_folder(tmp_path, LOG))
+    figures, failure = run_patterns.read_run(run_folder(tmp_path, LOG, POST))
     assert figures["errors"] == "0" and figures["energy_pj"] == "3.3607"
     assert figures["cpu_s"] == "1197.25" and figures["iterations"] == "29002" and figures["points"] == "6061"
     assert failure == ""
@@ -79,3 +83,14 @@ def test_table_lists_failures(tmp_path):
     lines = run_patterns.table(rows, 10)
     assert "| `a.txt` | ss_cold | 1 | not printed" in lines[2] and lines[2].endswith("Timestep too small |")
     assert "| `a.txt` | ff_hot | 0 | 0 | 0 |" in lines[3] and lines[3].endswith("none |")
+
+
+def test_run_without_checker_output_has_no_figures(tmp_path):
+    figures, failure = run_patterns.read_run(run_folder(tmp_path, LOG))
+    assert "errors" not in figures and figures["iterations"] == "29002" and failure == ""
+
+
+def test_checker_failure_is_the_first_failure(tmp_path):
+    post = "pattern_check: 32 searches at 10 ns, reading pattern.dat\npattern_check: data end at 87.4 ns, before the stop time 901 ns\n"
+    figures, failure = run_patterns.read_run(run_folder(tmp_path, LOG, post))
+    assert failure == "pattern_check: data end at 87.4 ns, before the stop time 901 ns" and "errors" not in figures
