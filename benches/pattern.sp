@@ -6,9 +6,9 @@
 * start from the .ic states with SEARCH high; the full operating point does not converge
 .tran 100p {tstop_ns*1e-9} 0 1n uic
 
-* Truncation-error tolerance of the operations. With the controller in co-simulation, 10 and 14
-* stopped with a collapsed time step during writes at ss_cold, and 7 ran at tt and ss_cold
-* (README, Simulation cost).
-.csparam ops_trtol=7
+* gear truncation tolerances of the operations, from a comparison with 50 ps steps at tt and
+* ss_cold (doc/simulation_cost.md); the tighter one holds below 1.14 V
+.csparam ops_trtol=10
+.csparam low_supply_trtol=4
 
 .end

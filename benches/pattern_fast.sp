@@ -6,7 +6,9 @@
 * start from the .ic states with SEARCH high; the full operating point does not converge
 .tran 100p {tstop_ns*1e-9} 0 1n uic
 
-* truncation-error tolerance of the operations: trtol 10 moved the EVAL-to-SL gap by 3.1 % at ss_cold; 7 kept every figure within 2 %
-.csparam ops_trtol=7
+* gear truncation tolerances of the operations, from a comparison with 50 ps steps at tt and
+* ss_cold (doc/simulation_cost.md); the tighter one holds below 1.14 V
+.csparam ops_trtol=10
+.csparam low_supply_trtol=4
 
 .end

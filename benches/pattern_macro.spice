@@ -186,6 +186,7 @@ xbuf_sel0 sel0 c_sel0 vddl 0 sg13g2_buf_2
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p
 
 .csparam tstop={tstop_ns*1e-9}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
@@ -207,13 +208,19 @@ save v(dcode11) v(dcode12) v(dcode13) v(dcode14) v(dcode15) v(ccode0) v(ccode1) 
 save v(ccode3) v(ccode4) v(ccode5) v(ccode6) v(ccode7) v(ccode8) v(ccode9) v(ccode10)
 save v(ccode11) v(ccode12) v(ccode13) v(ccode14) v(ccode15)
 
-* Run gear through the operations. Trapezoidal steps ring point to point on the stiff outputs
-* of the controller's buffers and collapsed the time step in writes at ss_cold and sf_cold.
-* The idle after the last operation runs trtol 0.1, where only the slow leakage tail moves and
-* the TMAX of 1 ns sets the steps (doc/simulation_cost.md).
-option method=gear trtol=$&ops_trtol
-* ngspice drops trtol to 1 for a circuit with XSPICE devices unless xtrtol says otherwise
-set xtrtol=$&ops_trtol
+* Run gear through the operations, because trapezoidal steps ring point to point on the stiff
+* outputs of the controller's buffers. At the low supply the written cells flip late and sharply,
+* and a step that carried a row through its flip collapsed the time step, so the truncation
+* tolerance is tighter there. The idle after the last operation runs trtol 0.1, where only the
+* slow leakage tail moves and the TMAX of 1 ns sets the steps (doc/simulation_cost.md).
+* ngspice drops trtol to 1 for a circuit with XSPICE devices unless xtrtol says otherwise.
+if $&supply < 1.14
+  option method=gear trtol=$&low_supply_trtol
+  set xtrtol=$&low_supply_trtol
+else
+  option method=gear trtol=$&ops_trtol
+  set xtrtol=$&ops_trtol
+end
 stop when time > $&tidle
 run
 

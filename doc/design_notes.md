@@ -133,13 +133,34 @@ Fix: every keeper sweep runs to 250 mV above VDD, and the model refuses a sweep 
 ## Time step collapsed in writes at ss_cold
 
 The co-simulated pattern bench at ss_cold stopped with "Timestep too small" (a step of 1.25e-21 s) about 1 ns into the write of word 7 at trtol 10, and into the write of word 4 at trtol 14, while tt ran through at both.
-No controller input or output moved near those times, so the collapse came from the analog step control on the cell flip with trapezoidal steps that large.
-ngspice lowers trtol to 1 for XSPICE circuits for this kind of reason, but that costs about 75 % more iterations.
-Fix: the pattern bench takes trtol 7 through the operations, as pattern_fast already did, which ran at tt and ss_cold.
-A run that stops this way is void in signoff, and the deck's `resume` after it starts a second transient whose controller cannot restart ("This VVP simulation has already run"), so such a run never passes.
+The bench then took trtol 7, which ran the project's own pattern at every corner, but a shuffled pattern showed that this only moved the collapse (next entry).
+A run that stops this way is void in signoff, and the deck's `resume` after it started a second transient without its controller ("This VVP simulation has already run"), so such a run never passed.
+
+## Time step collapsed at the cell flip of a write
+
+A shuffled pattern (`tests/cases/pattern_shuffled_1.txt`) stopped with "Timestep too small; cause unrecorded" at sf_cold on trapezoidal steps at trtol 7, 87.47 ns into the run, in the write of word 8.
+Every failure met since lay 1.39 to 1.49 ns after WRITE rose in a write at ss_cold or sf_cold, where the word line has risen and the written cells flip: gear at trtol 14 (37.47 ns, the write of word 0), gear at trtol 14 with the Sparse solver (27.46 ns), gear at trtol 1000 (16.64 ns) and gear at trtol 100 with reltol 1e-4 (67.49 ns).
+A run that saved every node showed that the last accepted step, 100 ps long, carried 14 mask cells of the written word through their flip at once (CB from 0.98 V to about 0.25 V), and that no controller bridge, MATCH output or driver input moved there.
+Runs that changed only the stored-state probes to a continuous form or raised the Newton limit itl4 from 10 to 50 stopped at the same time after the same number of iterations, so neither the probes nor the Newton limit take part.
+Cause: the truncation-error control, set by the product of trtol and reltol, lets one step take a whole row of cells through the regenerative flip of a write, and from the state it lands in no later time point is accepted.
+The flip is sharpest where the NMOS access devices are slow against the pull-ups (1.08 V, -40 C), so the collapse met ss_cold and sf_cold only, and whether a given write fails depends on where the steps happen to fall, so it moved with the pattern, the corner and the setting.
+Trapezoidal steps also ring point to point on the stiff outputs of the controller's buffers (120 sign changes on `ready` in the first 32 ns at tt, against 10 with gear), which overshoot to 1.263 V.
+Fix: gear through the operations with trtol × reltol at most 4e-3 (doc/simulation_cost.md); gear at trtol 40 with reltol 1e-4 ran shuffled_1 at sf_cold with 0 errors, and runs with a product of 1e-2 or more failed.
+The deck now quits at a failed analysis instead of resuming.
 
 ## Planted precharge slip voided the model run at fs_hot
 
 In the first CI run with the precharge fault, the model bench stopped at fs_hot with "precharged level 0.1875 V is outside VDD - 50 mV to VDD + 300 mV", so model_delay_k1 gave no value there and signoff's faults check failed although the four other corners reported the 5 ns window.
 Cause: with the precharge gate on SO the line never charges at fs_hot, and the model took a low starting level for a garbled characterisation.
 Fix: the model refuses only a starting level outside 0 to VDD + 300 mV, and a line that starts at or below the trip reports the window as its delay, so the slip fails the row at every corner (5 ns at fs_hot in one run with the patch).
+
+## Leakage that counted logic
+
+The pattern bench's leakage held the current of the controller's 73 output buffers and the 16 MATCH load inverters, which are logic, while the controller's own cells were not counted at all.
+Fix: the buffers and inverters run from a supply of their own (`vddl`), leakage_na_per_bit reads the analog macro alone, logic_leakage_na prints their current beside it, and the flow reports the controller's leakage from its power analysis at both corners.
+
+## Digital sources into the co-simulated controller
+
+Driving the controller's clock, requests and data from a d_source instead of PWL sources and threshold bridges saved about 10 % of the iterations (no analog breakpoints at the clock edges), but two of three runs stopped with "time reversal in Icarus Shim VPI".
+Cause: an event from the d_source reaches the co-simulation at its exact time, and when the analog step that reached it is then rejected, ngspice backs up to an earlier time, which the Icarus shim cannot follow.
+The bench keeps the PWL sources and bridges.
