@@ -147,6 +147,49 @@ The cases below were fixed as their rows say.
      - ``model/model_bench.py`` takes C_ML from the charge of a ramp on the extracted word (37.5 to 41.9 fF against 23.5 fF of wiring), and ``tests/test_model.py`` checks that a C_ML within 1.3 times the wiring is refused.
        The spreads come from 40 separate stage and stack instances in each of three mismatch samples at ff_hot (row ``false_miss``), and a test fails on a zero spread; ``model_agreement`` holds at every corner.
 
+Review of the built macro
+-------------------------
+
+The macro with every row of the specification met was read as built, its CI was run on a clean clone, and a general pattern written outside the project was run through the co-simulated pattern bench and compared with an independent expectation.
+The cases below were fixed as their rows say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A general pattern stopped with "Timestep too small" in its first operation at ss_cold and in a write at sf_cold on trapezoidal steps at trtol 7, and the deck then resumed without its controller.
+       Trapezoidal steps ring on the controller's outputs.
+     - serious
+     - @@D1FIX@@
+     - @@D1COVER@@
+   * - D2
+     - The README was mostly the history of step settings, so a user had to dig for how to run a rule set of their own.
+     - minor
+     - The README is a user guide with a section on running your own pattern (``make pattern_file``); the cost tables and CI records moved to ``doc/simulation_cost.md`` and the details of the controller bench, flow and model to ``doc/verification.md``.
+     - Reading the README.
+   * - D3
+     - The model was compared with the extracted word only at one mismatching bit, while the datasheet plots it for 1 to 16.
+     - moderate
+     - The model bench simulates extracted words with 2, 4 and 16 mismatching bits (the bits farthest from the stage) beside the single-bit words, and own rows hold the model within 15 % of each.
+     - ``model_agreement_k2``, ``model_agreement_k4`` and ``model_agreement_k16`` at every corner, and the extracted points on the datasheet's delay plot.
+   * - D4
+     - The leakage figure counted the controller's 73 output buffers, which are logic, and not the controller's own cells.
+     - moderate
+     - The buffers and the MATCH load inverters run from a supply of their own in the pattern decks, so ``leakage_na_per_bit`` reads the analog macro alone and ``logic_leakage_na`` prints their current beside it.
+       The flow reports the routed controller's leakage from its power analysis at the fast and slow corners.
+     - ``pattern`` at ff_hot and the flow bench (``leakage_fast_na``), both in the datasheet.
+   * - D5
+     - The cell is 43.8 um2 against its 25 um2 budget, and the routed controller's core is larger than the array.
+     - moderate
+     - Open: the slice is redrawn towards the budget once every block is drawn, and the controller's area is settled in the integrated macro.
+     - Not covered yet; the drawn areas stand in the README and the datasheet.
+
 Corners and mismatch
 --------------------
 

@@ -145,8 +145,8 @@ Runs that changed only the stored-state probes to a continuous form or raised th
 Cause: the truncation-error control, set by the product of trtol and reltol, lets one step take a whole row of cells through the regenerative flip of a write, and from the state it lands in no later time point is accepted.
 The flip is sharpest where the NMOS access devices are slow against the pull-ups (1.08 V, -40 C), so the collapse met ss_cold and sf_cold only, and whether a given write fails depends on where the steps happen to fall, so it moved with the pattern, the corner and the setting.
 Trapezoidal steps also ring point to point on the stiff outputs of the controller's buffers (120 sign changes on `ready` in the first 32 ns at tt, against 10 with gear), which overshoot to 1.263 V.
-Fix: gear through the operations with trtol × reltol at most 4e-3 (doc/simulation_cost.md); gear at trtol 40 with reltol 1e-4 ran shuffled_1 at sf_cold with 0 errors, and runs with a product of 1e-2 or more failed.
-The deck now quits at a failed analysis instead of resuming.
+Fix: the decks run gear through the operations, at trtol 4 (with reltol 1e-3) below 1.14 V and at trtol 10 above, and quit at a failed analysis instead of resuming.
+Runs with trtol × reltol of 1e-2 or more collapsed, and at 4e-3 shuffled_1 at sf_cold and shuffled_2 at ss_cold ran with 0 errors, at about 1.6 times the iterations of trapezoidal steps at trtol 7 (doc/simulation_cost.md).
 
 ## Planted precharge slip voided the model run at fs_hot
 

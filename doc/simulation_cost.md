@@ -1,0 +1,192 @@
+# Simulation cost
+
+This page records how the step settings of every bench were chosen, what each bench costs, and the CI runs.
+Every figure names the run that made it.
+
+
+A bench's cost is its Newton iterations, each of which evaluates every PSP device of the circuit.
+TSTEP and TMAX of every bench were chosen by running it at the old and the new setting at tt and ss_cold, one ngspice thread a run.
+A setting was taken only where errors and state errors stayed the same and every printed figure stayed within 2 % or 3 ps, whichever is larger.
+CPU seconds are ngspice's own analysis time and moved by up to 40 % with the load of the machine, so the iteration counts are the steadier figure.
+
+The short benches were compared on the schematic, before the slice and stage were drawn:
+
+| Bench, corner | Setting | Figures | CPU s | Points | Iterations |
+|---|---|---|---|---|---|
+| ml_delay, tt, -40 C | `tran 5p 21n` | delay 0.75606 ns, recharge 0.40399 ns, 0 errors | 110.8 | 4,244 | 9,889 |
+| | `tran 100p 21n 0 100p` | delay 0.75578 ns, recharge 0.40782 ns, 0 errors | 16.9 | 394 | 1,577 |
+| ml_delay, tt, 105 C | old | delay 0.76633 ns, recharge 0.46117 ns | 107.7 | 4,244 | 9,845 |
+| | new | delay 0.76791 ns, recharge 0.46367 ns | 20.6 | 386 | 1,530 |
+| ml_delay, ss_cold, -40 C | old | delay 1.41815 ns, recharge 0.58619 ns | 139.4 | 4,244 | 10,200 |
+| | new | delay 1.41456 ns, recharge 0.58659 ns | 17.6 | 375 | 1,580 |
+| ml_delay, ss_cold, 105 C | old | delay 1.27708 ns, recharge 0.65771 ns | 108.9 | 4,244 | 10,243 |
+| | new | delay 1.27976 ns, recharge 0.65083 ns | 31.3 | 363 | 1,503 |
+| ml_hold, tt | `tran 5p 13n`, probe sweep of 1,001 points | margin 498.954 mV, trip 0.701473 V | about 75 | 2,626 | 5,796 |
+| | `tran 100p 13n 0 100p`, own sweep of 10 mV then 0.5 mV steps | margin 499.028 mV, trip 0.701472 V | 13.9 | 227 | 820 |
+| ml_hold, ss_cold | old | margin 491.151 mV, trip 0.589422 V | about 75 | 2,626 | 5,929 |
+| | new | margin 491.139 mV, trip 0.589421 V | 14.7 | 217 | 812 |
+| drivers, tt | `tran 2p 26n` | smallest gap 159.443 ps, SL 151.516 ps, write flip 105.738 ps | 142.1 | 13,050 | 28,979 |
+| | `tran 20p 26n 0 50p` | smallest gap 159.723 ps, SL 151.515 ps, write flip 104.936 ps | 18.9 | 980 | 3,714 |
+| drivers, ss_cold | old | smallest gap 194.750 ps, SL 230.185 ps, write flip 178.167 ps | 241.0 | 13,050 | 29,805 |
+| | new | smallest gap 194.594 ps, SL 229.459 ps, write flip 179.439 ps | 19.1 | 952 | 3,743 |
+
+Every printed figure stayed within 2 % or 3 ps and every error count stayed the same, except ML's residue at the end of evaluate (ml_low_v, a few millivolts next to 0 V) and MATCH samples at ground (microvolts).
+column_write runs `tran 20p` with a 20 ps TMAX in 3 to 6 CPU seconds, and gave 145.41 ps at sf_cold against 147.0 ps with 2 ps steps.
+slice_word runs `tran 20p 8n 0 20p` and gave 0.9634 ns at tt against 0.9656 ns at 2 ps steps.
+
+ml_delay then went from two words to one, as the other short benches, with the drawn slice and stage extracted.
+Its two transients each run a matching search and then the measured one, so that the measured search follows a search as in use (design notes).
+A TMAX of 200 ps moved the delay by 8 ps and split the two polarities by 15 ps, so it keeps 100 ps.
+
+| ml_delay, extracted | Two words, `tran 100p 21n 0 100p`: delay, recharge, CPU s, points, iterations | One word, two transients of `tran 100p 24n 0 100p`: the same, both transients together |
+|---|---|---|
+| tt, -40 C | 0.95063 ns, 0.44206 ns, 14.4, 394, 1,582 | 0.95045 ns, 0.44151 ns, 17.7, 921, 3,632 |
+| tt, 105 C | 0.96592 ns, 0.49684 ns, 13.9, 388, 1,577 | 0.96737 ns, 0.49519 ns, 16.2, 915, 3,658 |
+| ss_cold, -40 C | 1.77572 ns, 0.64826 ns, 14.0, 371, 1,593 | 1.77440 ns, 0.64992 ns, 16.0, 888, 3,744 |
+| ss_cold, 105 C | 1.62836 ns, 0.71400 ns, 17.0, 362, 1,514 | 1.62754 ns, 0.71508 ns, 15.1, 856, 3,541 |
+
+Both kept 0 match and stored-state errors; one word costs about what two did, because each transient has its own operating point and matching search.
+
+The pattern benches were compared on the extracted core with the 400 ns idle.
+The new setting is `tran 100p T 0 1n`, trapezoidal integration with the truncation-error tolerance trtol below through the operations, then gear with trtol 0.1 from the start of the idle (`stop`, `option`, `resume` in `benches/pattern_macro.spice`).
+The old is `tran 50p T 0 50p` on gear throughout.
+
+| Bench, corner | Setting | Energy pJ | Leakage nA a bit | EVAL to SL ps | LAT to PRE_B ps | CPU s | Points | Iterations |
+|---|---|---|---|---|---|---|---|---|
+| pattern, tt | old | 4.0937 | 0.2088 | 2131.4 | 351.30 | 2,585 | 20,450 | 58,493 |
+| | trtol 14 | 4.1516 | 0.2093 | 2112.1 | 347.30 | 927 | 3,830 | 19,027 |
+| | trtol 10, taken | 4.1336 | 0.2094 | 2121.1 | 347.28 | 787 | 4,210 | 20,969 |
+| | trtol 7 | 4.1277 | 0.2093 | 2137.2 | 346.36 | 1,001 | 4,812 | 23,219 |
+| pattern, ss_cold | old | 3.2143 | 0.06240 | 1984.5 | 442.59 | 2,561 | 19,905 | 58,339 |
+| | trtol 14 | 3.2461 | 0.06226 | 1956.4 | 440.65 | 902 | 3,634 | 18,504 |
+| | trtol 10, taken | 3.2232 | 0.06214 | 1962.2 | 440.65 | 762 | 3,983 | 20,019 |
+| | trtol 7 | 3.2104 | 0.06232 | 1997.2 | 439.89 | 990 | 4,591 | 22,833 |
+| pattern_fast, tt | old | 4.0704 | 0.2089 | 881.86 | 351.30 | 2,189 | 15,547 | 47,979 |
+| | trtol 14 | 4.1247 | 0.2094 | 854.67 (-3.1 %) | 347.27 | 831 | 3,460 | 17,655 |
+| | trtol 14, vntol 0.1 mV, abstol 0.1 nA | 4.1245 | 0.2094 | 862.36 (-2.2 %) | 347.20 | 794 | 3,461 | 17,036 |
+| | trtol 10 | 4.1084 | 0.2095 | 871.36 | 347.30 | 855 | 3,837 | 18,898 |
+| | trtol 7, taken | 4.1030 | 0.2094 | 887.38 | 346.36 | 949 | 4,427 | 21,880 |
+| pattern_fast, ss_cold | old | 3.1883 | 0.06244 | 738.86 | 443.75 | 2,172 | 15,005 | 47,268 |
+| | trtol 14 | 3.2213 | 0.06234 | 710.40 (-3.9 %) | 440.63 | 788 | 3,181 | 16,329 |
+| | trtol 10 | 3.1975 | 0.06240 | 716.25 (-3.1 %) | 440.61 | 674 | 3,531 | 17,558 |
+| | trtol 10, vntol 0.1 mV, abstol 0.1 nA | 3.1976 | 0.06240 | 716.25 (-3.1 %) | 436.82 | 630 | 3,531 | 17,026 |
+| | trtol 7, taken | 3.1862 | 0.06235 | 751.49 | 439.88 | 793 | 4,157 | 20,860 |
+| | trtol 7, vntol 0.1 mV, abstol 0.1 nA | 3.1862 | 0.06235 | 751.49 | 439.91 | 763 | 4,157 | 19,995 |
+
+Every run kept 0 errors and 0 state errors.
+pattern takes trtol 10 and pattern_fast trtol 7 (`ops_trtol` in each deck), the cheapest settings that kept every figure within 2 %; the figures in brackets are those that missed.
+The two pattern benches cost about a third of their old settings.
+The 400 ns idle exists because the leakage 20 ns into the idle was a settling tail that the step setting moved by 3.5 % (1.9708 against 1.9021 nA a bit at tt, 1.4665 against 1.4176 at ss_cold, old against trtol 14); from 100 ns into the idle on, the settings agree within 0.5 % (design notes).
+
+With tcam_ctrl in co-simulation the pattern benches were measured again at tt and ss_cold, `tran 100p T 0 1n` as before, since that comparison was made without the controller.
+
+| Bench, corner | Setting | Energy pJ | Leakage nA a bit | EVAL to SL ps | LAT to PRE_B ps | CPU s | Points | Iterations |
+|---|---|---|---|---|---|---|---|---|
+| pattern, tt | trtol 14 | 4.3437 | 0.25503 | 2066.6 | 347.31 | 927 | 5,212 | 24,636 |
+| | trtol 10 | 4.3118 | 0.25502 | 2093.9 | 347.30 | 942 | 5,661 | 24,888 |
+| | trtol 7, taken | 4.3125 | 0.25497 | 2119.1 | 335.88 | 1,123 | 6,248 | 28,115 |
+| | trtol 10, reltol 2e-3 through the operations | time step collapsed at 67.0 ns | | | | | | |
+| pattern, ss_cold | trtol 14 | time step collapsed at 57.3 ns | | | | | | |
+| | trtol 10 | time step collapsed at 87.1 ns | | | | | | |
+| | trtol 7, taken | 3.3607 | 0.06445 | 1952.8 | 433.27 | 1,197 | 6,061 | 29,002 |
+| | trtol 10, reltol 2e-3 through the operations | time step collapsed at 17.2 ns | | | | | | |
+| pattern_fast, tt | trtol 7, kept | 4.2859 | 0.2552 | 859.87 | 335.88 | 1,011 | 5,608 | |
+
+Every run that finished kept 0 errors and 0 state errors.
+At trtol 10 and 14 the run at ss_cold stopped with "Timestep too small" (a step of 1.25e-21 s) about 1 ns into a write, so the pattern bench takes trtol 7, the setting of pattern_fast, which ran at both corners.
+ngspice lowers trtol to 1 for a circuit with XSPICE devices unless the control variable xtrtol is set; a 20-operation run at tt cost 21,671 iterations there against 12,312 at trtol 10, so the decks set xtrtol to their ops_trtol.
+Co-simulation costs about 20 % more iterations than the PWL bench at the same trtol (24,888 against 20,969 at 10, 28,115 against 23,219 at 7, tt), because every clock edge is a breakpoint where ngspice restarts with small steps: in the operations of the tt run, each of the four clock edges of an operation took about ten time points in the 0.5 ns after it, the falling edge of the second half too, where only the clock and the requests move.
+A clock made smooth by a tanh of a sine, with no breakpoints, cost more (20,060 iterations on the 20-operation run at trtol 1), because the truncation error then held the steps short through every edge.
+The same encoder slip as the planted logic fault (highest matching word first), compiled into the co-simulated controller, gave errors = 17 in the pattern bench at tt, one for every search with several matches.
+
+### Robust steps for any pattern
+
+A shuffled pattern stopped the bench at sf_cold with a collapsed time step at trtol 7, and gear at trtol 14 failed there too (design notes, "Time step collapsed at the cell flip of a write").
+The integration was therefore chosen again, now against a reference with 50 ps steps and reltol 1e-4 (gear, trtol 7, `tran 50p T 0 50p` through the operations and the idle), on the extracted core with the controller's buffers on their own supply.
+The runs of the table ran eight at a time on the 8-core machine, so their CPU seconds are high by up to a third; the iterations are the steadier figure.
+
+| Bench, corner | Setting | Energy pJ | Leakage nA a bit | EVAL to SL ps | LAT to PRE_B ps | CPU s | Points | Iterations |
+|---|---|---|---|---|---|---|---|---|
+| pattern, tt | reference | 4.2861 | 0.20724 | 2121.1 | 347.61 | 5,314 | 29,061 | 108,222 |
+| | gear, trtol 40, reltol 1e-4 | 4.2565 | 0.20752 | 2116.4 | 347.10 | 2,155 | 9,953 | 48,298 |
+| | gear, trtol 4, taken below 1.14 V | 4.2565 | 0.20745 | 2137.0 | 347.29 | 2,240 | 9,576 | 44,165 |
+| | gear, trtol 10, taken from 1.14 V up | 4.2216 | 0.20728 | 2122.1 | 347.27 | 1,647 | 7,394 | 33,757 |
+| pattern_fast, tt | gear, trtol 10, 20 ns idle, taken | 4.2317 | | 872.26 | 347.27 | 1,478 | 6,374 | 31,059 |
+| pattern, ss_cold | reference | 3.3497 | 0.06242 | 2005.2 | 441.00 | 5,293 | 28,385 | 108,774 |
+| | gear, trtol 4, taken | 3.3369 | 0.06242 | 1985.4 | 440.59 | 2,325 | 9,480 | 46,062 |
+
+Every run of the table kept 0 errors and 0 state errors, and every figure of the settings taken lies within 1 % of the reference.
+The robustness was tried on the shuffled patterns at the corners where the collapse was met (design notes):
+
+| Pattern, corner | Setting | Result | Iterations |
+|---|---|---|---|
+| shuffled_1, sf_cold | trapezoidal, trtol 7 | collapsed at 87.47 ns, in the write of word 8 | |
+| | gear, trtol 14 | collapsed at 37.47 ns, in the write of word 0 | |
+| | gear, trtol 14, Sparse solver | collapsed at 27.46 ns | |
+| | gear, trtol 1000 | collapsed at 16.64 ns | |
+| | gear, trtol 100, reltol 1e-4 | collapsed at 67.49 ns | |
+| | gear, trtol 40, reltol 1e-4 | 0 errors | 46,258 |
+| | gear, trtol 4 | 0 errors | 42,420 |
+| shuffled_2, ss_cold | gear, trtol 4 | 0 errors | 41,715 |
+
+A run collapsed wherever trtol × reltol was 1e-2 or more, and ran through at 4e-3 (gear), at about 1.6 times the iterations of trapezoidal steps at trtol 7 (28,115 at tt and 29,002 at ss_cold in the co-simulated comparison above).
+The collapses were met only at 1.08 V, where the written cells flip late and sharply, so the decks keep trtol 4 for supplies below 1.14 V and take trtol 10 above.
+Trapezoidal steps were dropped, because they also ring on the controller's buffer outputs.
+Two other ways to save iterations were tried.
+Driving the controller's clock, requests and data from a digital source removed the analog breakpoints of the clock edges and saved about 10 % of the iterations, but the Icarus shim stopped two of three runs with "time reversal" (design notes), so the bench keeps its PWL sources.
+pattern_fast now idles for 20 ns instead of 400 ns, because no row reads its leakage, which saves about a fifth of its time points.
+
+The model bench runs three transients, each compared at a finer setting, the one taken and a coarser one, every setting halving or doubling TSTEP and TMAX of all three (cml, sense and word) together.
+The comparison ran `model/model_bench.py delay --steps CML,SENSE,WORD` (ps) in copies of the signoff run folders at tt and ss_cold.
+A setting was taken where every figure stayed within 1 % of the finer one.
+
+| Corner | cml, sense, word (ps) | C_ML fF | Start V | Turn-on ps | Sense ps | Word ns | Model k = 1 ns | Model k = 16 ns | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5, 2.5, 10 | 37.973 | 1.35050 | 66.63 | 246.94 | 0.96656 | 0.94940 | 0.15857 | 19.6 |
+| | 7, 5, 20, taken | 37.968 | 1.35054 | 66.48 | 246.93 | 0.96480 | 0.94921 | 0.15832 | 13.9 |
+| | 14, 10, 40 | 37.954 | 1.35062 | 64.64 (-3.0 %) | 246.90 | 0.95948 | 0.94717 | 0.15616 (-1.5 %) | 14.0 |
+| ss_cold | 5, 2.5, 10 | 37.519 | 1.21728 | 103.77 | 503.76 | 1.77945 | 1.76674 | 0.24904 | 22.4 |
+| | 7, 5, 20, taken | 37.514 | 1.21720 | 103.58 | 503.83 | 1.77809 | 1.76634 | 0.24881 | 14.4 |
+| | 14, 10, 40 | 37.498 | 1.21665 | 102.48 (-1.2 %) | 504.07 | 1.77374 | 1.76410 | 0.24733 | 12.0 |
+
+A run at 2.5, 1.25 and 5 ps at tt moved the word delay to 0.96694 ns and the model's to 0.94948 ns, so the finer setting had settled.
+The C_ML ramps take 1 ns; 0.5 and 2 ns ramps gave 37.65 and 38.37 fF at tt (37.97 at 1 ns), and model delays of 0.939 and 0.955 ns.
+The trip sweep of model_margin takes 2 mV steps; 0.5 mV steps gave the same mean (556.22 mV), spread (9.919 mV) and smallest margin in sample 1.
+
+| Bench | Runs | ngspice CPU s a run |
+|---|---|---|
+| model | tt, ss_cold, ff_hot, sf_cold, fs_hot | 17.0, 19.4, 14.7, 14.5, 17.8 |
+| model_margin | ff_hot, samples 1 to 3 | 10.4, 10.1, 13.2 |
+| model under precharge_gate_on_so | tt | 18.3 |
+
+These are the CPU times of the ngspice runs that the command started, from `getrusage`, printed as cpu_s; signoff's own share (extraction of the two blocks and the netlists) brought the five model corners to 88 CPU-seconds and the three samples to 53.
+In the CI run below the model benches took 94 CPU-seconds (model), 40 (model_margin) and 163 (the precharge slip's five reruns), by their cpu_s.
+
+## CI runs
+
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 1c77af6 took 26 minutes 21 seconds of wall time on an 8-core machine and 155 CPU-minutes (9,310 s of user time, from `/usr/bin/time -v bash .ci/run`), tools, netlisting, layout, DRC, LVS, the OpenROAD flow (131 CPU-seconds) and unit tests included.
+Its simulations took 8,934 CPU-seconds (149 CPU-minutes) of ngspice analysis time, as the run logs give it, and so miss the project's budget of 100 CPU-minutes by half:
+
+| Bench | Runs | CPU s in all | Slowest run, CPU s |
+|---|---|---|---|
+| pattern | 5 corners | 6,214 | 1,319 (sf_cold) |
+| pattern_fast | 1 | 1,084 | 1,084 |
+| ml_delay | 50 (10 corner and temperature runs, 40 samples) | 850 | 12.7 |
+| ml_hold | 21 (1 run and 20 samples) | 256 | 12.9 |
+| model under the planted precharge slip | 5 | 163 | 65.8 |
+| ml_delay under the planted short keeper | 10 | 146 | 11.1 |
+| model | 5 | 94 | 20.7 |
+| drivers | 5 | 56 | 13.0 |
+| model_margin | 3 samples | 40 | 14.5 |
+| column_write | 20 samples | 31 | 1.8 |
+
+The model benches' figures are their own sum of ngspice CPU time (cpu_s); slice_word and the controller bench print no analysis time.
+The pattern benches grew from 4,620 to 7,298 CPU-seconds when tcam_ctrl took over in co-simulation: every clock edge is a breakpoint (about 20 % more iterations at the same trtol), and trtol had to go from 10 to 7 at 100 MHz to run through the writes at ss_cold (Simulation cost above).
+Neither a larger trtol, a looser reltol nor a clock without breakpoints ran cheaper at every corner, and the rows fix the five pattern corners, the 40 delay samples and the 20 margin samples, so the budget stays missed.
+A second clean-clone run, of commit 866a810 (documentation, the pending list and a test's variable name changed), took 21 minutes 48 seconds and 125 CPU-minutes of user time on a machine with nothing else running, ended SIGNOFF PASS on both configurations and gave the same spec/values.csv.
+A third clean-clone run, of commit 1a94eed (the plot script reads waveforms through the pattern checker's reader, and its row picking has tests), took 25 minutes 10 seconds and 149 CPU-minutes of user time, with 8,599 CPU-seconds (143 CPU-minutes) of simulation, ended SIGNOFF PASS on both configurations and gave the same spec/values.csv.
+A first run of the previous commit b5a773a gave the same spec/values.csv and failed only the faults check, because the model bench stopped at fs_hot under the precharge slip (design notes).
+On a 2-core machine the 155 CPU-minutes take about 80 minutes plus the serial set-up, so CI still fits its 120 minutes there, with the five pattern corners and pattern_fast (about 20 CPU-minutes each) as the long pole.
+The pattern benches have limits of 40 and 34 minutes (`minutes` in `signoff/tcam.toml`), about twice their slowest runs in the comparison.
+Against the run budgets of the architecture, every pattern corner stays within 25 CPU-minutes (22 at most), but pattern_fast took 18.1 against its 18, and the whole run 155 against about 180 CPU-minutes.
+The missed budget stands on `signoff/pending` as ci_cpu_budget.

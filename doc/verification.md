@@ -1,0 +1,119 @@
+# Verification in detail
+
+This page holds the details of the controller bench, the controller's flow and the match-line model.
+The README gives the results and the benches in brief.
+
+## Controller bench
+
+The search controller `rtl/tcam_ctrl.sv` is checked in Icarus Verilog by `rtl/tcam_ctrl_tb.sv`, which drives it on the behavioural array model `rtl/tcam_array_model.sv`.
+You can run it with `make controller` (into `build/controller/`) or through signoff with `signoff sim signoff/tcam.toml controller --corner tt`.
+Both call `rtl/run_bench.sh`, which compiles with `iverilog -g2012`, runs `vvp` and exits non-zero when either fails or a figure line is missing.
+
+The model stores DIN and CIN into the word selected by SEL while WRITE is high and answers MATCH by the ternary rule.
+It holds MATCH while SEARCH is low.
+While SEARCH is high, every MATCH bit is high for the first 1.4 ns of evaluate before the mismatching words fall, so a controller that reads MATCH during evaluate gets wrong results.
+A KEY edge while SEARCH is high discharges every word that compares the changed bit, as it would in the array.
+Words that have not been written power up with random contents from a fixed seed.
+
+The bench clock runs at 200 MHz, two clocks an operation.
+The bench runs directed cases first and then 2,400 random slots (seed 20240611).
+The random slots hold writes with wildcards, searches that hit no word, one word or several, idles and simultaneous requests.
+Requests are raised in the ready clock, before it or after its falling edge, or raised and dropped again within the first half, and two resets fall at random points.
+A scoreboard applies the ternary rule to what was written and checks every operation as follows.
+
+| Signals | Rule checked |
+|---|---|
+| req_write, req_search, ready | Requests are taken only at the closing edge of the clock in which ready is high. A write wins over a simultaneous search, which stays requested and must be taken in a later slot. |
+| SEARCH, WRITE | Both change only on rising edges and are low in the first half. The one requested is high in the second half. |
+| KEY, DIN, CIN, SEL | They change only on the falling edge in the first half. SEL is one-hot (waddr) for a write and zero otherwise. KEY changes only for a search, and DIN and CIN only for a write. |
+| addr, hit, valid | They change only on the rising edge that ends the first half of the next operation, while LAT is still low. valid is high for one operation after each search that was accepted once all 16 words had been written since reset, and low otherwise. hit and addr (lowest index first) follow the ternary rule. |
+| Every output in reset | SEARCH is high, and WRITE, ready, valid and SEL are low. |
+
+failures counts every check that missed, and the bench prints each one with its time and the values that differed.
+operations counts the operations checked.
+The reset test starts with every input unknown and counts every output that is X or Z at any clock edge after reset was first applied (unknown_outputs).
+The planted fault `tests/faults/encoder_highest_first.patch` makes the encoder report the highest matching word, and the bench fails it on the searches with several matches (182 failures in signoff's faults check, run on that fault alone).
+
+## Controller flow
+
+`make flow` (or `sh flow/run.sh`) runs tcam_ctrl through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform, from synthesis to the final report, and prints the figures of the routed block.
+You find every output of a run by hand in `build/flow/`, and signoff's bench `flow` puts them under its own run folder.
+`make lvs` is not run, because it fails as installed.
+The script exits non-zero when the flow fails or a report or figure is missing or cannot be read.
+
+The configuration is `flow/config.mk`, with the constraints in `flow/constraint.sdc`.
+
+| Setting | Value |
+|---|---|
+| Corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit, both repaired |
+| Clock | clk at 2.5 ns (200 MHz operation), 50 ps uncertainty, derate 0.95 early and 1.05 late |
+| User side | inputs 1.0 ns (reset 0.3 ns), outputs 0.3 ns, from the mean clock arrival |
+| Array side | KEY, DIN, CIN, SEL, SEARCH and WRITE 0.1 ns before the edge, MATCH 0.3 ns after it |
+| Ports | driven by sg13g2_buf_4, loaded with 10 fF |
+| Floorplan | core utilisation 35 %, placement density 0.60 |
+| Repair margins | 50 ps for setup and hold |
+| Clock tree | clusters of 8 at most, buffers every 100 um, repair after the tree in `flow/post_cts.tcl` |
+| Routing | tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 |
+| Fill | sg13g2_fill_1 and sg13g2_fill_2 only |
+
+`flow/post_cts.tcl` reads the constraints again after the tree, so that the port budgets count from the mean clock arrival, and then repairs.
+The per-corner slacks and violation counts are written by `flow/corner_report.tcl` into `6_corners.rpt` at the final report.
+
+The figures below come from `signoff sim signoff/tcam.toml flow --corner tt -j 1`.
+
+| Figure | Result |
+|---|---|
+| Routing DRC violations | 0 |
+| Antenna violations | 0 |
+| Setup violations, slow | 0 |
+| Hold violations, slow and fast | 0 |
+| Setup violations, fast | 0 |
+| Worst slack, slow | 0.1082 ns (setup) |
+| Worst slack, fast | 0.0931 ns (hold) |
+| Core area | 32,064 um2 |
+| Cells | 752, fillers not counted |
+
+The flow took 88 s of wall time and 128 CPU-seconds on 2 cores.
+The half-period paths from the rising-edge registers to the falling-edge ones carry only a launch flag and a multiplexer, and the result registers sit on the rising edge, so no clock skew is needed.
+The CI run gave the same figures (flow bench in `signoff run`).
+
+## Match-line model
+
+`model/tcam_model.py` integrates the charge balance of one match line with k of its 16 bits mismatching,
+
+```
+C_ML dV/dt = I_keeper(V) - k I_stack(V) - (16 - k) I_leak(V)
+```
+
+from the precharged level to the sense trip by fourth-order Runge-Kutta in 1 ps steps, and adds the sense delay.
+A line that does not reach the trip within the 5 ns evaluate window reports the window.
+For a fully matching word (k = 0) it gives the margin, ML above the trip at the end of the window, and a false miss is a margin below 0.
+`model/model_bench.py` makes every parameter at the corner from the drawn blocks, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in these decks:
+
+| Deck | Circuit | Gives |
+|---|---|---|
+| dc.sp | Three slices with the word line high, so that the bit lines hold the stored states (one matching, one with bit 0 mismatching through SLB-D, one through SL-DB), a stage with SO held low and a stage with SO free, all on one swept ML | I_leak (a quarter of the matching slice), I_stack for each path (a mismatching slice less three leaks), I_keeper (with the precharge device off), the trip (SO at mid-supply) |
+| cml.sp | A matching extracted word with EVAL high, ML floating through the PRE_B and EVAL edges and then held by a switch on a source that falls to the trip and back, then to 200 mV below it and back; a stage alone on the same ramps; a slice with one mismatching bit and a matching one, ML held at VDD | the precharged level after the edges, C_ML from the falling and rising charge (the DC currents cancel), the slices' capacitance below the trip, the charge that a stack leaves on ML while its own nodes discharge (its turn-on time is that charge over its current) |
+| sense.sp | Seven stages, each on the slices' capacitance below the trip and a constant sink of 0.7 to 16 stack currents | the delay from ML at the trip to SO at mid-supply against the cells' current, with the keeper turning off and SO coupling back onto ML |
+| word.sp | Two extracted words as in slice_word, bit 15 mismatching through SLB-D and through SL-DB, PRE_B 200 ps before EVAL | the simulated delays that error_pct compares, the larger error of the two paths |
+
+The model's delay is the turn-on time, the integration to the trip and the sense delay at the cells' current there, on the slower path.
+C_ML must come out above 1.3 times the extracted wiring on ML, because the wiring alone (23.5 fF of the 37.5 to 41.9 fF) leaves out the junctions and gates, which sit in the device models.
+The PRE_B and EVAL edges lift a precharged line by 134 to 175 mV (to 1.35 V at tt), and the stacks turn on 45 to 105 ps after EVAL crosses mid-supply.
+Without these two terms the model was 28 % fast at tt, and with them it lies within 2 % at every corner (design notes).
+
+| Corner | Model delay, k = 1, 2, 4, 8, 16 (ns) | Extracted word (ns) | error_pct | C_ML (fF) | Trip (V) |
+|---|---|---|---|---|---|
+| tt | 0.949, 0.552, 0.340, 0.223, 0.158 | 0.965 | 1.63 | 37.97 | 0.700 |
+| ss_cold | 1.766, 0.978, 0.575, 0.363, 0.249 | 1.779 | 0.71 | 37.51 | 0.588 |
+| ff_hot | 0.680, 0.393, 0.241, 0.158, 0.112 | 0.687 | 0.94 | 40.97 | 0.828 |
+| sf_cold | 1.389, 0.780, 0.466, 0.300, 0.209 | 1.371 | 1.34 | 37.76 | 0.640 |
+| fs_hot | 0.810, 0.464, 0.281, 0.182, 0.127 | 0.819 | 1.19 | 41.91 | 0.765 |
+
+The false-miss probability needs mismatch, which reaches only a row with samples, so model_margin runs in each sample of false_miss at ff_hot.
+Each sample takes 40 stage instances (keeper with SO held low, and trip) and 40 stacks in 10 matching slices, every one its own instance line, and forms 40 words of one stage and four slices in a row.
+The model's margin of each word gives a mean and a spread, and the probability is that of a normal margin below 0.
+In the three samples the mean was 556 to 558 mV and the spread 8.1 to 9.9 mV, against 7.1 mV of match_margin_sigma from 20 samples of ml_hold, so the two agree within what 20 samples can tell (most of both is the sense trip's own mismatch, 8 to 10 mV across the 40 stages).
+The model's mean lies about 32 mV above ml_hold's 525 mV, because the real phase driver overlaps the PRE_B and EVAL edges more than the 100 ps PWL edges of the model bench, so the precharge device takes more of EVAL's kick (ml_hold's line rises 137 mV, the model's 175 mV).
+The probability is below the smallest double in every sample (56 to 69 sigma), so the bench also prints its log10 from the asymptotic tail (-685 to -1045).
+`tests/test_model.py` holds the unit tests of the model and of the bench's measures.
