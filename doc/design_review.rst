@@ -166,8 +166,10 @@ The cases below were fixed as their rows say.
      - A general pattern stopped with "Timestep too small" in its first operation at ss_cold and in a write at sf_cold on trapezoidal steps at trtol 7, and the deck then resumed without its controller.
        Trapezoidal steps ring on the controller's outputs.
      - serious
-     - @@D1FIX@@
-     - @@D1COVER@@
+     - The collapse was traced to steps that carry a written row through its flip at 1.08 V (design notes).
+       The pattern decks run gear through the operations, at trtol 4 below 1.14 V and trtol 10 above, chosen against a reference with 50 ps steps, and quit at the first failed analysis instead of resuming.
+     - ``make shuffled`` ran both shuffled patterns at ss_cold and ff_hot with 0 errors and 0 state errors (``doc/pattern_runs.md``), and the same setting ran shuffled_1 at sf_cold, where trtol 7 had collapsed.
+       The comparison and the failed settings are in ``doc/simulation_cost.md``; ``tests/test_run_patterns.py`` checks that a stopped run is reported with its first failure.
    * - D2
      - The README was mostly the history of step settings, so a user had to dig for how to run a rule set of their own.
      - minor

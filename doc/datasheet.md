@@ -83,6 +83,7 @@ Every figure is at the corners of the operating conditions and comes from the CI
 | Matching word above the sense trip after 5 ns, ff_hot | at least 150 mV | 524 mV, 514 mV worst of 20 mismatch samples (sigma 7.1 mV) | extracted | ml_hold |
 | False-miss probability of a matching word, ff_hot | at most 1e-9 a search | below 1e-300 | model | model_margin |
 | Model delay against the extracted line | within 15 % | 1.63 % worst | model | model |
+| Model delay against extracted words with 2, 4 and 16 mismatching bits | within 15 % | 3.68 % worst (16 bits, ff_hot) | model | model |
 | Controller bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 over 2,507 operations | RTL | controller |
 | Controller timing at 2.5 ns (200 MHz operation), 5 % derate | no violation, no negative slack | 0 violations, 0.108 ns slow, 0.093 ns fast | routed | flow |
 | KEY to SL and SLB at the far row | at most 1000 ps | 229 ps (ss_cold) | schematic | drivers |
@@ -105,24 +106,36 @@ The cell misses its 25 um2 budget by 75 %, because both 6T cells and the four-hi
 
 ## Energy and leakage
 
-Both rows come from the pattern bench of the CI run named in the README, on the extracted slice and stage with the other blocks from their schematics.
+The macro's rows come from the pattern bench of the CI run named in the README, on the extracted slice and stage with the other blocks from their schematics.
+The controller's output buffers and MATCH load inverters, which are logic, run from a supply of their own in that bench.
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Search energy at 100 MHz, pJ a search | 4.31 | 3.36 | 5.75 | 3.42 | 5.44 |
-| Leakage, nA a ternary bit, clock stopped | 0.255 | 0.064 | 23.3 | 0.093 | 4.27 |
+| Search energy at 100 MHz, pJ a search | 4.22 | 3.34 | 5.52 | 3.39 | 5.30 |
+| Leakage of the analog macro, nA a ternary bit, clock stopped | 0.207 | 0.062 | 18.0 | 0.083 | 3.41 |
+| Leakage of the controller's 73 output buffers and 16 MATCH loads, nA | 12.2 | 0.52 | 1,334 | 2.65 | 220 |
 
-The search energy is the supply energy of each search operation averaged over the pattern test's 32 searches (pattern bench), with the array, drivers, sense stages and the controller's output buffers.
-The limit is 7 pJ at tt, and at 200 MHz the figure is 4.29 pJ (pattern_fast, tt).
-The leakage is the supply current over the last 5 ns of a 400 ns idle after the pattern, with the clock stopped, over 256 bits.
-The stretch goal of 4 nA a bit at ff_hot is missed by a factor of 5.8, and no attempt to cut it has been made yet.
-The controller's own logic is simulated in Icarus and adds no current to these figures; its Liberty leakage at the slow corner (1.08 V, 125 C) from the flow's power report is 0.57 uW, about 2 nA a bit.
+The search energy is the energy of each search operation from both supplies, averaged over the pattern test's 32 searches, with the array, drivers, sense stages, the controller's output buffers and the MATCH loads.
+The limit is 7 pJ at tt, and at 200 MHz the figure is 4.23 pJ (pattern_fast, tt).
+The macro's leakage is the current of its own supply over the last 5 ns of a 400 ns idle after the pattern, with the clock stopped, over 256 bits.
+The stretch goal of 4 nA a bit at ff_hot is missed by a factor of 4.5, and no attempt to cut it has been made yet.
+
+The controller's own standard cells are simulated in Icarus and add no current to these figures.
+Their leakage comes from the flow's power analysis of the routed block (OpenSTA's report_power with the kit's Liberty, no activity file):
+
+| Corner of the kit's Liberty | Leakage power | Current |
+|---|---|---|
+| fast, 1.32 V, -40 C | 571 nW | 433 nA |
+| slow, 1.08 V, 125 C | 934 nW | 865 nA |
+
+The kit gives its standard cells no Liberty at 1.32 V and 105 C, so the controller's leakage at ff_hot is not reported.
+The slow corner at 125 C is the larger of the two, and it stands for the hot end of the range.
 
 ## Curves
 
 ![Model delay against mismatching bits](delay_vs_bits.png)
 
-The model's delay from EVAL to SO at mid-supply falls as about 1/k with k mismatching bits, and the crosses are the extracted word's single-bit delay at the worse temperature of each corner (model and ml_delay benches).
+The model's delay from EVAL to SO at mid-supply falls as about 1/k with k mismatching bits. The open squares are the extracted words of the model bench with 1, 2, 4 and 16 mismatching bits, and the crosses the extracted word's single-bit delay of ml_delay at the worse temperature of each corner.
 
 ![Match line at ss_cold](match_line.png)
 
@@ -132,4 +145,4 @@ The single-bit mismatch at ss_cold and -40 C, the slowest case, on the extracted
 
 ![Drawn precharge, sense and latch stage](ml_stage.png)
 
-The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit 1c77af6, and the layout pictures by `layout/plot.py` (`make pictures`).
+The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit 3f9901c, and the layout pictures by `layout/plot.py` (`make pictures`).

@@ -164,6 +164,32 @@ In the CI run below the model benches took 94 CPU-seconds (model), 40 (model_mar
 
 ## CI runs
 
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 3f9901c exited 0 after 46 minutes 37 seconds of wall time on the 8-core machine, with 13,462 s (224 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.
+Both configurations ended SIGNOFF PASS.
+For its first 25 minutes the four runs of `make shuffled` shared the machine, so twelve ngspice runs shared eight cores and the CPU seconds below are high by an unknown share.
+ngspice's analysis time, as the run logs give it (the model benches by their cpu_s), came to 15,075 s:
+
+| Bench | Runs | CPU s in all | Slowest run, CPU s |
+|---|---|---|---|
+| pattern | 5 corners | 10,598 | 2,389 (ss_cold and sf_cold) |
+| pattern_fast | 1 | 1,512 | 1,512 |
+| ml_delay | 50 (10 corner and temperature runs, 40 samples) | 1,495 | 41.2 |
+| model under the planted precharge slip | 5 | 559 | 269.6 |
+| ml_hold | 21 | 413 | 27.1 |
+| model | 5 | 193 | 42.8 |
+| ml_delay under the planted short keeper | 10 | 148 | 16.0 |
+| drivers | 5 | 60 | 15.1 |
+| column_write | 20 | 54 | 4.5 |
+| model_margin | 3 | 43 | 15.1 |
+
+The project's budget of 100 CPU-minutes of simulation is missed by a factor of 2.5.
+The pattern benches grew from 7,298 to 12,110 CPU-seconds with the steps that run every pattern at 1.08 V, and the model bench with its three more extracted words.
+A 2-core machine was not tried; at 224 CPU-minutes it would need at most about 112 minutes plus a few minutes of serial set-up, and less in so far as the CPU seconds of this shared run were inflated, so CI is expected to fit its 120 minutes there, with little margin.
+The pattern benches have limits of 80 and 60 minutes, about twice their slowest runs.
+
+### Earlier runs
+
+
 A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 1c77af6 took 26 minutes 21 seconds of wall time on an 8-core machine and 155 CPU-minutes (9,310 s of user time, from `/usr/bin/time -v bash .ci/run`), tools, netlisting, layout, DRC, LVS, the OpenROAD flow (131 CPU-seconds) and unit tests included.
 Its simulations took 8,934 CPU-seconds (149 CPU-minutes) of ngspice analysis time, as the run logs give it, and so miss the project's budget of 100 CPU-minutes by half:
 
