@@ -103,7 +103,7 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, runs `signoff run signoff/tcam.toml`, and then draws the layouts and runs `signoff run signoff/slice.toml`.
-It takes about 25 minutes on 8 cores (`doc/simulation_cost.md`).
+It takes about 47 minutes on 8 cores (`doc/simulation_cost.md`).
 
 | Target | What it does |
 |---|---|
@@ -220,7 +220,7 @@ The other blocks are simulated from their xschem schematics, with junction areas
 | Bench | Circuit | Prints |
 |---|---|---|
 | pattern | The whole macro (about 5,900 transistors) driven by tcam_ctrl in co-simulation, through `tests/cases/pattern.txt` at 100 MHz and a 400 ns idle | errors, state_errors, energy_pj, leakage_na_per_bit, logic_leakage_na, eval_sl_gap_ps, lat_pre_gap_ps |
-| pattern_fast | The same at 200 MHz | the same |
+| pattern_fast | The same at 200 MHz with a 20 ns idle, since no row reads its leakage | the same but the leakage figures |
 | ml_delay | One word with its real search-line and phase drivers and the other 15 rows as gate loads, bit 15 (the farthest) mismatching, both polarities of the stored bit | delay_ns, match_errors, stored_errors |
 | ml_hold | One word, all 16 bits compared and matching, 5 ns evaluate, then a DC sweep of the word's own sense inverter | margin_mv |
 | drivers | The phase driver on its array loads, one column of the write path and one search-line driver | min_gap_ps, write_ok, sl_delay_ps |

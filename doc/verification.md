@@ -95,20 +95,24 @@ For a fully matching word (k = 0) it gives the margin, ML above the trip at the 
 | dc.sp | Three slices with the word line high, so that the bit lines hold the stored states (one matching, one with bit 0 mismatching through SLB-D, one through SL-DB), a stage with SO held low and a stage with SO free, all on one swept ML | I_leak (a quarter of the matching slice), I_stack for each path (a mismatching slice less three leaks), I_keeper (with the precharge device off), the trip (SO at mid-supply) |
 | cml.sp | A matching extracted word with EVAL high, ML floating through the PRE_B and EVAL edges and then held by a switch on a source that falls to the trip and back, then to 200 mV below it and back; a stage alone on the same ramps; a slice with one mismatching bit and a matching one, ML held at VDD | the precharged level after the edges, C_ML from the falling and rising charge (the DC currents cancel), the slices' capacitance below the trip, the charge that a stack leaves on ML while its own nodes discharge (its turn-on time is that charge over its current) |
 | sense.sp | Seven stages, each on the slices' capacitance below the trip and a constant sink of 0.7 to 16 stack currents | the delay from ML at the trip to SO at mid-supply against the cells' current, with the keeper turning off and SO coupling back onto ML |
-| word.sp | Two extracted words as in slice_word, bit 15 mismatching through SLB-D and through SL-DB, PRE_B 200 ps before EVAL | the simulated delays that error_pct compares, the larger error of the two paths |
+| word.sp | Five extracted words as in slice_word, PRE_B 200 ps before EVAL: bit 15 mismatching through SLB-D and through SL-DB, and bits 14 and 15, 12 to 15 and all 16 mismatching on the path the model finds slower | the simulated delays that error_pct (the larger error of the two single-bit paths) and error_k2_pct, error_k4_pct and error_k16_pct compare |
 
 The model's delay is the turn-on time, the integration to the trip and the sense delay at the cells' current there, on the slower path.
 C_ML must come out above 1.3 times the extracted wiring on ML, because the wiring alone (23.5 fF of the 37.5 to 41.9 fF) leaves out the junctions and gates, which sit in the device models.
 The PRE_B and EVAL edges lift a precharged line by 134 to 175 mV (to 1.35 V at tt), and the stacks turn on 45 to 105 ps after EVAL crosses mid-supply.
 Without these two terms the model was 28 % fast at tt, and with them it lies within 2 % at every corner (design notes).
+The words with several mismatching bits use the bits farthest from the stage, and one compare path, because both stacks are the same devices (a run at tt with the paths alternating came within 0.1 % of the one-path words).
+Five words cost 35 to 56 CPU-seconds a corner for the whole bench, against 15 to 20 with two.
 
-| Corner | Model delay, k = 1, 2, 4, 8, 16 (ns) | Extracted word (ns) | error_pct | C_ML (fF) | Trip (V) |
+| Corner | Model delay, k = 1, 2, 4, 8, 16 (ns) | Extracted words, k = 1, 2, 4, 16 (ns) | Error at k = 1, 2, 4, 16 (%) | C_ML (fF) | Trip (V) |
 |---|---|---|---|---|---|
-| tt | 0.949, 0.552, 0.340, 0.223, 0.158 | 0.965 | 1.63 | 37.97 | 0.700 |
-| ss_cold | 1.766, 0.978, 0.575, 0.363, 0.249 | 1.779 | 0.71 | 37.51 | 0.588 |
-| ff_hot | 0.680, 0.393, 0.241, 0.158, 0.112 | 0.687 | 0.94 | 40.97 | 0.828 |
-| sf_cold | 1.389, 0.780, 0.466, 0.300, 0.209 | 1.371 | 1.34 | 37.76 | 0.640 |
-| fs_hot | 0.810, 0.464, 0.281, 0.182, 0.127 | 0.819 | 1.19 | 41.91 | 0.765 |
+| tt | 0.949, 0.552, 0.340, 0.223, 0.158 | 0.965, 0.552, 0.335, 0.155 | 1.63, 0.04, 1.47, 2.32 | 37.97 | 0.700 |
+| ss_cold | 1.766, 0.978, 0.575, 0.363, 0.249 | 1.779, 0.993, 0.586, 0.254 | 0.71, 1.49, 1.92, 2.01 | 37.51 | 0.588 |
+| ff_hot | 0.680, 0.393, 0.241, 0.158, 0.112 | 0.687, 0.389, 0.234, 0.108 | 0.94, 1.17, 2.91, 3.68 | 40.97 | 0.828 |
+| sf_cold | 1.389, 0.780, 0.466, 0.300, 0.209 | 1.371, 0.776, 0.470, 0.215 | 1.34, 0.46, 0.90, 2.62 | 37.76 | 0.640 |
+| fs_hot | 0.810, 0.464, 0.281, 0.182, 0.127 | 0.819, 0.462, 0.277, 0.125 | 1.19, 0.33, 1.56, 1.75 | 41.91 | 0.765 |
+
+The figures are from the CI run of 3f9901c.
 
 The false-miss probability needs mismatch, which reaches only a row with samples, so model_margin runs in each sample of false_miss at ff_hot.
 Each sample takes 40 stage instances (keeper with SO held low, and trip) and 40 stacks in 10 matching slices, every one its own instance line, and forms 40 words of one stage and four slices in a row.
