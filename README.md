@@ -82,7 +82,7 @@ The leakage row counts the analog macro alone.
 The controller's 73 output buffers and 16 MATCH load inverters sit on a supply of their own in the pattern bench and leak 1.33 uA together at ff_hot (logic_leakage_na), and the routed controller's own cells leak 433 nA at the kit's fast Liberty corner (1.32 V, -40 C) and 865 nA at its slow corner (1.08 V, 125 C), from the flow's power analysis.
 Both configurations end SIGNOFF PASS in that run.
 `signoff/tcam.toml` meets all 36 items of its rows and catches its three planted faults (the short keeper on mismatch_delay, the precharge gate on SO on model_delay_k1, the highest-index-first encoder on controller_bench), and `signoff/slice.toml` has zero DRC errors, an LVS match for both blocks, word_delay met and its layout fault caught.
-The figures missed are the leakage stretch row, which gates nothing, and the project's own simulation budget, both on `signoff/pending`.
+The figures missed are the leakage stretch row, which gates nothing, the project's own simulation budget and the plan's cell area budget, all on `signoff/pending`.
 The datasheet for an integrator is `doc/datasheet.md`.
 
 ## Setting up and running

@@ -187,6 +187,9 @@ The pattern benches grew from 7,298 to 12,110 CPU-seconds with the steps that ru
 A 2-core machine was not tried; at 224 CPU-minutes it would need at most about 112 minutes plus a few minutes of serial set-up, and less in so far as the CPU seconds of this shared run were inflated, so CI is expected to fit its 120 minutes there, with little margin.
 The pattern benches have limits of 80 and 60 minutes, about twice their slowest runs.
 
+A second clean-clone run, of commit baa3dd5 (documentation only after 3f9901c), on an otherwise idle machine exited 0 after 39 minutes 56 seconds, with 12,166 s (203 CPU-minutes) of user time and 11,809 s (197 CPU-minutes) of ngspice analysis, 9,832 s of it in the pattern benches; both configurations ended SIGNOFF PASS.
+On a 2-core machine that is about 101 minutes plus the serial set-up, an estimate that was not run.
+
 ### Earlier runs
 
 
