@@ -105,7 +105,7 @@ def run_one(pattern, corner, period_ns, out):
     return {"pattern": pattern, "corner": corner, "status": result.returncode, "failure": failure, **figures}
 
 
-def table(rows, period_ns):
+def table(rows):
     head = ["Pattern", "Corner", "Exit", "errors", "state_errors", "energy_pj", "leakage_na_per_bit",
             "eval_sl_gap_ps", "lat_pre_gap_ps", "cpu_s", "iterations", "First failure"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
@@ -125,7 +125,7 @@ def record(path, rows, period_ns, command):
             " (`signoff sim`, one ngspice thread a run), and its waveforms were judged by"
             " `benches/pattern_check.py` against the ternary rule applied to the file.",
             "A run that stopped early or printed no figure is listed with its first failure message.", ""]
-    Path(path).write_text("\n".join(text + table(rows, period_ns)) + "\n")
+    Path(path).write_text("\n".join(text + table(rows)) + "\n")
 
 
 def main(argv=None):
@@ -148,7 +148,7 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         rows = list(pool.map(lambda run: run_one(*run, args.period_ns, args.out), runs))
 
-    print("\n".join(table(rows, args.period_ns)))
+    print("\n".join(table(rows)))
     if args.record:
         command = "python3 benches/run_patterns.py " + " ".join(argv if argv is not None else sys.argv[1:])
         record(args.record, rows, args.period_ns, command)

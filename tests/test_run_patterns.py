@@ -80,7 +80,7 @@ def test_committed_decks_take_a_new_stimulus(period, bench):
 def test_table_lists_failures(tmp_path):
     rows = [{"pattern": "a.txt", "corner": "ss_cold", "status": 1, "failure": "Timestep too small"},
             {"pattern": "a.txt", "corner": "ff_hot", "status": 0, "failure": "", "errors": "0", "state_errors": "0"}]
-    lines = run_patterns.table(rows, 10)
+    lines = run_patterns.table(rows)
     assert "| `a.txt` | ss_cold | 1 | not printed" in lines[2] and lines[2].endswith("Timestep too small |")
     assert "| `a.txt` | ff_hot | 0 | 0 | 0 |" in lines[3] and lines[3].endswith("none |")
 
