@@ -58,22 +58,22 @@ rmblb3 mblb_2 mblb_3 5
 rmblb4 mblb_3 mblb_4 5
 
 * place the column cells, other rows with WL at 0, search lines low, match lines precharged
-xrow15 bl_1 blb_1 mbl_1 mblb_1 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow14 bl_1 blb_1 mbl_1 mblb_1 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow13 bl_1 blb_1 mbl_1 mblb_1 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow12 bl_1 blb_1 mbl_1 mblb_1 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow11 bl_2 blb_2 mbl_2 mblb_2 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow10 bl_2 blb_2 mbl_2 mblb_2 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow9 bl_2 blb_2 mbl_2 mblb_2 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow8 bl_2 blb_2 mbl_2 mblb_2 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow7 bl_3 blb_3 mbl_3 mblb_3 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow6 bl_3 blb_3 mbl_3 mblb_3 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow5 bl_3 blb_3 mbl_3 mblb_3 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow4 bl_3 blb_3 mbl_3 mblb_3 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow3 bl_4 blb_4 mbl_4 mblb_4 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow2 bl_4 blb_4 mbl_4 mblb_4 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow1 bl_4 blb_4 mbl_4 mblb_4 0 0 0 vdd 0 vdd 0 tcam_cell
-xrow0 bl_4 blb_4 mbl_4 mblb_4 0 0 wl_far vdd 0 vdd 0 tcam_cell
+xrow15 bl_1 blb_1 mbl_1 mblb_1 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow14 bl_1 blb_1 mbl_1 mblb_1 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow13 bl_1 blb_1 mbl_1 mblb_1 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow12 bl_1 blb_1 mbl_1 mblb_1 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow11 bl_2 blb_2 mbl_2 mblb_2 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow10 bl_2 blb_2 mbl_2 mblb_2 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow9 bl_2 blb_2 mbl_2 mblb_2 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow8 bl_2 blb_2 mbl_2 mblb_2 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow7 bl_3 blb_3 mbl_3 mblb_3 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow6 bl_3 blb_3 mbl_3 mblb_3 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow5 bl_3 blb_3 mbl_3 mblb_3 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow4 bl_3 blb_3 mbl_3 mblb_3 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow3 bl_4 blb_4 mbl_4 mblb_4 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow2 bl_4 blb_4 mbl_4 mblb_4 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow1 bl_4 blb_4 mbl_4 mblb_4 0 0 0 vdd 0 vdd 0 0 tcam_cell
+xrow0 bl_4 blb_4 mbl_4 mblb_4 0 0 wl_far vdd 0 vdd 0 0 tcam_cell
 
 * add 4 fF of column wire for each 20 um section
 cbl1 bl_1 0 4f

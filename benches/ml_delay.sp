@@ -16,58 +16,82 @@ vbl bl_hi 0 {vdd}
 vsearch search_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 6n 0 6.1n {vdd} 11n {vdd} 11.1n 0 16n 0 16.1n {vdd} 21n {vdd} 21.1n 0)
 rsearch search_src search 500
 rwrite vdd write 500
-xphase search write pre_b eval lat blpre_b we wlen vdd 0 phase_driver
+xphase search write pre_b eval lat blpre_b we wlen vddp 0 phase_driver
+
+* hold standby off from the controller's side
+vstby stby_src 0 0
+rstby_p stby_src stby_p 500
+rstby_a stby_src stby_a 500
+
+* feed the drivers from the array's sixteen periphery switches, and the word from its footer
+xsw0 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw1 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw2 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw3 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw4 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw5 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw6 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw7 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw8 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw9 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw10 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw11 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw12 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw13 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw14 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xsw15 vddp stby_p 0 wlen we eval lat vdd 0 periph_switch
+xfoot vssa stby_a vdd 0 array_footer
 
 * drive the search lines in the first halves, after EVAL is low: every bit matches from 3.5 ns,
 * and bit 15 turns from the stored level d15 to its complement at 13.5 ns
 vkey0 key0_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 rkey0 key0_src key0 500
-xsl0 key0 sl0 slb0 vdd 0 sl_driver
+xsl0 key0 sl0 slb0 vddp 0 sl_driver
 vkey1 key1_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
 rkey1 key1_src key1 500
-xsl1 key1 sl1 slb1 vdd 0 sl_driver
+xsl1 key1 sl1 slb1 vddp 0 sl_driver
 vkey2 key2_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 rkey2 key2_src key2 500
-xsl2 key2 sl2 slb2 vdd 0 sl_driver
+xsl2 key2 sl2 slb2 vddp 0 sl_driver
 vkey3 key3_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
 rkey3 key3_src key3 500
-xsl3 key3 sl3 slb3 vdd 0 sl_driver
+xsl3 key3 sl3 slb3 vddp 0 sl_driver
 vkey4 key4_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 rkey4 key4_src key4 500
-xsl4 key4 sl4 slb4 vdd 0 sl_driver
+xsl4 key4 sl4 slb4 vddp 0 sl_driver
 vkey5 key5_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
 rkey5 key5_src key5 500
-xsl5 key5 sl5 slb5 vdd 0 sl_driver
+xsl5 key5 sl5 slb5 vddp 0 sl_driver
 vkey6 key6_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 rkey6 key6_src key6 500
-xsl6 key6 sl6 slb6 vdd 0 sl_driver
+xsl6 key6 sl6 slb6 vddp 0 sl_driver
 vkey7 key7_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
 rkey7 key7_src key7 500
-xsl7 key7 sl7 slb7 vdd 0 sl_driver
+xsl7 key7 sl7 slb7 vddp 0 sl_driver
 vkey8 key8_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 rkey8 key8_src key8 500
-xsl8 key8 sl8 slb8 vdd 0 sl_driver
+xsl8 key8 sl8 slb8 vddp 0 sl_driver
 vkey9 key9_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
 rkey9 key9_src key9 500
-xsl9 key9 sl9 slb9 vdd 0 sl_driver
+xsl9 key9 sl9 slb9 vddp 0 sl_driver
 vkey10 key10_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 rkey10 key10_src key10 500
-xsl10 key10 sl10 slb10 vdd 0 sl_driver
+xsl10 key10 sl10 slb10 vddp 0 sl_driver
 vkey11 key11_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
 rkey11 key11_src key11 500
-xsl11 key11 sl11 slb11 vdd 0 sl_driver
+xsl11 key11 sl11 slb11 vddp 0 sl_driver
 vkey12 key12_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 rkey12 key12_src key12 500
-xsl12 key12 sl12 slb12 vdd 0 sl_driver
+xsl12 key12 sl12 slb12 vddp 0 sl_driver
 vkey13 key13_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
 rkey13 key13_src key13 500
-xsl13 key13 sl13 slb13 vdd 0 sl_driver
+xsl13 key13 sl13 slb13 vddp 0 sl_driver
 vkey14 key14_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 rkey14 key14_src key14 500
-xsl14 key14 sl14 slb14 vdd 0 sl_driver
+xsl14 key14 sl14 slb14 vddp 0 sl_driver
 vkey15 key15_src 0 pwl(0 {d15*vdd} 13.5n {d15*vdd} 13.6n {(1-d15)*vdd})
 rkey15 key15_src key15 500
-xsl15 key15 sl15 slb15 vdd 0 sl_driver
+xsl15 key15 sl15 slb15 vddp 0 sl_driver
 
 * load each search line with the other 15 rows, a compare gate and 5 um of wire each
 xdsl0 0 sl0 0 0 sg13_lv_nmos w=6.0u l=0.13u ng=15
@@ -148,7 +172,7 @@ xdlatp vdd lat vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=15
 cdlat lat 0 17f
 
 * the word: even bits store 0 and odd bits 1, bit 15 stores d15, every bit compared
-xa 0 eval pre_b lat ml so match vdd 0
+xa 0 eval pre_b lat ml so match vdd vddp vssa 0
 + bl_hi bl_hi bl_hi bl_hi sl0 slb0 bl_hi bl_hi bl_hi bl_hi sl1 slb1 bl_hi bl_hi bl_hi bl_hi sl2
 + slb2 bl_hi bl_hi bl_hi bl_hi sl3 slb3 bl_hi bl_hi bl_hi bl_hi sl4 slb4 bl_hi bl_hi bl_hi bl_hi
 + sl5 slb5 bl_hi bl_hi bl_hi bl_hi sl6 slb6 bl_hi bl_hi bl_hi bl_hi sl7 slb7 bl_hi bl_hi bl_hi
@@ -185,7 +209,7 @@ xload nload match vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(eval) v(pre_b) v(lat) v(ml) v(so) v(match) v(xa.xs0.xc0_d) v(xa.xs0.xc0_db)
+save v(vdd) v(vddp) v(vssa) v(eval) v(pre_b) v(lat) v(ml) v(so) v(match) v(xa.xs0.xc0_d) v(xa.xs0.xc0_db)
 + v(xa.xs0.xc0_c) v(xa.xs0.xc0_cb) v(xa.xs0.xc1_d) v(xa.xs0.xc1_db) v(xa.xs0.xc1_c)
 + v(xa.xs0.xc1_cb) v(xa.xs0.xc2_d) v(xa.xs0.xc2_db) v(xa.xs0.xc2_c) v(xa.xs0.xc2_cb)
 + v(xa.xs0.xc3_d) v(xa.xs0.xc3_db) v(xa.xs0.xc3_c) v(xa.xs0.xc3_cb) v(xa.xs1.xc0_d)
@@ -231,6 +255,9 @@ while run le 2
   meas tran t_eval when v(eval)=$&vhalf rise=2
   meas tran t_close when v(eval)=$&vhalf fall=3
   meas tran t_pre when v(pre_b)=$&vhalf fall=3
+
+  * the switched supply's lowest level while the measured search evaluates
+  meas tran vddp_low min v(vddp) from=$&t_eval to=$&t_close
 
   * A discharge that never trips SO reports the whole window, so the delay rows fail by
   * their figure. The crossing is looked for first because a failed measure voids the run.
@@ -296,12 +323,14 @@ while run le 2
     set ml_low_d1 = "$&ml_low"
     set miss_d1 = "$&miss"
     set bad_d1 = "$&bad"
+    set vddp_low_d1 = "$&vddp_low"
   else
     set delay_d0 = "$&delay"
     set recharge_d0 = "$&recharge"
     set ml_low_d0 = "$&ml_low"
     set miss_d0 = "$&miss"
     set bad_d0 = "$&bad"
+    set vddp_low_d0 = "$&vddp_low"
   end
   let run = run + 1
 end
@@ -321,6 +350,10 @@ echo "delay_d1_ns = $&delay_d1_ns"
 echo "delay_d0_ns = $&delay_d0_ns"
 echo "recharge_ns = $&recharge_ns"
 echo "ml_low_v = $&ml_low_v"
+let vddp_low_v = ($vddp_low_d1 + $vddp_low_d0 - abs($vddp_low_d1 - $vddp_low_d0))/2
+let vddp_droop_mv = (v(vdd)[0] - vddp_low_v)*1000
+echo "vddp_low_v = $&vddp_low_v"
+echo "vddp_droop_mv = $&vddp_droop_mv"
 echo "match_errors = $&match_errors"
 echo "stored_errors = $&stored_errors"
 .endc

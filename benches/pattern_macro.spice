@@ -14,9 +14,14 @@ xarr
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + cin0 cin1 cin2 cin3 cin4 cin5 cin6 cin7 cin8 cin9 cin10 cin11 cin12 cin13 cin14 cin15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ search write
++ search write stby_p stby_a
 + match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15
 + vdd 0 tcam_array
+
+* hold standby off from the controller's side
+vstby stby_src 0 0
+rstby_p stby_src stby_p 500
+rstby_a stby_src stby_a 500
 
 * one kit inverter on each MATCH output
 xload0 nload0 match0 vddl 0 sg13g2_inv_1

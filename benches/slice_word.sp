@@ -17,14 +17,14 @@ rlat lat_src lat 500
 * place the word as tcam_word does, bit 15 farthest from the stage; every key bit
 * is 1 but bit 15, which is 0
 xs0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 bl_hi bl_hi bl_hi bl_hi bl_hi
-+ 0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 0 ml eval vdd 0 tcam_slice4
++ 0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 0 ml eval vdd 0 0 tcam_slice4
 xs1 bl_hi bl_hi bl_hi bl_hi bl_hi 0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 bl_hi bl_hi bl_hi bl_hi bl_hi
-+ 0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 0 ml eval vdd 0 tcam_slice4
++ 0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 0 ml eval vdd 0 0 tcam_slice4
 xs2 bl_hi bl_hi bl_hi bl_hi bl_hi 0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 bl_hi bl_hi bl_hi bl_hi bl_hi
-+ 0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 0 ml eval vdd 0 tcam_slice4
++ 0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 0 ml eval vdd 0 0 tcam_slice4
 xs3 bl_hi bl_hi bl_hi bl_hi bl_hi 0 bl_hi bl_hi bl_hi bl_hi bl_hi 0 bl_hi bl_hi bl_hi bl_hi bl_hi
-+ 0 bl_hi bl_hi bl_hi bl_hi 0 bl_hi 0 ml eval vdd 0 tcam_slice4
-xst ml pre_b lat so match vdd 0 ml_stage
++ 0 bl_hi bl_hi bl_hi bl_hi 0 bl_hi 0 ml eval vdd 0 0 tcam_slice4
+xst ml pre_b lat so match vdd vdd 0 ml_stage
 
 * load MATCH with about one inverter input
 cmatch match 0 2f

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {ml_sense: skewed sense inverter and match latch} 0 -520 0 0 0.4 0.4 {}
+T {ml_sense: skewed sense inverter on VDDP, match latch and MATCH driver on VDD} 0 -520 0 0 0.4 0.4 {}
 T {sense inverter} 0 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MSENSEP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -370 0 1 {name=l_MSENSEP_0 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -370 0 1 {name=l_MSENSEP_0 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} -20 -340 0 0 {name=l_MSENSEP_1 sig_type=std_logic lab=ML}
 C {lab_pin.sym} 20 -310 0 1 {name=l_MSENSEP_2 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 20 -340 0 1 {name=l_MSENSEP_3 sig_type=std_logic lab=VDD}
-T {wide, lifts the trip and charges SO fast at ss_cold} 60 -350 0 0 0.2 0.2 {}
+T {wide, lifts the trip and charges SO fast at ss_cold; on the switched VDDP, since off it leaks about 23 nA at ff_hot} 60 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=MSENSEN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -250 0 1 {name=l_MSENSEN_0 sig_type=std_logic lab=SO}
 C {lab_pin.sym} -20 -220 0 0 {name=l_MSENSEN_1 sig_type=std_logic lab=ML}
@@ -86,5 +86,6 @@ C {ipin.sym} 0 880 0 0 {name=p1 lab=ML}
 C {ipin.sym} 0 910 0 0 {name=p2 lab=LAT}
 C {opin.sym} 200 940 0 0 {name=p3 lab=SO}
 C {opin.sym} 200 970 0 0 {name=p4 lab=MATCH}
-C {iopin.sym} 200 1000 0 0 {name=p5 lab=VDD}
-C {iopin.sym} 200 1030 0 0 {name=p6 lab=VSS}
+C {iopin.sym} 200 1000 0 0 {name=p7 lab=VDDP}
+C {iopin.sym} 200 1030 0 0 {name=p5 lab=VDD}
+C {iopin.sym} 200 1060 0 0 {name=p6 lab=VSS}

@@ -4,30 +4,30 @@ K {}
 V {}
 S {}
 E {}
-T {tcam_cell: data and mask 6T with NOR compare stack} 0 -520 0 0 0.4 0.4 {}
+T {tcam_cell: data and mask 6T on the raised source VSSA, NOR compare stack and every body on VSS} 0 -520 0 0 0.4 0.4 {}
 T {data 6T} 0 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MPD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MPD l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l_MPD_0 sig_type=std_logic lab=D}
 C {lab_pin.sym} -20 -340 0 0 {name=l_MPD_1 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 20 -370 0 1 {name=l_MPD_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -340 0 1 {name=l_MPD_3 sig_type=std_logic lab=VDD}
-T {minimum pull-up, so the access device wins a write at sf_cold} 60 -350 0 0 0.2 0.2 {}
+T {narrow and 0.5u long: the access device wins a write at sf_cold, and on a raised VSSA the off pull-up leaks a third of a 0.13u one} 60 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -240 0 0 {name=MND l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l_MND_0 sig_type=std_logic lab=D}
 C {lab_pin.sym} -20 -240 0 0 {name=l_MND_1 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 20 -210 0 1 {name=l_MND_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -210 0 1 {name=l_MND_2 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 -240 0 1 {name=l_MND_3 sig_type=std_logic lab=VSS}
-T {holds only gate loads, no read path} 60 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPDB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds only gate loads, no read path; 0.2u at minimum length leaks least, source on VSSA and body on VSS} 60 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPDB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l_MPDB_0 sig_type=std_logic lab=DB}
 C {lab_pin.sym} -20 -100 0 0 {name=l_MPDB_1 sig_type=std_logic lab=D}
 C {lab_pin.sym} 20 -130 0 1 {name=l_MPDB_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -100 0 1 {name=l_MPDB_3 sig_type=std_logic lab=VDD}
-T {minimum pull-up, as MPD} 60 -110 0 0 0.2 0.2 {}
+T {as MPD} 60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNDB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_MNDB_0 sig_type=std_logic lab=DB}
 C {lab_pin.sym} -20 0 0 0 {name=l_MNDB_1 sig_type=std_logic lab=D}
-C {lab_pin.sym} 20 30 0 1 {name=l_MNDB_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 30 0 1 {name=l_MNDB_2 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 0 0 1 {name=l_MNDB_3 sig_type=std_logic lab=VSS}
 T {as MND} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MAD l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -43,19 +43,19 @@ C {lab_pin.sym} 20 250 0 1 {name=l_MADB_2 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 20 220 0 1 {name=l_MADB_3 sig_type=std_logic lab=VSS}
 T {as MAD} 60 210 0 0 0.2 0.2 {}
 T {mask 6T (C is Mask_bar)} 700 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=MPC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=MPC l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -310 0 1 {name=l_MPC_0 sig_type=std_logic lab=C}
 C {lab_pin.sym} 680 -340 0 0 {name=l_MPC_1 sig_type=std_logic lab=CB}
 C {lab_pin.sym} 720 -370 0 1 {name=l_MPC_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -340 0 1 {name=l_MPC_3 sig_type=std_logic lab=VDD}
-T {minimum pull-up, as MPD} 760 -350 0 0 0.2 0.2 {}
+T {as MPD} 760 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MNC l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -270 0 1 {name=l_MNC_0 sig_type=std_logic lab=C}
 C {lab_pin.sym} 680 -240 0 0 {name=l_MNC_1 sig_type=std_logic lab=CB}
-C {lab_pin.sym} 720 -210 0 1 {name=l_MNC_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -210 0 1 {name=l_MNC_2 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 720 -240 0 1 {name=l_MNC_3 sig_type=std_logic lab=VSS}
 T {as MND} 760 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MPCB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MPCB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -70 0 1 {name=l_MPCB_0 sig_type=std_logic lab=CB}
 C {lab_pin.sym} 680 -100 0 0 {name=l_MPCB_1 sig_type=std_logic lab=C}
 C {lab_pin.sym} 720 -130 0 1 {name=l_MPCB_2 sig_type=std_logic lab=VDD}
@@ -64,7 +64,7 @@ T {as MPD} 760 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MNCB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l_MNCB_0 sig_type=std_logic lab=CB}
 C {lab_pin.sym} 680 0 0 0 {name=l_MNCB_1 sig_type=std_logic lab=C}
-C {lab_pin.sym} 720 30 0 1 {name=l_MNCB_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 30 0 1 {name=l_MNCB_2 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 720 0 0 1 {name=l_MNCB_3 sig_type=std_logic lab=VSS}
 T {as MND} 760 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MAC l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -126,4 +126,5 @@ C {ipin.sym} 0 580 0 0 {name=p7 lab=WL}
 C {iopin.sym} 200 610 0 0 {name=p8 lab=ML}
 C {ipin.sym} 0 640 0 0 {name=p9 lab=EVAL}
 C {iopin.sym} 200 670 0 0 {name=p10 lab=VDD}
-C {iopin.sym} 200 700 0 0 {name=p11 lab=VSS}
+C {iopin.sym} 200 700 0 0 {name=p11 lab=VSSA}
+C {iopin.sym} 200 730 0 0 {name=p12 lab=VSS}

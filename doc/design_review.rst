@@ -192,6 +192,49 @@ The cases below were fixed as their rows say.
      - Open: the slice is redrawn towards the budget once every block is drawn, and the controller's area is settled in the integrated macro.
      - Not covered yet; the drawn areas stand in the README and the datasheet.
 
+Review of the standby plan
+--------------------------
+
+The plan for a standby mode with retention was read against the specification by reading and arithmetic, before any standby circuit was drawn.
+The four findings below concern the circuits and are built; E2, E4 and E6 concern the layout of the array and the controller's sequence and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With every match line precharged at ff_hot, a sense PMOS left on VDD leaks about 23 nA a line, and the latches add about 12 nA, so the stages alone would take 2.1 nA a bit.
+     - serious
+     - The sense inverter's PMOS, the precharge device and the keeper take their sources from VDDP, with every PMOS body on VDD.
+       Only the latch and the MATCH driver stay on VDD.
+       The cell's pull-ups are 0.15/0.5 um.
+     - ``standby`` prints the VDD, VDDP and VSSA shares of the standby current apart (about 1.0, 0.4 and 0.8 nA a bit at ff_hot).
+       ``ml_delay`` and ``ml_hold`` run on the new cell and stage at every corner.
+   * - E3
+     - VSSA charged by the array's leakage alone settles in microseconds at ff_hot and far later at tt, so a 0.2 V floor at every corner can never be shown and a bench would grow by minutes a corner.
+     - serious
+     - ``array_footer`` lifts its word's VSSA with a pulse of about 2 ns at entry, and two diode-connected NMOS in series hold it.
+       The bench takes its figures only once C dV/dt on VSSA is below 0.1 nA a bit and quits otherwise.
+       The floor is held at ff_hot and fs_hot, the ceiling at every corner and at ff, 1.08 V, 105 C.
+     - ``vssa_floor``, ``vssa_ceiling`` and ``vssa_ceiling_low_supply`` on ``standby``; the bench's cost in ``doc/simulation_cost.md``.
+   * - E5
+     - A header small enough for 0.5 nA a bit lets the EVAL and LAT edges pull VDDP down about 0.26 V, which adds about 0.3 ns to the ss_cold delay.
+     - moderate
+     - The header is 16 PMOS of 3/0.5 um, one a word, with a MIM capacitor of about 0.3 pF a word on VDDP.
+       ``ml_delay`` feeds its drivers through all sixteen and prints VDDP's lowest level during the measured evaluate.
+     - ``ml_delay`` (``vddp_low_v``, ``vddp_droop_mv``) at every corner; ``mismatch_delay`` and ``mismatch_delay_mc``.
+   * - E7
+     - Moving the 6T side of the single VSS rail, taps included, to VSSA shorts VSSA to VSS through the substrate, so LVS merges them and the clamp never lifts VSSA.
+     - minor
+     - VSSA is a Metal3 rail of its own with no tap.
+       Every substrate tap, the NMOS bodies and the compare stack stay on the Metal1 VSS rail.
+     - LVS of ``tcam_slice4`` in ``signoff/slice.toml`` with VSSA as its own port; VSSA in the ff_hot standby run.
+
 Corners and mismatch
 --------------------
 

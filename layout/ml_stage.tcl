@@ -8,7 +8,9 @@ cd build/layout
 file delete -force ml_stage.mag
 
 # Size, rows and Metal3 tracks (um). VDD, the VSS stub and ML sit at the
-# heights of tcam_slice4, so that the first slice abuts the right edge.
+# heights of tcam_slice4, so that the first slice abuts the right edge. VDDP
+# runs on a full-height Metal4 strap, so that the stages of a column abut; the
+# n-well and its taps stay on VDD.
 set width 14.8
 set height 5.75
 set y_n 1.2
@@ -18,10 +20,21 @@ set y_ground 0.15
 set y_vss 2.55
 set track [dict create LAT_B 0.6 ML 1.5 HOLD 2.1 LAT 2.7 PRE_B 2.7 MATCH 3.3 SO 3.3]
 set keeper_length 2.0
+set y_vddp 4.65
+set strap_x 13.5
+set strap_width 1.0
 
 proc to_rail {point rail_y} {
     lassign $point x y
     rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail_y
+}
+
+# lift a source onto the VDDP track
+proc to_vddp {point} {
+    global y_vddp
+    to_rail $point $y_vddp
+    stack [lindex $point 0] $y_vddp 3
+    return [lindex $point 0]
 }
 
 # tap a gate contact sideways onto a Metal2 riser at x
@@ -103,15 +116,14 @@ lassign [device msensen sg13_lv_nmos 0.2 0.13 8.87 $y_n] sensen_gate sensen_sour
 lassign [device msensep sg13_lv_pmos 1.2 0.13 8.9 $y_p v] sensep_gate sensep_source sensep_so
 lassign [device msensep2 sg13_lv_pmos 1.2 0.13 9.41 $y_p 180] sensep2_gate sensep2_so sensep2_source
 to_rail $sensen_source $y_ground
-to_rail $sensep_source $y_vdd
-to_rail $sensep2_source $y_vdd
+lappend vddp_taps [to_vddp $sensep_source] [to_vddp $sensep2_source]
 wire metal1 0.16 [lindex $sensep2_gate 0] [lindex $sensep2_gate 1] [lindex $sensep_gate 0] [lindex $sensep_gate 1]
 riser 8.15 [gate_via $sensen_gate 8.15] [gate_via $sensep_gate 8.15] ML
 riser 9.155 [pad_via $sensen_so -1] [pad_via $sensep_so 1] SO
 
 # Precharge device
 lassign [device mpre sg13_lv_pmos 1.0 0.13 10.6 $y_p v] pre_gate pre_source pre_ml
-to_rail $pre_source $y_vdd
+lappend vddp_taps [to_vddp $pre_source]
 riser 10.855 [pad_via $pre_ml 1] $y_p ML
 set y [gate_via $pre_gate 11.3]
 riser 11.3 $y $y PRE_B
@@ -119,7 +131,7 @@ riser 11.3 $y $y PRE_B
 # Keeper, gated by SO
 set keeper_x 13.0
 lassign [device mkeep sg13_lv_pmos 0.15 $keeper_length $keeper_x $y_p v] keep_gate keep_ml keep_source
-to_rail $keep_source $y_vdd
+lappend vddp_taps [to_vddp $keep_source]
 riser [lindex $keep_ml 0] [pad_via $keep_ml 1] $y_p ML
 set keep_tap [expr {[lindex $keep_ml 0] + 0.7}]
 set y [gate_via $keep_gate $keep_tap]
@@ -129,6 +141,16 @@ riser $keep_tap $y $y SO
 foreach {net x1 x2} [list LAT_B 2.32 7.55 ML 8.15 $width HOLD 1.855 6.855 LAT 2.32 5.9 \
         PRE_B 11.3 12.3 MATCH 0.25 3.755 SO 6.345 $keep_tap] {
     wire metal3 0.2 [expr {$x1 - 0.145}] [dict get $track $net] [expr {$x2 + 0.145}] [dict get $track $net]
+}
+
+# VDDP track and strap
+set strap_left [expr {$strap_x - $strap_width / 2.0}]
+set strap_right [expr {$strap_x + $strap_width / 2.0}]
+set span [lsort -real [concat $vddp_taps $strap_left $strap_right]]
+wire metal3 0.4 [expr {[lindex $span 0] - 0.19}] $y_vddp [expr {[lindex $span end] + 0.19}] $y_vddp
+rect metal4 $strap_left 0 $strap_right $height
+foreach x [list [expr {$strap_x - 0.25}] [expr {$strap_x + 0.25}]] {
+    pad via3 $x $y_vddp 0.2 0.2
 }
 
 # Rails with their taps; VSS also meets the slice rail at the right edge
@@ -147,7 +169,7 @@ for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
 set index 1
 foreach {name layer x y} [list ML metal3 [expr {$width - 0.2}] 1.5 PRE_B metal3 12.0 2.7 \
         LAT metal3 3.2 2.7 SO metal3 11.9 3.3 MATCH metal3 2.0 3.3 \
-        VDD metal1 0.3 $y_vdd VSS metal1 0.3 $y_ground] {
+        VDDP metal4 $strap_x [expr {$height / 2.0}] VDD metal1 0.3 $y_vdd VSS metal1 0.3 $y_ground] {
     port_label $name $layer $x $y $index
     incr index
 }

@@ -18,8 +18,10 @@ set y_search 0.9
 set y_stack 1.5
 set y_gate 1.92
 set y_gate_via 2.05
+set y_vssa 2.45
 set y_vss 2.55
 set y_wl 3.035
+set y_vssa_via 3.05
 set y_n 3.45
 set y_low 3.85
 set y_high 4.25
@@ -31,12 +33,12 @@ set y_bit 3.9
 # track and the right gate on the lower one, so the cross-coupling stays in
 # Metal1 while every device keeps its mirror image.
 proc storage {axis left bit bitb drops} {
-    global y_n y_p y_low y_high y_vss y_vdd y_wl y_bit y_gate_via
+    global y_n y_p y_low y_high y_vssa y_vssa_via y_vdd y_wl y_bit y_gate_via
     set prefix [string tolower $left]
 
     # place the inverters and access devices
-    device mp$prefix sg13_lv_pmos 0.15 0.13 [expr {$axis - 0.75}] $y_p 0 none
-    device mp${prefix}b sg13_lv_pmos 0.15 0.13 [expr {$axis + 0.75}] $y_p h none
+    set pull_up [device mp$prefix sg13_lv_pmos 0.15 0.5 [expr {$axis - 0.75}] $y_p 0 none]
+    device mp${prefix}b sg13_lv_pmos 0.15 0.5 [expr {$axis + 0.75}] $y_p h none
     device mn$prefix sg13_lv_nmos 0.2 0.13 [expr {$axis - 0.75}] $y_n 0 none
     device mn${prefix}b sg13_lv_nmos 0.2 0.13 [expr {$axis + 0.75}] $y_n h none
     device ma$prefix sg13_lv_nmos 0.2 0.13 [expr {$axis - 1.32}] $y_n v
@@ -51,18 +53,33 @@ proc storage {axis left bit bitb drops} {
     }
 
     # cross-couple: drains down each side, gate taps across
-    wire metal1 0.2 [expr {$axis - 1.035}] $y_n [expr {$axis - 1.035}] $y_p
-    wire metal1 0.2 [expr {$axis + 1.035}] $y_n [expr {$axis + 1.035}] $y_p
+    set pull_up_drain [expr {$axis - [lindex $pull_up 1 0]}]
+    set pull_up_source [expr {$axis - [lindex $pull_up 2 0]}]
+    foreach side {-1 1} {
+        wire metal1 0.2 [expr {$axis + 1.035 * $side}] $y_n [expr {$axis + 1.035 * $side}] $y_p
+        rect metal1 [expr {$axis + 0.935 * $side}] [expr {$y_p - 0.13}] [expr {$axis + ($pull_up_drain + 0.13) * $side}] [expr {$y_p + 0.13}]
+    }
     wire metal1 0.16 [expr {$axis - 0.37}] $y_high [expr {$axis + 1.135}] $y_high
     wire metal1 0.16 [expr {$axis - 1.135}] $y_low [expr {$axis + 0.37}] $y_low
     port_label $left metal1 [expr {$axis - 0.7}] $y_low
     port_label ${left}B metal1 [expr {$axis + 0.7}] $y_high
 
-    # tie the sources to the rails
+    # tie the pull-ups to VDD
+    foreach side {-1 1} {
+        set source [expr {$axis + $pull_up_source * $side}]
+        rect metal1 [expr {$source - 0.13}] $y_p [expr {$source + 0.13}] $y_vdd
+    }
+
+    # Jog the pull-down sources outward before they drop to the VSSA rail on
+    # Metal3: straight down they would land on the Metal2 drops and the VSS rail.
     foreach side {-1 1} {
         set source [expr {$axis + 0.465 * $side}]
-        rect metal1 [expr {$source - 0.13}] $y_p [expr {$source + 0.13}] $y_vdd
-        rect metal1 [expr {$source - 0.13}] $y_vss [expr {$source + 0.13}] $y_n
+        set column [expr {$axis + 0.7 * $side}]
+        rect metal1 [expr {$source - 0.13}] [expr {$y_vssa_via - 0.145}] [expr {$source + 0.13}] $y_n
+        wire metal1 0.29 $source $y_vssa_via $column $y_vssa_via
+        via1 $column $y_vssa_via v
+        wire metal2 0.2 $column $y_vssa_via $column $y_vssa
+        via2 $column $y_vssa
     }
 
     # bring the bit lines up to Metal4 and the access gates up to the word line
@@ -152,6 +169,10 @@ for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
     pad nsc $x $y_vdd 0.16 0.16
 }
 
+# Keep the VSSA rail clear of substrate taps: a second tapped ground would be
+# one net with VSS.
+wire metal3 0.3 0 $y_vssa $width $y_vssa
+
 # row wires on Metal3, column wires on Metal4
 foreach y [list $y_eval $y_stack $y_wl] {
     wire metal3 0.2 0 $y $width $y
@@ -170,7 +191,7 @@ foreach {name layer x y} [list \
     MBL metal4 [dict get $columns MBL] 0.1 MBLB metal4 [dict get $columns MBLB] 0.1 \
     SL metal4 [dict get $columns SL] 0.1 SLB metal4 [dict get $columns SLB] 0.1 \
     WL metal3 0.1 $y_wl ML metal3 0.1 $y_stack EVAL metal3 0.1 $y_eval \
-    VDD metal1 0.1 $y_vdd VSS metal1 0.1 $y_vss] {
+    VDD metal1 0.1 $y_vdd VSSA metal3 0.1 $y_vssa VSS metal1 0.1 $y_vss] {
     port_label $name $layer $x $y $index
     incr index
 }
@@ -196,7 +217,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
         incr index
     }
 }
-foreach {name layer y} [list WL metal3 $y_wl ML metal3 $y_stack EVAL metal3 $y_eval VDD metal1 $y_vdd VSS metal1 $y_vss] {
+foreach {name layer y} [list WL metal3 $y_wl ML metal3 $y_stack EVAL metal3 $y_eval VDD metal1 $y_vdd \
+        VSSA metal3 $y_vssa VSS metal1 $y_vss] {
     pad $layer 0.3 $y 0.4 0.2
     port_label $name $layer 0.3 $y $index
     incr index

@@ -122,7 +122,7 @@ def slice_line(instance, cells, wl, ml, evaluate, bit_lines):
         else:
             ports += ["vdd"] * 4
         ports += ["vdd" if key else "0", "0" if key else "vdd"]
-    return f"{instance} {' '.join(ports)} {wl} {ml} {evaluate} vdd 0 tcam_slice4"
+    return f"{instance} {' '.join(ports)} {wl} {ml} {evaluate} vdd 0 0 tcam_slice4"
 
 
 def stored_levels(flat, instance, cells):
@@ -230,8 +230,8 @@ def dc_deck(env):
         deck.add(f"vam_{name} ml ml_{name} 0", slice_line(name, cells, "vdd", f"ml_{name}", "vdd", "force"))
         levels += stored_levels(flat, name, cells)
     deck.add("* stage with SO held low, for the keeper and the precharge device",
-             "vam_k ml ml_k 0", "xk ml_k vdd vdd so_k match_k vdd 0 ml_stage", "vso_k so_k 0 0",
-             "* stage with SO free, for the trip", "xt ml vdd vdd so_t match_t vdd 0 ml_stage")
+             "vam_k ml ml_k 0", "xk ml_k vdd vdd so_k match_k vdd vdd 0 ml_stage", "vso_k so_k 0 0",
+             "* stage with SO free, for the trip", "xt ml vdd vdd so_t match_t vdd vdd 0 ml_stage")
     vectors = ["v(ml)", "i(vam_xa)", "i(vam_xb)", "i(vam_xc)", "i(vam_k)", "v(so_t)"]
     vectors += [f"v({name})" for name, _ in levels]
     deck.control(f"dc vml 0 {vdd + 0.25:.4f} 0.005", *wrdata("dc.txt", vectors))
@@ -276,7 +276,7 @@ def word_lines(name, cells, ml, evaluate, pre_b, lat, so):
     lines = []
     for s in range(SLICES):
         lines.append(slice_line(f"{name}s{s}", cells[CELLS * s:CELLS * (s + 1)], "0", ml, evaluate, "idle"))
-    lines.append(f"{name}st {ml} {pre_b} {lat} {so} {name}_match vdd 0 ml_stage")
+    lines.append(f"{name}st {ml} {pre_b} {lat} {so} {name}_match vdd vdd 0 ml_stage")
     lines.append(f"c{name}_match {name}_match 0 2f")
     return lines
 
@@ -328,7 +328,7 @@ def cml_deck(env, trip, full=True):
     vectors = ["v(ml)", "v(eval)", "i(vml)"]
     if full:
         deck.add("* the stage alone on the same ramps, for the slices' share",
-                 f"vml_st ml_st 0 {ramps}", "xst ml_st vdd vdd so_st match_st vdd 0 ml_stage",
+                 f"vml_st ml_st 0 {ramps}", "xst ml_st vdd vdd so_st match_st vdd vdd 0 ml_stage",
                  "* a slice with bit 0 mismatching and a matching one, ML held at VDD, each on its own EVAL",
                  "* resistor, for the charge that a stack does not draw while it turns on")
         for name, slice_cells in (("xon", [(1, 0)] + [(1, 1)] * (CELLS - 1)), ("xoff", [(1, 1)] * CELLS)):
@@ -417,7 +417,7 @@ def sense_deck(env, trip, stack, keeper, c_rest):
     vectors, slowest = [], SENSE_START
     for i, multiple in enumerate(SENSE_MULTIPLES):
         current = multiple * stack
-        deck.add(f"xst{i} ml{i} vdd vdd so{i} match{i} vdd 0 ml_stage", f"cmatch{i} match{i} 0 2f",
+        deck.add(f"xst{i} ml{i} vdd vdd so{i} match{i} vdd vdd 0 ml_stage", f"cmatch{i} match{i} 0 2f",
                  f"cml{i} ml{i} 0 {c_rest:.5g}",
                  f"bsink{i} ml{i} 0 i = {current:.5g} * v(en) * (1 - exp(-max(v(ml{i}), 0) / 0.05))")
         vectors += [f"v(ml{i})", f"v(so{i})"]
@@ -604,7 +604,7 @@ def hold_deck(env):
     deck.add("vml ml 0 {vdd}")
     keepers, leaks, levels = [], [], []
     for i in range(MARGIN_STAGES):
-        deck.add(f"vam_k{i} ml ml_k{i} 0", f"xk{i} ml_k{i} vdd vdd so_k{i} match_k{i} vdd 0 ml_stage",
+        deck.add(f"vam_k{i} ml ml_k{i} 0", f"xk{i} ml_k{i} vdd vdd so_k{i} match_k{i} vdd vdd 0 ml_stage",
                  f"vso_k{i} so_k{i} 0 0")
         keepers.append(f"i(vam_k{i})")
     for i in range(MARGIN_SLICES):
@@ -622,7 +622,7 @@ def trip_deck(env, trip):
     deck.add("vml ml 0 {vdd}")
     trips = []
     for i in range(MARGIN_STAGES):
-        deck.add(f"xt{i} ml vdd vdd so_t{i} match_t{i} vdd 0 ml_stage")
+        deck.add(f"xt{i} ml vdd vdd so_t{i} match_t{i} vdd vdd 0 ml_stage")
         trips.append(f"v(so_t{i})")
     vectors = ["v(ml)"] + trips
     deck.control(f"dc vml {trip - TRIP_SPAN:.4f} {trip + TRIP_SPAN:.4f} {TRIP_STEP}", *wrdata("trip.txt", vectors))

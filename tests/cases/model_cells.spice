@@ -1,6 +1,6 @@
 * tcam_slice4 and ml_stage, cut down, with the extracted node names and wiring
 .subckt tcam_slice4 BL0 BLB0 MBL0 MBLB0 SL0 SLB0 BL1 BLB1 MBL1 MBLB1 SL1 SLB1 BL2 BLB2 MBL2 MBLB2 SL2 SLB2
-+ BL3 BLB3 MBL3 MBLB3 SL3 SLB3 WL ML EVAL VDD VSS
++ BL3 BLB3 MBL3 MBLB3 SL3 SLB3 WL ML EVAL VDD VSSA VSS
 X0 xc0_db xc0_d VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 X1 xc0_n2 SLB0 ML VSS sg13_lv_nmos w=0.4u l=0.13u
 Cw0 EVAL ML 1.1f
@@ -9,7 +9,7 @@ Cw2 SL0
 + ML 100a
 Cw3 EVAL VSS 2f
 .ends tcam_slice4
-.subckt ml_stage ML PRE_B LAT SO MATCH VDD VSS
+.subckt ml_stage ML PRE_B LAT SO MATCH VDDP VDD VSS
 X0 VDD SO ML VDD sg13_lv_pmos w=0.15u l=2u
 Cw0 ML SO 0.5f
 Cw1 VDD ml 2.2e-15

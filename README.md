@@ -158,20 +158,38 @@ Words that have not been written can match any key, so you should write every wo
 
 | Block | Kind | Ports | Function |
 |---|---|---|---|
-| tcam_cell | xschem | BL BLB MBL MBLB SL SLB WL ML EVAL VDD VSS | data and mask 6T cells with the compare stack |
-| ml_precharge | xschem | ML PRE_B SO VDD VSS | precharge PMOS (1 um) and a 2 um long keeper PMOS gated by SO |
-| ml_sense | xschem | ML LAT SO MATCH VDD VSS | high-skewed inverter into a latch that is transparent while LAT is high |
+| tcam_cell | xschem | BL BLB MBL MBLB SL SLB WL ML EVAL VDD VSSA VSS | data and mask 6T cells on the raised source VSSA, with the compare stack on VSS |
+| ml_precharge | xschem | ML PRE_B SO VDDP VDD VSS | precharge PMOS (1 um) and a 2 um long keeper PMOS gated by SO, both on VDDP |
+| ml_sense | xschem | ML LAT SO MATCH VDDP VDD VSS | high-skewed inverter on VDDP into a latch on VDD that is transparent while LAT is high |
 | sl_driver | xschem | KEY SL SLB VDD VSS | static buffers, SL = KEY and SLB = not KEY |
 | write_driver | xschem | DIN CIN WE BLPRE_B BL BLB MBL MBLB VDD VSS | bit-line precharge and equaliser, and pull-downs that write D = DIN and C = CIN |
 | wl_driver | xschem | SEL WLEN WL VDD VSS | WL = SEL and WLEN for the 64 access gates of a row |
 | phase_driver | xschem | SEARCH WRITE PRE_B EVAL LAT BLPRE_B WE WLEN VDD VSS | delay chains and gates that order the phases, with their buffers |
-| tcam_slice4 | SPICE and Magic layout | 4 x (BL BLB MBL MBLB SL SLB), WL ML EVAL VDD VSS | four cells on one match line |
-| ml_stage | SPICE and Magic layout | ML PRE_B LAT SO MATCH VDD VSS | precharge, keeper and sense of one match line |
-| tcam_word | SPICE | WL EVAL PRE_B LAT ML SO MATCH VDD VSS, 16 x (BL BLB MBL MBLB SL SLB) | four slices on one stage, the sense stage at the bit 0 end |
-| tcam_array | SPICE | KEY, DIN, CIN, SEL (16 each), SEARCH WRITE, MATCH (16), VDD VSS | 16 words with 16 search-line drivers, 16 write drivers, 16 word-line drivers and the phase driver |
+| array_footer | xschem | VSSA STBY_A VDD VSS | one word's footer, the clamp that holds its VSSA while asleep and the pulse that lifts it at entry |
+| periph_switch | xschem | VDDP STBY_P WL WLEN WE EVAL LAT VDD VSS | one word's share of the VDDP header and its MIM decoupling, and the clamps that hold WL, WLEN, WE, EVAL and LAT low |
+| tcam_slice4 | SPICE and Magic layout | 4 x (BL BLB MBL MBLB SL SLB), WL ML EVAL VDD VSSA VSS | four cells on one match line |
+| ml_stage | SPICE and Magic layout | ML PRE_B LAT SO MATCH VDDP VDD VSS | precharge, keeper and sense of one match line |
+| tcam_word | SPICE | WL EVAL PRE_B LAT ML SO MATCH VDD VDDP VSSA VSS, 16 x (BL BLB MBL MBLB SL SLB) | four slices on one stage, the sense stage at the bit 0 end |
+| tcam_array | SPICE | KEY, DIN, CIN, SEL (16 each), SEARCH WRITE STBY_P STBY_A, MATCH (16), VDD VSS | 16 words with 16 search-line drivers, 16 write drivers, 16 word-line drivers, the phase driver, and a footer and a periphery switch for each word |
 
 The leaf cells are in `cells/` and are netlisted by `make cells`.
 The hand-written levels above the drawn blocks (tcam_word, tcam_array) carry the estimated wire loads at 0.2 fF per um, one capacitor per net segment, and the phase nets run through an estimated spine and row resistance to each word.
+
+### Standby with retention
+
+A frame filter is idle for most of its life, so the array has a standby mode in which the drivers lose their supply and the cells keep their data on a raised source.
+The sources of both 6T cells of every bit sit on VSSA, a Metal3 rail of each word with no substrate tap, while the NMOS bodies, every tap and the compare stack stay on VSS.
+The drivers (search-line, write, word-line and phase) and the sense inverter, precharge device and keeper of every stage run from VDDP, which a PMOS header cuts while STBY_P is high.
+The latch and MATCH driver of each stage stay on VDD, so MATCH keeps its last value and no controller input floats.
+
+| Input | Level | Meaning |
+|---|---|---|
+| STBY_P | high | The periphery header is off, VDDP falls, and the clamps hold WL, WLEN, WE, EVAL and LAT at VSS. |
+| STBY_A | high | Each word's footer is off, a pulse of about 2 ns lifts its VSSA, and two diode-connected NMOS in series hold it about 0.2 to 0.3 V above VSS at the hot corners. |
+
+Enter standby by raising STBY_P one operation after the last one completes and STBY_A one operation later, and leave it in the reverse order, one operation a step.
+The clamps release only once VDDP has come back, because their enable is the NAND of the awake level and VDDP itself.
+Until tcam_ctrl drives these inputs, the pattern decks hold both low through 500 ohm, so the pattern test runs awake with the switches and footers in place.
 
 ### Layout
 

@@ -164,3 +164,16 @@ Fix: the buffers and inverters run from a supply of their own (`vddl`), leakage_
 Driving the controller's clock, requests and data from a d_source instead of PWL sources and threshold bridges saved about 10 % of the iterations (no analog breakpoints at the clock edges), but two of three runs stopped with "time reversal in Icarus Shim VPI".
 Cause: an event from the d_source reaches the co-simulation at its exact time, and when the analog step that reached it is then rejected, ngspice backs up to an earlier time, which the Icarus shim cannot follow.
 The bench keeps the PWL sources and bridges.
+
+## Gate leakage of the MOS decoupling and delay loads
+
+The first periphery switch decoupled VDDP with a 10 x 2 um NMOS capacitor a word, and the footer's lift pulse was stretched by two 1 x 1 um NMOS gate loads.
+At ff_hot the NMOS capacitor leaks about 100 nA through its gate while awake (1.6 uA over the array, 6 nA a bit), and the two delay loads made up 5.5 of the footer's 13 nA while asleep.
+Fix: the decoupling is a kit MIM capacitor (14 x 14 um, about 0.3 pF a word), which has no gate to leak through, and the pulse is set by a 4 um long PMOS in the middle inverter of the delay chain.
+
+## VSSA that never settled in the standby bench
+
+With a 0.5 um long lift device, VSSA of a sleeping word at ff_hot was still rising at 0.21 V after 2 us (C dV/dt 0.44 nA a bit), and with a 0.13 um one and three clamp diodes it overshot to 0.51 V and was still falling.
+Cause: near its settled level VSSA relaxes with the time constant of its capacitance against the slope of the clamp and cell currents, about 0.5 us at ff_hot and about 2 us at fs_hot, so only a lift that lands close to the settled level settles within a short bench.
+Fix: two clamp diodes in series, a 0.15/0.25 um lift device, and 6 us of standby in the bench, which settles below 0.1 nA a bit at ff_hot and fs_hot at both 1.32 and 1.08 V.
+The bench's standby steps were set from a comparison of TMAX 10 and 20 ns at ff_hot, which agree to four digits in every figure (doc/simulation_cost.md).
