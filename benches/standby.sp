@@ -351,7 +351,14 @@ while run le 2
     alterparam flip=1
     reset
   end
-  tran 100p $&t_stop_run 0 $&tmax uic
+  tran 100p $&t_stop_run 0 $&tmax
+
+  * quit at a transient that stopped early, so that no figure of it is read
+  let t_reached = time[length(time)-1]
+  if t_reached lt t_stop_run - 1p
+    echo "transient stopped at $&t_reached s"
+    quit 1
+  end
 
   * report the cost of the transient
   rusage time tranpoints traniter

@@ -177,3 +177,10 @@ With a 0.5 um long lift device, VSSA of a sleeping word at ff_hot was still risi
 Cause: near its settled level VSSA relaxes with the time constant of its capacitance against the slope of the clamp and cell currents, about 0.5 us at ff_hot and about 2 us at fs_hot, so only a lift that lands close to the settled level settles within a short bench.
 Fix: two clamp diodes in series, a 0.15/0.25 um lift device, and 6 us of standby in the bench, which settles below 0.1 nA a bit at ff_hot and fs_hot at both 1.32 and 1.08 V.
 The bench's standby steps were set from a comparison of TMAX 10 and 20 ns at ff_hot, which agree to four digits in every figure (doc/simulation_cost.md).
+
+## Aborted standby transients read as passes
+
+In the first clean-clone run with the standby bench, four of the 20 mismatch samples at ss_cold stopped 1.8 to 2.1 ns into the transient with "Timestep too small" on STBY_P, while the supplies, VDDP and the MIM capacitors rose together from the `uic` start.
+The deck went on to measure the few points it had and printed 0 state errors, so a run that never slept would have passed retention_mc.
+Fix: the bench starts from an operating point with the stored states held by `.ic`, as ml_delay does, and quits with an error when a transient ends before its stop time.
+All 21 runs at ss_cold (nominal and 20 samples) then ran to the end with 0 state errors.
