@@ -25,7 +25,7 @@ It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 3f9901c (`signoff run signoff/tcam.toml` and `signoff run signoff/slice.toml`, ngspice 45), unless its Run column names another run.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit e8ed7fe (`signoff run signoff/tcam.toml` and `signoff run signoff/slice.toml`, ngspice 45), unless its Run column names another run.
 The Netlist column says how the match line was simulated: "extracted" means the drawn slice and stage from their Magic layouts with the other blocks from their xschem schematics and the estimated wire loads of the levels above, and "model" means the Python match-line model with its parameters from the extracted blocks.
 The pattern benches run the whole macro driven by tcam_ctrl in co-simulation.
 
@@ -33,17 +33,17 @@ The pattern benches run the whole macro driven by tcam_ctrl in co-simulation.
 |---|---|---|---|---|
 | Pattern test at typical (pattern_typical) | 0 errors | 0 errors, 0 state errors | extracted | pattern, tt |
 | Pattern test at every corner (pattern_corners) | 0 errors | 0 errors and 0 state errors at tt, ss_cold, ff_hot, sf_cold and fs_hot | extracted | pattern, each corner |
-| Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns | 1.77 ns at ss_cold and -40 C (worst), 0.97 ns at tt and 105 C | extracted | ml_delay, each corner at -40 C and 105 C |
-| Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 524 mV | extracted | ml_hold, ff_hot |
-| Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 1.92 ns (samples from 1.70 to 1.92 ns) | extracted | ml_delay, ss_cold, 40 samples |
-| Search energy (search_energy) | at most 7 pJ at tt | 4.22 pJ, the controller's output buffers and MATCH loads included | extracted | pattern, tt |
-| Model delay against the extracted match line (model_agreement) | within 15 % | 1.63 % at tt, the largest (0.71 % at ss_cold) | model against extracted | model, each corner |
+| Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns | 2.09 ns at ss_cold and -40 C (worst), 1.18 ns at tt and 105 C, with the periphery switches in place | extracted | ml_delay, each corner at -40 C and 105 C |
+| Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 513 mV | extracted | ml_hold, ff_hot |
+| Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 2.29 ns | extracted | ml_delay, ss_cold, 40 samples |
+| Search energy (search_energy) | at most 7 pJ at tt | 4.30 pJ, the controller's output buffers and MATCH loads included | extracted | pattern, tt |
+| Model delay against the extracted match line (model_agreement) | within 15 % | 1.65 % at tt, the largest (0.66 % at ss_cold) | model against extracted | model, each corner |
 | Controller bench (controller_bench) | 0 failures | 0 failures in 2,507 operations | RTL | controller |
 | Controller reset test (controller_reset) | 0 unknown outputs | 0 | RTL | controller |
 | Controller flow violations (flow_violations) | 0 | 0 (routing DRC, antenna, setup and hold at both corners) | routed tcam_ctrl | flow |
 | Worst slack at the slow corner (flow_slack_slow) | at least 0 | 0.108 ns (setup) | routed tcam_ctrl | flow |
 | Worst slack at the fast corner (flow_slack_fast) | at least 0 | 0.093 ns (hold) | routed tcam_ctrl | flow |
-| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 18.0 nA of the analog macro 400 ns into the idle, missed | extracted | pattern, ff_hot |
+| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 17.0 nA of the analog macro awake, 400 ns into the idle, missed (2.18 nA asleep in the standby bench, which the row does not read yet) | extracted | pattern, ff_hot |
 | Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | extracted | pattern_fast, tt |
 
 The project adds rows of its own.
@@ -51,21 +51,25 @@ The project adds rows of its own.
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
 | Stored states after every write (stored_states) | 0 words wrong | 0 at every corner | extracted | pattern, each corner |
-| First SL edge after EVAL falls at the far word (key_after_eval) | at least 100 ps | 1985 ps at ss_cold, the smallest | extracted | pattern, each corner |
+| First SL edge after EVAL falls at the far word (key_after_eval) | at least 100 ps | 1986 ps at ss_cold, the smallest | extracted | pattern, each corner |
 | Smallest phase gap at the far ends (phase_gaps) | at least 100 ps | 144 ps at ff_hot | schematic | drivers, each corner |
 | Column write of a cell stored opposite (column_write) | written | written at every corner | schematic | drivers, each corner |
 | KEY to SL and SLB at the far row (key_to_far_row) | at most 1000 ps | 229 ps at ss_cold | schematic | drivers, each corner |
 | Every search of ml_delay latches the right MATCH (mismatch_results) | 0 | 0 at every corner and temperature | extracted | ml_delay |
 | Stored states through both transients of ml_delay (mismatch_stored_states) | 0 | 0 at every corner and temperature | extracted | ml_delay |
-| Match margin, every one of 20 mismatch samples (match_margin_mc) | at least 150 mV at ff_hot | 514 mV, the smallest | extracted | ml_hold, ff_hot, 20 samples |
-| Mean match margin (match_margin_mean) | at least 300 mV at ff_hot | 525 mV | extracted | ml_hold, ff_hot, 20 samples |
-| Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 7.1 mV | extracted | ml_hold, ff_hot, 20 samples |
+| Match margin, every one of 20 mismatch samples (match_margin_mc) | at least 150 mV at ff_hot | 494 mV, the smallest | extracted | ml_hold, ff_hot, 20 samples |
+| Mean match margin (match_margin_mean) | at least 300 mV at ff_hot | 515 mV | extracted | ml_hold, ff_hot, 20 samples |
+| Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 11.4 mV | extracted | ml_hold, ff_hot, 20 samples |
 | Column write under mismatch (column_write_mc) | written in every sample | written in all 20 | schematic | column_write, sf_cold, 20 samples |
-| Word of four drawn slices on the drawn stage, bit 15 mismatching (word_delay, `signoff/slice.toml`) | at most 3.0 ns | 1.78 ns at ss_cold, 0.96 ns at tt | extracted | slice_word, each corner |
-| Single-bit-mismatch delay of the model (model_delay_k1) | at most 3.0 ns | 1.77 ns at ss_cold, 0.95 ns at tt | model | model, each corner |
-| Model delay with 2, 4, 8 and 16 mismatching bits (model_delay_k2 to model_delay_k16) | at most 3.0 ns | 0.98, 0.57, 0.36 and 0.25 ns at ss_cold, the slowest | model | model, each corner |
-| Model against extracted words with 2, 4 and 16 mismatching bits (model_agreement_k2, _k4, _k16) | within 15 % | 1.49 %, 2.91 % and 3.68 %, the largest (ss_cold, ff_hot, ff_hot) | model against extracted | model, each corner |
-| Extracted words of the model bench with 1, 2, 4 and 16 mismatching bits (extracted_delay_k1 to _k16) | at most 3.0 ns | 1.78, 0.99, 0.59 and 0.25 ns at ss_cold, the slowest | extracted | model, each corner |
+| Word of four drawn slices on the drawn stage, bit 15 mismatching (word_delay, `signoff/slice.toml`) | at most 3.0 ns | 1.89 ns at ss_cold, 1.03 ns at tt | extracted | slice_word, each corner |
+| Single-bit-mismatch delay of the model (model_delay_k1) | at most 3.0 ns | 1.88 ns at ss_cold, 1.01 ns at tt | model | model, each corner |
+| Model delay with 2, 4, 8 and 16 mismatching bits (model_delay_k2 to model_delay_k16) | at most 3.0 ns | 1.05, 0.62, 0.40 and 0.28 ns at ss_cold, the slowest | model | model, each corner |
+| Model against extracted words with 2, 4 and 16 mismatching bits (model_agreement_k2, _k4, _k16) | within 15 % | 1.39 %, 4.10 % and 11.6 %, the largest (ss_cold, ff_hot, ff_hot) | model against extracted | model, each corner |
+| Extracted words of the model bench with 1, 2, 4 and 16 mismatching bits (extracted_delay_k1 to _k16) | at most 3.0 ns | 1.90, 1.06, 0.63 and 0.27 ns at ss_cold, the slowest | extracted | model, each corner |
+| Sleeping word's VSSA at the hot corners (vssa_floor) | at least 0.2 V at ff_hot and fs_hot | 0.301 V at ff_hot, 0.230 V at fs_hot | extracted | standby, ff_hot and fs_hot |
+| Supply across the sleeping cells (vssa_ceiling, vssa_ceiling_low_supply) | at least 0.6 V | 0.887 V at sf_cold, the smallest at nominal supply; 0.792 V at ff, 1.08 V, 105 C | extracted | standby, each corner |
+| Excursion of WL, WLEN, WE and EVAL through entry and exit (standby_glitch) | at most 100 mV | 9.6 mV at ff_hot, 10.4 mV at ff, 1.08 V | extracted | standby, each corner |
+| Stored states through standby (standby_states, retention_mc) | 0 cells lost | 0 at every corner and in every one of 20 samples at ss_cold and at fs_hot | extracted | standby |
 | False-miss probability of a matching word after 5 ns (false_miss) | at most 1e-9 a search at ff_hot | below 1e-300 in every sample (margin mean 556 to 558 mV, spread 8.1 to 9.9 mV over 40 instances) | model | model_margin, ff_hot, 3 samples |
 
 The mean and sigma rows hold the margin at 6 sigma or more, which a false-miss probability of 1e-9 a search needs.
@@ -81,8 +85,8 @@ The two shuffled patterns ran at ss_cold and ff_hot with 0 errors and 0 state er
 The leakage row counts the analog macro alone.
 The controller's 73 output buffers and 16 MATCH load inverters sit on a supply of their own in the pattern bench and leak 1.33 uA together at ff_hot (logic_leakage_na), and the routed controller's own cells leak 433 nA at the kit's fast Liberty corner (1.32 V, -40 C) and 865 nA at its slow corner (1.08 V, 125 C), from the flow's power analysis.
 Both configurations end SIGNOFF PASS in that run.
-`signoff/tcam.toml` meets all 36 items of its rows and catches its three planted faults (the short keeper on mismatch_delay, the precharge gate on SO on model_delay_k1, the highest-index-first encoder on controller_bench), and `signoff/slice.toml` has zero DRC errors, an LVS match for both blocks, word_delay met and its layout fault caught.
-The figures missed are the leakage stretch row, which gates nothing, the project's own simulation budget and the plan's cell area budget, all on `signoff/pending`.
+`signoff/tcam.toml` meets all 42 items of its rows and catches its four planted faults (the short keeper on mismatch_delay, the precharge gate on SO on model_delay_k1, the word-line clamp on VDDP on standby_glitch, the highest-index-first encoder on controller_bench), and `signoff/slice.toml` has zero DRC errors, an LVS match for both blocks, word_delay met and its layout fault caught.
+The figures missed are the leakage stretch row, which gates nothing, the project's own simulation budget, the plan's budgets for the cell area and for the delay with the switches in place, and the standby bench's one-minute budget in one run, all on `signoff/pending`.
 The datasheet for an integrator is `doc/datasheet.md`.
 
 ## Setting up and running
@@ -206,7 +210,7 @@ The stored nodes of every cell are labelled in the slice's top cell (xc0_d, xc0_
 ![ml_stage](doc/ml_stage.png)
 
 `signoff/slice.toml` runs the kit's DRC deck, LVS and extraction on both blocks, with the word_delay row on a word of four extracted slices on the extracted stage.
-Three faults are planted in the layout scripts and one in tcam_ctrl for signoff's fault check: crossed compare gates (caught by LVS), a keeper drawn at minimum length (caught by mismatch_delay), the precharge gate landed on SO (caught by model_delay_k1) and a highest-index-first encoder (caught by the controller bench).
+Three faults are planted in the layout scripts, one in the periphery switch's schematic and one in tcam_ctrl for signoff's fault check: crossed compare gates (caught by LVS), a keeper drawn at minimum length (caught by mismatch_delay), the precharge gate landed on SO (caught by model_delay_k1), the word-line clamp's source on VDDP (caught by standby_glitch, 454 mV at tt in one run) and a highest-index-first encoder (caught by the controller bench).
 
 ### Departures from the published cell
 
@@ -239,7 +243,8 @@ The other blocks are simulated from their xschem schematics, with junction areas
 |---|---|---|
 | pattern | The whole macro (about 5,900 transistors) driven by tcam_ctrl in co-simulation, through `tests/cases/pattern.txt` at 100 MHz and a 400 ns idle | errors, state_errors, energy_pj, leakage_na_per_bit, logic_leakage_na, eval_sl_gap_ps, lat_pre_gap_ps |
 | pattern_fast | The same at 200 MHz with a 20 ns idle, since no row reads its leakage | the same but the leakage figures |
-| ml_delay | One word with its real search-line and phase drivers and the other 15 rows as gate loads, bit 15 (the farthest) mismatching, both polarities of the stored bit | delay_ns, match_errors, stored_errors |
+| ml_delay | One word with its real search-line and phase drivers fed through the sixteen periphery switches, its footer, and the other 15 rows as gate loads, bit 15 (the farthest) mismatching, both polarities of the stored bit | delay_ns, match_errors, stored_errors, vddp_low_v, vddp_droop_mv |
+| standby | One word on its footer with the array's periphery (phase driver, 16 column drivers, 16 word-line drivers, 15 other stages) behind the sixteen periphery switches, through entry, 6 us asleep and exit, for a stored pattern and its complement | vssa_low_v, vssa_headroom_v, vssa_cdvdt_na, standby_na_per_bit with its vdd, vddp and vssa shares, glitch_mv, state_errors |
 | ml_hold | One word, all 16 bits compared and matching, 5 ns evaluate, then a DC sweep of the word's own sense inverter | margin_mv |
 | drivers | The phase driver on its array loads, one column of the write path and one search-line driver | min_gap_ps, write_ok, sl_delay_ps |
 | column_write | One column of the write path with the other 15 rows' loads and one cell stored opposite | write_ok, write_ps |
@@ -248,6 +253,10 @@ The other blocks are simulated from their xschem schematics, with junction areas
 | flow | tcam_ctrl through the kit's OpenROAD flow | violations, slack at the slow and fast corners, leakage at both |
 | model | The match-line model from the extracted slice and stage characterised at the corner, against extracted words with 1, 2, 4 and 16 mismatching bits | error_pct, error_k2_pct to error_k16_pct, delay_k1_ns to delay_k16_ns |
 | model_margin | 40 extracted stages and 40 stacks in each mismatch sample | false_miss_prob, margin_mean_mv, margin_sigma_mv |
+
+The model bench and the short benches drivers and column_write feed the stage's VDDP from VDD and tie the cells' VSSA to VSS directly, without the switch or the footer; ml_delay, ml_hold, standby and the pattern benches carry both.
+The standby bench takes its figures over the last 50 ns of standby and quits when a transient stops early or when VSSA still moves by more than 0.1 nA a bit (C dV/dt with 250 fF, twice a word's share of the array's 2 pF of VSSA).
+Its standby current a ternary bit is the word's own cell, stage and footer currents over 16 bits plus the sixteen switches' current over 256 bits.
 
 A line whose SO never rises within the evaluate window reports the window as its delay and counts as a wrong search, so it fails its row instead of voiding the run.
 ml_hold takes the trip from the very sense inverter (and mismatch sample) that sensed the line.

@@ -78,12 +78,12 @@ Every figure is at the corners of the operating conditions and comes from the CI
 |---|---|---|---|---|
 | Pattern test, every hit, address and multiple match | 0 errors at every corner | 0 errors at every corner | extracted | pattern |
 | Pattern test at 200 MHz | 0 errors at tt | 0 errors | extracted | pattern_fast |
-| Single-bit-mismatch delay, EVAL to SO | at most 3.0 ns | 1.77 ns worst (ss_cold, -40 C), 0.97 ns at tt | extracted | ml_delay |
-| Same, worst of 40 mismatch samples at ss_cold | at most 4.0 ns | 1.92 ns | extracted | ml_delay |
-| Matching word above the sense trip after 5 ns, ff_hot | at least 150 mV | 524 mV, 514 mV worst of 20 mismatch samples (sigma 7.1 mV) | extracted | ml_hold |
+| Single-bit-mismatch delay, EVAL to SO | at most 3.0 ns | 2.09 ns worst (ss_cold, -40 C), 1.15 ns at tt, with the periphery switches in place | extracted | ml_delay |
+| Same, worst of 40 mismatch samples at ss_cold | at most 4.0 ns | 2.29 ns | extracted | ml_delay |
+| Matching word above the sense trip after 5 ns, ff_hot | at least 150 mV | 513 mV, 494 mV worst of 20 mismatch samples (sigma 11.4 mV) | extracted | ml_hold |
 | False-miss probability of a matching word, ff_hot | at most 1e-9 a search | below 1e-300 | model | model_margin |
-| Model delay against the extracted line | within 15 % | 1.63 % worst | model | model |
-| Model delay against extracted words with 2, 4 and 16 mismatching bits | within 15 % | 3.68 % worst (16 bits, ff_hot) | model | model |
+| Model delay against the extracted line | within 15 % | 1.65 % worst | model | model |
+| Model delay against extracted words with 2, 4 and 16 mismatching bits | within 15 % | 11.6 % worst (16 bits, ff_hot) | model | model |
 | Controller bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 over 2,507 operations | RTL | controller |
 | Controller timing at 2.5 ns (200 MHz operation), 5 % derate | no violation, no negative slack | 0 violations, 0.108 ns slow, 0.093 ns fast | routed | flow |
 | KEY to SL and SLB at the far row | at most 1000 ps | 229 ps (ss_cold) | schematic | drivers |
@@ -111,14 +111,14 @@ The controller's output buffers and MATCH load inverters, which are logic, run f
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Search energy at 100 MHz, pJ a search | 4.22 | 3.34 | 5.52 | 3.39 | 5.30 |
-| Leakage of the analog macro, nA a ternary bit, clock stopped | 0.207 | 0.062 | 18.0 | 0.083 | 3.41 |
+| Search energy at 100 MHz, pJ a search | 4.30 | 3.34 | 5.59 | 3.42 | 5.37 |
+| Leakage of the analog macro awake, nA a ternary bit, clock stopped | 0.232 | 0.066 | 17.0 | 0.095 | 3.80 |
 | Leakage of the controller's 73 output buffers and 16 MATCH loads, nA | 12.2 | 0.52 | 1,334 | 2.65 | 220 |
 
 The search energy is the energy of each search operation from both supplies, averaged over the pattern test's 32 searches, with the array, drivers, sense stages, the controller's output buffers and the MATCH loads.
-The limit is 7 pJ at tt, and at 200 MHz the figure is 4.23 pJ (pattern_fast, tt).
+The limit is 7 pJ at tt, and at 200 MHz the figure is 4.07 pJ (pattern_fast, tt).
 The macro's leakage is the current of its own supply over the last 5 ns of a 400 ns idle after the pattern, with the clock stopped, over 256 bits.
-The stretch goal of 4 nA a bit at ff_hot is missed by a factor of 4.5, and no attempt to cut it has been made yet.
+Awake, the stretch goal of 4 nA a bit at ff_hot is missed by a factor of 4.2. Asleep the array draws 2.18 nA a bit at ff_hot (Standby below), but the controller does not enter standby yet, so the row reads the awake figure.
 
 The controller's own standard cells are simulated in Icarus and add no current to these figures.
 Their leakage comes from the flow's power analysis of the routed block (OpenSTA's report_power with the kit's Liberty, no activity file):
@@ -130,6 +130,27 @@ Their leakage comes from the flow's power analysis of the routed block (OpenSTA'
 
 The kit gives its standard cells no Liberty at 1.32 V and 105 C, so the controller's leakage at ff_hot is not reported.
 The slow corner at 125 C is the larger of the two, and it stands for the hot end of the range.
+
+## Standby
+
+The array has a standby mode with retention, driven by STBY_P and STBY_A (inputs of the analog array; tcam_ctrl does not drive them yet, so the macro as delivered stays awake).
+Raise STBY_P one operation after the last operation completes and STBY_A one operation later, and leave standby in the reverse order, one operation a step.
+While asleep, the drivers and the sense inverters lose their supply VDDP, every word line and phase enable is clamped to VSS, and the cells hold their data on a raised source VSSA of each word.
+
+The figures below come from the standby bench (one word and the whole periphery, 6 us asleep, a stored pattern and its complement) in the CI run named in the README.
+
+| Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | ff, 1.08 V, 105 C |
+|---|---|---|---|---|---|---|
+| VSSA asleep, V | 0.235 | 0.178 | 0.301 | 0.193 | 0.230 | 0.288 |
+| Supply across the sleeping cells, V | 0.965 | 0.902 | 1.019 | 0.887 | 1.090 | 0.792 |
+| Standby current, nA a ternary bit | 0.025 | 0.002 | 2.18 | 0.006 | 0.57 | 2.35 |
+| of it from VDD directly (latches, MATCH drivers, cells' bit-line share, footers) | 0.018 | 0.001 | 0.99 | 0.005 | 0.29 | 1.29 |
+| of it through the periphery switches | 0.003 | 0.0002 | 0.41 | 0.0006 | 0.07 | 0.36 |
+| of it through the cells to VSSA | 0.004 | 0.0002 | 0.78 | 0.0008 | 0.21 | 0.71 |
+| Largest excursion of WL, WLEN, WE or EVAL, mV | 5.0 | 3.9 | 9.6 | 4.6 | 4.8 | 10.4 |
+
+Every cell kept both stored states through standby at every corner and in every one of 20 mismatch samples at ss_cold and at fs_hot.
+With the switches in place the single-bit-mismatch delay at ss_cold and -40 C is 2.09 ns, and VDDP falls 81 mV below VDD at its lowest during the evaluate (ml_delay in the same run; 130 mV at ff_hot, where the delay is 0.83 ns).
 
 ## Curves
 
@@ -145,4 +166,4 @@ The single-bit mismatch at ss_cold and -40 C, the slowest case, on the extracted
 
 ![Drawn precharge, sense and latch stage](ml_stage.png)
 
-The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit 3f9901c, and the layout pictures by `layout/plot.py` (`make pictures`).
+The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit e8ed7fe, and the layout pictures by `layout/plot.py` (`make pictures`).

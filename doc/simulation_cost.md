@@ -176,7 +176,34 @@ Every figure agrees to four digits, so the bench takes TMAX 20 ns, well inside i
 
 ## CI runs
 
-A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 3f9901c exited 0 after 46 minutes 37 seconds of wall time on the 8-core machine, with 13,462 s (224 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit e8ed7fe, with the standby circuits and the standby bench, exited 0 after 44 minutes 13 seconds of wall time on the 8-core machine, with 17,216 s (287 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.
+Both configurations ended SIGNOFF PASS: `signoff/tcam.toml` met 42 of 42 items and caught 4 of 4 faults, and `signoff/slice.toml` passed DRC, LVS, extraction, word_delay and its layout fault.
+Nothing else ran on the machine.
+ngspice's analysis time, as the run logs give it (the model benches by their cpu_s), came to 16,476 s (275 CPU-minutes):
+
+| Bench | Runs | CPU s in all | Slowest run, CPU s |
+|---|---|---|---|
+| pattern | 5 corners | 10,018 | 2,364 (sf_cold) |
+| standby | 46 (5 corners, ff_hot at 1.08 V, 40 samples) | 1,813 | 61.6 (ss_cold, sample 12) |
+| pattern_fast | 1 | 1,669 | 1,669 |
+| ml_delay | 50 (10 corner and temperature runs, 40 samples) | 1,364 | 33.1 |
+| faults (short keeper, precharge slip, word-line clamp) | 22 | 910 | 49.6 |
+| ml_hold | 21 | 383 | 21.1 |
+| model | 5 | 184 | 38.7 |
+| drivers | 5 | 52 | 12.2 |
+| column_write | 20 | 43 | 3.0 |
+| model_margin | 3 | 42 | 15.1 |
+
+The project's budget of 100 CPU-minutes of simulation is missed by a factor of 2.75.
+The standby bench adds about 2,000 CPU-seconds with its planted fault, and its slowest run took 61.6 CPU-seconds against its budget of one CPU-minute, on a machine with eight runs at once (24.3 s at ff_hot on a lightly loaded one).
+A 2-core machine was not tried.
+At 287 CPU-minutes of user time it would need about 144 minutes plus the serial set-up, past CI's 120 minutes, unless the CPU seconds of this fully loaded run are inflated by a quarter or more, as the earlier pair of runs suggests (224 CPU-minutes shared, 203 idle).
+
+A clean-clone run of 93c9d68, the commit before, was stopped by hand 21 minutes in, once its standby runs showed transients that had stopped early read as passes (doc/design_notes.md); it gave no verdict.
+
+### Runs before the standby circuits
+
+A clean-clone run of `.ci/run` of commit 3f9901c exited 0 after 46 minutes 37 seconds of wall time on the 8-core machine, with 13,462 s (224 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.
 Both configurations ended SIGNOFF PASS.
 For its first 25 minutes the four runs of `make shuffled` shared the machine, so twelve ngspice runs shared eight cores and the CPU seconds below are high by an unknown share.
 ngspice's analysis time, as the run logs give it (the model benches by their cpu_s), came to 15,075 s:
