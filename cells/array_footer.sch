@@ -36,7 +36,7 @@ C {lab_pin.sym} 720 -260 0 1 {name=l_MCLAMPB_0 sig_type=std_logic lab=CLAMP_MID}
 C {lab_pin.sym} 680 -230 0 0 {name=l_MCLAMPB_1 sig_type=std_logic lab=CLAMP_MID}
 C {lab_pin.sym} 720 -200 0 1 {name=l_MCLAMPB_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -230 0 1 {name=l_MCLAMPB_3 sig_type=std_logic lab=VSS}
-T {one alone holds VSSA below 0.2 V at ff_hot, three let it pass 0.45 V at 1.08 V} 760 -240 0 0 0.2 0.2 {}
+T {one diode alone sinks twice the word's cell current at 0.2 V at ff_hot, and three in series let VSSA pass 0.45 V at ff and 1.08 V} 760 -240 0 0 0.2 0.2 {}
 T {lift at entry} 1400 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -340 0 0 {name=MD1P l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -370 0 1 {name=l_MD1P_0 sig_type=std_logic lab=VDD}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1420 730 0 1 {name=l_MLIFT_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 760 0 0 {name=l_MLIFT_1 sig_type=std_logic lab=LIFT_B}
 C {lab_pin.sym} 1420 790 0 1 {name=l_MLIFT_2 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1420 760 0 1 {name=l_MLIFT_3 sig_type=std_logic lab=VDD}
-T {one pulse lifts the word VSSA about 0.25 V; stronger drive at the fast corners meets a shorter pulse} 1460 750 0 0 0.2 0.2 {}
+T {0.25u long: with 0.13u the pulse overshot to 0.51 V and with 0.5u it fell short at 0.21 V at ff_hot} 1460 750 0 0 0.2 0.2 {}
 C {iopin.sym} 200 400 0 0 {name=p1 lab=VSSA}
 C {ipin.sym} 0 430 0 0 {name=p2 lab=STBY_A}
 C {iopin.sym} 200 460 0 0 {name=p3 lab=VDD}

@@ -11,7 +11,7 @@ C {lab_pin.sym} 20 -370 0 1 {name=l_MHEAD_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -340 0 0 {name=l_MHEAD_1 sig_type=std_logic lab=STBY_P}
 C {lab_pin.sym} 20 -310 0 1 {name=l_MHEAD_2 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 20 -340 0 1 {name=l_MHEAD_3 sig_type=std_logic lab=VDD}
-T {0.5u long: a third of the off current of a 0.13u header for the same drive; sixteen carry the drivers peak at ss_cold} 60 -350 0 0 0.2 0.2 {}
+T {0.5u long leaks a sixth of a 0.13u device of the same width when off; sixteen keep VDDP within 81 mV of VDD in an evaluate at ss_cold} 60 -350 0 0 0.2 0.2 {}
 T {clamp enable} 700 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=MENP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -370 0 1 {name=l_MENP_0 sig_type=std_logic lab=VDD}
@@ -77,7 +77,7 @@ C {iopin.sym} 200 400 0 0 {name=p1 lab=VDDP}
 C {sg13g2_pr/cap_cmim.sym} 0 -120 0 0 {name=CDECAP model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -150 0 1 {name=l_CDECAP_0 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 0 -90 0 1 {name=l_CDECAP_1 sig_type=std_logic lab=VSS}
-T {MIM over the drivers, about 0.3 pF a word; a MOS capacitor of the same size leaks about 100 nA at ff_hot} 60 -130 0 0 0.2 0.2 {}
+T {MIM over the drivers, about 0.3 pF a word; a MOS capacitor of about the same capacitance leaks about 100 nA at ff_hot} 60 -130 0 0 0.2 0.2 {}
 C {ipin.sym} 0 430 0 0 {name=p2 lab=STBY_P}
 C {iopin.sym} 200 460 0 0 {name=p3 lab=WL}
 C {iopin.sym} 200 490 0 0 {name=p4 lab=WLEN}
