@@ -24,7 +24,7 @@ vstby_a stby_a_src 0 pwl(0 0 {t_entry+10n} 0 {t_entry+10.1n} {vdd} {t_exit} {vdd
 rstby_p stby_p_src stby_p 500
 rstby_a stby_a_src stby_a 500
 
-* hold the controller's other outputs idle: no search, WRITE high, keys, data and selects low
+* hold the controller's other outputs idle: SEARCH, WRITE, keys, data and selects low
 rsearch 0 search 500
 rwrite 0 write 500
 xphase search write pre_b eval lat blpre_b we wlen vddp 0 phase_driver
@@ -367,7 +367,6 @@ while run le 2
 
   let vsup = v(vdd)[0]
   let flip_v = run - 1
-  let t_stop = time[length(time)-1]
   let vhalf = vsup/2
   let t_quiet = t_exit - 50n
   let t_slope = t_exit - 150n
@@ -390,10 +389,10 @@ while run le 2
 
   * largest excursion of the array controls above VSS from entry to the end
   let t_from = t_entry - 1n
-  meas tran wl_max max v(wl) from=$&t_from to=$&t_stop
-  meas tran wlen_max max v(wlen) from=$&t_from to=$&t_stop
-  meas tran we_max max v(we) from=$&t_from to=$&t_stop
-  meas tran eval_max max v(eval) from=$&t_from to=$&t_stop
+  meas tran wl_max max v(wl) from=$&t_from to=$&t_reached
+  meas tran wlen_max max v(wlen) from=$&t_from to=$&t_reached
+  meas tran we_max max v(we) from=$&t_from to=$&t_reached
+  meas tran eval_max max v(eval) from=$&t_from to=$&t_reached
   let glitch = wl_max
   if wlen_max gt glitch
     let glitch = wlen_max
@@ -406,7 +405,7 @@ while run le 2
   end
 
   * stored states after waking, against the pattern of this run
-  let t_end = t_stop - 1n
+  let t_end = t_reached - 1n
   let bad = 0
   meas tran d_0 find v(xs0.xc0_d) at=$&t_end
   meas tran c_0 find v(xs0.xc0_c) at=$&t_end

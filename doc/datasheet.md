@@ -137,7 +137,7 @@ The array has a standby mode with retention, driven by STBY_P and STBY_A (inputs
 Raise STBY_P one operation after the last operation completes and STBY_A one operation later, and leave standby in the reverse order, one operation a step.
 While asleep, the drivers and the sense inverters lose their supply VDDP, every word line and phase enable is clamped to VSS, and the cells hold their data on a raised source VSSA of each word.
 
-The figures below come from the standby bench (one word and the whole periphery, 6 us asleep, a stored pattern and its complement) in the CI run named in the README.
+The figures below come from the standby bench (one word and the whole periphery, 6 us asleep, a stored pattern and its complement) in the CI run named in the README, on the extracted slice and stage with the footer, switches and drivers from their schematics.
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | ff, 1.08 V, 105 C |
 |---|---|---|---|---|---|---|

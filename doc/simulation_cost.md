@@ -195,7 +195,7 @@ ngspice's analysis time, as the run logs give it (the model benches by their cpu
 | model_margin | 3 | 42 | 15.1 |
 
 The project's budget of 100 CPU-minutes of simulation is missed by a factor of 2.75.
-The standby bench adds about 2,000 CPU-seconds with its planted fault, and its slowest run took 61.6 CPU-seconds against its budget of one CPU-minute, on a machine with eight runs at once (24.3 s at ff_hot on a lightly loaded one).
+The standby bench adds about 2,000 CPU-seconds with its planted fault, and its slowest run took 61.6 CPU-seconds against its budget of one CPU-minute, on a machine with eight runs at once (24.3 s at ff_hot on a lightly loaded one, the TMAX 20 ns run of the comparison above).
 A 2-core machine was not tried.
 At 287 CPU-minutes of user time it would need about 144 minutes plus the serial set-up, past CI's 120 minutes, unless the CPU seconds of this fully loaded run are inflated by a quarter or more, as the earlier pair of runs suggests (224 CPU-minutes shared, 203 idle).
 
