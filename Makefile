@@ -64,13 +64,14 @@ curves:
 	  --ml-data $(RUN)/spec/ml_delay/ss_cold_temp_-40/ml_wave.dat \
 	  --ml-label "ml_delay, ss_cold, -40 C, extracted word, bit 15 stored 1 and searched with 0" \
 	  --pattern-data $(RUN)/spec/pattern/tt/pattern.dat \
-	  --pattern-label "pattern, tt, 100 MHz: write 15 1010xx0110100101, then search 1010110110100101"
+	  --pattern-label "pattern, tt, 100 MHz: write 15 1010xx0110100101, then search 1010110110100101" \
+	  --standby-label "pattern, tt, 100 MHz: entry into the 600-operation sleep and the wake"
 
 # regenerate the committed pattern stimuli and the shuffled patterns
 SHUFFLED := tests/cases/pattern_shuffled_1.txt tests/cases/pattern_shuffled_2.txt
 stimulus:
 	python3 benches/make_stimulus.py --period-ns 10 --pattern $(PATTERN) --out benches/pattern_stim_100mhz.spice
-	python3 benches/make_stimulus.py --period-ns 5 --idle-ns 20 --pattern $(PATTERN) --out benches/pattern_stim_200mhz.spice
+	python3 benches/make_stimulus.py --period-ns 5 --pattern $(PATTERN) --out benches/pattern_stim_200mhz.spice
 	python3 benches/random_pattern.py --seed 1 --out tests/cases/pattern_shuffled_1.txt
 	python3 benches/random_pattern.py --seed 2 --out tests/cases/pattern_shuffled_2.txt
 

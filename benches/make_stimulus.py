@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pattern_schedule import BITS, EDGE_NS, IDLE_NS, NETS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
+from pattern_schedule import BITS, EDGE_NS, NETS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
 
 RESISTOR_OHM = 500
 POINTS_PER_LINE = 6
@@ -63,6 +63,8 @@ def code_probe(word, node):
 
 
 def render(schedule, command, pattern):
+    # A pattern with no stopped sleep has no quiet span; the deck then runs it whole.
+    quiet = schedule.quiet_span() or (schedule.stop_ns, schedule.stop_ns)
     out = [
         f"* TCAM pattern stimulus at {1000 / schedule.period:g} MHz",
         "* Generated file, do not edit. Regenerate it with",
@@ -72,9 +74,12 @@ def render(schedule, command, pattern):
         f".param tstop_ns={schedule.stop_ns:g}",
         f"* stop time {schedule.stop_ns:g} ns",
         "",
-        "* the idle after the last operation starts here; the deck's control block reads it",
-        f".param tidle_ns={schedule.idle_start_ns:g}",
-        ".csparam tidle={tidle_ns*1e-9}",
+        "* the quiet span, from the idle before the measured sleep to the clock's restart in it;",
+        "* the deck's control block reads it",
+        f".param tquiet_ns={quiet[0]:g}",
+        f".param twake_ns={quiet[1]:g}",
+        ".csparam tquiet={tquiet_ns*1e-9}",
+        ".csparam twake={twake_ns*1e-9}",
     ]
 
     # clock, reset, requests and data
@@ -102,7 +107,6 @@ def main(argv=None):
     parser.add_argument("--period-ns", type=float, required=True)
     parser.add_argument("--pattern", default="tests/cases/pattern.txt")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--idle-ns", type=float, default=IDLE_NS, help="idle after the pattern")
     args = parser.parse_args(argv)
 
     try:
@@ -111,11 +115,10 @@ def main(argv=None):
         sys.exit(f"make_stimulus: {error}")
 
     try:
-        schedule = Schedule(operations, args.period_ns, args.idle_ns)
+        schedule = Schedule(operations, args.period_ns)
     except PatternError as error:
         sys.exit(f"make_stimulus: {error}")
-    idle = "" if args.idle_ns == IDLE_NS else f" --idle-ns {args.idle_ns:g}"
-    command = (f"python3 benches/make_stimulus.py --period-ns {args.period_ns:g}{idle}"
+    command = (f"python3 benches/make_stimulus.py --period-ns {args.period_ns:g}"
                f" --pattern {args.pattern} --out {args.out}")
     write(schedule, command, args.pattern, args.out)
     print(f"make_stimulus: {len(schedule.ops)} ops, stop at {schedule.stop_ns:g} ns, wrote {args.out}")

@@ -10,17 +10,22 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pattern_schedule import BITS, IDLE_NS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
+from pattern_schedule import BITS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
 
 HIGH = 0.8
 LOW = 0.2
 END_TOLERANCE_NS = 1e-3
+# A word's VSSA is about 125 fF; its slope is weighed with twice that, and the standby
+# current is read only once the charge it still takes is below 0.1 nA a bit.
+VSSA_WORD_F = 250e-15
+SETTLED_NA = 0.1
 
 COLUMNS = (["time", "vdd", "idd", "idd_logic", "eval_far", "lat_far", "pre_b_far", "hit", "valid"]
            + [f"addr{b}" for b in range(4)]
            + [f"match{w}" for w in range(WORDS)]
            + [f"{name}{b}" for name in ("sl", "slb") for b in range(BITS)]
-           + [f"{name}code{w}" for name in ("d", "c") for w in range(WORDS)])
+           + [f"{name}code{w}" for name in ("d", "c") for w in range(WORDS)]
+           + [f"vssa{w}" for w in range(WORDS)])
 
 
 class CheckError(Exception):
@@ -150,9 +155,9 @@ def count_errors(table, schedule):
     return errors
 
 
-def count_state_errors(table, schedule):
+def count_state_errors(table, checks):
     errors = 0
-    for moment, words in schedule.state_checks:
+    for moment, words in checks:
         for w, (data, care) in words.items():
             stored = round(at(table, f"dcode{w}", moment)), round(at(table, f"ccode{w}", moment))
             if stored != (data, care):
@@ -160,6 +165,18 @@ def count_state_errors(table, schedule):
                       f" stored data {stored[0]:04x} mask {stored[1]:04x}", file=sys.stderr)
                 errors += 1
     return errors
+
+
+def mean(table, name, start, stop):
+    return integral(table, table[name], start, stop) / (stop - start)
+
+
+def vssa_slope(table, schedule):
+    """Largest charge a bit still takes on a word's VSSA at the end of the measured sleep, nA."""
+    early, late = schedule.slope_windows()
+    steps = [abs(mean(table, f"vssa{w}", *late) - mean(table, f"vssa{w}", *early)) for w in range(WORDS)]
+    span = (late[0] + late[1] - early[0] - early[1]) / 2 * 1e-9
+    return max(steps) / span * VSSA_WORD_F / BITS * 1e9
 
 
 def eval_sl_gap(table, schedule):
@@ -193,32 +210,45 @@ def lat_pre_gap(table, schedule):
 
 
 def figures(table, schedule):
-    start, stop = schedule.leakage_window()
-    if table["time"][-1] < stop - END_TOLERANCE_NS:
-        raise CheckError(f"data end at {table['time'][-1]:g} ns, before the stop time {stop:g} ns")
+    if table["time"][-1] < schedule.stop_ns - END_TOLERANCE_NS:
+        raise CheckError(f"data end at {table['time'][-1]:g} ns, before the stop time {schedule.stop_ns:g} ns")
 
     # Energy counts the controller's output buffers and MATCH loads with the macro, as they
     # switch with every search. Leakage counts the analog macro alone, because those cells are logic.
     power = table["vdd"] * (table["idd"] + table["idd_logic"])
     energies = [integral(table, power, *schedule.window(k)) for k in schedule.searches()]
-    leakage = integral(table, table["idd"], start, stop) / (stop - start)
-    logic_leakage = integral(table, table["idd_logic"], start, stop) / (stop - start)
-
     results = {
         "errors": count_errors(table, schedule),
-        "state_errors": count_state_errors(table, schedule),
+        "state_errors": count_state_errors(table, schedule.state_checks),
+        "retention_errors": count_state_errors(table, schedule.retention_checks),
         "energy_pj": np.mean(energies) * 1e3,
-        "leakage_na_per_bit": leakage / (WORDS * BITS) * 1e9,
-        "logic_leakage_na": logic_leakage * 1e9,
         "eval_sl_gap_ps": eval_sl_gap(table, schedule),
         "lat_pre_gap_ps": lat_pre_gap(table, schedule),
         "searches": len(energies),
+        "wakes": len(schedule.retention_checks),
     }
 
-    # A short idle ends while the supply current still settles, so it gives no leakage.
-    if stop - schedule.idle_start_ns < IDLE_NS - END_TOLERANCE_NS:
-        progress(f"idle of {stop - schedule.idle_start_ns:g} ns, shorter than {IDLE_NS:g} ns: no leakage figures")
-        del results["leakage_na_per_bit"], results["logic_leakage_na"]
+    # awake idle leakage before the first sleep
+    window = schedule.awake_window()
+    if window is None:
+        progress("no idle of 100 ns before a sleep: no awake leakage figure")
+    else:
+        results["awake_leakage_na_per_bit"] = mean(table, "idd", *window) / (WORDS * BITS) * 1e9
+
+    # standby leakage at the end of the longest sleep with the clock stopped, once VSSA is still
+    window = schedule.standby_window()
+    if window is None:
+        progress("no sleep with the clock stopped for 2 us: no standby figures")
+        return results
+    slope = vssa_slope(table, schedule)
+    if slope >= SETTLED_NA:
+        raise CheckError(f"VSSA still takes {slope:.3g} nA a bit at {window[1]:g} ns, at the end of the sleep")
+    results["vssa_cdvdt_na"] = slope
+    levels = [mean(table, f"vssa{w}", *window) for w in range(WORDS)]
+    results["vssa_low_v"] = min(levels)
+    results["vssa_headroom_v"] = mean(table, "vdd", *window) - max(levels)
+    results["leakage_na_per_bit"] = mean(table, "idd", *window) / (WORDS * BITS) * 1e9
+    results["logic_leakage_na"] = mean(table, "idd_logic", *window) * 1e9
     return results
 
 
@@ -227,7 +257,6 @@ def main(argv=None):
     parser.add_argument("--period-ns", type=float, required=True)
     parser.add_argument("--pattern", default="tests/cases/pattern.txt")
     parser.add_argument("--data", help="default: $SIGNOFF_DIR/pattern.dat")
-    parser.add_argument("--idle-ns", type=float, default=IDLE_NS, help="idle after the pattern, as in the stimulus")
     args = parser.parse_args(argv)
 
     if args.data is None:
@@ -236,7 +265,7 @@ def main(argv=None):
         args.data = os.path.join(os.environ["SIGNOFF_DIR"], "pattern.dat")
 
     try:
-        schedule = Schedule(parse_pattern(args.pattern), args.period_ns, args.idle_ns)
+        schedule = Schedule(parse_pattern(args.pattern), args.period_ns)
         progress(f"{len(schedule.searches())} searches at {args.period_ns:g} ns, reading {args.data}")
         table = read_table(args.data)
         progress(f"{len(table['time'])} rows up to {table['time'][-1]:g} ns")

@@ -18,11 +18,6 @@ xarr
 + match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15
 + vdd 0 tcam_array
 
-* hold standby off from the controller's side
-vstby stby_src 0 0
-rstby_p stby_src stby_p 500
-rstby_a stby_src stby_a 500
-
 * one kit inverter on each MATCH output
 xload0 nload0 match0 vddl 0 sg13g2_inv_1
 xload1 nload1 match1 vddl 0 sg13g2_inv_1
@@ -43,7 +38,7 @@ xload15 nload15 match15 vddl 0 sg13g2_inv_1
 
 * controller: tcam_ctrl in Icarus, in order of its input and output vectors, MSB first
 aadc_ctrl [
-+ clk rst_n req_search req_write user_key15 user_key14 user_key13 user_key12
++ clk rst_n req_search req_write sleep user_key15 user_key14 user_key13 user_key12
 + user_key11 user_key10 user_key9 user_key8 user_key7 user_key6 user_key5 user_key4
 + user_key3 user_key2 user_key1 user_key0 user_din15 user_din14 user_din13 user_din12
 + user_din11 user_din10 user_din9 user_din8 user_din7 user_din6 user_din5 user_din4
@@ -53,7 +48,7 @@ aadc_ctrl [
 + match15 match14 match13 match12 match11 match10 match9 match8
 + match7 match6 match5 match4 match3 match2 match1 match0
 + ] [
-+ d_clk d_rst_n d_req_search d_req_write d_user_key15 d_user_key14 d_user_key13 d_user_key12
++ d_clk d_rst_n d_req_search d_req_write d_sleep d_user_key15 d_user_key14 d_user_key13 d_user_key12
 + d_user_key11 d_user_key10 d_user_key9 d_user_key8 d_user_key7 d_user_key6 d_user_key5 d_user_key4
 + d_user_key3 d_user_key2 d_user_key1 d_user_key0 d_user_din15 d_user_din14 d_user_din13 d_user_din12
 + d_user_din11 d_user_din10 d_user_din9 d_user_din8 d_user_din7 d_user_din6 d_user_din5 d_user_din4
@@ -64,7 +59,7 @@ aadc_ctrl [
 + d_match7 d_match6 d_match5 d_match4 d_match3 d_match2 d_match1 d_match0
 + ] ctrl_in
 actrl [
-+ d_clk d_rst_n d_req_search d_req_write d_user_key15 d_user_key14 d_user_key13 d_user_key12
++ d_clk d_rst_n d_req_search d_req_write d_sleep d_user_key15 d_user_key14 d_user_key13 d_user_key12
 + d_user_key11 d_user_key10 d_user_key9 d_user_key8 d_user_key7 d_user_key6 d_user_key5 d_user_key4
 + d_user_key3 d_user_key2 d_user_key1 d_user_key0 d_user_din15 d_user_din14 d_user_din13 d_user_din12
 + d_user_din11 d_user_din10 d_user_din9 d_user_din8 d_user_din7 d_user_din6 d_user_din5 d_user_din4
@@ -75,7 +70,7 @@ actrl [
 + d_match7 d_match6 d_match5 d_match4 d_match3 d_match2 d_match1 d_match0
 + ] [
 + q_ready q_addr3 q_addr2 q_addr1 q_addr0 q_hit q_valid q_search
-+ q_write q_key15 q_key14 q_key13 q_key12 q_key11 q_key10 q_key9
++ q_write q_stby_p q_stby_a q_key15 q_key14 q_key13 q_key12 q_key11 q_key10 q_key9
 + q_key8 q_key7 q_key6 q_key5 q_key4 q_key3 q_key2 q_key1
 + q_key0 q_din15 q_din14 q_din13 q_din12 q_din11 q_din10 q_din9
 + q_din8 q_din7 q_din6 q_din5 q_din4 q_din3 q_din2 q_din1
@@ -87,7 +82,7 @@ actrl [
 + ] null tcam_ctrl_sim
 adac_ctrl [
 + q_ready q_addr3 q_addr2 q_addr1 q_addr0 q_hit q_valid q_search
-+ q_write q_key15 q_key14 q_key13 q_key12 q_key11 q_key10 q_key9
++ q_write q_stby_p q_stby_a q_key15 q_key14 q_key13 q_key12 q_key11 q_key10 q_key9
 + q_key8 q_key7 q_key6 q_key5 q_key4 q_key3 q_key2 q_key1
 + q_key0 q_din15 q_din14 q_din13 q_din12 q_din11 q_din10 q_din9
 + q_din8 q_din7 q_din6 q_din5 q_din4 q_din3 q_din2 q_din1
@@ -98,7 +93,7 @@ adac_ctrl [
 + q_sel0
 + ] [
 + c_ready c_addr3 c_addr2 c_addr1 c_addr0 c_hit c_valid c_search
-+ c_write c_key15 c_key14 c_key13 c_key12 c_key11 c_key10 c_key9
++ c_write c_stby_p c_stby_a c_key15 c_key14 c_key13 c_key12 c_key11 c_key10 c_key9
 + c_key8 c_key7 c_key6 c_key5 c_key4 c_key3 c_key2 c_key1
 + c_key0 c_din15 c_din14 c_din13 c_din12 c_din11 c_din10 c_din9
 + c_din8 c_din7 c_din6 c_din5 c_din4 c_din3 c_din2 c_din1
@@ -119,6 +114,8 @@ xbuf_hit hit c_hit vddl 0 sg13g2_buf_2
 xbuf_valid valid c_valid vddl 0 sg13g2_buf_2
 xbuf_search search c_search vddl 0 sg13g2_buf_2
 xbuf_write write c_write vddl 0 sg13g2_buf_2
+xbuf_stby_p stby_p c_stby_p vddl 0 sg13g2_buf_2
+xbuf_stby_a stby_a c_stby_a vddl 0 sg13g2_buf_2
 xbuf_key15 key15 c_key15 vddl 0 sg13g2_buf_2
 xbuf_key14 key14 c_key14 vddl 0 sg13g2_buf_2
 xbuf_key13 key13 c_key13 vddl 0 sg13g2_buf_2
@@ -212,34 +209,52 @@ save v(dcode3) v(dcode4) v(dcode5) v(dcode6) v(dcode7) v(dcode8) v(dcode9) v(dco
 save v(dcode11) v(dcode12) v(dcode13) v(dcode14) v(dcode15) v(ccode0) v(ccode1) v(ccode2)
 save v(ccode3) v(ccode4) v(ccode5) v(ccode6) v(ccode7) v(ccode8) v(ccode9) v(ccode10)
 save v(ccode11) v(ccode12) v(ccode13) v(ccode14) v(ccode15)
+* and the standby nets
+save v(sleep) v(stby_p) v(stby_a) v(xarr.vddp) v(xarr.vssa0) v(xarr.vssa1) v(xarr.vssa2) v(xarr.vssa3)
+save v(xarr.vssa4) v(xarr.vssa5) v(xarr.vssa6) v(xarr.vssa7) v(xarr.vssa8) v(xarr.vssa9) v(xarr.vssa10)
+save v(xarr.vssa11) v(xarr.vssa12) v(xarr.vssa13) v(xarr.vssa14) v(xarr.vssa15)
 
 * Run gear through the operations, because trapezoidal steps ring point to point on the stiff
 * outputs of the controller's buffers. At the low supply the written cells flip late and sharply,
 * and a step that carried a row through its flip collapsed the time step, so the truncation
-* tolerance is tighter there. The idle after the last operation runs trtol 0.1, where only the
-* slow leakage tail moves and the TMAX of 1 ns sets the steps (doc/simulation_cost.md).
-* ngspice drops trtol to 1 for a circuit with XSPICE devices unless xtrtol says otherwise.
+* tolerance is tighter there. The quiet span, from the idle before the measured sleep to the
+* clock's restart in it, runs trtol 0.1, where only slow leakage tails move and TMAX sets the
+* steps (doc/simulation_cost.md). ngspice drops trtol to 1 for a circuit with XSPICE devices
+* unless xtrtol says otherwise.
 if $&supply < 1.14
-  option method=gear trtol=$&low_supply_trtol
-  set xtrtol=$&low_supply_trtol
+  let trtol_ops = low_supply_trtol
 else
-  option method=gear trtol=$&ops_trtol
-  set xtrtol=$&ops_trtol
+  let trtol_ops = ops_trtol
 end
-stop when time > $&tidle
-run
+option method=gear trtol=$&trtol_ops
+set xtrtol=$&trtol_ops
 
 * stop at a failed analysis: a resumed run would go on without its co-simulated controller
-let t_end = time[length(time) - 1]
-if t_end < $&tidle
-  echo "pattern: run stopped at $&t_end s, before the idle at $&tidle s"
-  quit 1
+if tquiet < tstop
+  stop when time > $&tquiet
+  run
+  let t_end = time[length(time) - 1]
+  if t_end < tquiet
+    echo "pattern: run stopped at $&t_end s, before the quiet span at $&tquiet s"
+    quit 1
+  end
+  option trtol=0.1
+  delete all
+  stop when time > $&twake
+  resume
+  let t_end = time[length(time) - 1]
+  if t_end < twake
+    echo "pattern: run stopped at $&t_end s, before the wake at $&twake s"
+    quit 1
+  end
+  option trtol=$&trtol_ops
+  delete all
+  resume
+else
+  run
 end
-option method=gear trtol=0.1
-delete all
-resume
 let t_end = time[length(time) - 1]
-if t_end < $&tstop - 1e-12
+if t_end < tstop - 1e-12
   echo "pattern: run stopped at $&t_end s, before the stop time $&tstop s"
   quit 1
 end
@@ -283,9 +298,26 @@ let sl14 = v(xarr.sl14)
 let slb14 = v(xarr.slb14)
 let sl15 = v(xarr.sl15)
 let slb15 = v(xarr.slb15)
+let vddp = v(xarr.vddp)
+let vssa0 = v(xarr.vssa0)
+let vssa1 = v(xarr.vssa1)
+let vssa2 = v(xarr.vssa2)
+let vssa3 = v(xarr.vssa3)
+let vssa4 = v(xarr.vssa4)
+let vssa5 = v(xarr.vssa5)
+let vssa6 = v(xarr.vssa6)
+let vssa7 = v(xarr.vssa7)
+let vssa8 = v(xarr.vssa8)
+let vssa9 = v(xarr.vssa9)
+let vssa10 = v(xarr.vssa10)
+let vssa11 = v(xarr.vssa11)
+let vssa12 = v(xarr.vssa12)
+let vssa13 = v(xarr.vssa13)
+let vssa14 = v(xarr.vssa14)
+let vssa15 = v(xarr.vssa15)
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.dat v(vdd) idd idd_logic clk req_search req_write search write sel15 key0 ml0 ready addr0 addr1 addr2 addr3 hit valid match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15
+wrdata pattern.dat v(vdd) idd idd_logic clk req_search req_write search write sel15 key0 ml0 ready addr0 addr1 addr2 addr3 hit valid match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15 sleep stby_p stby_a vddp vssa0 vssa1 vssa2 vssa3 vssa4 vssa5 vssa6 vssa7 vssa8 vssa9 vssa10 vssa11 vssa12 vssa13 vssa14 vssa15
 
 * report the run's cost
 rusage time totiter tranpoints accept rejected

@@ -92,7 +92,7 @@ def searches(rng, rules, count):
 
 
 def make_pattern(seed):
-    """Lines of a pattern file: shuffled writes, early searches, idles, rewrites and searches."""
+    """Lines of a pattern file: shuffled writes, early searches, idles, sleeps, rewrites and searches."""
     rng = random.Random(seed)
     order = list(range(WORDS))
     rng.shuffle(order)
@@ -128,6 +128,12 @@ def make_pattern(seed):
     lines.append("# every word written")
     search(searches(rng, rules, FIRST_SEARCHES))
     lines.append("idle 2")
+
+    lines.append("# a short sleep, then a sleep that stops the clock, each followed by a search")
+    lines.append(f"sleep {rng.randint(3, 5)}")
+    search(searches(rng, rules, 1))
+    lines.append(f"sleep {rng.randint(6, 12)}")
+    search(searches(rng, rules, 1))
 
     lines.append("# rewrites with idles between them")
     for word in rng.sample(range(WORDS), REWRITES):

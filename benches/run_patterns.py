@@ -15,16 +15,16 @@ from make_stimulus import write  # noqa: E402
 from pattern_schedule import PatternError, Schedule, parse_pattern  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-# bench, deck, its stimulus and its idle after the pattern
-BENCHES = {10.0: ("pattern", "benches/pattern.sp", "benches/pattern_stim_100mhz.spice", 400.0),
-           5.0: ("pattern_fast", "benches/pattern_fast.sp", "benches/pattern_stim_200mhz.spice", 20.0)}
-FIGURES = ["errors", "state_errors", "energy_pj", "leakage_na_per_bit", "eval_sl_gap_ps", "lat_pre_gap_ps",
-           "searches"]
+# bench, deck and its stimulus
+BENCHES = {10.0: ("pattern", "benches/pattern.sp", "benches/pattern_stim_100mhz.spice"),
+           5.0: ("pattern_fast", "benches/pattern_fast.sp", "benches/pattern_stim_200mhz.spice")}
+FIGURES = ["errors", "state_errors", "retention_errors", "energy_pj", "leakage_na_per_bit",
+           "awake_leakage_na_per_bit", "eval_sl_gap_ps", "lat_pre_gap_ps", "searches"]
 COST = {"cpu_s": re.compile(r"^Total analysis time \(seconds\) = (\S+)"),
         "iterations": re.compile(r"^Total iterations = (\S+)"),
         "points": re.compile(r"^time_points = (\S+)")}
 FAILURES = [re.compile(pattern) for pattern in (r"[Tt]imestep too small.*", r"run stopped .*", r".*aborted.*",
-                                                r"pattern_check: (?!\d+ searches|\d+ rows|idle of).*", r"co-simulat.*")]
+                                                r"pattern_check: (?!\d+ searches|\d+ rows|no ).*", r"co-simulat.*")]
 
 
 class RunError(Exception):
@@ -46,8 +46,8 @@ def deck_text(template, stimulus, old_stimulus):
 
 def prepare(pattern, period_ns, folder):
     """Stimulus, deck and configuration of one pattern file, in folder (relative to the root)."""
-    bench, template, old_stimulus, idle_ns = BENCHES[period_ns]
-    schedule = Schedule(parse_pattern(pattern), period_ns, idle_ns)
+    bench, template, old_stimulus = BENCHES[period_ns]
+    schedule = Schedule(parse_pattern(pattern), period_ns)
     (ROOT / folder).mkdir(parents=True, exist_ok=True)
 
     stimulus = f"{folder}/stimulus.spice"
@@ -61,8 +61,7 @@ def prepare(pattern, period_ns, folder):
     (ROOT / config).write_text(
         'include = "signoff/tcam.toml"\n\n[[bench]]\n'
         f'name = "{name}"\ndeck = "{deck}"\n'
-        f'post = "python3 benches/pattern_check.py --period-ns {period_ns:g} --idle-ns {idle_ns:g}'
-        f' --pattern {pattern}"\n'
+        f'post = "python3 benches/pattern_check.py --period-ns {period_ns:g} --pattern {pattern}"\n'
         "minutes = 60\n")
     return name, config
 
@@ -106,12 +105,12 @@ def run_one(pattern, corner, period_ns, out):
 
 
 def table(rows):
-    head = ["Pattern", "Corner", "Exit", "errors", "state_errors", "energy_pj", "leakage_na_per_bit",
-            "eval_sl_gap_ps", "lat_pre_gap_ps", "cpu_s", "iterations", "First failure"]
+    head = ["Pattern", "Corner", "Exit", "errors", "state_errors", "retention_errors", "energy_pj",
+            "leakage_na_per_bit", "eval_sl_gap_ps", "lat_pre_gap_ps", "cpu_s", "iterations", "First failure"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row in rows:
         cells = [f"`{row['pattern']}`", row["corner"], str(row["status"])]
-        cells += [row.get(name, "not printed") for name in head[3:11]]
+        cells += [row.get(name, "not printed") for name in head[3:12]]
         cells.append(row["failure"].replace("|", "/") or "none")
         lines.append("| " + " | ".join(cells) + " |")
     return lines
@@ -154,7 +153,7 @@ def main(argv=None):
         record(args.record, rows, args.period_ns, command)
         progress(f"wrote {args.record}")
     failed = [row for row in rows if row["status"] != 0 or row.get("errors") != "0"
-              or row.get("state_errors") != "0"]
+              or row.get("state_errors") != "0" or row.get("retention_errors", "0") != "0"]
     if failed:
         sys.exit(f"run_patterns: {len(failed)} of {len(rows)} runs failed or gave errors")
 

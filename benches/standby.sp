@@ -47,10 +47,11 @@ xsw13 vddp stby_p wl_13 wlen we eval lat vddsw 0 periph_switch
 xsw14 vddp stby_p wl_14 wlen we eval lat vddsw 0 periph_switch
 xsw15 vddp stby_p wl_15 wlen we eval lat vddsw 0 periph_switch
 
-* this word's footer and the rest of its row's VSSA: rail wiring and the array's share, 100 fF
+* this word's footer, and the strap from the end of its VSSA rail to it; the rail itself is in
+* the extracted slices (about 15 fF a slice)
 xfoot vssa stby_a vddf 0 array_footer
 vsense_a vssa_cells vssa 0
-cvssa vssa 0 100f
+cvssa vssa 0 10f
 
 * column drivers, each bit line loaded with the other 15 rows and its wire
 rkey0 0 key0 500
@@ -371,7 +372,7 @@ while run le 2
   let t_quiet = t_exit - 50n
   let t_slope = t_exit - 150n
 
-  * VSSA asleep, and its slope over the last 100 ns with 250 fF, twice the word's share of VSSA
+  * VSSA asleep, and its slope over the last 100 ns weighed with 250 fF a word, as in the pattern bench
   meas tran vssa_sleep avg v(vssa) from=$&t_quiet to=$&t_exit
   meas tran vssa_early avg v(vssa) from=$&t_slope to=$&t_quiet
   let cdvdt = abs(vssa_sleep - vssa_early)/100n*250f/16*1e9

@@ -196,7 +196,7 @@ Review of the standby plan
 --------------------------
 
 The plan for a standby mode with retention was read against the specification by reading and arithmetic, before any standby circuit was drawn.
-The four findings below concern the circuits and are built; E2, E4 and E6 concern the layout of the array and the controller's sequence and stand on the pending list.
+The findings below are built. E2, on the layout of the whole array, is not built yet and stands on the pending list as drawn_periphery.
 
 .. list-table::
    :header-rows: 1
@@ -222,12 +222,26 @@ The four findings below concern the circuits and are built; E2, E4 and E6 concer
        The bench takes its figures only once C dV/dt on VSSA is below 0.1 nA a bit and quits otherwise.
        The floor is held at ff_hot and fs_hot, the ceiling at every corner and at ff, 1.08 V, 105 C.
      - ``vssa_floor``, ``vssa_ceiling`` and ``vssa_ceiling_low_supply`` on ``standby``; the bench's cost in ``doc/simulation_cost.md``.
+   * - E4
+     - sleep was sampled at the edge that samples requests, which needs ready high, and ready is low while asleep, so a falling sleep was never seen and the macro never woke.
+       A clock left running in standby costs about 0.5 mW in the controller, against about 0.7 uW of macro leakage.
+     - moderate
+     - tcam_ctrl samples sleep at the closing edge of every second half, whether ready is high or not, and steps its standby depth once at each.
+       The clock may stop once STBY_A is high and must run again for at least one operation before sleep falls.
+     - The controller bench (``controller_bench``, ``wake_ops``): directed cases with the clock running, stopped high and stopped low, each restarted one operation before sleep falls, and 78 full wakes in the random slots, every one exactly three operations from the edge that sees sleep low to the edge that takes a request; a search held through a whole standby is taken at that edge.
+       ``tests/faults/sleep_release_together.patch`` fails the bench.
+       The pattern bench runs the sequence at transistor level at every corner, with the clock stopped for 5.95 us of its 6 us sleep (``standby_retention``, ``pattern_corners``).
    * - E5
      - A header small enough for 0.5 nA a bit lets the EVAL and LAT edges pull VDDP down about 0.26 V, which adds about 0.3 ns to the ss_cold delay.
      - moderate
      - The header is 16 PMOS of 3/0.5 um, one a word, with a MIM capacitor of about 0.3 pF a word on VDDP.
        ``ml_delay`` feeds its drivers through all sixteen and prints VDDP's lowest level during the measured evaluate.
      - ``ml_delay`` (``vddp_low_v``, ``vddp_droop_mv``) at every corner; ``mismatch_delay`` and ``mismatch_delay_mc``.
+   * - E6
+     - Awake, only the cell sizes change, so the awake idle leakage stays near 16 nA a bit, and an 8 nA budget cannot be met.
+     - minor
+     - Budget 12 nA with an own limit of 18 nA, today's figure without the controller's buffers.
+     - ``awake_leakage`` on the pattern bench at ff_hot, over the last 5 ns of the 200 ns idle before its sleep: AWAKE_FF_HOT nA a bit.
    * - E7
      - Moving the 6T side of the single VSS rail, taps included, to VSSA shorts VSSA to VSS through the substrate, so LVS merges them and the clamp never lifts VSSA.
      - minor

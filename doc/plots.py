@@ -174,6 +174,32 @@ def write_and_search(path, out, start, stop, label):
     progress(f"wrote {out}")
 
 
+def standby(path, out, windows, label):
+    """Entry into standby and the wake of the co-simulated pattern test, side by side."""
+    names = ["sleep", "ready", "stby_p", "stby_a", "vddp", "vssa0"]
+    table = read_wrdata(path, names)
+    figure, panes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=DPI, sharey=True)
+    for axes, (start, stop), title in zip(panes, windows, ("entry", "wake")):
+        inside = (table["time"] >= start) & (table["time"] <= stop)
+        if not inside.any():
+            raise PlotError(f"{path} holds no time between {start} and {stop} ns")
+        for name in names:
+            axes.plot(table["time"][inside], table[name][inside], linewidth=1,
+                      label=name.upper().replace("VSSA0", "VSSA, word 0"))
+        axes.set_xlim(start, stop)
+        axes.locator_params(axis="x", nbins=4)
+        axes.set_xlabel("time (ns)")
+        axes.set_title(title, fontsize=8)
+        axes.grid(True, linewidth=0.3)
+    panes[0].set_ylabel("V")
+    panes[1].legend(fontsize=6, loc="center right")
+    figure.suptitle(label, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    progress(f"wrote {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves.")
     parser.add_argument("--values", help="signoff's spec/values.csv")
@@ -182,6 +208,9 @@ def main(argv=None):
     parser.add_argument("--pattern-data", help="pattern.dat of a pattern run")
     parser.add_argument("--pattern-window", nargs=2, type=float, default=(326.0, 362.0))
     parser.add_argument("--pattern-label", default="")
+    parser.add_argument("--standby-windows", nargs=4, type=float, default=(690.0, 750.0, 6690.0, 6750.0),
+                        help="entry and wake windows of the pattern run, ns")
+    parser.add_argument("--standby-label", default="")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     if not (args.values or args.ml_data or args.pattern_data):
@@ -196,6 +225,8 @@ def main(argv=None):
         if args.pattern_data:
             write_and_search(args.pattern_data, out / "write_search.png", *args.pattern_window,
                              args.pattern_label)
+            windows = args.standby_windows
+            standby(args.pattern_data, out / "standby.png", (windows[:2], windows[2:]), args.standby_label)
     except PlotError as error:
         sys.exit(f"plots: {error}")
 

@@ -12,11 +12,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Port groups
-set user_inputs  [get_ports {req_search req_write key[*] din[*] cin[*] waddr[*]}]
+set user_inputs  [get_ports {req_search req_write sleep key[*] din[*] cin[*] waddr[*]}]
 set reset [get_ports rst_n]
 set user_outputs [get_ports {ready addr[*] hit valid}]
 set array_inputs  [get_ports {MATCH[*]}]
-set array_outputs [get_ports {SEARCH WRITE KEY[*] DIN[*] CIN[*] SEL[*]}]
+set array_outputs [get_ports {SEARCH WRITE STBY_P STBY_A KEY[*] DIN[*] CIN[*] SEL[*]}]
 
 # Drivers and loads
 # Every port is driven by a buf_4 and loaded with 10 fF, about one buffer input of the

@@ -22,7 +22,7 @@ if [ "$status" != 0 ]; then
 fi
 
 # check the figure lines
-for figure in failures operations unknown_outputs; do
+for figure in failures operations unknown_outputs wake_ops; do
     if ! grep -q "^$figure = [0-9][0-9]*\$" "$out/controller.log"; then
         echo "[run_bench] no $figure line in $out/controller.log"
         exit 1

@@ -12,6 +12,8 @@ module tcam_array_model #(
     input  logic [15:0] DIN,
     input  logic [15:0] CIN,
     input  logic [15:0] SEL,
+    input  logic        STBY_P,
+    input  logic        STBY_A,
     output logic [15:0] MATCH
 );
 
@@ -21,6 +23,10 @@ module tcam_array_model #(
     logic        sensing;
     int unsigned evaluation;
     int          seed;
+    logic        periphery_off;
+    logic        array_raised;
+    realtime     periphery_moved = -1.0;
+    realtime     array_moved     = -1.0;
 
     // fill the array at power-up
     initial begin
@@ -35,16 +41,20 @@ module tcam_array_model #(
         MATCH      = 'x;
     end
 
+    function automatic logic awake();
+        awake = STBY_P === 1'b0 && STBY_A === 1'b0;
+    endfunction
+
     function automatic logic [15:0] mismatches(input logic [15:0] search_key);
         for (int word = 0; word < 16; word++)
             mismatches[word] = |((data[word] ^ search_key) & care[word]);
     endfunction
 
     // write the selected words
-    always @(WRITE or DIN or CIN or SEL) begin
+    always @(WRITE or DIN or CIN or SEL or STBY_P or STBY_A) begin
         if (WRITE !== 1'b0) begin
             for (int word = 0; word < 16; word++) begin
-                if (SEL[word] === 1'b1 && WRITE === 1'b1) begin
+                if (SEL[word] === 1'b1 && WRITE === 1'b1 && awake()) begin
                     data[word] = DIN;
                     care[word] = CIN;
                 end else if (SEL[word] !== 1'b0) begin
@@ -67,7 +77,7 @@ module tcam_array_model #(
     // with EVAL and SO of a mismatching word takes EVAL_NS to rise.
     always @(SEARCH) begin
         evaluation++;
-        if (SEARCH === 1'b1) begin
+        if (SEARCH === 1'b1 && awake()) begin
             discharged = mismatches(KEY);
             sensing    = 1'b0;
             MATCH      = '1;
@@ -81,6 +91,42 @@ module tcam_array_model #(
             MATCH   = 'x;
         end
     end
+
+    // the sense stages have no supply in standby
+    always @(STBY_P or STBY_A) begin
+        if (SEARCH !== 1'b0 && !awake()) begin
+            evaluation++;
+            sensing = 1'b0;
+            MATCH   = 'x;
+        end
+    end
+
+    // Lose every word when the array is raised without the periphery off, or the periphery
+    // comes back before the array is down. A move of both in the same instant counts as out
+    // of order, whichever of the two the simulator updates first.
+    always @(STBY_P or STBY_A) begin
+        if (STBY_P !== periphery_off)
+            periphery_moved = $realtime;
+        if (STBY_A !== array_raised)
+            array_moved = $realtime;
+
+        if (array_raised === 1'b0 && STBY_A !== 1'b0 &&
+            (STBY_P !== 1'b1 || periphery_moved == $realtime))
+            forget_words();
+        if (periphery_off === 1'b1 && STBY_P !== 1'b1 &&
+            (STBY_A !== 1'b0 || array_moved == $realtime))
+            forget_words();
+
+        periphery_off = STBY_P;
+        array_raised  = STBY_A;
+    end
+
+    task automatic forget_words();
+        for (int word = 0; word < 16; word++) begin
+            data[word] = 'x;
+            care[word] = 'x;
+        end
+    endtask
 
     // A search-line edge during evaluate discharges every word that compares the bit, and a
     // discharged line stays low until the next precharge.

@@ -13,6 +13,7 @@ module tcam_ctrl (
     input  logic [15:0] din,
     input  logic [15:0] cin,
     input  logic [3:0]  waddr,
+    input  logic        sleep,
     output logic        ready,
     output logic [3:0]  addr,
     output logic        hit,
@@ -25,6 +26,8 @@ module tcam_ctrl (
     output logic [15:0] DIN,
     output logic [15:0] CIN,
     output logic [15:0] SEL,
+    output logic        STBY_P,
+    output logic        STBY_A,
     input  logic [15:0] MATCH
 );
 
@@ -43,10 +46,23 @@ module tcam_ctrl (
     logic [15:0] written;
     logic        op_full;
     logic        last_full;
+    logic [1:0]  depth;
+    logic [1:0]  next_depth;
 
     // One operation is two clocks. The clock whose closing edge starts an operation is
-    // the second half of the one before, and ready marks it.
-    assign ready = second_half;
+    // the second half of the one before, and ready marks it while the macro is awake.
+
+    // Standby deepens one step an operation while sleep is sampled high and comes back one
+    // step an operation while it is low: 0 awake, 1 no request taken, 2 periphery off, 3 array raised.
+    // Every closing edge of a second half samples sleep, so a falling sleep is seen with
+    // ready low, and the step through depth 1 completes the operation in flight on entry.
+    always_comb begin
+        next_depth = depth;
+        if (sleep && depth != 2'd3)
+            next_depth = depth + 2'd1;
+        else if (!sleep && depth != 2'd0)
+            next_depth = depth - 2'd1;
+    end
 
     // Accept a request and close the previous operation at the start of the first half.
     // The launch flags hold for the first half only, so the falling-edge registers need
@@ -54,6 +70,10 @@ module tcam_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             second_half <= 1'b0;
+            ready       <= 1'b0;
+            depth       <= 2'd0;
+            STBY_P      <= 1'b0;
+            STBY_A      <= 1'b0;
             op          <= IDLE;
             last_op     <= IDLE;
             launch      <= 1'b0;
@@ -73,21 +93,25 @@ module tcam_ctrl (
             WRITE       <= 1'b0;
         end else if (second_half) begin
             second_half <= 1'b0;
+            ready       <= 1'b0;
+            depth       <= next_depth;
+            STBY_P      <= next_depth[1];
+            STBY_A      <= next_depth == 2'd3;
             last_op     <= op;
             last_full   <= op_full;
             op_full     <= &written;
             launch      <= 1'b1;
-            launch_key  <= req_search && !req_write;
-            launch_data <= req_write;
-            sel_hold    <= req_write ? 16'(1) << waddr : '0;
+            launch_key  <= ready && req_search && !req_write;
+            launch_data <= ready && req_write;
+            sel_hold    <= ready && req_write ? 16'(1) << waddr : '0;
             SEARCH      <= 1'b0;
             WRITE       <= 1'b0;
-            if (req_write) begin
+            if (ready && req_write) begin
                 op       <= STORE;
                 din_hold <= din;
                 cin_hold <= cin;
                 written[waddr] <= 1'b1;
-            end else if (req_search) begin
+            end else if (ready && req_search) begin
                 op       <= FIND;
                 key_hold <= key;
             end else begin
@@ -96,6 +120,7 @@ module tcam_ctrl (
         end else begin
             // the idle slot after reset leaves SEARCH high, so every latch stays transparent
             second_half <= 1'b1;
+            ready       <= depth == 2'd0;
             launch      <= 1'b0;
             launch_key  <= 1'b0;
             launch_data <= 1'b0;

@@ -8,34 +8,37 @@
 module tcam_ctrl_cosim (
     input  wire  [31:0] in_0,
     input  wire  [31:0] in_1,
-    input  wire  [7:0]  in_2,
+    input  wire  [8:0]  in_2,
     output logic [31:0] out_0,
     output logic [31:0] out_1,
-    output logic [8:0]  out_2
+    output logic [10:0] out_2
 );
 
-    logic [71:0] in;
-    logic [72:0] out;
+    logic [72:0] in;
+    logic [74:0] out;
 
     assign in = {in_0, in_1, in_2};
     assign {out_0, out_1, out_2} = out;
 
     tcam_ctrl ctrl (
-        .clk        (in[71]),
-        .rst_n      (in[70]),
-        .req_search (in[69]),
-        .req_write  (in[68]),
+        .clk        (in[72]),
+        .rst_n      (in[71]),
+        .req_search (in[70]),
+        .req_write  (in[69]),
+        .sleep      (in[68]),
         .key        (in[67:52]),
         .din        (in[51:36]),
         .cin        (in[35:20]),
         .waddr      (in[19:16]),
         .MATCH      (in[15:0]),
-        .ready      (out[72]),
-        .addr       (out[71:68]),
-        .hit        (out[67]),
-        .valid      (out[66]),
-        .SEARCH     (out[65]),
-        .WRITE      (out[64]),
+        .ready      (out[74]),
+        .addr       (out[73:70]),
+        .hit        (out[69]),
+        .valid      (out[68]),
+        .SEARCH     (out[67]),
+        .WRITE      (out[66]),
+        .STBY_P     (out[65]),
+        .STBY_A     (out[64]),
         .KEY        (out[63:48]),
         .DIN        (out[47:32]),
         .CIN        (out[31:16]),

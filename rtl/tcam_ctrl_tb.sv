@@ -8,9 +8,11 @@ module tcam_ctrl_tb;
     localparam int  RANDOM_SLOTS      = 2400;
     localparam int  RANDOM_SEED       = 20240611;
     localparam int  MINIMUM_COVERAGE  = 50;
+    localparam int  MINIMUM_STOPS     = 10;
+    localparam int  SLEEP_ODDS        = 16;
     localparam real TIME_LIMIT_NS     = 200000.0;
 
-    typedef enum logic [1:0] {NONE, IDLE_OP, SEARCH_OP, WRITE_OP} kind_t;
+    typedef enum logic [2:0] {NONE, IDLE_OP, SEARCH_OP, WRITE_OP, SLEEP_OP} kind_t;
     typedef enum int {NO_GLITCH, GLITCH_SEARCH, GLITCH_WRITE} glitch_t;
     typedef enum int {RAISE_READY, RAISE_EARLY, RAISE_LATE, DATA_LATE} timing_t;
 
@@ -24,7 +26,8 @@ module tcam_ctrl_tb;
         logic        full;
     } operation_t;
 
-    logic        clk = 1'b0;
+    logic        clk          = 1'b0;
+    logic        clock_enable = 1'b1;
     logic        rst_n;
     logic        req_search;
     logic        req_write;
@@ -32,6 +35,7 @@ module tcam_ctrl_tb;
     logic [15:0] din;
     logic [15:0] cin;
     logic [3:0]  waddr;
+    logic        sleep;
     logic        ready;
     logic [3:0]  addr;
     logic        hit;
@@ -42,28 +46,34 @@ module tcam_ctrl_tb;
     logic [15:0] DIN;
     logic [15:0] CIN;
     logic [15:0] SEL;
+    logic        STBY_P;
+    logic        STBY_A;
     logic [15:0] MATCH;
 
     tcam_ctrl dut (
         .clk(clk), .rst_n(rst_n),
         .req_search(req_search), .req_write(req_write),
-        .key(key), .din(din), .cin(cin), .waddr(waddr),
+        .key(key), .din(din), .cin(cin), .waddr(waddr), .sleep(sleep),
         .ready(ready), .addr(addr), .hit(hit), .valid(valid),
         .SEARCH(SEARCH), .WRITE(WRITE), .KEY(KEY), .DIN(DIN), .CIN(CIN), .SEL(SEL),
-        .MATCH(MATCH)
+        .STBY_P(STBY_P), .STBY_A(STBY_A), .MATCH(MATCH)
     );
 
     tcam_array_model array (
         .SEARCH(SEARCH), .WRITE(WRITE), .KEY(KEY), .DIN(DIN), .CIN(CIN), .SEL(SEL),
-        .MATCH(MATCH)
+        .STBY_P(STBY_P), .STBY_A(STBY_A), .MATCH(MATCH)
     );
 
-    always #(HALF_NS) clk = ~clk;
+    // A stopped clock holds its level, and every edge stays on the grid of HALF_NS.
+    always #(HALF_NS)
+        if (clock_enable)
+            clk = ~clk;
 
     // figures
     int failures        = 0;
     int operations      = 0;
     int unknown_outputs = 0;
+    int wake_ops        = 0;
 
     // coverage
     int searches_valid   = 0;
@@ -79,6 +89,13 @@ module tcam_ctrl_tb;
     int early_requests   = 0;
     int late_requests    = 0;
     int resets_applied   = 0;
+    int sleeps_entered   = 0;
+    int full_wakes       = 0;
+    int wakes_abandoned  = 0;
+    int standby_ops      = 0;
+    int standby_held     = 0;
+    int clock_stops      = 0;
+    int clock_stops_high = 0;
 
     // reference state
     logic        reset_applied   = 1'b0;
@@ -102,11 +119,22 @@ module tcam_ctrl_tb;
     realtime     last_negedge = -1.0;
     logic        launch_edge  = 1'b0;
     logic        result_edge  = 1'b0;
+    logic        sample_edge  = 1'b0;
     event        sampled;
+    logic [1:0]  depth        = 2'd0;
+    logic        waking       = 1'b0;
+    logic [1:0]  wake_depth   = 2'd0;
+    int          wake_edges   = 0;
+    realtime     clock_restarted;
 
     // requester state
     logic write_requested  = 1'b0;
     logic search_requested = 1'b0;
+    logic sleep_planned    = 1'b0;
+    logic sleep_level      = 1'b0;
+    real  sleep_offset_ns  = 0.0;
+    int   sleep_edges_left = 0;
+    logic reset_due        = 1'b0;
     int   seed = RANDOM_SEED;
 
     task automatic fail(input string what);
@@ -139,6 +167,7 @@ module tcam_ctrl_tb;
             IDLE_OP:   kind_name = "idle";
             SEARCH_OP: kind_name = "search";
             WRITE_OP:  kind_name = "write";
+            SLEEP_OP:  kind_name = "standby";
             default:   kind_name = "post-reset";
         endcase
     endfunction
@@ -204,6 +233,52 @@ module tcam_ctrl_tb;
         current  = next;
     endtask
 
+    // No request is taken in standby, and a held one stays requested.
+    task automatic skip_operation();
+        accepted_write  = 1'b0;
+        accepted_search = 1'b0;
+        previous = current;
+        current  = empty_operation(SLEEP_OP);
+        standby_ops++;
+        if (req_write === 1'b1 || req_search === 1'b1)
+            standby_held++;
+    endtask
+
+    task automatic step_depth();
+        if (sleep === 1'b1 && depth != 2'd3) begin
+            if (depth == 2'd0)
+                sleeps_entered++;
+            depth = depth + 2'd1;
+        end else if (sleep === 1'b0 && depth != 2'd0) begin
+            depth = depth - 2'd1;
+        end
+    endtask
+
+    // Count the sampling edges of a wake up to the first one that ready marks. A sleep
+    // raised again before then abandons the count.
+    task automatic track_wake();
+        if (waking) begin
+            wake_edges++;
+            if (ready === 1'b1) begin
+                waking = 1'b0;
+                if (wake_edges > wake_ops)
+                    wake_ops = wake_edges;
+                if (wake_depth == 2'd3) begin
+                    full_wakes++;
+                    if (wake_edges != 3)
+                        fail($sformatf("wake from full standby took %0d operations, expected 3", wake_edges));
+                end
+            end else if (sleep === 1'b1) begin
+                waking = 1'b0;
+                wakes_abandoned++;
+            end
+        end else if (depth != 2'd0 && sleep === 1'b0) begin
+            waking     = 1'b1;
+            wake_depth = depth;
+            wake_edges = 0;
+        end
+    endtask
+
     task automatic check_launch();
         logic [15:0] expected_sel;
 
@@ -246,6 +321,7 @@ module tcam_ctrl_tb;
     always @(posedge clk) begin
         last_posedge = $realtime;
         result_edge  = locked && !in_second_half;
+        sample_edge  = locked && in_second_half;
         if (rst_n === 1'b0) begin
             reset_edges++;
             if (reset_edges >= 2) begin
@@ -259,12 +335,21 @@ module tcam_ctrl_tb;
                     fail($sformatf("valid = %b in reset, expected 0", valid));
                 if (SEL !== 16'h0000)
                     fail($sformatf("SEL = %h in reset, expected 0000", SEL));
+                if (STBY_P !== 1'b0 || STBY_A !== 1'b0)
+                    fail($sformatf("STBY_P = %b, STBY_A = %b in reset, expected 0", STBY_P, STBY_A));
             end
         end else if (locked) begin
             if (in_second_half) begin
                 if (previous.kind != NONE)
                     operations++;
-                accept_operation();
+                if ($isunknown(sleep))
+                    fail("testbench left sleep unknown at a sampling edge");
+                track_wake();
+                if (depth == 2'd0)
+                    accept_operation();
+                else
+                    skip_operation();
+                step_depth();
                 in_second_half = 1'b0;
                 -> sampled;
             end else begin
@@ -281,6 +366,8 @@ module tcam_ctrl_tb;
         if (rst_n === 1'b1 && !locked && lock_wait) begin
             if (WRITE !== 1'b0 || SEL !== 16'h0000)
                 fail($sformatf("WRITE = %b, SEL = %h before the first operation after reset", WRITE, SEL));
+            if (STBY_P !== 1'b0 || STBY_A !== 1'b0)
+                fail($sformatf("STBY_P = %b, STBY_A = %b before the first operation after reset", STBY_P, STBY_A));
             if (ready === 1'b1) begin
                 locked          = 1'b1;
                 lock_wait       = 1'b0;
@@ -294,8 +381,11 @@ module tcam_ctrl_tb;
                 fail("ready never rose after reset");
             end
         end else if (rst_n === 1'b1 && locked) begin
-            if (ready !== in_second_half)
-                fail($sformatf("ready = %b in the %s half", ready, in_second_half ? "second" : "first"));
+            if (ready !== (in_second_half && depth == 2'd0))
+                fail($sformatf("ready = %b in the %s half at standby depth %0d", ready,
+                               in_second_half ? "second" : "first", depth));
+            if (STBY_P !== (depth >= 2'd2) || STBY_A !== (depth == 2'd3))
+                fail($sformatf("STBY_P = %b, STBY_A = %b at standby depth %0d", STBY_P, STBY_A, depth));
             if (!in_second_half) begin
                 if (SEARCH !== 1'b0 || WRITE !== 1'b0)
                     fail($sformatf("SEARCH = %b, WRITE = %b in the first half", SEARCH, WRITE));
@@ -329,10 +419,35 @@ module tcam_ctrl_tb;
                            addr, hit, valid));
     end
 
+    always @(STBY_P or STBY_A) begin
+        if (rst_n === 1'b1 && !($realtime == last_posedge && sample_edge))
+            fail($sformatf("STBY_P or STBY_A moved off a sampling edge (STBY_P = %b, STBY_A = %b)",
+                           STBY_P, STBY_A));
+    end
+
+    // check the testbench's own sleep and clock rules
+    always @(sleep) begin
+        if ($realtime == last_posedge || $realtime == last_negedge)
+            fail("testbench moved sleep on a clock edge");
+    end
+
+    always @(negedge sleep) begin
+        if (!clock_enable)
+            fail("testbench dropped sleep with the clock stopped");
+        else if (clock_stops > 0 && $realtime - clock_restarted < 4 * HALF_NS)
+            fail($sformatf("testbench dropped sleep %0.3f ns after the clock restarted, less than one operation",
+                           $realtime - clock_restarted));
+    end
+
     // count unknown outputs at every clock edge
-    always @(negedge rst_n)
-        if (rst_n === 1'b0)
+    always @(negedge rst_n) begin
+        if (rst_n === 1'b0) begin
             reset_applied = 1'b1;
+            #0.1;
+            if (STBY_P !== 1'b0 || STBY_A !== 1'b0)
+                fail($sformatf("STBY_P = %b, STBY_A = %b just after reset fell, expected 0", STBY_P, STBY_A));
+        end
+    end
 
     task automatic count_unknown(input string name, input logic unknown, input string value);
         if (unknown) begin
@@ -353,6 +468,8 @@ module tcam_ctrl_tb;
             count_unknown("DIN", $isunknown(DIN), $sformatf("%h", DIN));
             count_unknown("CIN", $isunknown(CIN), $sformatf("%h", CIN));
             count_unknown("SEL", $isunknown(SEL), $sformatf("%h", SEL));
+            count_unknown("STBY_P", $isunknown(STBY_P), $sformatf("%b", STBY_P));
+            count_unknown("STBY_A", $isunknown(STBY_A), $sformatf("%b", STBY_A));
         end
     end
 
@@ -390,6 +507,28 @@ module tcam_ctrl_tb;
         end
     endtask
 
+    // Move sleep in the next slot, at the given time after its sampling edge.
+    task automatic plan_sleep(input logic level, input real offset_ns);
+        sleep_planned   = 1'b1;
+        sleep_level     = level;
+        sleep_offset_ns = offset_ns;
+    endtask
+
+    task automatic move_sleep(input logic level, input real offset_ns);
+        #(offset_ns);
+        sleep = level;
+    endtask
+
+    // draw a time inside a slot, on a 0.1 ns step and off the clock edges
+    function automatic real random_offset();
+        int tenths;
+
+        tenths = 2 + random_below(97);
+        if (tenths % 25 == 0)
+            tenths++;
+        random_offset = tenths / 10.0;
+    endfunction
+
     // Run one operation slot, from just after one sampling edge to the next. A glitch is a
     // request raised and dropped again within the first half, which must not be taken.
     // RAISE_LATE and DATA_LATE move the request or its data after the middle of the ready
@@ -398,6 +537,22 @@ module tcam_ctrl_tb;
                         input logic [15:0] write_data, input logic [15:0] write_care,
                         input logic new_search, input logic [15:0] search_key,
                         input timing_t timing, input glitch_t glitch);
+        logic move;
+
+        move          = sleep_planned;
+        sleep_planned = 1'b0;
+        fork
+            if (move)
+                move_sleep(sleep_level, sleep_offset_ns);
+            run_requests(new_write, write_address, write_data, write_care, new_search, search_key,
+                         timing, glitch);
+        join
+    endtask
+
+    task automatic run_requests(input logic new_write, input logic [3:0] write_address,
+                                input logic [15:0] write_data, input logic [15:0] write_care,
+                                input logic new_search, input logic [15:0] search_key,
+                                input timing_t timing, input glitch_t glitch);
         logic early;
         logic fresh_search;
         logic glitch_search;
@@ -408,8 +563,9 @@ module tcam_ctrl_tb;
         drop_requests(accepted_write, accepted_search);
         fresh_search = new_search && !search_requested;
 
+        // A write can stay requested through standby, and a glitch would drop it.
         glitch_search = glitch == GLITCH_SEARCH && !search_requested && !(early && new_search);
-        glitch_write  = glitch == GLITCH_WRITE && !(early && new_write);
+        glitch_write  = glitch == GLITCH_WRITE && !write_requested && !(early && new_write);
         if (glitch_search) begin
             req_search = 1'b1;
             key        = random16();
@@ -473,8 +629,49 @@ module tcam_ctrl_tb;
         slot(1'b0, 4'd0, 16'h0, 16'h0, 1'b1, search_key, RAISE_READY, NO_GLITCH);
     endtask
 
+    // Stop the clock for a while in full standby, high just after the sampling edge or low
+    // just after the launch edge, and restart it on the grid. The slot ends at the next
+    // sampling edge, and no request moves in it.
+    task automatic stopped_slot(input logic stop_high, input real stop_ns);
+        #1.0;
+        drop_requests(accepted_write, accepted_search);
+        if (!stop_high)
+            #2.5;
+        if (depth != 2'd3 || sleep !== 1'b1)
+            fail($sformatf("testbench stopped the clock at standby depth %0d", depth));
+        clock_enable = 1'b0;
+        #(stop_ns);
+        clock_enable = 1'b1;
+        @(clk);
+        clock_restarted = $realtime;
+        clock_stops++;
+        if (stop_high)
+            clock_stops_high++;
+        @(sampled);
+    endtask
+
+    // Move sleep in an idle slot and run three slots, to full standby when it rises and to
+    // the slot in which ready returns when it falls. A request raised in the next slot is
+    // then taken at its closing edge.
+    task automatic step_sleep(input logic level, input real offset_ns);
+        plan_sleep(level, offset_ns);
+        repeat (3)
+            idle_slot();
+        if (depth != (level ? 2'd3 : 2'd0))
+            fail($sformatf("standby depth %0d three sampling edges after sleep %s", depth,
+                           level ? "rose" : "fell"));
+    endtask
+
+    task automatic enter_standby(input real offset_ns);
+        step_sleep(1'b1, offset_ns);
+    endtask
+
+    task automatic wake_up(input real offset_ns);
+        step_sleep(1'b0, offset_ns);
+    endtask
+
     // Assert reset at the given offset into a slot and hold it for some clocks. Every
-    // request is dropped, and the words count as unwritten again.
+    // request is dropped, and the words count as unwritten again. sleep keeps its level.
     task automatic apply_reset(input real offset_ns, input int clocks);
         #(offset_ns);
         rst_n            = 1'b0;
@@ -485,6 +682,8 @@ module tcam_ctrl_tb;
         written          = '0;
         accepted_write   = 1'b0;
         accepted_search  = 1'b0;
+        depth            = 2'd0;
+        waking           = 1'b0;
         resets_applied++;
         drop_requests(1'b1, 1'b1);
 
@@ -522,6 +721,13 @@ module tcam_ctrl_tb;
         int          choice;
         int          word;
 
+        // now and then stop the clock in full standby
+        if (sleep === 1'b1 && depth == 2'd3 && sleep_edges_left >= 2 && random_below(4) == 0) begin
+            stopped_slot(random_below(2), 2.5 * random_below(40) + 0.5 + random_below(10) / 10.0);
+            sleep_edges_left--;
+            return;
+        end
+
         // choose the requests
         new_write  = 1'b0;
         new_search = 1'b0;
@@ -535,6 +741,8 @@ module tcam_ctrl_tb;
             new_write  = choice < 45;
             new_search = choice >= 30 && choice < 80;
         end
+        if (write_requested)
+            new_write = 1'b0;
 
         // prefer unwritten words until all 16 are written
         write_address = random16();
@@ -572,7 +780,17 @@ module tcam_ctrl_tb;
             default: glitch = NO_GLITCH;
         endcase
 
+        // now and then hold sleep for 1 to 12 sampling edges
+        if (sleep === 1'b1 && sleep_edges_left == 0) begin
+            plan_sleep(1'b0, random_offset());
+        end else if (sleep === 1'b0 && random_below(SLEEP_ODDS) == 0) begin
+            sleep_edges_left = 1 + random_below(12);
+            plan_sleep(1'b1, random_offset());
+        end
+
         slot(new_write, write_address, write_data, write_care, new_search, search_key, timing, glitch);
+        if (sleep === 1'b1 && sleep_edges_left > 0)
+            sleep_edges_left--;
     endtask
 
     task automatic report();
@@ -584,9 +802,14 @@ module tcam_ctrl_tb;
                  searches_held, held_taken);
         $display("[tb] %0d glitch requests, %0d early and %0d late requests, %0d resets",
                  glitches, early_requests, late_requests, resets_applied);
+        $display("[tb] %0d sleeps entered, %0d operations in standby (%0d with a request held)",
+                 sleeps_entered, standby_ops, standby_held);
+        $display("[tb] %0d full wakes, %0d wakes abandoned", full_wakes, wakes_abandoned);
+        $display("[tb] %0d clock stops, %0d of them high", clock_stops, clock_stops_high);
         $display("failures = %0d", failures);
         $display("operations = %0d", operations);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("wake_ops = %0d", wake_ops);
     endtask
 
     // stop a stalled run
@@ -612,6 +835,7 @@ module tcam_ctrl_tb;
         din        = 'x;
         cin        = 'x;
         waddr      = 'x;
+        sleep      = 1'bx;
 
         // reset with every input unknown
         $display("[tb] reset with every input unknown");
@@ -621,6 +845,7 @@ module tcam_ctrl_tb;
         repeat (4) @(posedge clk);
         #1.3;
         drop_requests(1'b1, 1'b1);
+        sleep = 1'b0;
         #1.0;
         rst_n     = 1'b1;
         lock_wait = 1'b1;
@@ -705,31 +930,165 @@ module tcam_ctrl_tb;
         fill_words(16'h6d5c);
         search_slot(16'h6d5c ^ 16'h4444);
         idle_slot();
+
+        $display("[tb] sleep raised together with a search");
+        plan_sleep(1'b1, 7.2);
+        search_slot(16'h6d5c ^ 16'h3333);
+        if (current.kind != SEARCH_OP)
+            fail("search raised together with sleep was not taken");
+        repeat (4)
+            idle_slot();
+
+        $display("[tb] wake followed at once by a search");
+        wake_up(4.2);
+        search_slot(16'h6d5c ^ 16'h7777);
+        if (current.kind != SEARCH_OP)
+            fail("search raised as ready returned was not taken");
+        idle_slot();
+
+        $display("[tb] sleep raised together with a write");
+        plan_sleep(1'b1, 2.1);
+        write_slot(4'd3, 16'h3c3c, 16'hff00);
+        if (current.kind != WRITE_OP)
+            fail("write raised together with sleep was not taken");
+        repeat (4)
+            idle_slot();
+
+        $display("[tb] wake followed at once by a write");
+        wake_up(8.9);
+        write_slot(4'd6, 16'h6c6c, 16'hffff);
+        if (current.kind != WRITE_OP)
+            fail("write raised as ready returned was not taken");
+        search_slot(16'h3c00);
+        search_slot(16'h6c6c);
+        idle_slot();
+
+        $display("[tb] sleep raised during a write");
+        write_slot(4'd8, 16'h8181, 16'hffff);
+        plan_sleep(1'b1, 4.0);
+        repeat (4)
+            idle_slot();
+        wake_up(6.6);
+        search_slot(16'h8181);
+        idle_slot();
+
+        $display("[tb] sleep held for one sampling edge");
+        plan_sleep(1'b1, 5.6);
+        idle_slot();
+        plan_sleep(1'b0, 1.2);
+        idle_slot();
+        search_slot(16'h6d5c ^ 16'h9999);
+        if (current.kind != SEARCH_OP)
+            fail("search after a one-edge sleep was not taken");
+        idle_slot();
+
+        $display("[tb] sleep held for two sampling edges");
+        plan_sleep(1'b1, 9.3);
+        idle_slot();
+        idle_slot();
+        plan_sleep(1'b0, 0.4);
+        idle_slot();
+        idle_slot();
+        search_slot(16'h6d5c ^ 16'hbbbb);
+        if (current.kind != SEARCH_OP)
+            fail("search after a two-edge sleep was not taken");
+        idle_slot();
+
+        $display("[tb] search held through standby");
+        enter_standby(3.3);
+        slot(1'b0, 4'd0, 16'h0, 16'h0, 1'b1, 16'h8181, RAISE_EARLY, NO_GLITCH);
+        idle_slot();
+        wake_up(7.7);
+        if (!search_requested)
+            fail("search held through standby was dropped");
+        idle_slot();
+        if (current.kind != SEARCH_OP)
+            fail("search held through standby was not taken at the first ready edge");
+        idle_slot();
+
+        $display("[tb] clock stopped high in standby, restarted one operation before sleep falls");
+        enter_standby(6.4);
+        slot(1'b1, 4'd10, 16'ha1a1, 16'hffff, 1'b0, 16'h0, RAISE_READY, NO_GLITCH);
+        stopped_slot(1'b1, 41.3);
+        wake_up(2.8);
+        idle_slot();
+        if (current.kind != WRITE_OP)
+            fail("write held through a clock stop was not taken at the first ready edge");
+        search_slot(16'ha1a1);
+        idle_slot();
+
+        $display("[tb] clock stopped low in standby, restarted one operation before sleep falls");
+        enter_standby(0.9);
+        stopped_slot(1'b0, 23.7);
+        wake_up(5.3);
+        search_slot(16'h6d5c ^ 16'hdddd);
+        idle_slot();
+
+        $display("[tb] reset while asleep, sleep held through it");
+        enter_standby(1.7);
+        idle_slot();
+        apply_reset(4.4, 3);
+        idle_slot();
+        idle_slot();
+        if (depth != 2'd3)
+            fail($sformatf("standby depth %0d after a reset with sleep held, expected 3", depth));
+        wake_up(6.1);
+
+        // The words count as unwritten, and a reset in full standby leaves the model's
+        // contents unknown, so every search key below matches a word written since.
+        $display("[tb] standby entered before every word is written");
+        for (int word = 0; word < 8; word++)
+            write_slot(4'(word), 16'h1b3d ^ {4'(word), 4'(word), 4'(word), 4'(word)}, 16'hffff);
+        enter_standby(8.1);
+        idle_slot();
+        wake_up(3.9);
+        search_slot(16'h1b3d ^ 16'h2222);
+        for (int word = 8; word < 15; word++)
+            write_slot(4'(word), 16'h1b3d ^ {4'(word), 4'(word), 4'(word), 4'(word)}, 16'hffff);
+        search_slot(16'h1b3d ^ 16'h2222);
+        write_slot(4'd15, 16'h1b3d ^ 16'hffff, 16'hffff);
+        search_slot(16'h1b3d ^ 16'h2222);
+        idle_slot();
         $display("[tb] directed cases done, %0d failures", failures);
 
         $display("[tb] random slots, seed %0d", RANDOM_SEED);
         for (int count = 1; count <= RANDOM_SLOTS; count++) begin
+            // hold a reset back until the macro is awake
             if (count == 800 || count == 1700)
+                reset_due = 1'b1;
+            if (reset_due && sleep === 1'b0 && depth == 2'd0) begin
+                reset_due = 1'b0;
                 apply_reset(0.5 + random_below(90) / 10.0, 2 + random_below(3));
-            else
+            end else begin
                 random_slot();
+            end
             if (count % 400 == 0)
                 $display("[tb] %0d of %0d random slots, %0d operations checked, %0d failures",
                          count, RANDOM_SLOTS, operations, failures);
         end
 
-        // drain the last operations
+        // Wake and drain the last operations. The first idle slot keeps a restarted clock
+        // running for one operation before sleep falls.
         idle_slot();
-        idle_slot();
-        idle_slot();
+        if (sleep === 1'b1)
+            plan_sleep(1'b0, random_offset());
+        repeat (6)
+            idle_slot();
         if (held_search)
             fail("a search held behind a write was never taken");
+        if ((write_requested && !accepted_write) || (search_requested && !accepted_search))
+            fail("a request was still held at the end of the run");
+        if (reset_due)
+            fail("a random reset was never applied");
+        if (full_wakes == 0)
+            fail("no wake from full standby");
 
         // check coverage
         if (results_none < MINIMUM_COVERAGE || results_one < MINIMUM_COVERAGE ||
             results_several < MINIMUM_COVERAGE || searches_held < MINIMUM_COVERAGE ||
             glitches < MINIMUM_COVERAGE || early_requests < MINIMUM_COVERAGE ||
-            late_requests < MINIMUM_COVERAGE ||
+            late_requests < MINIMUM_COVERAGE || sleeps_entered < MINIMUM_COVERAGE ||
+            full_wakes < MINIMUM_COVERAGE || clock_stops < MINIMUM_STOPS ||
             searches_invalid < 10)
             fail($sformatf("coverage below %0d in some class", MINIMUM_COVERAGE));
 

@@ -10,7 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from pattern_schedule import BITS, EDGE_NS, WORDS, PatternError, Schedule, codes, matches, parse_pattern  # noqa: E402
+from pattern_schedule import (BITS, EDGE_NS, WORDS, PatternError, Schedule, codes, matches,  # noqa: E402
+                              parse_pattern)
 
 PATTERN = ROOT / "tests/cases/pattern.txt"
 VDD = 1.2
@@ -20,19 +21,35 @@ def step(points, time, level):
     points += [(time, points[-1][1]), (time + EDGE_NS, level)]
 
 
-def clean_run(schedule, idd=1e-3, leakage=2.56e-6, idd_logic=2e-4, logic_leakage=3e-7, matches_at=None,
-              sl_delay=None, results_at=None):
-    """PWL points of every column of a run that does everything right."""
+def clean_run(schedule, idd=1e-3, leakage=2.56e-6, awake=5.12e-6, idd_logic=2e-4, logic_leakage=3e-7,
+              matches_at=None, sl_delay=None, results_at=None, vssa_slopes=None):
+    """PWL points of every column of a run that does everything right.
+
+    vssa_slopes gives a word's VSSA slope in V/ns while it sleeps."""
     period, t = schedule.period, schedule.start
-    matches_at, sl_delay, results_at = matches_at or {}, sl_delay or {}, results_at or {}
+    matches_at, sl_delay, results_at, vssa_slopes = matches_at or {}, sl_delay or {}, results_at or {}, vssa_slopes or {}
     waves = {"vdd": [(0.0, VDD)], "idd": [(0.0, idd)], "idd_logic": [(0.0, idd_logic)], "pre_b_far": [(0.0, VDD)]}
     waves.update({f"slb{b}": [(0.0, VDD)] for b in range(BITS)})
-    groups = ("match", "dcode", "ccode", "sl")
+    groups = ("match", "dcode", "ccode", "sl", "vssa")
     for name in (["eval_far", "lat_far", "hit", "valid"] + [f"addr{b}" for b in range(4)]
                  + [f"{group}{n}" for group in groups for n in range(16)]):
         waves[name] = [(0.0, 0.0)]
-    step(waves["idd"], schedule.leakage_window()[0] - EDGE_NS, leakage)
-    step(waves["idd_logic"], schedule.leakage_window()[0] - EDGE_NS, logic_leakage)
+
+    # leakage while awake before the sleep and at the end of the sleep
+    for window, macro, logic in ((schedule.awake_window(), awake, idd_logic),
+                                 (schedule.standby_window(), leakage, logic_leakage)):
+        if window:
+            step(waves["idd"], window[0] - EDGE_NS, macro)
+            step(waves["idd"], window[1], idd)
+            step(waves["idd_logic"], window[0] - EDGE_NS, logic)
+            step(waves["idd_logic"], window[1], idd_logic)
+
+    # raise VSSA two operations into every sleep and drop it as the wake starts
+    for first, length in schedule.sleeps:
+        rise, fall = t(first + 2) + 1, t(first + length)
+        for w in range(WORDS):
+            top = 0.25 + vssa_slopes.get(w, 0.0) * (fall - rise)
+            waves[f"vssa{w}"] += [(rise, 0.0), (rise + EDGE_NS, 0.25), (fall, top), (fall + EDGE_NS, 0.0)]
 
     # store the writes
     for k, op in enumerate(schedule.ops):
@@ -100,16 +117,16 @@ def run(tmp_path, schedule, **options):
 
 def test_pattern_file_has_the_required_cases():
     ops = parse_pattern(PATTERN)
-    assert all(op.kind in ("write", "search") for op in ops)
+    assert {op.kind for op in ops} == {"write", "search", "idle", "sleep", "wake"}
     writes = ops[:16]
-    assert len(ops) == 49 and sum(op.kind == "search" for op in ops) == 32
+    assert len(ops) == 677 and sum(op.kind == "search" for op in ops) == 36
     assert [op.word for op in writes] == list(range(16)) and writes[15].bits == "x" * 16
     assert ops[32].kind == "write" and ops[32].word == 15 and "0" in ops[32].bits
 
     # pair every key with the rules it meets
     before = [op.bits for op in writes]
     after = before[:15] + [ops[32].bits]
-    searches = [(op.bits, before if k < 32 else after) for k, op in enumerate(ops) if op.kind == "search"]
+    searches = [(op.bits, before if k < 32 else after) for k, op in enumerate(ops[:49]) if op.kind == "search"]
     hits = [sum(matches(rule, key) for rule in rules) for key, rules in searches]
     assert all(hits[:16]) and 0 in hits[16:]
     assert sum(count > 1 for count in hits) >= 3
@@ -126,32 +143,61 @@ def test_pattern_file_has_the_required_cases():
         return sum(r != "x" and r != k for r, k in zip(rule, key))
     assert any(misses(rule, key) == 1 for key, rules in searches for rule in rules)
 
+    # a long idle awake, a long sleep, and searches from the first operation after waking
+    assert [op.kind for op in ops[49:69]] == ["idle"] * 20
+    assert [op.kind for op in ops[69:672]] == ["sleep"] * 600 + ["wake"] * 3
+    after_sleep = [op.bits for op in ops[672:] if op.kind == "search"]
+    assert ops[672].kind == "search" and len(after_sleep) == 4
+    hits = [sum(matches(rule, key) for rule in after) for key in after_sleep[:3]]
+    assert hits[0] > 1 and 0 in hits and ops[675].kind == "write"
 
-@pytest.mark.parametrize("period, idle_ns, idle, stop", [(10, 400, 40, 901), (5, 20, 4, 271)])
-def test_schedule_times(period, idle_ns, idle, stop):
-    timing = Schedule(parse_pattern(PATTERN), period, idle_ns)
+
+@pytest.mark.parametrize("period, stop", [(10, 6811), (5, 3406)])
+def test_schedule_times(period, stop):
+    timing = Schedule(parse_pattern(PATTERN), period)
     levels = timing.levels()
     first_op = 1 + period
-    assert len(timing.ops) == 49 + idle and timing.stop_ns == stop
-    assert timing.idle_start_ns == first_op + 49 * period
+    assert len(timing.ops) == 680 and timing.stop_ns == stop
+    assert timing.idle_start_ns == first_op + 677 * period
     assert timing.clock_start() == 1 and timing.reset_release() == pytest.approx(1 + 0.4 * period)
     assert levels["rst_n"] == [(0.0, 0), (timing.reset_release(), 1)]
 
-    # the clock rises at the start and middle of every operation and stops in the idle
+    # the clock rises at the start and middle of every operation, except where it stops
     rises = [time for time, level in levels["clk"] if level == 1]
     falls = [time for time, level in levels["clk"] if level == 0][1:]
     assert rises[0] == 1 and rises[2] == timing.start(0) and rises[3] == timing.start(0) + period / 2
     assert falls[0] == 1 + period / 4 and len(falls) == len(rises)
-    assert rises[-1] == pytest.approx(timing.start(51) - period / 2) and timing.clock_stop() == timing.start(51)
+    spans = [(timing.start(51), timing.start(67)), (timing.start(72), timing.start(667)),
+             (timing.start(679), float("inf"))]
+    assert timing.clock_stops() == spans
+    for begin, end in spans:
+        assert not [time for time in rises if begin <= time < end]
+        assert begin - period / 2 in rises and (end == float("inf") or end in rises)
+    assert rises[-1] == pytest.approx(timing.start(679) - period / 2)
+    assert len(rises) == 2 * (680 + 1) - 2 * (16 + 595 + 1)
+
+    # requests, data and sleep from the middle of the ready clock
     assert levels["req_write"][:3] == [(0.0, 0), (first_op - period / 4, 1), (first_op + 15.75 * period, 0)]
     assert levels["req_search"][1] == (first_op + 15.75 * period, 1)
     assert levels["waddr0"][1] == (first_op + 0.75 * period, 1) and levels["key15"][1] == (first_op + 15.75 * period, 1)
+    assert levels["sleep"] == [(0.0, 0), (first_op + 68.75 * period, 1), (first_op + 668.75 * period, 0)]
     assert timing.sample_time(16) == first_op + 17.35 * period and timing.result_time(16) == first_op + 17.75 * period
-    checks = [time for time, _ in timing.state_checks]
-    assert len(checks) == 17 and checks[15:] == [first_op + 16.2 * period, first_op + 33.2 * period]
-    assert [len(words) for _, words in timing.state_checks] == list(range(1, 17)) + [16]
-    assert timing.leakage_window() == (stop - 5, stop)
     assert timing.window(16) == (first_op + 16 * period, first_op + 17 * period)
+
+    # stored states after every write and once after the wake
+    checks = [time for time, _ in timing.state_checks]
+    assert len(checks) == 18 and checks[15:] == [first_op + 16.2 * period, first_op + 33.2 * period,
+                                                 first_op + 676.2 * period]
+    assert [len(words) for _, words in timing.state_checks] == list(range(1, 17)) + [16, 16]
+    assert timing.retention_checks == [(first_op + 672.2 * period, timing.state_checks[-2][1])]
+
+    # leakage windows and the quiet span
+    assert timing.measured_sleep() == (69, 600)
+    assert timing.awake_window() == (first_op + 69 * period - 5, first_op + 69 * period)
+    assert timing.standby_window() == (first_op + 667 * period - 5, first_op + 667 * period)
+    end = first_op + 667 * period
+    assert timing.slope_windows() == ((end - 150, end - 50), (end - 50, end))
+    assert timing.quiet_span() == (first_op + 49 * period, end)
 
 
 def test_any_sequence_of_operations(tmp_path):
@@ -174,19 +220,24 @@ def test_any_sequence_of_operations(tmp_path):
 def test_clean_run(tmp_path, period):
     code, figures, log = run(tmp_path, Schedule(parse_pattern(PATTERN), period))
     assert code == 0, log
-    assert figures["errors"] == 0 and figures["state_errors"] == 0 and figures["searches"] == 32
+    assert figures["errors"] == 0 and figures["state_errors"] == 0 and figures["searches"] == 36
+    assert figures["retention_errors"] == 0 and figures["wakes"] == 1
     assert figures["energy_pj"] == pytest.approx(1.44 * period, rel=0.01)
     assert figures["leakage_na_per_bit"] == pytest.approx(10, rel=0.01)
+    assert figures["awake_leakage_na_per_bit"] == pytest.approx(20, rel=0.01)
     assert figures["logic_leakage_na"] == pytest.approx(300, rel=0.01)
+    assert figures["vssa_cdvdt_na"] == pytest.approx(0, abs=1e-6) and figures["vssa_low_v"] == pytest.approx(0.25)
+    assert figures["vssa_headroom_v"] == pytest.approx(VDD - 0.25)
     assert figures["eval_sl_gap_ps"] == pytest.approx(250 * period + 100)
     assert figures["lat_pre_gap_ps"] == pytest.approx(400)
 
 
 def test_energy_and_leakage_scale(tmp_path, schedule):
-    code, figures, log = run(tmp_path, schedule, idd=2e-3, leakage=5.12e-6)
+    code, figures, log = run(tmp_path, schedule, idd=2e-3, leakage=5.12e-6, awake=2.56e-6)
     assert code == 0, log
     assert figures["energy_pj"] == pytest.approx(26.4, rel=0.01)
     assert figures["leakage_na_per_bit"] == pytest.approx(20, rel=0.01)
+    assert figures["awake_leakage_na_per_bit"] == pytest.approx(10, rel=0.01)
 
 
 @pytest.mark.parametrize("macro, logic", [(2.56e-6, 1.28e-6), (1.28e-6, 2.56e-6)])
@@ -195,6 +246,57 @@ def test_logic_leakage_stays_apart(tmp_path, schedule, macro, logic):
     assert code == 0, log
     assert figures["leakage_na_per_bit"] == pytest.approx(macro / 256 * 1e9, rel=0.01)
     assert figures["logic_leakage_na"] == pytest.approx(logic * 1e9, rel=0.01)
+
+
+def test_vssa_slope_of_a_known_ramp(tmp_path, schedule):
+    # 4 uV/ns moves the mean by 0.4 mV in 100 ns: 0.4 mV / 100 ns * 250 fF / 16 = 0.0625 nA
+    code, figures, log = run(tmp_path, schedule, vssa_slopes={3: 4e-6})
+    assert code == 0, log
+    assert figures["vssa_cdvdt_na"] == pytest.approx(0.0625, rel=0.01)
+    assert figures["vssa_low_v"] == pytest.approx(0.25, abs=1e-4)
+
+
+@pytest.mark.parametrize("slopes", [{2: 2e-6, 9: -5e-6}, {2: -5e-6, 9: 2e-6}])
+def test_steepest_vssa_wins_either_sign(tmp_path, schedule, slopes):
+    code, figures, log = run(tmp_path, schedule, vssa_slopes=slopes)
+    assert code == 0, log
+    assert figures["vssa_cdvdt_na"] == pytest.approx(0.078125, rel=0.01)
+
+    # the falling word ends lowest and the rising one highest, after about 6 us of slope from 0.25 V
+    span = sum(schedule.standby_window()) / 2 - schedule.start(schedule.sleeps[0][0] + 2) - 1
+    assert figures["vssa_low_v"] == pytest.approx(0.25 - 5e-6 * span, abs=1e-4)
+    assert figures["vssa_headroom_v"] == pytest.approx(VDD - 0.25 - 2e-6 * span, abs=1e-4)
+
+
+def test_vssa_still_moving_fails(tmp_path, schedule):
+    code, figures, log = run(tmp_path, schedule, vssa_slopes={15: 1e-5})
+    assert code != 0 and not figures and "VSSA still takes 0.156 nA" in log, log
+
+
+def test_pattern_without_a_stopped_sleep_has_no_standby_figures(tmp_path):
+    pattern = tmp_path / "short.txt"
+    pattern.write_text(PATTERN.read_text().replace("idle 20\nsleep 600", "idle 5\nsleep 5"))
+    short = Schedule(parse_pattern(pattern), 10)
+    assert short.measured_sleep() is None and short.awake_window() is None and short.quiet_span() is None
+    assert len(short.clock_stops()) == 1
+    data = write_dat(tmp_path / "pattern.dat", clean_run(short), short.stop_ns)
+    code, figures, log = check("--period-ns", 10, "--data", data, "--pattern", pattern)
+    assert code == 0 and figures["errors"] == 0 and figures["retention_errors"] == 0, log
+    assert not {"leakage_na_per_bit", "awake_leakage_na_per_bit", "vssa_cdvdt_na"} & set(figures)
+
+
+def test_longest_long_sleep_is_measured(tmp_path):
+    pattern = tmp_path / "two.txt"
+    pattern.write_text(PATTERN.read_text().replace("idle 20\nsleep 600", "sleep 8\nidle 20\nsleep 300\nsleep 400\nsleep 400"))
+    timing = Schedule(parse_pattern(pattern), 10)
+    assert [length for _, length in timing.sleeps] == [8, 300, 400, 400]
+    assert len(timing.clock_stops()) == 6
+    first = timing.sleeps[2][0]
+    assert timing.measured_sleep() == (first, 400) and timing.standby_window()[1] == timing.start(first + 398)
+    assert timing.awake_window() is None and len(timing.retention_checks) == 4
+
+    # at 200 MHz the clock stops for 395 operations of 5 ns, short of 2 us
+    assert Schedule(parse_pattern(pattern), 5).measured_sleep() is None
 
 
 @pytest.mark.parametrize("level", [0.0, 1.0, 0.5])
@@ -212,7 +314,20 @@ def test_lost_word_counts_at_every_state_check_after_its_write(tmp_path, schedul
     data = write_dat(tmp_path / "pattern.dat", waves, schedule.stop_ns)
     code, figures, log = check("--period-ns", 10, "--data", data)
     assert code == 0, log
-    assert figures["state_errors"] == 11 and "word 6" in log
+    assert figures["state_errors"] == 12 and figures["retention_errors"] == 1 and "word 6" in log
+
+
+def test_word_lost_in_standby_is_a_retention_error(tmp_path, schedule):
+    waves = clean_run(schedule)
+    moment = schedule.retention_checks[0][0]
+    data, care = codes(schedule.ops[9].bits)
+    waves["ccode9"] = [point for point in waves["ccode9"] if point[0] < moment - 10] + [(moment - 10, care),
+                                                                                       (moment - 9.9, care ^ 0x0100)]
+    data_file = write_dat(tmp_path / "pattern.dat", waves, schedule.stop_ns)
+    code, figures, log = check("--period-ns", 10, "--data", data_file)
+    assert code == 0, log
+    # the state check after the write that follows the wake sees it too
+    assert figures["retention_errors"] == 1 and figures["state_errors"] == 1 and "word 9" in log
 
 
 def test_sl_before_eval_gives_negative_gap(tmp_path, schedule):
@@ -238,11 +353,12 @@ def damage(path, how):
     path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("how", ["missing column", "missing logic supply", "truncated", "garbled", "missing file"])
+@pytest.mark.parametrize("how", ["missing column", "missing logic supply", "missing VSSA", "truncated", "garbled",
+                                 "missing file"])
 def test_broken_data_fails(tmp_path, schedule, how):
     waves = clean_run(schedule)
-    data = write_dat(tmp_path / "pattern.dat", waves, schedule.stop_ns,
-                     drop={"missing column": ["lat_far"], "missing logic supply": ["idd_logic"]}.get(how, ()))
+    drop = {"missing column": ["lat_far"], "missing logic supply": ["idd_logic"], "missing VSSA": ["vssa7"]}
+    data = write_dat(tmp_path / "pattern.dat", waves, schedule.stop_ns, drop=drop.get(how, ()))
     damage(data, how)
     if how == "missing file":
         data.unlink()
@@ -253,7 +369,9 @@ def test_broken_data_fails(tmp_path, schedule, how):
 @pytest.mark.parametrize("edit", [("write 3 0011", "write 3 z011"),
                                   ("search 0101101001011011", "search 010110100101101"),
                                   ("write 15 1010xx0110100101", "idle 0"),
-                                  ("write 14 ", "write 16 ")])
+                                  ("write 14 ", "write 16 "),
+                                  ("sleep 600", "sleep 2"),
+                                  ("sleep 600", "sleep")])
 def test_bad_pattern_fails(tmp_path, schedule, edit):
     pattern = tmp_path / "pattern.txt"
     pattern.write_text(PATTERN.read_text().replace(*edit, 1))
@@ -284,7 +402,7 @@ def test_stimulus_matches_schedule(tmp_path, schedule):
     # edges fall where the schedule puts them
     joined = text.replace("\n+", " ")
     sources = re.findall(r"^v(\w+)_src \w+ 0 pwl\(([^)]*)\)", joined, re.M)
-    assert len(sources) == 4 + 3 * 16 + 4
+    assert len(sources) == 5 + 3 * 16 + 4
     for node, body in sources:
         net = node.removeprefix("user_")
         tokens = body.split()
@@ -300,10 +418,10 @@ def test_stimulus_matches_schedule(tmp_path, schedule):
         assert f"r{node} {node}_drv {node} 500" in text
 
 
-@pytest.mark.parametrize("period, idle, name", [(10, 400, "pattern_stim_100mhz.spice"), (5, 20, "pattern_stim_200mhz.spice")])
-def test_committed_stimulus_is_current(tmp_path, period, idle, name):
+@pytest.mark.parametrize("period, name", [(10, "pattern_stim_100mhz.spice"), (5, "pattern_stim_200mhz.spice")])
+def test_committed_stimulus_is_current(tmp_path, period, name):
     out = tmp_path / name
-    subprocess.run([sys.executable, "benches/make_stimulus.py", "--period-ns", str(period), "--idle-ns", str(idle),
+    subprocess.run([sys.executable, "benches/make_stimulus.py", "--period-ns", str(period),
                     "--pattern", "tests/cases/pattern.txt", "--out", out], cwd=ROOT, check=True)
     body = [line for line in out.read_text().splitlines() if "make_stimulus.py" not in line]
     committed = [line for line in (ROOT / "benches" / name).read_text().splitlines() if "make_stimulus.py" not in line]
@@ -364,8 +482,10 @@ def test_shuffled_pattern_has_the_required_cases(seed):
     early = [k for k in timing.searches() if k < last_first_write]
     assert early and not any(timing.valid[k] for k in early)
 
-    # idles, rewrites, several matches and keys that match nothing
+    # idles, sleeps each followed by a search, rewrites, several matches and keys that match nothing
     assert any(op.kind == "idle" for op in ops) and len(writes) > WORDS
+    assert len(timing.sleeps) == 2 and len(timing.clock_stops()) == 2
+    assert all(ops[first + length + 3].kind == "search" for first, length in timing.sleeps)
     later = [k for k in timing.searches() if k > writes[-1]]
     assert later and all(timing.valid[k] for k in later)
     hits = [sum(bool(m) for m in timing.expected[k]) for k in timing.searches() if timing.valid[k]]
@@ -374,17 +494,3 @@ def test_shuffled_pattern_has_the_required_cases(seed):
 
 def test_seeds_give_other_patterns():
     assert GENERATED[1].read_text().splitlines()[3:] != GENERATED[2].read_text().splitlines()[3:]
-
-
-
-def test_short_idle_gives_no_leakage(tmp_path):
-    timing = Schedule(parse_pattern(PATTERN), 5, 20)
-    data = write_dat(tmp_path / "pattern.dat", clean_run(timing), timing.stop_ns)
-    code, figures, log = check("--period-ns", 5, "--idle-ns", 20, "--data", data)
-    assert code == 0, log
-    assert figures["errors"] == 0 and "leakage_na_per_bit" not in figures and "logic_leakage_na" not in figures
-
-
-def test_idle_shorter_than_the_clock_tail_fails():
-    with pytest.raises(PatternError):
-        Schedule(parse_pattern(PATTERN), 10, 20)

@@ -114,3 +114,33 @@ def test_waveform_without_a_column_fails(tmp_path):
     path.write_text("time v(eval) v(ml) v(so)\n0 0 1.2 0\n1e-9 1.2 0.6 0.6\n")
     with pytest.raises(plots.PlotError, match="match"):
         plots.read_wrdata(path, ["eval", "ml", "so", "match"])
+
+
+def standby_columns(path, drop=()):
+    """A sleep from 20 to 80 ns: STBY_P from 30 to 90, STBY_A from 40 to 80, ready back at 105."""
+    names = [name for name in ("sleep", "ready", "stby_p", "stby_a", "vddp", "vssa0") if name not in drop]
+    rows = []
+    for time in range(0, 121):
+        level = {"sleep": 20 <= time < 80, "ready": time < 20 or time >= 105, "stby_p": 30 <= time < 90,
+                 "stby_a": 40 <= time < 80}
+        values = [1.2 * level[name] if name in level else (0.3 * (40 <= time < 80) if name == "vssa0"
+                  else 1.2 - 0.5 * (30 <= time < 90)) for name in names]
+        rows.append(" ".join([f"{time * 1e-9:.3e}"] + [f"{value:.3f}" for value in values]))
+    path.write_text(" ".join(["time"] + [f"v({name})" for name in names]) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_standby_plot(tmp_path):
+    print("entry and wake of a synthetic sleep")
+    data = standby_columns(tmp_path / "pattern.dat")
+    plots.standby(data, tmp_path / "standby.png", ((10, 50), (70, 110)), "synthetic")
+    assert (tmp_path / "standby.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("drop, windows", [(("vssa0",), ((10, 50), (70, 110))), ((), ((10, 50), (200, 300)))])
+def test_standby_plot_without_a_column_or_its_window_fails(tmp_path, drop, windows):
+    print(f"standby plot without {drop or 'a window'} fails")
+    data = standby_columns(tmp_path / "pattern.dat", drop)
+    with pytest.raises(plots.PlotError):
+        plots.standby(data, tmp_path / "standby.png", windows, "synthetic")
+    assert not (tmp_path / "standby.png").exists()

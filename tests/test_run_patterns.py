@@ -44,7 +44,7 @@ def test_figures_and_cost_of_a_run(tmp_path):
 
 def test_failed_run_keeps_its_first_message(tmp_path):
     text = ("doAnalyses: TRAN:  Timestep too small; time = 8.74684e-08, timestep = 1.25e-21: cause unrecorded.\n"
-            "pattern: run stopped at 8.74684e-08 s, before the idle at 5.01e-07 s\n")
+            "pattern: run stopped at 8.74684e-08 s, before the quiet span at 5.01e-07 s\n")
     figures, failure = run_patterns.read_run(run_folder(tmp_path, text))
     assert failure.startswith("Timestep too small; time = 8.74684e-08") and "errors" not in figures
 
@@ -71,7 +71,7 @@ def test_deck_without_its_stimulus_fails(tmp_path):
 
 @pytest.mark.parametrize("period, bench", [(10.0, "pattern"), (5.0, "pattern_fast")])
 def test_committed_decks_take_a_new_stimulus(period, bench):
-    name, template, stimulus, idle = run_patterns.BENCHES[period]
+    name, template, stimulus = run_patterns.BENCHES[period]
     assert name == bench
     text = run_patterns.deck_text(ROOT / template, "build/patterns/x/stimulus.spice", stimulus)
     assert ".include build/patterns/x/stimulus.spice" in text and "tstop_ns" in text

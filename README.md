@@ -6,21 +6,21 @@ A search compares a 16-bit key with every stored word in one operation at 100 MH
 It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
 
 ```
- clk rst_n  req_search req_write  key din cin waddr      ready addr[3:0] hit valid
-   |           |                     |                     ^
-   v           v                     v                     |
- +---------------------------------------------------------------------------+
- | tcam_ctrl (SystemVerilog): request and data registers, phases, encoder     |
- +---------------------------------------------------------------------------+
-   | KEY[15:0]    | DIN CIN[15:0]      | SEL[15:0]   | SEARCH WRITE     ^ MATCH[15:0]
-   v              v                    v             v                  |
- sl_driver x16  write_driver x16    wl_driver x16  phase_driver         |
-   | SL SLB       | BL BLB MBL MBLB    | WL          | PRE_B EVAL LAT BLPRE_B WE WLEN
-   v              v                    v             v                  |
- +---------------------------------------------------------------------+|
- | tcam_cell 16 x 16 --ML[i]--> ml_precharge --> ml_sense --------------++
- |                              (PMOS, keeper)   (skewed inverter, latch)
- +---------------------------------------------------------------------+
+ clk rst_n  req_search req_write  sleep  key din cin waddr      ready addr[3:0] hit valid
+   |           |                    |       |                     ^
+   v           v                    v       v                     |
+ +-----------------------------------------------------------------------------------+
+ | tcam_ctrl (SystemVerilog): request and data registers, phases, standby, encoder   |
+ +-----------------------------------------------------------------------------------+
+   | KEY[15:0]    | DIN CIN[15:0]      | SEL[15:0]   | SEARCH WRITE   | STBY_P STBY_A  ^ MATCH[15:0]
+   v              v                    v             v                v                |
+ sl_driver x16  write_driver x16    wl_driver x16  phase_driver   periph_switch x16    |
+   | SL SLB       | BL BLB MBL MBLB    | WL          | PRE_B EVAL ... | VDDP, clamps     |
+   v              v                    v             v                | array_footer x16 |
+ +------------------------------------------------------------------------------------+|
+ | tcam_cell 16 x 16 on VSSA --ML[i]--> ml_precharge --> ml_sense -----------------------++
+ |                                      (PMOS, keeper)   (skewed inverter, latch)
+ +------------------------------------------------------------------------------------+
 ```
 
 ## Results
@@ -122,19 +122,24 @@ It takes about 47 minutes on 8 cores (`doc/simulation_cost.md`).
 
 ### Running your own pattern
 
-A pattern file holds `write W BITS`, `search KEY` and `idle [N]` lines in any order, with bits MSB first and `x` a wildcard in a write.
+A pattern file holds `write W BITS`, `search KEY`, `idle [N]` and `sleep N` lines in any order, with bits MSB first and `x` a wildcard in a write.
+`sleep N` holds sleep high for N operations (at least 3, a full entry), after which the bench spends the three operations of the wake before the next line.
 Comments start with `#`.
 
 ```
 write 3 1010xxxx00001111
 search 1010110000001111
 idle 2
+sleep 10
+search 1010110000001111
 ```
 
 `make pattern_file RULES=my_rules.txt CORNERS=tt` writes the file's stimulus into `build/patterns/`, runs the pattern bench on it through `signoff sim` at each corner and prints a table of the figures with the first failure message of any run that stopped.
 The expected results come from the ternary rule applied to your file, so no expectation is written by hand.
 A word that has not been written since reset is not predicted, and `valid` must stay low until all 16 words have been written.
 Every data and mask cell starts at the complement of the first value written to it, so every first write flips its cells.
+The bench clock stops in an idle of 8 operations or more and in a sleep of 6 or more, two operations after the idle starts or once STBY_A has been high for an operation, and runs again two operations before the idle or sleep ends.
+The standby figures come from the longest sleep that stops the clock for at least 2 us.
 
 ## Design
 
@@ -181,19 +186,32 @@ The hand-written levels above the drawn blocks (tcam_word, tcam_array) carry the
 
 ### Standby with retention
 
-A frame filter is idle for most of its life, so the array has a standby mode in which the drivers lose their supply and the cells keep their data on a raised source.
+A frame filter is idle for most of its life, so the macro has a standby mode in which the drivers lose their supply and the cells keep their data on a raised source.
+You ask for it with the `sleep` pin of tcam_ctrl, which drives the array's STBY_P and STBY_A in order.
 The sources of both 6T cells of every bit sit on VSSA, a Metal3 rail of each word with no substrate tap, while the NMOS bodies, every tap and the compare stack stay on VSS.
 The drivers (search-line, write, word-line and phase) and the sense inverter, precharge device and keeper of every stage run from VDDP, which a PMOS header cuts while STBY_P is high.
 The latch and MATCH driver of each stage stay on VDD, so MATCH keeps its last value and no controller input floats.
 
-| Input | Level | Meaning |
+| Signal | Direction | Meaning |
 |---|---|---|
-| STBY_P | high | The periphery header is off, VDDP falls, and the clamps hold WL, WLEN, WE, EVAL and LAT at VSS. |
-| STBY_A | high | Each word's footer is off, a pulse of about 2 ns lifts its VSSA, and two diode-connected NMOS in series hold it about 0.2 to 0.3 V above VSS at the hot corners. |
+| sleep | in, tcam_ctrl | Level. Sampled at the closing edge of every second half, whether ready is high or not. |
+| STBY_P | tcam_ctrl to array | High while the periphery is off: the header is open, VDDP falls, and the clamps hold WL, WLEN, WE, EVAL and LAT at VSS. |
+| STBY_A | tcam_ctrl to array | High while the array sits on its raised source: each word's footer is off, a pulse of about 2 ns lifts its VSSA, and two diode-connected NMOS in series hold it about 0.2 to 0.35 V above VSS. |
 
-Enter standby by raising STBY_P one operation after the last one completes and STBY_A one operation later, and leave it in the reverse order, one operation a step.
+tcam_ctrl takes one step at each closing edge of a second half (a sampling edge), deeper while it samples sleep high and back while it samples sleep low.
+
+| Sampling edge | Entry, sleep high | Exit, sleep low |
+|---|---|---|
+| First | A request present is taken as usual and completes. ready stays low from here on. | STBY_A falls, and VSSA returns to VSS through the footers. |
+| Second | STBY_P rises, as the last operation's phases fall. | STBY_P falls. VDDP returns, and the clamps release once it is up. |
+| Third | STBY_A rises, and the footers lift VSSA. | The macro is awake. ready rises in this operation's second half. |
+
+The wake-up time is three operations, from the sampling edge that sees sleep low to the one that takes your next request, and the first search after waking starts with a match-line precharge as usual.
+A request raised while the macro sleeps or wakes is not taken and must stay requested, and the controller takes it at the first ready edge after the wake.
+If sleep falls before the entry has finished, the controller turns back from the step it has reached, so a wake never takes more than three operations.
+You may stop the clock once STBY_A is high (one operation after the third entry edge), and you must run it again for at least one operation before sleep falls.
+A reset drops STBY_P and STBY_A together and, as after any reset, valid stays low until all 16 words have been written again.
 The clamps release only once VDDP has come back, because their enable is the NAND of the awake level and VDDP itself.
-Until tcam_ctrl drives these inputs, the pattern decks hold both low through 500 ohm, so the pattern test runs awake with the switches and footers in place.
 
 ### Layout
 
@@ -241,15 +259,15 @@ The other blocks are simulated from their xschem schematics, with junction areas
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| pattern | The whole macro (about 5,900 transistors) driven by tcam_ctrl in co-simulation, through `tests/cases/pattern.txt` at 100 MHz and a 400 ns idle | errors, state_errors, energy_pj, leakage_na_per_bit, logic_leakage_na, eval_sl_gap_ps, lat_pre_gap_ps |
-| pattern_fast | The same at 200 MHz with a 20 ns idle, since no row reads its leakage | the same but the leakage figures |
+| pattern | The whole macro (about 5,900 transistors) driven by tcam_ctrl in co-simulation, through `tests/cases/pattern.txt` at 100 MHz: writes and searches, a 200 ns idle awake, 6 us asleep, and searches after the wake | errors, state_errors, retention_errors, energy_pj, awake_leakage_na_per_bit, leakage_na_per_bit, vssa_cdvdt_na, vssa_low_v, vssa_headroom_v, logic_leakage_na, eval_sl_gap_ps, lat_pre_gap_ps |
+| pattern_fast | The same at 200 MHz, so 100 ns awake and 3 us asleep | the same |
 | ml_delay | One word with its real search-line and phase drivers fed through the sixteen periphery switches, its footer, and the other 15 rows as gate loads, bit 15 (the farthest) mismatching, both polarities of the stored bit | delay_ns, match_errors, stored_errors, vddp_low_v, vddp_droop_mv |
 | standby | One word on its footer with the array's periphery (phase driver, 16 column drivers, 16 word-line drivers, 15 other stages) behind the sixteen periphery switches, through entry, 6 us asleep and exit, for a stored pattern and its complement | vssa_low_v, vssa_headroom_v, vssa_cdvdt_na, standby_na_per_bit with its vdd, vddp and vssa shares, glitch_mv, state_errors |
 | ml_hold | One word, all 16 bits compared and matching, 5 ns evaluate, then a DC sweep of the word's own sense inverter | margin_mv |
 | drivers | The phase driver on its array loads, one column of the write path and one search-line driver | min_gap_ps, write_ok, sl_delay_ps |
 | column_write | One column of the write path with the other 15 rows' loads and one cell stored opposite | write_ok, write_ps |
 | slice_word (`signoff/slice.toml`) | Four extracted slices on the extracted stage, bit 15 mismatching | delay_ns |
-| controller | tcam_ctrl on a behavioural array model in Icarus Verilog | failures, operations, unknown_outputs |
+| controller | tcam_ctrl on a behavioural array model in Icarus Verilog, with sleeps and clock stops | failures, operations, unknown_outputs, wake_ops |
 | flow | tcam_ctrl through the kit's OpenROAD flow | violations, slack at the slow and fast corners, leakage at both |
 | model | The match-line model from the extracted slice and stage characterised at the corner, against extracted words with 1, 2, 4 and 16 mismatching bits | error_pct, error_k2_pct to error_k16_pct, delay_k1_ns to delay_k16_ns |
 | model_margin | 40 extracted stages and 40 stacks in each mismatch sample | false_miss_prob, margin_mean_mv, margin_sigma_mv |
@@ -266,17 +284,22 @@ ml_hold takes the trip from the very sense inverter (and mismatch sample) that s
 The controller runs in Icarus Verilog inside ngspice's d_cosim (simulation `ivlng`, compiled by `make rtl`).
 The bench clock, reset, requests and user data come from PWL sources through 500 ohm with 100 ps edges and enter the controller through threshold bridges at half the corner's supply.
 Every controller output leaves through a bridge 150 ps after its clock edge with 100 ps ramps and a kit sg13g2_buf_2 at transistor level, and each MATCH output is loaded with one kit inverter and read back by the controller.
-These buffers and inverters are logic, so they sit on a supply of their own (`vddl`): the leakage figure counts the analog macro alone, the buffers' current is printed beside it as logic_leakage_na, and the search energy counts both supplies.
-The bench clock stops two operations into the idle, so that the idle current is leakage.
+These buffers and inverters are logic, so they sit on a supply of their own (`vddl`): the leakage figures count the analog macro alone, the buffers' current is printed beside them as logic_leakage_na, and the search energy counts both supplies.
+STBY_P and STBY_A leave the controller through the same buffers, so the array sleeps and wakes exactly as tcam_ctrl sequences it.
+The bench clock stops two operations into a long idle and once STBY_A has been high for an operation, so that the current there is leakage.
 
 `benches/pattern_check.py` applies the ternary rule over the pattern file and judges the waveforms.
 errors counts every operation whose result from the controller is wrong (addr, hit and valid one operation later), and every search with a MATCH bit that differs from the rule or sits between 20 % and 80 % of the supply, for the words already written.
-state_errors counts the words whose stored data or mask differ from the writes so far, after every write.
-The checker also reports the search energy, the idle leakage over the last 5 ns of the 400 ns idle, and the smallest EVAL-to-SL and LAT-to-PRE_B gaps at the far word.
+state_errors counts the words whose stored data or mask differ from the writes so far, after every write, and retention_errors the same at the start of the first operation after each wake.
+The checker also reports the search energy and the smallest EVAL-to-SL and LAT-to-PRE_B gaps at the far word.
+awake_leakage_na_per_bit is the macro's supply current over the last 5 ns of the idle before the first sleep, where that idle lasts at least 100 ns, over 256 bits.
+leakage_na_per_bit is the same over the last 5 ns before the clock runs again in the longest sleep that stops it for at least 2 us.
+It is read only once every word's VSSA takes less than 0.1 nA a bit (C dV/dt with 250 fF, over the 100 ns before the last 50 ns), and the checker fails otherwise; vssa_cdvdt_na, vssa_low_v and vssa_headroom_v (VDD less the highest VSSA) are printed beside it.
 A run that stops early fails: the deck quits with an error at the first failed analysis instead of resuming, and the checker refuses data that end before the stop time.
 
 The project's pattern writes all 16 words, runs 16 searches with word 15 holding all wildcards, rewrites word 15 and runs 16 more, so it holds multiple matches, a catch-all hit, searches that match nothing, single-bit mismatches and a full match followed by the all-bits-inverted key.
-Two shuffled patterns from `benches/random_pattern.py` (seeds 1 and 2, in `tests/cases/`) write every word in a shuffled order, search before the last write, idle, rewrite words between idles and hold multiple matches and keys that match nothing.
+It then idles awake for 20 operations, sleeps for 600 and, from the first operation after the wake, runs three searches (a multiple match, a single-bit miss and a full match), restores the catch-all and finds it.
+Two shuffled patterns from `benches/random_pattern.py` (seeds 1 and 2, in `tests/cases/`) write every word in a shuffled order, search before the last write, idle, sleep twice (once with the clock stopped), rewrite words between idles and hold multiple matches and keys that match nothing.
 `make shuffled` runs them at ss_cold and ff_hot, and `doc/pattern_runs.md` records the results.
 
 The controller bench, the flow and the match-line model are described in `doc/verification.md`.

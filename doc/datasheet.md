@@ -17,7 +17,8 @@ It contains the array with its precharge, sense and latch stages, the search-lin
 | din[15:0] | in | Data to store; a wildcard bit stores 0 |
 | cin[15:0] | in | Compare enable of each bit: 1 compares, 0 stores a wildcard |
 | waddr[3:0] | in | Word to write |
-| ready | out | High in the clock whose closing edge samples the requests and data |
+| sleep | in | Standby request, a level sampled at the closing edge of every second half |
+| ready | out | High in the clock whose closing edge samples the requests and data; low while the macro sleeps or wakes |
 | addr[3:0] | out | Lowest matching word of the last search |
 | hit | out | At least one word matched the last search |
 | valid | out | addr and hit hold the result of a search; high for exactly one operation for each search |
@@ -42,7 +43,7 @@ The controller is timed by the OpenROAD flow at a 2.5 ns clock (200 MHz operatio
 | Pin | Budget |
 |---|---|
 | clk | 2.5 ns at 200 MHz operation, 5 ns at 100 MHz |
-| req_search, req_write, key, din, cin, waddr | arrive at most 1.0 ns after a rising edge, hold at least 0.1 ns after it |
+| req_search, req_write, sleep, key, din, cin, waddr | arrive at most 1.0 ns after a rising edge, hold at least 0.1 ns after it |
 | rst_n | released at most 0.3 ns after a rising edge, as from a synchroniser register |
 | ready, addr, hit, valid | settle at least 0.3 ns before the next rising edge |
 | Every pin | driven as by sg13g2_buf_4, loaded with 10 fF |
@@ -58,6 +59,7 @@ valid is low for the operation after the write, and it rises with hit high (addr
 - Write every word after reset before you rely on a result. Words that have not been written keep their power-up contents and can match any key, which is why valid stays low until all 16 are written. Fill spare words with a copy of a rule in use.
 - A word with every bit a wildcard matches every key, so place a catch-all rule in the highest word, where the lowest-index priority gives it the last say.
 - Stop the clock low in the second half of an idle operation to save power. The leakage figures below assume a stopped clock.
+- For idle periods longer than a few microseconds, put the macro in standby (below). It keeps every word and needs three operations to wake.
 - The array's own MATCH outputs are valid only while LAT is low, in the first half of the operation after a search. A mismatching word shows MATCH high for the first 0.75 ns of evaluate at tt and about 1.4 ns at ss_cold. The controller registers MATCH at the end of that first half, so you never see this.
 
 ## Operating conditions
@@ -133,24 +135,24 @@ The slow corner at 125 C is the larger of the two, and it stands for the hot end
 
 ## Standby
 
-The array has a standby mode with retention, driven by STBY_P and STBY_A (inputs of the analog array; tcam_ctrl does not drive them yet, so the macro as delivered stays awake).
-Raise STBY_P one operation after the last operation completes and STBY_A one operation later, and leave standby in the reverse order, one operation a step.
+The macro has a standby mode with retention.
+Raise sleep and the controller takes the macro down one step at each sampling edge (the closing edge of a second half), whether ready is high or not.
 While asleep, the drivers and the sense inverters lose their supply VDDP, every word line and phase enable is clamped to VSS, and the cells hold their data on a raised source VSSA of each word.
 
-The figures below come from the standby bench (one word and the whole periphery, 6 us asleep, a stored pattern and its complement) in the CI run named in the README, on the extracted slice and stage with the footer, switches and drivers from their schematics.
+| Sampling edge | Entry, sleep high | Exit, sleep low |
+|---|---|---|
+| First | A request present is taken and completes. ready stays low from here on. | STBY_A falls, and VSSA returns to VSS. |
+| Second | STBY_P rises and the periphery's supply falls. | STBY_P falls and VDDP returns. |
+| Third | STBY_A rises and VSSA is lifted. | The macro is awake, and ready rises in the second half. |
 
-| Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | ff, 1.08 V, 105 C |
-|---|---|---|---|---|---|---|
-| VSSA asleep, V | 0.235 | 0.178 | 0.301 | 0.193 | 0.230 | 0.288 |
-| Supply across the sleeping cells, V | 0.965 | 0.902 | 1.019 | 0.887 | 1.090 | 0.792 |
-| Standby current, nA a ternary bit | 0.025 | 0.002 | 2.18 | 0.006 | 0.57 | 2.35 |
-| of it from VDD directly (latches, MATCH drivers, cells' bit-line share, footers) | 0.018 | 0.001 | 0.99 | 0.005 | 0.29 | 1.29 |
-| of it through the periphery switches | 0.003 | 0.0002 | 0.41 | 0.0006 | 0.07 | 0.36 |
-| of it through the cells to VSSA | 0.004 | 0.0002 | 0.78 | 0.0008 | 0.21 | 0.71 |
-| Largest excursion of WL, WLEN, WE or EVAL, mV | 5.0 | 3.9 | 9.6 | 4.6 | 4.8 | 10.4 |
+- The wake-up time is three operations, from the sampling edge that sees sleep low to the edge that takes your next request.
+- No request is taken while the macro sleeps or wakes. Keep it requested, and it is taken at the first ready edge after the wake.
+- If sleep falls during the entry, the controller turns back from the step it has reached, so a wake never takes more than three operations.
+- You may stop the clock once STBY_A is high, one operation after the third entry edge. Run it again for at least one operation before sleep falls.
+- A reset drops STBY_P and STBY_A together, and valid stays low until all 16 words are written again, as after any reset.
+- addr and hit keep the last search's result through standby, and valid is low.
 
-Every cell kept both stored states through standby at every corner and in every one of 20 mismatch samples at ss_cold and at fs_hot.
-With the switches in place the single-bit-mismatch delay at ss_cold and -40 C is 2.09 ns, and VDDP falls 81 mV below VDD at its lowest during the evaluate (ml_delay in the same run; 130 mV at ff_hot, where the delay is 0.83 ns).
+STANDBY_FIGURES
 
 ## Curves
 

@@ -184,3 +184,10 @@ In the first clean-clone run with the standby bench, four of the 20 mismatch sam
 The deck went on to measure the few points it had and printed 0 state errors, so a run that never slept would have passed retention_mc.
 Fix: the bench starts from an operating point with the stored states held by `.ic`, as ml_delay does, and quits with an error when a transient ends before its stop time.
 All 21 runs at ss_cold (nominal and 20 samples) then ran to the end with 0 state errors.
+
+## VSSA load of the standby bench counted twice
+
+The first pattern run that slept showed every word's VSSA at 0.34 V at tt and 0.29 V at ss_cold, where the one-word standby bench gave 0.235 and 0.178 V, so the bench's supply across the sleeping cells was 0.12 V too generous at the cold corners.
+Cause: the bench added 100 fF to the word's VSSA as "rail wiring and the array's share" of an estimated 2 pF, while the extracted slices already carry the Metal3 rail (about 15 fF a slice), and the array has no other VSSA wiring, so the footer's lift pulse charged a word of the array to a higher level than in the bench.
+Fix: the bench keeps 10 fF for the strap from the end of the rail to the footer, and its VSSA now lands within a few millivolts of the array's at ss_cold (0.296 against 0.295 V); every standby row stayed met, with the smallest headroom 0.784 V at ss_cold and at ff, 1.08 V.
+The pattern bench prints the lowest VSSA and the headroom of all sixteen words, and the rows array_vssa_floor and array_vssa_ceiling hold them.

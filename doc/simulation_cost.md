@@ -174,6 +174,34 @@ Its steps are `tran 100p` with TMAX 20 ns, chosen against TMAX 10 ns at ff_hot w
 
 Every figure agrees to four digits, so the bench takes TMAX 20 ns, well inside its budget of one CPU-minute a run.
 
+Its VSSA load was then cut from 100 to 10 fF, because the extracted slices already carry the rail (doc/design_notes.md), and the step comparison was not repeated.
+A run at ss_cold and at tt with `option trtol=0.1` in the control block, against the default, gave the same VSSA (0.2958 and 0.2961 V), the same standby current within 8 % of a figure of 0.0017 and 0.025 nA a bit, and a larger largest excursion (6.0 against 3.9 mV at ss_cold, 8.6 against 5.0 mV at tt), far from the 100 mV limit; the bench keeps the default, which costs about a third fewer time points.
+
+### Pattern benches with a sleep
+
+The pattern now idles 200 ns awake, sleeps for 600 operations (6 us at 100 MHz, 3 us at 200 MHz) with the clock stopped for 5.95 us, and runs five operations after the wake.
+The 400 ns idle at the end is gone, because no figure reads it, and the end idle is three operations.
+The settings were compared on the whole pattern at 100 MHz, one ngspice thread a run, with eight runs sharing the 8-core machine, so the CPU seconds are high by up to a third and the points are the steadier figure.
+A is the old TMAX of 1 ns with trtol 0.1 through the quiet span (from the idle before the sleep to the clock's restart in it), C and D the same with TMAX 20 and 10 ns, and B TMAX 20 ns with the operations' trtol throughout.
+
+| Corner | Setting | Energy pJ | Awake nA a bit | Standby nA a bit | VSSA lowest V | Headroom V | LAT to PRE_B ps | CPU s | Points |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | A, TMAX 1 ns, quiet span trtol 0.1 | 4.25935 | 0.31218 | 0.024977 | 0.34103 | 0.85214 | 359.27 | 2,881 | 14,737 |
+| | C, TMAX 20 ns, quiet span trtol 0.1 | 4.25932 | 0.30490 (-2.3 %) | 0.024987 | 0.34101 | 0.85216 | 359.24 | 1,985 | 8,929 |
+| | D, TMAX 10 ns, quiet span trtol 0.1, taken | 4.25932 | 0.30991 | 0.024979 | 0.34103 | 0.85215 | 359.24 | 2,336 | 9,232 |
+| | B, TMAX 20 ns, no quiet span | 4.25936 | 0.30250 (-3.1 %) | 0.025668 (+2.8 %) | 0.36218 (+6.2 %) | 0.83065 (-2.5 %) | 365.72 | 2,029 | 8,354 |
+| ff_hot | A | 5.53856 | 17.0179 | 2.73646 | 0.30250 | 1.01397 | 319.69 | 2,858 | 14,856 |
+| | C | 5.53851 | 17.0084 | 2.73645 | 0.30250 | 1.01397 | 319.69 | 2,154 | 9,051 |
+| | B | 5.53851 | 17.0060 | 2.73620 | 0.30242 | 1.01403 | 325.61 | 2,039 | 8,493 |
+| ss_cold | C | 3.30241 | 0.12043 | -0.0013 | 0.32050 | 0.75262 | 461.57 | 2,954 | 11,134 |
+| | B | 3.30232 | 0.12003 | -0.0011 | 0.29477 (-8.0 %) | 0.77891 | 461.57 | 2,810 | 10,604 |
+
+Every run gave 0 errors, 0 state errors and 0 retention errors, and the EVAL-to-SL gaps agree to 0.01 ps.
+Without the quiet span the footer's 2 ns lift pulse is integrated with the operations' trtol, and VSSA lands up to 8 % lower, so the bench keeps the quiet span.
+C costs about 40 % fewer points than A: in the tt run the 5.95 us asleep took 305 points and the 160 ns with the clock stopped in the idle took 10, while each operation with the clock running in the quiet span took about 110.
+At tt the awake leakage, a tail of 0.3 nA a bit 200 ns into the idle, is 2.3 % below A's with C, just outside the 2 % the settings are held to, and 0.7 % below it with D, so both pattern benches take D, `tran 100p T 0 10n`, at 3 % more points than C.
+The standby current at ss_cold is a few picoamperes a bit of the wrong sign, because VDDP is lifted about 20 mV above VDD at entry (1.095 V against 1.08 V at the end of the sleep at ss_cold) and returns that charge through the header; it is printed as measured.
+
 ## CI runs
 
 A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit e8ed7fe, with the standby circuits and the standby bench, exited 0 after 44 minutes 13 seconds of wall time on the 8-core machine, with 17,216 s (287 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.

@@ -14,12 +14,15 @@ It holds MATCH while SEARCH is low.
 While SEARCH is high, every MATCH bit is high for the first 1.4 ns of evaluate before the mismatching words fall, so a controller that reads MATCH during evaluate gets wrong results.
 A KEY edge while SEARCH is high discharges every word that compares the changed bit, as it would in the array.
 Words that have not been written power up with random contents from a fixed seed.
+A search while STBY_P or STBY_A is high leaves MATCH unknown, and a write then leaves the selected words unknown.
+STBY_A rising while STBY_P is low, or STBY_P falling while STBY_A is high (both moving at once counts too), leaves every word unknown, because the array's contents are not defined outside its sequence.
 
-The bench clock runs at 200 MHz, two clocks an operation.
+The bench clock runs at 200 MHz, two clocks an operation, and the bench can stop it, high or low, and start it again on the same grid.
 The bench runs directed cases first and then 2,400 random slots (seed 20240611).
-The random slots hold writes with wildcards, searches that hit no word, one word or several, idles and simultaneous requests.
-Requests are raised in the ready clock, before it or after its falling edge, or raised and dropped again within the first half, and two resets fall at random points.
-A scoreboard applies the ternary rule to what was written and checks every operation as follows.
+The directed standby cases raise sleep together with a search and with a write and during a write, wake into a search and into a write at once, hold sleep for one and for two sampling edges, hold a search through a whole standby, stop the clock high and low in standby and start it again one operation before sleep falls, reset the controller asleep, and enter standby before every word is written.
+The random slots hold writes with wildcards, searches that hit no word, one word or several, idles, simultaneous requests and sleeps of 1 to 12 sampling edges, some with the clock stopped for up to 99 ns.
+Requests are raised in the ready clock, before it or after its falling edge, or raised and dropped again within the first half, and two resets fall at random points while the macro is awake.
+A scoreboard applies the ternary rule to what was written, follows the standby depth from the sleep it drives, and checks every operation as follows.
 
 | Signals | Rule checked |
 |---|---|
@@ -27,12 +30,15 @@ A scoreboard applies the ternary rule to what was written and checks every opera
 | SEARCH, WRITE | Both change only on rising edges and are low in the first half. The one requested is high in the second half. |
 | KEY, DIN, CIN, SEL | They change only on the falling edge in the first half. SEL is one-hot (waddr) for a write and zero otherwise. KEY changes only for a search, and DIN and CIN only for a write. |
 | addr, hit, valid | They change only on the rising edge that ends the first half of the next operation, while LAT is still low. valid is high for one operation after each search that was accepted once all 16 words had been written since reset, and low otherwise. hit and addr (lowest index first) follow the ternary rule. |
-| Every output in reset | SEARCH is high, and WRITE, ready, valid and SEL are low. |
+| sleep, STBY_P, STBY_A, ready | The depth steps once at every sampling edge, up while sleep is high and down while it is low, from 0 to 3. STBY_P is high at depth 2 and 3 and STBY_A at depth 3, both changing only on sampling edges. ready is high only in the second half at depth 0, and no request is taken otherwise. A wake from depth 3 takes exactly three operations from the edge that sees sleep low to the edge that takes a request. |
+| Every output in reset | SEARCH is high, and WRITE, ready, valid, SEL, STBY_P and STBY_A are low. |
 
 failures counts every check that missed, and the bench prints each one with its time and the values that differed.
-operations counts the operations checked.
+operations counts the operations checked, and wake_ops is the longest wake in operations.
+The bench also checks its own stimulus: sleep never moves on a clock edge, the clock stops only at depth 3, and sleep never falls less than one operation after the clock starts again.
 The reset test starts with every input unknown and counts every output that is X or Z at any clock edge after reset was first applied (unknown_outputs).
-The planted fault `tests/faults/encoder_highest_first.patch` makes the encoder report the highest matching word, and the bench fails it on the searches with several matches (182 failures in signoff's faults check, run on that fault alone).
+The planted fault `tests/faults/encoder_highest_first.patch` makes the encoder report the highest matching word, and the bench fails it on the searches with several matches (103 failures when run on that fault alone).
+The planted fault `tests/faults/sleep_release_together.patch` gates STBY_P with sleep, so a wake from full standby releases the periphery in the same operation as the array, and the bench fails it with 748 failures.
 
 ## Controller flow
 
