@@ -15,8 +15,9 @@ from pattern_schedule import BITS, WORDS, PatternError, Schedule, parse_pattern 
 HIGH = 0.8
 LOW = 0.2
 END_TOLERANCE_NS = 1e-3
-# A word's VSSA is about 125 fF; its slope is weighed with twice that, and the standby
-# current is read only once the charge it still takes is below 0.1 nA a bit.
+# A word's VSSA is weighed with 250 fF, twice its planned share of 2 pF and more than the
+# extracted rail, and the standby current is read only once the charge it still takes is
+# below 0.1 nA a bit.
 VSSA_WORD_F = 250e-15
 SETTLED_NA = 0.1
 

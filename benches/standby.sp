@@ -47,11 +47,13 @@ xsw13 vddp stby_p wl_13 wlen we eval lat vddsw 0 periph_switch
 xsw14 vddp stby_p wl_14 wlen we eval lat vddsw 0 periph_switch
 xsw15 vddp stby_p wl_15 wlen we eval lat vddsw 0 periph_switch
 
-* this word's footer, and the strap from the end of its VSSA rail to it; the rail itself is in
-* the extracted slices (about 15 fF a slice)
+* This word's footer, with 100 fF on VSSA beyond the rail that the extracted slices carry. The
+* array has no such load, but with it cut to 10 fF some mismatch samples at ss_cold stop with a
+* collapsed time step as the lift pulse ends (doc/design_notes.md); the pattern bench holds
+* the array's own VSSA.
 xfoot vssa stby_a vddf 0 array_footer
 vsense_a vssa_cells vssa 0
-cvssa vssa 0 10f
+cvssa vssa 0 100f
 
 * column drivers, each bit line loaded with the other 15 rows and its wire
 rkey0 0 key0 500

@@ -273,7 +273,7 @@ The other blocks are simulated from their xschem schematics, with junction areas
 | model_margin | 40 extracted stages and 40 stacks in each mismatch sample | false_miss_prob, margin_mean_mv, margin_sigma_mv |
 
 The model bench and the short benches drivers and column_write feed the stage's VDDP from VDD and tie the cells' VSSA to VSS directly, without the switch or the footer; ml_delay, ml_hold, standby and the pattern benches carry both.
-The standby bench takes its figures over the last 50 ns of standby and quits when a transient stops early or when VSSA still moves by more than 0.1 nA a bit (C dV/dt with 250 fF, twice a word's share of the array's 2 pF of VSSA).
+The standby bench takes its figures over the last 50 ns of standby and quits when a transient stops early or when VSSA still moves by more than 0.1 nA a bit (C dV/dt with 250 fF a word, twice the planned share of an estimated 2 pF, which is more than the extracted rail of about 60 fF a word).
 Its standby current a ternary bit is the word's own cell, stage and footer currents over 16 bits plus the sixteen switches' current over 256 bits.
 
 A line whose SO never rises within the evaluate window reports the window as its delay and counts as a wrong search, so it fails its row instead of voiding the run.

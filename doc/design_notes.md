@@ -187,7 +187,8 @@ All 21 runs at ss_cold (nominal and 20 samples) then ran to the end with 0 state
 
 ## VSSA load of the standby bench counted twice
 
-The first pattern run that slept showed every word's VSSA at 0.34 V at tt and 0.29 V at ss_cold, where the one-word standby bench gave 0.235 and 0.178 V, so the bench's supply across the sleeping cells was 0.12 V too generous at the cold corners.
-Cause: the bench added 100 fF to the word's VSSA as "rail wiring and the array's share" of an estimated 2 pF, while the extracted slices already carry the Metal3 rail (about 15 fF a slice), and the array has no other VSSA wiring, so the footer's lift pulse charged a word of the array to a higher level than in the bench.
-Fix: the bench keeps 10 fF for the strap from the end of the rail to the footer, and its VSSA now lands within a few millivolts of the array's at ss_cold (0.296 against 0.295 V); every standby row stayed met, with the smallest headroom 0.784 V at ss_cold and at ff, 1.08 V.
-The pattern bench prints the lowest VSSA and the headroom of all sixteen words, and the rows array_vssa_floor and array_vssa_ceiling hold them.
+The first pattern run that slept showed every word's VSSA at 0.34 V at tt and 0.32 V at ss_cold, where the one-word standby bench gave 0.235 and 0.178 V, so the bench's supply across the sleeping cells is about 0.13 V too generous at the cold corners.
+Cause: the bench adds 100 fF to the word's VSSA as the rail wiring and the array's share of an estimated 2 pF, while the extracted slices already carry the Metal3 rail (about 15 fF a slice) and the array has no other VSSA wiring, so the footer's lift pulse charges a word of the array to a higher level than in the bench.
+With the load cut to 10 fF, the bench's VSSA came within a few millivolts of the array's at ss_cold and every standby row stayed met at the five corners, but in the clean-clone run of 54632f2 three of the 20 mismatch samples at ss_cold (7, 11 and 12) stopped with "Timestep too small" about 2.9 ns after STBY_A rose, as the lift pulse ends, and the same samples stopped at trtol 1 and 0.1.
+Not fixed: the bench keeps 100 fF, which runs every sample, and the rows array_vssa_floor and array_vssa_ceiling on the pattern bench hold the array's own VSSA at every corner (0.753 V of headroom at ss_cold against 0.902 V in the standby bench), without mismatch.
+The collapse is on the pending list as standby_array_load.

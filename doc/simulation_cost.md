@@ -174,8 +174,8 @@ Its steps are `tran 100p` with TMAX 20 ns, chosen against TMAX 10 ns at ff_hot w
 
 Every figure agrees to four digits, so the bench takes TMAX 20 ns, well inside its budget of one CPU-minute a run.
 
-Its VSSA load was then cut from 100 to 10 fF, because the extracted slices already carry the rail (doc/design_notes.md), and the step comparison was not repeated.
-A run at ss_cold and at tt with `option trtol=0.1` in the control block, against the default, gave the same VSSA (0.2958 and 0.2961 V), the same standby current within 8 % of a figure of 0.0017 and 0.025 nA a bit, and a larger largest excursion (6.0 against 3.9 mV at ss_cold, 8.6 against 5.0 mV at tt), far from the 100 mV limit; the bench keeps the default, which costs about a third fewer time points.
+A run at ss_cold and at tt with `option trtol=0.1` in the control block, against the default and with a VSSA load of 10 fF, gave the same VSSA (0.2958 and 0.2961 V), the same standby current within 8 % of a figure of 0.0017 and 0.025 nA a bit, and a larger largest excursion (6.0 against 3.9 mV at ss_cold, 8.6 against 5.0 mV at tt), far from the 100 mV limit; the bench keeps the default, which costs about a third fewer time points.
+The bench keeps its 100 fF on VSSA (doc/design_notes.md).
 
 ### Pattern benches with a sleep
 
