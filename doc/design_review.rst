@@ -241,7 +241,7 @@ The findings below are built. E2, on the layout of the whole array, is not built
      - Awake, only the cell sizes change, so the awake idle leakage stays near 16 nA a bit, and an 8 nA budget cannot be met.
      - minor
      - Budget 12 nA with an own limit of 18 nA, today's figure without the controller's buffers.
-     - ``awake_leakage`` on the pattern bench at ff_hot, over the last 5 ns of the 200 ns idle before its sleep: AWAKE_FF_HOT nA a bit.
+     - ``awake_leakage`` on the pattern bench at ff_hot, over the last 5 ns of the 200 ns idle before its sleep: 17.0 nA a bit in the CI run of 18e11b5.
    * - E7
      - Moving the 6T side of the single VSS rail, taps included, to VSSA shorts VSSA to VSS through the substrate, so LVS merges them and the clamp never lifts VSSA.
      - minor

@@ -86,8 +86,9 @@ Every figure is at the corners of the operating conditions and comes from the CI
 | False-miss probability of a matching word, ff_hot | at most 1e-9 a search | below 1e-300 | model | model_margin |
 | Model delay against the extracted line | within 15 % | 1.65 % worst | model | model |
 | Model delay against extracted words with 2, 4 and 16 mismatching bits | within 15 % | 11.6 % worst (16 bits, ff_hot) | model | model |
-| Controller bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 over 2,507 operations | RTL | controller |
-| Controller timing at 2.5 ns (200 MHz operation), 5 % derate | no violation, no negative slack | 0 violations, 0.108 ns slow, 0.093 ns fast | routed | flow |
+| Controller bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 over 2,618 operations | RTL | controller |
+| Wake-up from standby | at most 3 operations | 3 | RTL | controller |
+| Controller timing at 2.5 ns (200 MHz operation), 5 % derate | no violation, no negative slack | 0 violations, 0.095 ns slow, 0.085 ns fast | routed | flow |
 | KEY to SL and SLB at the far row | at most 1000 ps | 229 ps (ss_cold) | schematic | drivers |
 | Smallest phase gap at the far ends | at least 100 ps | 144 ps (ff_hot) | schematic | drivers |
 | Column write of a cell stored opposite, sf_cold, 20 mismatch samples | written | written in every sample | schematic | column_write |
@@ -101,9 +102,9 @@ Every figure is at the corners of the operating conditions and comes from the CI
 | ml_stage, precharge, keeper, sense and latch | 86.56 um2 | layout, signoff's area_um2 in the CI run |
 | Word of four slices and one stage | 787.2 um2 | estimate from the two layouts |
 | Array of 16 words | 12,595 um2 | estimate from the two layouts |
-| tcam_ctrl standard cells | 14,762 um2 of cells in a 32,064 um2 core | routed, flow bench in the CI run |
+| tcam_ctrl standard cells | 15,205 um2 of cells in a 33,182 um2 core | routed, flow bench |
 
-The drivers and the phase driver are not drawn yet, so an estimate of the whole macro is the array and the controller, about 27,400 um2 of devices, plus the drivers.
+The drivers and the phase driver are not drawn yet, so an estimate of the whole macro is the array and the controller, about 27,800 um2 of devices, plus the drivers.
 The cell misses its 25 um2 budget by 75 %, because both 6T cells and the four-high compare stack are drawn with rule-width wiring on Metal1 and Metal2 in a four-cell slice.
 
 ## Energy and leakage
@@ -113,22 +114,24 @@ The controller's output buffers and MATCH load inverters, which are logic, run f
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Search energy at 100 MHz, pJ a search | 4.30 | 3.34 | 5.59 | 3.42 | 5.37 |
-| Leakage of the analog macro awake, nA a ternary bit, clock stopped | 0.232 | 0.066 | 17.0 | 0.095 | 3.80 |
-| Leakage of the controller's 73 output buffers and 16 MATCH loads, nA | 12.2 | 0.52 | 1,334 | 2.65 | 220 |
+| Search energy at 100 MHz, pJ a search | 4.26 | 3.30 | 5.54 | 3.39 | 5.32 |
+| Leakage of the analog macro asleep, nA a ternary bit | 0.025 | -0.001 | 2.74 | 0.002 | 0.59 |
+| Leakage of the analog macro awake, nA a ternary bit, clock stopped | 0.310 | 0.124 | 17.0 | 0.155 | 3.91 |
+| Leakage of the controller's 75 output buffers and 16 MATCH loads asleep, nA | 12.7 | 0.54 | 1,374 | 2.76 | 227 |
 
-The search energy is the energy of each search operation from both supplies, averaged over the pattern test's 32 searches, with the array, drivers, sense stages, the controller's output buffers and the MATCH loads.
-The limit is 7 pJ at tt, and at 200 MHz the figure is 4.07 pJ (pattern_fast, tt).
-The macro's leakage is the current of its own supply over the last 5 ns of a 400 ns idle after the pattern, with the clock stopped, over 256 bits.
-Awake, the stretch goal of 4 nA a bit at ff_hot is missed by a factor of 4.2. Asleep the array draws 2.18 nA a bit at ff_hot (Standby below), but the controller does not enter standby yet, so the row reads the awake figure.
+The search energy is the energy of each search operation from both supplies, averaged over the pattern test's 36 searches, with the array, drivers, sense stages, the controller's output buffers and the MATCH loads.
+The limit is 7 pJ at tt, and at 200 MHz the figure is 4.02 pJ (pattern_fast, tt).
+The leakage asleep is the current of the macro's own supply over the last 5 ns of the pattern's 6 us sleep, with the clock stopped and VSSA settled, over 256 bits, and it meets the stretch goal of 4 nA a bit at ff_hot.
+The leakage awake is the same over the last 5 ns of the 200 ns idle before the sleep, still settling slowly (1.7 % above its value 400 ns in at ff_hot), against an own limit of 18 nA a bit.
+At ss_cold the current asleep is a few picoamperes of the wrong sign, because VDDP is lifted about 20 mV above VDD at entry and returns that charge through the header.
 
 The controller's own standard cells are simulated in Icarus and add no current to these figures.
 Their leakage comes from the flow's power analysis of the routed block (OpenSTA's report_power with the kit's Liberty, no activity file):
 
 | Corner of the kit's Liberty | Leakage power | Current |
 |---|---|---|
-| fast, 1.32 V, -40 C | 571 nW | 433 nA |
-| slow, 1.08 V, 125 C | 934 nW | 865 nA |
+| fast, 1.32 V, -40 C | 546 nW | 413 nA |
+| slow, 1.08 V, 125 C | 942 nW | 872 nA |
 
 The kit gives its standard cells no Liberty at 1.32 V and 105 C, so the controller's leakage at ff_hot is not reported.
 The slow corner at 125 C is the larger of the two, and it stands for the hot end of the range.
@@ -152,7 +155,29 @@ While asleep, the drivers and the sense inverters lose their supply VDDP, every 
 - A reset drops STBY_P and STBY_A together, and valid stays low until all 16 words are written again, as after any reset.
 - addr and hit keep the last search's result through standby, and valid is low.
 
-STANDBY_FIGURES
+The pattern bench sleeps the whole macro for 6 us at 100 MHz at every corner, and every word holds what was written, with the first search after the wake correct.
+The figures below come from that bench and from the standby bench (one word and the whole periphery, 6 us asleep, a stored pattern and its complement) in the CI run named in the README, on the extracted slice and stage with the footer, switches and drivers from their schematics.
+The standby bench loads its word's VSSA with 100 fF more than the array has, so its VSSA sits lower at the cold corners than in the array.
+
+| Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | ff, 1.08 V, 105 C |
+|---|---|---|---|---|---|---|
+| VSSA asleep, lowest of the array's 16 words, V (pattern) | 0.341 | 0.321 | 0.302 | 0.319 | 0.260 | |
+| Supply across the array's sleeping cells, V (pattern) | 0.852 | 0.753 | 1.014 | 0.755 | 1.057 | |
+| VSSA asleep, V (standby) | 0.235 | 0.178 | 0.301 | 0.193 | 0.230 | 0.288 |
+| Supply across the sleeping cells, V (standby) | 0.965 | 0.902 | 1.019 | 0.887 | 1.090 | 0.792 |
+| Standby current of one word and the periphery, nA a ternary bit (standby) | 0.025 | 0.002 | 2.18 | 0.006 | 0.57 | 2.35 |
+| of it from VDD directly (latches, MATCH drivers, cells' bit-line share, footers) | 0.018 | 0.001 | 0.99 | 0.005 | 0.29 | 1.29 |
+| of it through the periphery switches | 0.003 | 0.0002 | 0.41 | 0.0006 | 0.07 | 0.36 |
+| of it through the cells to VSSA | 0.004 | 0.0002 | 0.78 | 0.0008 | 0.21 | 0.71 |
+| Largest excursion of WL, WLEN, WE or EVAL, mV (standby) | 5.0 | 3.9 | 9.6 | 4.6 | 4.8 | 10.4 |
+
+The whole macro asleep draws 2.74 nA a bit at ff_hot (Energy and leakage above), more than the one-word bench's 2.18 nA, and the difference has not been traced.
+Every cell kept both stored states through standby at every corner and in every one of 20 mismatch samples at ss_cold and at fs_hot (standby bench).
+VDDP is not driven in standby and falls only by leakage, to about 0.13 V at the end of the 6 us sleep at ff_hot, while the current through the off header no longer depends on it.
+
+![Entry into standby and the wake](standby.png)
+
+The entry and the wake of the pattern test at tt (pattern bench): STBY_P rises one operation after sleep is sampled high and STBY_A one operation later, when the footers lift VSSA; on the wake STBY_A falls at the first sampling edge that sees sleep low, STBY_P one operation later, and ready returns in the third operation.
 
 ## Curves
 
@@ -168,4 +193,4 @@ The single-bit mismatch at ss_cold and -40 C, the slowest case, on the extracted
 
 ![Drawn precharge, sense and latch stage](ml_stage.png)
 
-The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit e8ed7fe, and the layout pictures by `layout/plot.py` (`make pictures`).
+The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit 18e11b5, and the layout pictures by `layout/plot.py` (`make pictures`).

@@ -204,6 +204,16 @@ The standby current at ss_cold is a few picoamperes a bit of the wrong sign, bec
 
 ## CI runs
 
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 18e11b5, with the standby mode driven by tcam_ctrl and the pattern test's sleep, exited 0 after 61 minutes 10 seconds of wall time on the 8-core machine, with 17,249 s (287 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.
+Both configurations ended SIGNOFF PASS: `signoff/tcam.toml` met 47 of 47 items and caught 5 of 5 faults, and `signoff/slice.toml` passed DRC, LVS, extraction, word_delay and its layout fault.
+For its first 50 minutes the four runs of `make shuffled` shared the machine, so twelve ngspice runs shared eight cores, and ngspice's own analysis times, which came to 22,118 s over the benches' run logs and 510 s of the model benches' cpu_s, exceed the user time of the whole run and are not a CPU figure.
+The slowest runs were the pattern bench at ss_cold (3,266 s of analysis time) and sf_cold (3,235 s), against its limit of 100 minutes.
+By user time the run is as costly as that of e8ed7fe, and it misses the project's budget of 100 CPU-minutes of simulation by a factor of about 2.8.
+A 2-core machine was not tried; at 287 CPU-minutes it would need about 144 minutes plus the serial set-up, past CI's 120 minutes.
+
+A clean-clone run of 54632f2, the commit before, exited 2 after 56 minutes 39 seconds: three of the 20 mismatch samples of the standby bench at ss_cold stopped with a collapsed time step once the bench's VSSA load had been cut to 10 fF, so retention_mc gave no value there and signoff ended SIGNOFF FAIL (doc/design_notes.md); every other item of `signoff/tcam.toml` passed, with the same pattern figures as the run of 18e11b5, and `signoff/slice.toml` did not run.
+
+
 A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit e8ed7fe, with the standby circuits and the standby bench, exited 0 after 44 minutes 13 seconds of wall time on the 8-core machine, with 17,216 s (287 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.
 Both configurations ended SIGNOFF PASS: `signoff/tcam.toml` met 42 of 42 items and caught 4 of 4 faults, and `signoff/slice.toml` passed DRC, LVS, extraction, word_delay and its layout fault.
 Nothing else ran on the machine.

@@ -74,14 +74,14 @@ The figures below come from `signoff sim signoff/tcam.toml flow --corner tt -j 1
 | Setup violations, slow | 0 |
 | Hold violations, slow and fast | 0 |
 | Setup violations, fast | 0 |
-| Worst slack, slow | 0.1082 ns (setup) |
-| Worst slack, fast | 0.0931 ns (hold) |
-| Core area | 32,064 um2 |
-| Cells | 752, fillers not counted |
+| Worst slack, slow | 0.0947 ns (setup) |
+| Worst slack, fast | 0.0849 ns (hold) |
+| Core area | 33,182 um2 |
+| Cells | 786, fillers not counted |
 
-The flow took 88 s of wall time and 128 CPU-seconds on 2 cores.
+The flow took 169 s of wall time and 125 CPU-seconds on 2 cores in the CI run of 18e11b5, with the sleep pin and the STBY_P and STBY_A outputs timed as a user input and array outputs.
 The half-period paths from the rising-edge registers to the falling-edge ones carry only a launch flag and a multiplexer, and the result registers sit on the rising edge, so no clock skew is needed.
-The CI run gave the same figures (flow bench in `signoff run`).
+A run by hand of the same commit's controller gave the same figures.
 
 ## Match-line model
 
