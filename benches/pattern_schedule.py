@@ -16,8 +16,8 @@ EDGE_NS = 0.1
 END_IDLE_OPS = 3
 # The clock stops two operations into a long idle and again once STBY_A has been high for
 # an operation, so that no clock edge costs time steps where nothing else moves. It runs
-# again two operations before the idle ends or sleep falls, at least one operation as the
-# controller needs before a wake.
+# again two operations before the idle ends or sleep falls, more than the one operation of
+# clock that the controller needs before sleep falls.
 LONG_IDLE_OPS = 8
 CLOCK_TAIL_OPS = 2
 STOPPED_SLEEP_OPS = 6
