@@ -20,11 +20,12 @@ build/cells/%.spice: cells/%.sch xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 # drawn blocks: Magic scripts, and LVS schematics that hold the leaf cells
-LAYOUTS := tcam_slice4 ml_stage
+LEAVES := sl_driver write_driver wl_driver phase_driver array_footer periph_switch
+LAYOUTS := tcam_slice4 ml_stage $(filter $(LEAVES),$(basename $(notdir $(wildcard layout/*.tcl))))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout slice pictures curves rtl
+.PHONY: layout array array_signoff slice blocks pictures curves rtl
 
 # controller for the co-simulated pattern benches
 rtl: build/rtl/tcam_ctrl_cosim.vvp
@@ -49,13 +50,52 @@ build/layout/ml_stage.spice: spice/ml_stage.spice build/cells/ml_precharge.spice
 	@mkdir -p build/layout
 	cat $^ > $@
 
+# a drawn leaf is checked against its own xschem netlist
+$(LEAVES:%=build/layout/%.spice): build/layout/%.spice: build/cells/%.spice
+	@mkdir -p build/layout
+	cp $< $@
+
+# The drawn array places the drawn words and leaves; its LVS netlist is the
+# hand-written array over every block's own netlist
+ARRAY_LEVELS := spice/tcam_array.spice spice/tcam_word.spice spice/tcam_slice4.spice spice/ml_stage.spice
+ARRAY_CELLS := tcam_cell ml_precharge ml_sense $(LEAVES)
+
+build/layout/tcam_array.gds: layout/tcam_array.tcl layout/draw.tcl $(LAYOUTS:%=build/layout/%.gds)
+	$(MAGIC) $< < /dev/null > build/layout/tcam_array.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/tcam_array.log"; exit 1; }
+
+build/layout/tcam_array.spice: $(ARRAY_LEVELS) $(ARRAY_CELLS:%=build/cells/%.spice)
+	cat $^ > $@
+
+# the benches' array: the hand-written level with the drawn array's wire loads
+build/array/tcam_array.spice: build/layout/tcam_array.gds build/layout/tcam_array.spice layout/array_wires.py \
+		$(LAYOUTS:%=build/layout/%.spice)
+	signoff extract signoff/tcam_array.toml tcam_array
+	signoff extract signoff/slice.toml tcam_slice4 ml_stage
+	@for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml $$leaf || exit 1; done
+	python3 layout/array_wires.py --netlist $(ARRAY_LEVELS) --extracted build/extracted/tcam_array.spice \
+	  --block $(LAYOUTS:%=build/extracted/%.spice) --out $@
+
+array: cells layout build/array/tcam_array.spice
+
 slice: cells layout
 	signoff run signoff/slice.toml
 
+# every drawn leaf block in its own configuration, then the drawn array
+BLOCK_CONFIGS := $(LEAVES:%=signoff/%.toml)
+blocks: cells layout
+	@for config in $(BLOCK_CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+array_signoff: cells layout build/layout/tcam_array.gds build/layout/tcam_array.spice
+	signoff run signoff/tcam_array.toml
+
 # layout pictures in doc/
-pictures: layout
+pictures: layout build/layout/tcam_array.gds
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/tcam_slice4.gds doc/tcam_slice4.png 1400
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/ml_stage.gds doc/ml_stage.png 900
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/tcam_array.gds doc/tcam_array.png 800
 
 # datasheet curves from a finished signoff run of signoff/tcam.toml
 RUN := build/signoff/tcam
@@ -78,11 +118,11 @@ stimulus:
 # a pattern file of your own through the pattern bench: make pattern_file RULES=my_rules.txt CORNERS=tt,ss_cold
 RULES ?= $(PATTERN)
 CORNERS ?= tt
-pattern_file: cells layout rtl
+pattern_file: cells layout array rtl
 	python3 benches/run_patterns.py --corners $(CORNERS) --jobs 2 $(RULES)
 
 # the shuffled patterns at the slow and fast corners, outside CI, recorded in doc/pattern_runs.md
-shuffled: cells layout rtl
+shuffled: cells layout array rtl
 	python3 benches/run_patterns.py --corners ss_cold,ff_hot --jobs 4 --record doc/pattern_runs.md $(SHUFFLED)
 
 unit:
@@ -93,10 +133,10 @@ controller:
 	sh rtl/run_bench.sh
 
 # the main job: the pattern test at typical
-pattern: cells layout rtl
+pattern: cells layout array rtl
 	signoff sim signoff/tcam.toml pattern --corner tt
 
-pattern_fast: cells layout rtl
+pattern_fast: cells layout array rtl
 	signoff sim signoff/tcam.toml pattern_fast --corner tt
 
 # the match-line model against the extracted word at typical
@@ -115,10 +155,10 @@ pending:
 	@echo "Unmet and unbuilt items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: cells layout rtl
+signoff: cells layout array rtl
 	signoff run signoff/tcam.toml
 
-test: cells unit pending signoff slice
+test: cells unit pending signoff slice blocks array_signoff
 
 clean:
 	rm -rf build

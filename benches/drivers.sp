@@ -153,6 +153,10 @@ cslb4 slb_4 0 4f
 * With the stored states held by .ic it never converges and costs CPU-seconds before gmin stepping takes over.
 .option noopiter
 
+* shunt every node with 1 Tohm: the operating point of the extracted drivers at ss_cold fails
+* every stepping method without it, and 1 pA a volt moves no edge
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(vdd) v(search) v(write) v(key) v(lat_far) v(eval_far) v(pre_far) v(wlen_far) v(we_far) v(blpre_far)

@@ -2,7 +2,8 @@
 .include spice/tcam_slice4.spice
 .include spice/ml_stage.spice
 .include spice/tcam_word.spice
-.include spice/tcam_array.spice
+* the hand-written array with the drawn array's wire loads (make array)
+.include build/array/tcam_array.spice
 
 * supplies: the analog macro, and the controller's output buffers and MATCH loads apart
 vdd vdd 0 {vdd}
@@ -35,6 +36,10 @@ xload12 nload12 match12 vddl 0 sg13g2_inv_1
 xload13 nload13 match13 vddl 0 sg13g2_inv_1
 xload14 nload14 match14 vddl 0 sg13g2_inv_1
 xload15 nload15 match15 vddl 0 sg13g2_inv_1
+
+* Start VDDP charged, as it is after any wake. From 0 V, its ramp through the headers at
+* the uic start stalls the time step in the drawn drivers.
+.ic v(xarr.vddp)={vdd}
 
 * controller: tcam_ctrl in Icarus, in order of its input and output vectors, MSB first
 aadc_ctrl [
@@ -200,7 +205,7 @@ save v(vdd) i(vdd) i(vddl) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v
 save v(clk) v(req_search) v(req_write) v(search) v(write) v(sel15) v(key0) v(xarr.ml0)
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5)
 save v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13)
-save v(match14) v(match15) v(xarr.eval_w15) v(xarr.lat_w15) v(xarr.pre_b_w15) v(xarr.sl0) v(xarr.sl1) v(xarr.sl2)
+save v(match14) v(match15) v(xarr.eval) v(xarr.lat) v(xarr.pre_b) v(xarr.sl0) v(xarr.sl1) v(xarr.sl2)
 save v(xarr.sl3) v(xarr.sl4) v(xarr.sl5) v(xarr.sl6) v(xarr.sl7) v(xarr.sl8) v(xarr.sl9) v(xarr.sl10)
 save v(xarr.sl11) v(xarr.sl12) v(xarr.sl13) v(xarr.sl14) v(xarr.sl15) v(xarr.slb0) v(xarr.slb1) v(xarr.slb2)
 save v(xarr.slb3) v(xarr.slb4) v(xarr.slb5) v(xarr.slb6) v(xarr.slb7) v(xarr.slb8) v(xarr.slb9) v(xarr.slb10)
@@ -263,9 +268,9 @@ end
 let idd = -i(vdd)
 let idd_logic = -i(vddl)
 let ml0 = v(xarr.ml0)
-let eval_far = v(xarr.eval_w15)
-let lat_far = v(xarr.lat_w15)
-let pre_b_far = v(xarr.pre_b_w15)
+let eval_far = v(xarr.eval)
+let lat_far = v(xarr.lat)
+let pre_b_far = v(xarr.pre_b)
 let sl0 = v(xarr.sl0)
 let slb0 = v(xarr.slb0)
 let sl1 = v(xarr.sl1)

@@ -6,7 +6,7 @@ S {}
 E {}
 T {array_footer: the raised source of one word} 0 -520 0 0 0.4 0.4 {}
 T {footer} 0 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 0 {name=MFOOT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 0 {name=MFOOT l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l_MFOOT_0 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -20 -340 0 0 {name=l_MFOOT_1 sig_type=std_logic lab=STBY_B}
 C {lab_pin.sym} 20 -310 0 1 {name=l_MFOOT_2 sig_type=std_logic lab=VSS}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1420 70 0 1 {name=l_MD3P_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 100 0 0 {name=l_MD3P_1 sig_type=std_logic lab=DLY2}
 C {lab_pin.sym} 1420 130 0 1 {name=l_MD3P_2 sig_type=std_logic lab=DLY3}
 C {lab_pin.sym} 1420 100 0 1 {name=l_MD3P_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 210 0 0 {name=MD3N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 210 0 0 {name=MD3N l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 180 0 1 {name=l_MD3N_0 sig_type=std_logic lab=DLY3}
 C {lab_pin.sym} 1380 210 0 0 {name=l_MD3N_1 sig_type=std_logic lab=DLY2}
 C {lab_pin.sym} 1420 240 0 1 {name=l_MD3N_2 sig_type=std_logic lab=VSS}

@@ -74,10 +74,10 @@ C {lab_pin.sym} 1380 100 0 0 {name=l_MCLAT_1 sig_type=std_logic lab=CLAMP}
 C {lab_pin.sym} 1420 130 0 1 {name=l_MCLAT_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 100 0 1 {name=l_MCLAT_3 sig_type=std_logic lab=VSS}
 C {iopin.sym} 200 400 0 0 {name=p1 lab=VDDP}
-C {sg13g2_pr/cap_cmim.sym} 0 -120 0 0 {name=CDECAP model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -120 0 0 {name=CDECAP model=cap_cmim w=24.5e-6 l=4.0e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 0 -150 0 1 {name=l_CDECAP_0 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 0 -90 0 1 {name=l_CDECAP_1 sig_type=std_logic lab=VSS}
-T {MIM over the drivers, about 0.3 pF a word; a MOS capacitor of about the same capacitance leaks about 100 nA at ff_hot} 60 -130 0 0 0.2 0.2 {}
+T {MIM over the drivers, about 0.3 pF a word; a MOS capacitor of about the same capacitance leaks about 100 nA at ff_hot. Two units of 24.5 x 4 um replace one of 14 x 14 um (the same 196 um2), so that the MIM lies along a 5.75 um row.} 60 -130 0 0 0.2 0.2 {}
 C {ipin.sym} 0 430 0 0 {name=p2 lab=STBY_P}
 C {iopin.sym} 200 460 0 0 {name=p3 lab=WL}
 C {iopin.sym} 200 490 0 0 {name=p4 lab=WLEN}

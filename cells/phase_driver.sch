@@ -133,7 +133,7 @@ C {lab_pin.sym} 680 540 0 0 {name=l_MPLAT_1 sig_type=std_logic lab=lat_2}
 C {lab_pin.sym} 720 570 0 1 {name=l_MPLAT_2 sig_type=std_logic lab=LAT}
 C {lab_pin.sym} 720 540 0 1 {name=l_MPLAT_3 sig_type=std_logic lab=VDD}
 T {16 latches and 400 um of wire} 760 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 650 0 0 {name=MNLAT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 650 0 0 {name=MNLAT l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 620 0 1 {name=l_MNLAT_0 sig_type=std_logic lab=LAT}
 C {lab_pin.sym} 680 650 0 0 {name=l_MNLAT_1 sig_type=std_logic lab=lat_2}
 C {lab_pin.sym} 720 680 0 1 {name=l_MNLAT_2 sig_type=std_logic lab=VSS}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1380 -120 0 0 {name=l_MPEVAL2_1 sig_type=std_logic lab=eval_1}
 C {lab_pin.sym} 1420 -90 0 1 {name=l_MPEVAL2_2 sig_type=std_logic lab=eval_2}
 C {lab_pin.sym} 1420 -120 0 1 {name=l_MPEVAL2_3 sig_type=std_logic lab=VDD}
 T {fanout about three} 1460 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -10 0 0 {name=MNEVAL2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -10 0 0 {name=MNEVAL2 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -40 0 1 {name=l_MNEVAL2_0 sig_type=std_logic lab=eval_2}
 C {lab_pin.sym} 1380 -10 0 0 {name=l_MNEVAL2_1 sig_type=std_logic lab=eval_1}
 C {lab_pin.sym} 1420 20 0 1 {name=l_MNEVAL2_2 sig_type=std_logic lab=VSS}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 1380 100 0 0 {name=l_MPEVAL3_1 sig_type=std_logic lab=eval_2}
 C {lab_pin.sym} 1420 130 0 1 {name=l_MPEVAL3_2 sig_type=std_logic lab=eval_3}
 C {lab_pin.sym} 1420 100 0 1 {name=l_MPEVAL3_3 sig_type=std_logic lab=VDD}
 T {fanout about three} 1460 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 210 0 0 {name=MNEVAL3 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 210 0 0 {name=MNEVAL3 l=0.13u w=7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 180 0 1 {name=l_MNEVAL3_0 sig_type=std_logic lab=eval_3}
 C {lab_pin.sym} 1380 210 0 0 {name=l_MNEVAL3_1 sig_type=std_logic lab=eval_2}
 C {lab_pin.sym} 1420 240 0 1 {name=l_MNEVAL3_2 sig_type=std_logic lab=VSS}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1380 320 0 0 {name=l_MPEVAL_1 sig_type=std_logic lab=eval_3}
 C {lab_pin.sym} 1420 350 0 1 {name=l_MPEVAL_2 sig_type=std_logic lab=EVAL}
 C {lab_pin.sym} 1420 320 0 1 {name=l_MPEVAL_3 sig_type=std_logic lab=VDD}
 T {0.45 pF EVAL net} 1460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 430 0 0 {name=MNEVAL l=0.13u w=18u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 430 0 0 {name=MNEVAL l=0.13u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 400 0 1 {name=l_MNEVAL_0 sig_type=std_logic lab=EVAL}
 C {lab_pin.sym} 1380 430 0 0 {name=l_MNEVAL_1 sig_type=std_logic lab=eval_3}
 C {lab_pin.sym} 1420 460 0 1 {name=l_MNEVAL_2 sig_type=std_logic lab=VSS}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 2080 540 0 0 {name=l_MPPREB_1 sig_type=std_logic lab=pre_2}
 C {lab_pin.sym} 2120 570 0 1 {name=l_MPPREB_2 sig_type=std_logic lab=PRE_B}
 C {lab_pin.sym} 2120 540 0 1 {name=l_MPPREB_3 sig_type=std_logic lab=VDD}
 T {16 precharge gates and 400 um of wire} 2160 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 650 0 0 {name=MNPREB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 650 0 0 {name=MNPREB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 620 0 1 {name=l_MNPREB_0 sig_type=std_logic lab=PRE_B}
 C {lab_pin.sym} 2080 650 0 0 {name=l_MNPREB_1 sig_type=std_logic lab=pre_2}
 C {lab_pin.sym} 2120 680 0 1 {name=l_MNPREB_2 sig_type=std_logic lab=VSS}
@@ -377,7 +377,7 @@ C {lab_pin.sym} 3480 540 0 0 {name=l_MPWLEN_1 sig_type=std_logic lab=wlen_2}
 C {lab_pin.sym} 3520 570 0 1 {name=l_MPWLEN_2 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3520 540 0 1 {name=l_MPWLEN_3 sig_type=std_logic lab=VDD}
 T {16 word-line NANDs and 400 um of wire} 3560 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 650 0 0 {name=MNWLEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 650 0 0 {name=MNWLEN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 620 0 1 {name=l_MNWLEN_0 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3480 650 0 0 {name=l_MNWLEN_1 sig_type=std_logic lab=wlen_2}
 C {lab_pin.sym} 3520 680 0 1 {name=l_MNWLEN_2 sig_type=std_logic lab=VSS}
@@ -414,7 +414,7 @@ C {lab_pin.sym} 4180 100 0 0 {name=l_MPWE3_1 sig_type=std_logic lab=we_2}
 C {lab_pin.sym} 4220 130 0 1 {name=l_MPWE3_2 sig_type=std_logic lab=we_3}
 C {lab_pin.sym} 4220 100 0 1 {name=l_MPWE3_3 sig_type=std_logic lab=VDD}
 T {fanout about three} 4260 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 210 0 0 {name=MNWE3 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 210 0 0 {name=MNWE3 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 180 0 1 {name=l_MNWE3_0 sig_type=std_logic lab=we_3}
 C {lab_pin.sym} 4180 210 0 0 {name=l_MNWE3_1 sig_type=std_logic lab=we_2}
 C {lab_pin.sym} 4220 240 0 1 {name=l_MNWE3_2 sig_type=std_logic lab=VSS}
@@ -426,7 +426,7 @@ C {lab_pin.sym} 4180 320 0 0 {name=l_MPWE_1 sig_type=std_logic lab=we_3}
 C {lab_pin.sym} 4220 350 0 1 {name=l_MPWE_2 sig_type=std_logic lab=WE}
 C {lab_pin.sym} 4220 320 0 1 {name=l_MPWE_3 sig_type=std_logic lab=VDD}
 T {16 write drivers and 400 um of wire} 4260 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 430 0 0 {name=MNWE l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 430 0 0 {name=MNWE l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 400 0 1 {name=l_MNWE_0 sig_type=std_logic lab=WE}
 C {lab_pin.sym} 4180 430 0 0 {name=l_MNWE_1 sig_type=std_logic lab=we_3}
 C {lab_pin.sym} 4220 460 0 1 {name=l_MNWE_2 sig_type=std_logic lab=VSS}
@@ -475,7 +475,7 @@ C {lab_pin.sym} 4880 320 0 0 {name=l_MPBLPRE2_1 sig_type=std_logic lab=blpre_1}
 C {lab_pin.sym} 4920 350 0 1 {name=l_MPBLPRE2_2 sig_type=std_logic lab=blpre_2}
 C {lab_pin.sym} 4920 320 0 1 {name=l_MPBLPRE2_3 sig_type=std_logic lab=VDD}
 T {fanout about three} 4960 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 430 0 0 {name=MNBLPRE2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 430 0 0 {name=MNBLPRE2 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 400 0 1 {name=l_MNBLPRE2_0 sig_type=std_logic lab=blpre_2}
 C {lab_pin.sym} 4880 430 0 0 {name=l_MNBLPRE2_1 sig_type=std_logic lab=blpre_1}
 C {lab_pin.sym} 4920 460 0 1 {name=l_MNBLPRE2_2 sig_type=std_logic lab=VSS}
@@ -487,7 +487,7 @@ C {lab_pin.sym} 4880 540 0 0 {name=l_MPBLPREB_1 sig_type=std_logic lab=blpre_2}
 C {lab_pin.sym} 4920 570 0 1 {name=l_MPBLPREB_2 sig_type=std_logic lab=BLPRE_B}
 C {lab_pin.sym} 4920 540 0 1 {name=l_MPBLPREB_3 sig_type=std_logic lab=VDD}
 T {96 precharge gates and 400 um of wire} 4960 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 650 0 0 {name=MNBLPREB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 650 0 0 {name=MNBLPREB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 620 0 1 {name=l_MNBLPREB_0 sig_type=std_logic lab=BLPRE_B}
 C {lab_pin.sym} 4880 650 0 0 {name=l_MNBLPREB_1 sig_type=std_logic lab=blpre_2}
 C {lab_pin.sym} 4920 680 0 1 {name=l_MNBLPREB_2 sig_type=std_logic lab=VSS}

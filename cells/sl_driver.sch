@@ -18,13 +18,13 @@ C {lab_pin.sym} -20 -230 0 0 {name=l_MNSL1_1 sig_type=std_logic lab=KEY}
 C {lab_pin.sym} 20 -200 0 1 {name=l_MNSL1_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -230 0 1 {name=l_MNSL1_3 sig_type=std_logic lab=VSS}
 T {as above} 60 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPSL2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPSL2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l_MPSL2_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -120 0 0 {name=l_MPSL2_1 sig_type=std_logic lab=sl_drive_b}
 C {lab_pin.sym} 20 -90 0 1 {name=l_MPSL2_2 sig_type=std_logic lab=SL}
 C {lab_pin.sym} 20 -120 0 1 {name=l_MPSL2_3 sig_type=std_logic lab=VDD}
 T {16 stack gates and 80 um of wire} 60 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -10 0 0 {name=MNSL2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -10 0 0 {name=MNSL2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -40 0 1 {name=l_MNSL2_0 sig_type=std_logic lab=SL}
 C {lab_pin.sym} -20 -10 0 0 {name=l_MNSL2_1 sig_type=std_logic lab=sl_drive_b}
 C {lab_pin.sym} 20 20 0 1 {name=l_MNSL2_2 sig_type=std_logic lab=VSS}
@@ -55,13 +55,13 @@ C {lab_pin.sym} 680 -10 0 0 {name=l_MNSLB2_1 sig_type=std_logic lab=slb_drive_a}
 C {lab_pin.sym} 720 20 0 1 {name=l_MNSLB2_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -10 0 1 {name=l_MNSLB2_3 sig_type=std_logic lab=VSS}
 T {as above} 760 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=MPSLB3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=MPSLB3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l_MPSLB3_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 100 0 0 {name=l_MPSLB3_1 sig_type=std_logic lab=slb_drive_b}
 C {lab_pin.sym} 720 130 0 1 {name=l_MPSLB3_2 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 720 100 0 1 {name=l_MPSLB3_3 sig_type=std_logic lab=VDD}
 T {as SL output stage} 760 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 210 0 0 {name=MNSLB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 210 0 0 {name=MNSLB3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 180 0 1 {name=l_MNSLB3_0 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 680 210 0 0 {name=l_MNSLB3_1 sig_type=std_logic lab=slb_drive_b}
 C {lab_pin.sym} 720 240 0 1 {name=l_MNSLB3_2 sig_type=std_logic lab=VSS}

@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 20 0 1 {name=l_MPSEL_2 sig_type=std_logic lab=wl_b}
 C {lab_pin.sym} 20 -10 0 1 {name=l_MPSEL_3 sig_type=std_logic lab=VDD}
 T {as MPWLEN} 60 -20 0 0 0.2 0.2 {}
 T {output} 700 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=MPWL l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=MPWL l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -370 0 1 {name=l_MPWL_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 -340 0 0 {name=l_MPWL_1 sig_type=std_logic lab=wl_b}
 C {lab_pin.sym} 720 -310 0 1 {name=l_MPWL_2 sig_type=std_logic lab=WL}

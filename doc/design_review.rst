@@ -196,7 +196,7 @@ Review of the standby plan
 --------------------------
 
 The plan for a standby mode with retention was read against the specification by reading and arithmetic, before any standby circuit was drawn.
-The findings below are built. E2, on the layout of the whole array, is not built yet and stands on the pending list as drawn_periphery.
+Every finding below is built.
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +215,14 @@ The findings below are built. E2, on the layout of the whole array, is not built
        The cell's pull-ups are 0.15/0.5 um.
      - ``standby`` prints the VDD, VDDP and VSSA shares of the standby current apart (about 1.0, 0.4 and 0.8 nA a bit at ff_hot).
        ``ml_delay`` and ``ml_hold`` run on the new cell and stage at every corner.
+   * - E2
+     - Listing the drawn array with its layout in ``signoff/tcam.toml`` hides the layouts of the slice and stage, so ml_delay, ml_hold and the model fall back to schematics whose match-line wiring was removed, and the ss_cold delay reads about 1.0 ns instead of 1.77 ns.
+     - serious
+     - ``signoff/tcam.toml`` lists leaf blocks only, each with its layout.
+       tcam_array stays a hand-written level, and ``layout/array_wires.py`` gives each of its nets the drawn array's extracted capacitance less what the drawn blocks already hold on their ports (``make array``, into ``build/array/``).
+       The drawn array is judged in ``signoff/tcam_array.toml`` of its own.
+     - ``ml_delay`` at ss_cold and -40 C reads 2.114 ns against 2.088 ns before the stage (+1.2 %), and the model's C_ML 40.448 fF against 40.451 fF (one run of each at ss_cold on the working tree, against the same runs on commit 6dd0d15).
+       ``array_delay`` on the extracted array at every corner.
    * - E3
      - VSSA charged by the array's leakage alone settles in microseconds at ff_hot and far later at tt, so a 0.2 V floor at every corner can never be shown and a bench would grow by minutes a corner.
      - serious
@@ -248,6 +256,34 @@ The findings below are built. E2, on the layout of the whole array, is not built
      - VSSA is a Metal3 rail of its own with no tap.
        Every substrate tap, the NMOS bodies and the compare stack stay on the Metal1 VSS rail.
      - LVS of ``tcam_slice4`` in ``signoff/slice.toml`` with VSSA as its own port; VSSA in the ff_hot standby run.
+
+Every block drawn
+-----------------
+
+The drawn drivers and the array were checked case by case as they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Run that covers it
+   * - Each leaf block drawn to the slice's pitch: column drivers 7.6 um wide, row-end blocks 5.75 um high, each tiled against copies of itself
+     - ``signoff/BLOCK.toml`` for sl_driver, write_driver, wl_driver, phase_driver, array_footer and periph_switch: zero DRC errors and an LVS match each; the kit's DRC deck on three abutted copies of every tiled block, run once outside CI; DRC of the drawn array, which abuts all of them.
+   * - A word of drawn slices beside the drawn stage, and sixteen words stacked
+     - DRC of ``tcam_array``: the slices stand 0.2 um off the stage, because the stage's n-well reached its edge next to the first access device, and odd words are mirrored, because an unmirrored stack put the stage's ground taps against the n-well of the word below.
+   * - The drawn array against the hand-written tcam_array, all 5,976 devices
+     - LVS of ``tcam_array`` in ``signoff/tcam_array.toml``.
+   * - The word farthest from the phase driver, with every word discharging through the drawn supplies
+     - ``array_delay`` (``benches/array_search.sp``) on the extracted array at every corner.
+   * - Each drawn leaf block alone
+     - ``key_to_far_row`` (sl_driver), ``column_write`` (write_driver), ``wl_delay`` (wl_driver), ``phase_gaps`` (phase_driver), ``standby_cell_supply`` (array_footer) and ``vddp_droop`` (periph_switch, missed and on the pending list: 10.35 % at ss_cold to 13.4 % at ff_hot against 10 %).
+   * - The pattern test from a cold VDDP: with every drawn driver extracted, the ramp of VDDP through the headers at the start of the transient stalled the time step at 1.6 ns (tt) and 2.1 ns (ss_cold)
+     - The pattern decks start with VDDP charged, as it is after any wake (``doc/design_notes.md``); the pattern benches at every corner.
+   * - A layout slip in a periphery block: SL and SLB crossed at the search-line driver's output
+     - ``tests/faults/sl_outputs_crossed.patch``, caught by LVS in ``signoff/sl_driver.toml``.
+   * - The word-line clamp's source on VDDP, now that the switch is drawn
+     - ``tests/faults/wl_clamp_on_vddp.patch`` changes the schematic and the layout alike, so LVS still matches and ``standby_glitch`` catches it (452 mV at tt in one run against 3.2 mV without it).
 
 Corners and mismatch
 --------------------

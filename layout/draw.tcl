@@ -111,6 +111,47 @@ proc device {name type w l x y {orient 0} {contact gate}} {
         [list [expr {$x - $pad_x}] $y] [list [expr {$x + $pad_x}] $y]]
 }
 
+# Metal1 from a contact to a rail
+proc to_rail {point rail_y} {
+    lassign $point x y
+    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail_y
+}
+
+# Metal1 at one height or one column, 0.16 wide
+proc hbar {y x1 x2} {
+    rect metal1 [expr {min($x1, $x2) - 0.08}] [expr {$y - 0.08}] [expr {max($x1, $x2) + 0.08}] [expr {$y + 0.08}]
+}
+proc vbar {x y1 y2} {
+    rect metal1 [expr {$x - 0.08}] [expr {min($y1, $y2) - 0.08}] [expr {$x + 0.08}] [expr {max($y1, $y2) + 0.08}]
+}
+
+# lift a Metal2 level to a Metal4 strip
+proc lift {x y} {
+    pad metal2 $x $y 0.29 0.2
+    pad via2 $x $y 0.2 0.2
+    pad metal3 $x $y 0.38 0.38
+    pad via3 $x $y 0.2 0.2
+    pad metal4 $x $y 0.2 0.29
+}
+
+# Rails of a row-end tile from x 0.1 to right, with their taps, and its
+# full-height Metal4 supply strips
+proc tile_rails {right y_vss y_vdd x_vss x_vdd height} {
+    rect metal1 0.1 [expr {$y_vss - 0.15}] $right [expr {$y_vss + 0.15}]
+    rect psd 0.1 [expr {$y_vss - 0.15}] $right [expr {$y_vss + 0.15}]
+    rect nwell 0.1 3.0 $right 5.5
+    rect nsd 0.35 [expr {$y_vdd - 0.15}] [expr {$right - 0.25}] [expr {$y_vdd + 0.15}]
+    rect metal1 0.1 [expr {$y_vdd - 0.15}] $right [expr {$y_vdd + 0.15}]
+    for {set x 0.55} {$x < $right - 0.4} {set x [expr {$x + 0.5}]} {
+        pad psc $x $y_vss 0.16 0.16
+        pad nsc $x $y_vdd 0.16 0.16
+    }
+    foreach {x y} [list $x_vss $y_vss $x_vdd $y_vdd] {
+        stack $x $y 4 h
+        rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $height
+    }
+}
+
 # Label a port on a layer at a point
 proc port_label {name layer x y {index ""}} {
     box [um $x] [um $y] [um $x] [um $y]

@@ -8,26 +8,22 @@ cd build/layout
 file delete -force ml_stage.mag
 
 # Size, rows and Metal3 tracks (um). VDD, the VSS stub and ML sit at the
-# heights of tcam_slice4, so that the first slice abuts the right edge. VDDP
-# runs on a full-height Metal4 strap, so that the stages of a column abut; the
-# n-well and its taps stay on VDD.
+# heights of tcam_slice4, so that the first slice lines up with the right edge.
+# VDDP runs on a full-height Metal4 strap, so that the stages of a column abut;
+# the n-well and its taps stay on VDD. The ground rail is centred on the bottom
+# edge, so that the array's mirrored words share it contact for contact.
 set width 14.8
 set height 5.75
 set y_n 1.2
 set y_p 4.2
 set y_vdd 5.3
-set y_ground 0.15
+set y_ground 0
 set y_vss 2.55
 set track [dict create LAT_B 0.6 ML 1.5 HOLD 2.1 LAT 2.7 PRE_B 2.7 MATCH 3.3 SO 3.3]
 set keeper_length 2.0
 set y_vddp 4.65
 set strap_x 13.5
 set strap_width 1.0
-
-proc to_rail {point rail_y} {
-    lassign $point x y
-    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail_y
-}
 
 # lift a source onto the VDDP track
 proc to_vddp {point} {

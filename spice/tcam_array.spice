@@ -12,160 +12,6 @@
 * phase driver at the word 0 corner
 xphase SEARCH WRITE pre_b eval lat blpre_b we wlen vddp VSS phase_driver
 
-* phase spines, one tap a word; 5 um of spine per row at 0.2 fF/um and 2 ohm,
-* then the row wire of each word, 80 um of narrow metal at about 40 ohm
-reval_s0 eval eval_s0 2
-ceval_s0 eval_s0 VSS 1f
-reval_w0 eval_s0 eval_w0 40
-reval_s1 eval_s0 eval_s1 2
-ceval_s1 eval_s1 VSS 1f
-reval_w1 eval_s1 eval_w1 40
-reval_s2 eval_s1 eval_s2 2
-ceval_s2 eval_s2 VSS 1f
-reval_w2 eval_s2 eval_w2 40
-reval_s3 eval_s2 eval_s3 2
-ceval_s3 eval_s3 VSS 1f
-reval_w3 eval_s3 eval_w3 40
-reval_s4 eval_s3 eval_s4 2
-ceval_s4 eval_s4 VSS 1f
-reval_w4 eval_s4 eval_w4 40
-reval_s5 eval_s4 eval_s5 2
-ceval_s5 eval_s5 VSS 1f
-reval_w5 eval_s5 eval_w5 40
-reval_s6 eval_s5 eval_s6 2
-ceval_s6 eval_s6 VSS 1f
-reval_w6 eval_s6 eval_w6 40
-reval_s7 eval_s6 eval_s7 2
-ceval_s7 eval_s7 VSS 1f
-reval_w7 eval_s7 eval_w7 40
-reval_s8 eval_s7 eval_s8 2
-ceval_s8 eval_s8 VSS 1f
-reval_w8 eval_s8 eval_w8 40
-reval_s9 eval_s8 eval_s9 2
-ceval_s9 eval_s9 VSS 1f
-reval_w9 eval_s9 eval_w9 40
-reval_s10 eval_s9 eval_s10 2
-ceval_s10 eval_s10 VSS 1f
-reval_w10 eval_s10 eval_w10 40
-reval_s11 eval_s10 eval_s11 2
-ceval_s11 eval_s11 VSS 1f
-reval_w11 eval_s11 eval_w11 40
-reval_s12 eval_s11 eval_s12 2
-ceval_s12 eval_s12 VSS 1f
-reval_w12 eval_s12 eval_w12 40
-reval_s13 eval_s12 eval_s13 2
-ceval_s13 eval_s13 VSS 1f
-reval_w13 eval_s13 eval_w13 40
-reval_s14 eval_s13 eval_s14 2
-ceval_s14 eval_s14 VSS 1f
-reval_w14 eval_s14 eval_w14 40
-reval_s15 eval_s14 eval_s15 2
-ceval_s15 eval_s15 VSS 1f
-reval_w15 eval_s15 eval_w15 40
-
-rpre_b_s0 pre_b pre_b_s0 2
-cpre_b_s0 pre_b_s0 VSS 1f
-rpre_b_w0 pre_b_s0 pre_b_w0 40
-rpre_b_s1 pre_b_s0 pre_b_s1 2
-cpre_b_s1 pre_b_s1 VSS 1f
-rpre_b_w1 pre_b_s1 pre_b_w1 40
-rpre_b_s2 pre_b_s1 pre_b_s2 2
-cpre_b_s2 pre_b_s2 VSS 1f
-rpre_b_w2 pre_b_s2 pre_b_w2 40
-rpre_b_s3 pre_b_s2 pre_b_s3 2
-cpre_b_s3 pre_b_s3 VSS 1f
-rpre_b_w3 pre_b_s3 pre_b_w3 40
-rpre_b_s4 pre_b_s3 pre_b_s4 2
-cpre_b_s4 pre_b_s4 VSS 1f
-rpre_b_w4 pre_b_s4 pre_b_w4 40
-rpre_b_s5 pre_b_s4 pre_b_s5 2
-cpre_b_s5 pre_b_s5 VSS 1f
-rpre_b_w5 pre_b_s5 pre_b_w5 40
-rpre_b_s6 pre_b_s5 pre_b_s6 2
-cpre_b_s6 pre_b_s6 VSS 1f
-rpre_b_w6 pre_b_s6 pre_b_w6 40
-rpre_b_s7 pre_b_s6 pre_b_s7 2
-cpre_b_s7 pre_b_s7 VSS 1f
-rpre_b_w7 pre_b_s7 pre_b_w7 40
-rpre_b_s8 pre_b_s7 pre_b_s8 2
-cpre_b_s8 pre_b_s8 VSS 1f
-rpre_b_w8 pre_b_s8 pre_b_w8 40
-rpre_b_s9 pre_b_s8 pre_b_s9 2
-cpre_b_s9 pre_b_s9 VSS 1f
-rpre_b_w9 pre_b_s9 pre_b_w9 40
-rpre_b_s10 pre_b_s9 pre_b_s10 2
-cpre_b_s10 pre_b_s10 VSS 1f
-rpre_b_w10 pre_b_s10 pre_b_w10 40
-rpre_b_s11 pre_b_s10 pre_b_s11 2
-cpre_b_s11 pre_b_s11 VSS 1f
-rpre_b_w11 pre_b_s11 pre_b_w11 40
-rpre_b_s12 pre_b_s11 pre_b_s12 2
-cpre_b_s12 pre_b_s12 VSS 1f
-rpre_b_w12 pre_b_s12 pre_b_w12 40
-rpre_b_s13 pre_b_s12 pre_b_s13 2
-cpre_b_s13 pre_b_s13 VSS 1f
-rpre_b_w13 pre_b_s13 pre_b_w13 40
-rpre_b_s14 pre_b_s13 pre_b_s14 2
-cpre_b_s14 pre_b_s14 VSS 1f
-rpre_b_w14 pre_b_s14 pre_b_w14 40
-rpre_b_s15 pre_b_s14 pre_b_s15 2
-cpre_b_s15 pre_b_s15 VSS 1f
-rpre_b_w15 pre_b_s15 pre_b_w15 40
-
-rlat_s0 lat lat_s0 2
-clat_s0 lat_s0 VSS 1f
-rlat_w0 lat_s0 lat_w0 40
-rlat_s1 lat_s0 lat_s1 2
-clat_s1 lat_s1 VSS 1f
-rlat_w1 lat_s1 lat_w1 40
-rlat_s2 lat_s1 lat_s2 2
-clat_s2 lat_s2 VSS 1f
-rlat_w2 lat_s2 lat_w2 40
-rlat_s3 lat_s2 lat_s3 2
-clat_s3 lat_s3 VSS 1f
-rlat_w3 lat_s3 lat_w3 40
-rlat_s4 lat_s3 lat_s4 2
-clat_s4 lat_s4 VSS 1f
-rlat_w4 lat_s4 lat_w4 40
-rlat_s5 lat_s4 lat_s5 2
-clat_s5 lat_s5 VSS 1f
-rlat_w5 lat_s5 lat_w5 40
-rlat_s6 lat_s5 lat_s6 2
-clat_s6 lat_s6 VSS 1f
-rlat_w6 lat_s6 lat_w6 40
-rlat_s7 lat_s6 lat_s7 2
-clat_s7 lat_s7 VSS 1f
-rlat_w7 lat_s7 lat_w7 40
-rlat_s8 lat_s7 lat_s8 2
-clat_s8 lat_s8 VSS 1f
-rlat_w8 lat_s8 lat_w8 40
-rlat_s9 lat_s8 lat_s9 2
-clat_s9 lat_s9 VSS 1f
-rlat_w9 lat_s9 lat_w9 40
-rlat_s10 lat_s9 lat_s10 2
-clat_s10 lat_s10 VSS 1f
-rlat_w10 lat_s10 lat_w10 40
-rlat_s11 lat_s10 lat_s11 2
-clat_s11 lat_s11 VSS 1f
-rlat_w11 lat_s11 lat_w11 40
-rlat_s12 lat_s11 lat_s12 2
-clat_s12 lat_s12 VSS 1f
-rlat_w12 lat_s12 lat_w12 40
-rlat_s13 lat_s12 lat_s13 2
-clat_s13 lat_s13 VSS 1f
-rlat_w13 lat_s13 lat_w13 40
-rlat_s14 lat_s13 lat_s14 2
-clat_s14 lat_s14 VSS 1f
-rlat_w14 lat_s14 lat_w14 40
-rlat_s15 lat_s14 lat_s15 2
-clat_s15 lat_s15 VSS 1f
-rlat_w15 lat_s15 lat_w15 40
-
-* write enables along the column drivers, 80 um each
-cwe we VSS 16f
-cblpre_b blpre_b VSS 16f
-cwlen wlen VSS 16f
-
 * column drivers
 xsl0 KEY0 sl0 slb0 vddp VSS sl_driver
 xwd0 DIN0 CIN0 we blpre_b bl0 blb0 mbl0 mblb0 vddp VSS write_driver
@@ -219,97 +65,97 @@ xwl14 SEL14 wlen wl14 vddp VSS wl_driver
 xwl15 SEL15 wlen wl15 vddp VSS wl_driver
 
 * words; the sense stage of each sits at its bit 0 end
-xw0 wl0 eval_w0 pre_b_w0 lat_w0 ml0 so0 MATCH0 VDD vddp vssa0 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
+xw0 wl0 eval pre_b lat ml0 so0 MATCH0 VDD vddp vssa0 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
 + mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
 + slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
 + blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw1 wl1 eval_w1 pre_b_w1 lat_w1 ml1 so1 MATCH1 VDD vddp vssa1 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
+xw1 wl1 eval pre_b lat ml1 so1 MATCH1 VDD vddp vssa1 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
 + mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
 + slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
 + blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw2 wl2 eval_w2 pre_b_w2 lat_w2 ml2 so2 MATCH2 VDD vddp vssa2 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
+xw2 wl2 eval pre_b lat ml2 so2 MATCH2 VDD vddp vssa2 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
 + mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
 + slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
 + blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw3 wl3 eval_w3 pre_b_w3 lat_w3 ml3 so3 MATCH3 VDD vddp vssa3 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
+xw3 wl3 eval pre_b lat ml3 so3 MATCH3 VDD vddp vssa3 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
 + mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
 + slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
 + blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw4 wl4 eval_w4 pre_b_w4 lat_w4 ml4 so4 MATCH4 VDD vddp vssa4 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
+xw4 wl4 eval pre_b lat ml4 so4 MATCH4 VDD vddp vssa4 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
 + mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
 + slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
 + blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw5 wl5 eval_w5 pre_b_w5 lat_w5 ml5 so5 MATCH5 VDD vddp vssa5 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
+xw5 wl5 eval pre_b lat ml5 so5 MATCH5 VDD vddp vssa5 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
 + mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
 + slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
 + blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw6 wl6 eval_w6 pre_b_w6 lat_w6 ml6 so6 MATCH6 VDD vddp vssa6 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
+xw6 wl6 eval pre_b lat ml6 so6 MATCH6 VDD vddp vssa6 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
 + mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
 + slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
 + blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw7 wl7 eval_w7 pre_b_w7 lat_w7 ml7 so7 MATCH7 VDD vddp vssa7 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
+xw7 wl7 eval pre_b lat ml7 so7 MATCH7 VDD vddp vssa7 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
 + mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
 + slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
 + blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw8 wl8 eval_w8 pre_b_w8 lat_w8 ml8 so8 MATCH8 VDD vddp vssa8 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
+xw8 wl8 eval pre_b lat ml8 so8 MATCH8 VDD vddp vssa8 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
 + mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
 + slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
 + blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw9 wl9 eval_w9 pre_b_w9 lat_w9 ml9 so9 MATCH9 VDD vddp vssa9 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
+xw9 wl9 eval pre_b lat ml9 so9 MATCH9 VDD vddp vssa9 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1 mbl1
 + mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4 sl4
 + slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7 bl8
 + blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw10 wl10 eval_w10 pre_b_w10 lat_w10 ml10 so10 MATCH10 VDD vddp vssa10 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
+xw10 wl10 eval pre_b lat ml10 so10 MATCH10 VDD vddp vssa10 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
 + mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
 + sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
 + bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw11 wl11 eval_w11 pre_b_w11 lat_w11 ml11 so11 MATCH11 VDD vddp vssa11 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
+xw11 wl11 eval pre_b lat ml11 so11 MATCH11 VDD vddp vssa11 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
 + mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
 + sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
 + bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw12 wl12 eval_w12 pre_b_w12 lat_w12 ml12 so12 MATCH12 VDD vddp vssa12 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
+xw12 wl12 eval pre_b lat ml12 so12 MATCH12 VDD vddp vssa12 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
 + mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
 + sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
 + bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw13 wl13 eval_w13 pre_b_w13 lat_w13 ml13 so13 MATCH13 VDD vddp vssa13 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
+xw13 wl13 eval pre_b lat ml13 so13 MATCH13 VDD vddp vssa13 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
 + mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
 + sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
 + bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw14 wl14 eval_w14 pre_b_w14 lat_w14 ml14 so14 MATCH14 VDD vddp vssa14 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
+xw14 wl14 eval pre_b lat ml14 so14 MATCH14 VDD vddp vssa14 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
 + mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
 + sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
 + bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
 + blb11 mbl11 mblb11 sl11 slb11 bl12 blb12 mbl12 mblb12 sl12 slb12 bl13 blb13 mbl13 mblb13 sl13
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
-xw15 wl15 eval_w15 pre_b_w15 lat_w15 ml15 so15 MATCH15 VDD vddp vssa15 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
+xw15 wl15 eval pre_b lat ml15 so15 MATCH15 VDD vddp vssa15 VSS bl0 blb0 mbl0 mblb0 sl0 slb0 bl1 blb1
 + mbl1 mblb1 sl1 slb1 bl2 blb2 mbl2 mblb2 sl2 slb2 bl3 blb3 mbl3 mblb3 sl3 slb3 bl4 blb4 mbl4 mblb4
 + sl4 slb4 bl5 blb5 mbl5 mblb5 sl5 slb5 bl6 blb6 mbl6 mblb6 sl6 slb6 bl7 blb7 mbl7 mblb7 sl7 slb7
 + bl8 blb8 mbl8 mblb8 sl8 slb8 bl9 blb9 mbl9 mblb9 sl9 slb9 bl10 blb10 mbl10 mblb10 sl10 slb10 bl11
@@ -317,22 +163,22 @@ xw15 wl15 eval_w15 pre_b_w15 lat_w15 ml15 so15 MATCH15 VDD vddp vssa15 VSS bl0 b
 + slb13 bl14 blb14 mbl14 mblb14 sl14 slb14 bl15 blb15 mbl15 mblb15 sl15 slb15 tcam_word
 
 * periphery switches and raised-source footers, one of each a word
-xsw0 vddp STBY_P wl0 wlen we eval_s0 lat_s0 VDD VSS periph_switch
-xsw1 vddp STBY_P wl1 wlen we eval_s1 lat_s1 VDD VSS periph_switch
-xsw2 vddp STBY_P wl2 wlen we eval_s2 lat_s2 VDD VSS periph_switch
-xsw3 vddp STBY_P wl3 wlen we eval_s3 lat_s3 VDD VSS periph_switch
-xsw4 vddp STBY_P wl4 wlen we eval_s4 lat_s4 VDD VSS periph_switch
-xsw5 vddp STBY_P wl5 wlen we eval_s5 lat_s5 VDD VSS periph_switch
-xsw6 vddp STBY_P wl6 wlen we eval_s6 lat_s6 VDD VSS periph_switch
-xsw7 vddp STBY_P wl7 wlen we eval_s7 lat_s7 VDD VSS periph_switch
-xsw8 vddp STBY_P wl8 wlen we eval_s8 lat_s8 VDD VSS periph_switch
-xsw9 vddp STBY_P wl9 wlen we eval_s9 lat_s9 VDD VSS periph_switch
-xsw10 vddp STBY_P wl10 wlen we eval_s10 lat_s10 VDD VSS periph_switch
-xsw11 vddp STBY_P wl11 wlen we eval_s11 lat_s11 VDD VSS periph_switch
-xsw12 vddp STBY_P wl12 wlen we eval_s12 lat_s12 VDD VSS periph_switch
-xsw13 vddp STBY_P wl13 wlen we eval_s13 lat_s13 VDD VSS periph_switch
-xsw14 vddp STBY_P wl14 wlen we eval_s14 lat_s14 VDD VSS periph_switch
-xsw15 vddp STBY_P wl15 wlen we eval_s15 lat_s15 VDD VSS periph_switch
+xsw0 vddp STBY_P wl0 wlen we eval lat VDD VSS periph_switch
+xsw1 vddp STBY_P wl1 wlen we eval lat VDD VSS periph_switch
+xsw2 vddp STBY_P wl2 wlen we eval lat VDD VSS periph_switch
+xsw3 vddp STBY_P wl3 wlen we eval lat VDD VSS periph_switch
+xsw4 vddp STBY_P wl4 wlen we eval lat VDD VSS periph_switch
+xsw5 vddp STBY_P wl5 wlen we eval lat VDD VSS periph_switch
+xsw6 vddp STBY_P wl6 wlen we eval lat VDD VSS periph_switch
+xsw7 vddp STBY_P wl7 wlen we eval lat VDD VSS periph_switch
+xsw8 vddp STBY_P wl8 wlen we eval lat VDD VSS periph_switch
+xsw9 vddp STBY_P wl9 wlen we eval lat VDD VSS periph_switch
+xsw10 vddp STBY_P wl10 wlen we eval lat VDD VSS periph_switch
+xsw11 vddp STBY_P wl11 wlen we eval lat VDD VSS periph_switch
+xsw12 vddp STBY_P wl12 wlen we eval lat VDD VSS periph_switch
+xsw13 vddp STBY_P wl13 wlen we eval lat VDD VSS periph_switch
+xsw14 vddp STBY_P wl14 wlen we eval lat VDD VSS periph_switch
+xsw15 vddp STBY_P wl15 wlen we eval lat VDD VSS periph_switch
 xfoot0 vssa0 STBY_A VDD VSS array_footer
 xfoot1 vssa1 STBY_A VDD VSS array_footer
 xfoot2 vssa2 STBY_A VDD VSS array_footer

@@ -26,7 +26,7 @@ It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 18e11b5 (`signoff run signoff/tcam.toml` and `signoff run signoff/slice.toml`, ngspice 45), unless its Run column names another run.
-The Netlist column says how the match line was simulated: "extracted" means the drawn slice and stage from their Magic layouts with the other blocks from their xschem schematics and the estimated wire loads of the levels above, and "model" means the Python match-line model with its parameters from the extracted blocks.
+The Netlist column says what was simulated: "extracted" means every analog block from its Magic layout (slice, stage, drivers, footer and switch), with the array's wire loads from the drawn array's extraction in the pattern benches and estimated loads for the rows that a one-word bench leaves out, and "model" means the Python match-line model with its parameters from the extracted blocks.
 The pattern benches run the whole macro driven by tcam_ctrl in co-simulation, through a sleep of 6 us at 100 MHz and a wake.
 
 | Row | Limit | Result | Netlist | Run |
@@ -111,7 +111,7 @@ Run every test and the whole sign-off, as CI does:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, runs `signoff run signoff/tcam.toml`, and then draws the layouts and runs `signoff run signoff/slice.toml`.
+`make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, draws the layouts and the array, runs `signoff run signoff/tcam.toml`, and then runs the configurations of the slice, of every drawn leaf block and of the drawn array.
 It takes about an hour on 8 cores (`doc/simulation_cost.md`).
 
 | Target | What it does |
@@ -120,7 +120,9 @@ It takes about an hour on 8 cores (`doc/simulation_cost.md`).
 | `make pattern_file RULES=my_rules.txt CORNERS=tt,ss_cold` | your own pattern file through the pattern bench |
 | `make shuffled` | the two shuffled patterns at ss_cold and ff_hot, recorded in `doc/pattern_runs.md` (outside CI) |
 | `make model`, `make controller`, `make flow` | the match-line model bench at tt, the controller testbench, the controller through OpenROAD |
-| `make layout`, `make slice` | the Magic layouts of the slice and stage into `build/layout/`, and their sign-off |
+| `make layout`, `make array` | the Magic layouts of the leaf blocks into `build/layout/`, and the drawn array with the wire loads of the benches' array into `build/array/` |
+| `make slice`, `make blocks`, `make array_signoff` | the sign-off of the slice and stage, of every drawn leaf block, and of the drawn array |
+| `make pictures` | the layout pictures in `doc/` |
 | `make crossings` | the short benches at the crossings of supply and temperature, into `doc/crossings.md` (outside CI) |
 | `make curves` | the datasheet's curves from a finished `signoff run signoff/tcam.toml` |
 | `make stimulus` | the committed stimuli and shuffled patterns again from their generators |
@@ -172,22 +174,24 @@ Words that have not been written can match any key, so you should write every wo
 
 | Block | Kind | Ports | Function |
 |---|---|---|---|
-| tcam_cell | xschem | BL BLB MBL MBLB SL SLB WL ML EVAL VDD VSSA VSS | data and mask 6T cells on the raised source VSSA, with the compare stack on VSS |
-| ml_precharge | xschem | ML PRE_B SO VDDP VDD VSS | precharge PMOS (1 um) and a 2 um long keeper PMOS gated by SO, both on VDDP |
-| ml_sense | xschem | ML LAT SO MATCH VDDP VDD VSS | high-skewed inverter on VDDP into a latch on VDD that is transparent while LAT is high |
-| sl_driver | xschem | KEY SL SLB VDD VSS | static buffers, SL = KEY and SLB = not KEY |
-| write_driver | xschem | DIN CIN WE BLPRE_B BL BLB MBL MBLB VDD VSS | bit-line precharge and equaliser, and pull-downs that write D = DIN and C = CIN |
-| wl_driver | xschem | SEL WLEN WL VDD VSS | WL = SEL and WLEN for the 64 access gates of a row |
-| phase_driver | xschem | SEARCH WRITE PRE_B EVAL LAT BLPRE_B WE WLEN VDD VSS | delay chains and gates that order the phases, with their buffers |
-| array_footer | xschem | VSSA STBY_A VDD VSS | one word's footer, the clamp that holds its VSSA while asleep and the pulse that lifts it at entry |
-| periph_switch | xschem | VDDP STBY_P WL WLEN WE EVAL LAT VDD VSS | one word's share of the VDDP header and its MIM decoupling, and the clamps that hold WL, WLEN, WE, EVAL and LAT low |
+| tcam_cell | xschem, drawn in tcam_slice4 | BL BLB MBL MBLB SL SLB WL ML EVAL VDD VSSA VSS | data and mask 6T cells on the raised source VSSA, with the compare stack on VSS |
+| ml_precharge | xschem, drawn in ml_stage | ML PRE_B SO VDDP VDD VSS | precharge PMOS (1 um) and a 2 um long keeper PMOS gated by SO, both on VDDP |
+| ml_sense | xschem, drawn in ml_stage | ML LAT SO MATCH VDDP VDD VSS | high-skewed inverter on VDDP into a latch on VDD that is transparent while LAT is high |
+| sl_driver | xschem and Magic layout | KEY SL SLB VDD VSS | static buffers, SL = KEY and SLB = not KEY |
+| write_driver | xschem and Magic layout | DIN CIN WE BLPRE_B BL BLB MBL MBLB VDD VSS | bit-line precharge and equaliser, and pull-downs that write D = DIN and C = CIN |
+| wl_driver | xschem and Magic layout | SEL WLEN WL VDD VSS | WL = SEL and WLEN for the 64 access gates of a row |
+| phase_driver | xschem and Magic layout | SEARCH WRITE PRE_B EVAL LAT BLPRE_B WE WLEN VDD VSS | delay chains and gates that order the phases, with their buffers |
+| array_footer | xschem and Magic layout | VSSA STBY_A VDD VSS | one word's footer, the clamp that holds its VSSA while asleep and the pulse that lifts it at entry |
+| periph_switch | xschem and Magic layout | VDDP STBY_P WL WLEN WE EVAL LAT VDD VSS | one word's share of the VDDP header and its MIM decoupling, and the clamps that hold WL, WLEN, WE, EVAL and LAT low |
 | tcam_slice4 | SPICE and Magic layout | 4 x (BL BLB MBL MBLB SL SLB), WL ML EVAL VDD VSSA VSS | four cells on one match line |
 | ml_stage | SPICE and Magic layout | ML PRE_B LAT SO MATCH VDDP VDD VSS | precharge, keeper and sense of one match line |
-| tcam_word | SPICE | WL EVAL PRE_B LAT ML SO MATCH VDD VDDP VSSA VSS, 16 x (BL BLB MBL MBLB SL SLB) | four slices on one stage, the sense stage at the bit 0 end |
-| tcam_array | SPICE | KEY, DIN, CIN, SEL (16 each), SEARCH WRITE STBY_P STBY_A, MATCH (16), VDD VSS | 16 words with 16 search-line drivers, 16 write drivers, 16 word-line drivers, the phase driver, and a footer and a periphery switch for each word |
+| tcam_word | SPICE and Magic layout | WL EVAL PRE_B LAT ML SO MATCH VDD VDDP VSSA VSS, 16 x (BL BLB MBL MBLB SL SLB) | four slices on one stage, the sense stage at the bit 0 end |
+| tcam_array | SPICE and Magic layout | KEY, DIN, CIN, SEL (16 each), SEARCH WRITE STBY_P STBY_A, MATCH (16), VDD VSS | 16 words with 16 search-line drivers, 16 write drivers, 16 word-line drivers, the phase driver, and a footer and a periphery switch for each word |
 
 The leaf cells are in `cells/` and are netlisted by `make cells`.
-The hand-written levels above the drawn blocks (tcam_word, tcam_array) carry the estimated wire loads at 0.2 fF per um, one capacitor per net segment, and the phase nets run through an estimated spine and row resistance to each word.
+tcam_word and tcam_array are hand-written SPICE levels above the drawn blocks, and every bench simulates them with each block's extracted netlist.
+The wire loads of tcam_array come from the drawn array: `make array` extracts it and gives each of its nets a capacitor to VSS of the net's extracted capacitance less what the drawn blocks already hold on their ports (`layout/array_wires.py`, into `build/array/tcam_array.spice`).
+The extraction is capacitance only, so the straps add no resistance, and the far end of a phase net is the net itself.
 
 ### Standby with retention
 
@@ -220,20 +224,45 @@ The clamps release only once VDDP has come back, because their enable is the NAN
 
 ### Layout
 
-The slice and the stage are drawn by the Magic scripts `layout/tcam_slice4.tcl` and `layout/ml_stage.tcl`, which place the kit's sg13_lv_nmos and sg13_lv_pmos generator cells and draw the wires.
-`make layout` writes the .mag and GDS files and the LVS schematics into `build/layout/`.
+Every analog block is drawn by a short Magic script in `layout/`, which places the kit's sg13_lv_nmos, sg13_lv_pmos and cap_cmim generator cells and draws the wires with the helpers of `layout/draw.tcl`.
+`make layout` writes the .mag and GDS files and the LVS schematics of the leaf blocks into `build/layout/`, and `make array` draws the array and its wire loads.
+
+![tcam_array](doc/tcam_array.png)
+
+`layout/tcam_array.tcl` places the blocks by abutment and draws straight straps on the metals the slice leaves free.
+
+| Region | Contents |
+|---|---|
+| Core, 136.6 x 92 um | 16 words, each a stage and four slices, odd words mirrored so that wells and ground taps of neighbouring words meet |
+| Below the core | a write_driver and, under it, an sl_driver for every bit, 7.6 um wide like the slice's bit, so that BL, BLB, MBL, MBLB, SL and SLB run straight up on Metal4 |
+| Left of the core | for every word a periph_switch, a wl_driver and an array_footer, 5.75 um high like the row; the word line and VSSA cross the footer and the stage on Metal5 into the first slice |
+| Lower-left corner | the phase driver, whose outputs rise on Metal4 into spines over the stage column (PRE_B, LAT, EVAL) and the row-end columns (WLEN, WE, EVAL, LAT), and along the column drivers' Metal3 tracks (WE, BLPRE_B) |
+| Above and below | Metal5 supply bands for VDD, VDDP and VSS, fed by the tiles' full-height Metal4 strips and the stage column's straps |
 
 ![tcam_slice4](doc/tcam_slice4.png)
 
 The slice is four copies of one ternary cell in one orientation, each 7.6 um wide and 5.75 um high, so every compare stack sees the match line alike.
 The data and mask 6T cells sit side by side with the compare stack below them.
-Rails and row wires (EVAL, ML and WL on Metal3) run from edge to edge at the same heights in every cell, and the column wires (BL, BLB, MBL, MBLB, SL and SLB) run on Metal4, so slices abut along the word and the stage abuts the first slice.
-The stored nodes of every cell are labelled in the slice's top cell (xc0_d, xc0_db, xc0_c, xc0_cb and so on), so `.ic` lines and probes reach them in the extracted netlist.
+Rails and row wires (EVAL, ML and WL on Metal3) run from edge to edge at the same heights in every cell, and the column wires (BL, BLB, MBL, MBLB, SL and SLB) run on Metal4.
+The stored nodes of every cell are labelled in the slice's top cell (xc0_d, xc0_db, xc0_c, xc0_cb and so on), so `.ic` lines and probes reach them in the extracted netlist, and in the flat extraction of the array as xw15_xs3_xc3_d and so on.
 
 ![ml_stage](doc/ml_stage.png)
 
-`signoff/slice.toml` runs the kit's DRC deck, LVS and extraction on both blocks, with the word_delay row on a word of four extracted slices on the extracted stage.
-Three faults are planted in the layout scripts, one in the periphery switch's schematic and one in tcam_ctrl for signoff's fault check: crossed compare gates (caught by LVS), a keeper drawn at minimum length (caught by mismatch_delay), the precharge gate landed on SO (caught by model_delay_k1), the word-line clamp's source on VDDP (caught by standby_glitch, 454 mV at tt in one run) and a highest-index-first encoder (caught by the controller bench).
+Each drawn block has its own configuration of kind analog with zero DRC errors, an LVS match and one row on that block alone at every corner, and the array has one of its own.
+
+| Configuration | Block | Row |
+|---|---|---|
+| `signoff/slice.toml` | tcam_slice4, ml_stage | word_delay, a word of four extracted slices on the extracted stage |
+| `signoff/sl_driver.toml` | sl_driver | key_to_far_row, KEY to SL and SLB at the far end of a column |
+| `signoff/write_driver.toml` | write_driver | column_write, a cell stored opposite at the far end of the column written |
+| `signoff/wl_driver.toml` | wl_driver | wl_delay, WLEN to WL at the far end of a row |
+| `signoff/phase_driver.toml` | phase_driver | phase_gaps, the smallest gap between ordered phases at the far ends |
+| `signoff/array_footer.toml` | array_footer | standby_cell_supply, VDD less VSSA of a sleeping word |
+| `signoff/periph_switch.toml` | periph_switch | vddp_droop, VDDP's drop at a sixteenth of the drivers' peak current |
+| `signoff/tcam_array.toml` | tcam_array | array_delay, the single-bit mismatch of word 15 with every word discharging |
+
+`signoff/tcam.toml` lists the leaf blocks only, each with its layout, because a listed parent would hide its children's layouts.
+Five faults are planted in the layout scripts, one in the switch's schematic and layout together and two in tcam_ctrl for signoff's fault check: crossed compare gates and crossed SL and SLB at the search-line driver (caught by LVS), a keeper drawn at minimum length (caught by mismatch_delay), the precharge gate landed on SO (caught by model_delay_k1), the word-line clamp's source on VDDP (caught by standby_glitch), and a highest-index-first encoder and STBY_P released with STBY_A (caught by the controller bench).
 
 ### Departures from the published cell
 
@@ -251,8 +280,8 @@ The macro departs from it as follows.
 ## Verification
 
 Every figure comes from ngspice on the IHP SG13G2 models at the corners below, through `signoff`, which supplies the models, the corner and the leaf-cell netlists.
-The drawn slice and stage are simulated from their extracted layouts (Magic, capacitance only) in every bench.
-The other blocks are simulated from their xschem schematics, with junction areas from the device models and the estimated wire loads of the hand-written levels.
+Every analog block is simulated from its extracted layout (Magic, capacitance only) in every bench, and the array's wiring from the drawn array's extraction.
+The benches of a single word load it with the other 15 rows as gate loads and estimated wire capacitance, because those rows are not in the bench.
 
 | Corner | Process | Supply | Temperature |
 |---|---|---|---|
@@ -272,6 +301,8 @@ The other blocks are simulated from their xschem schematics, with junction areas
 | drivers | The phase driver on its array loads, one column of the write path and one search-line driver | min_gap_ps, write_ok, sl_delay_ps |
 | column_write | One column of the write path with the other 15 rows' loads and one cell stored opposite | write_ok, write_ps |
 | slice_word (`signoff/slice.toml`) | Four extracted slices on the extracted stage, bit 15 mismatching | delay_ns |
+| array_search (`signoff/tcam_array.toml`) | The flat extraction of the whole drawn array through its own drivers, every word storing even bits 0 and odd bits 1 and searched with bit 15 flipped, word 15 measured | delay_ns, vddp_low_v |
+| sl_driver, write_driver, wl_driver, phase_driver, array_footer, periph_switch (their own configurations) | Each drawn block alone on its loads | the row of its configuration |
 | controller | tcam_ctrl on a behavioural array model in Icarus Verilog, with sleeps and clock stops | failures, operations, unknown_outputs, wake_ops |
 | flow | tcam_ctrl through the kit's OpenROAD flow | violations, slack at the slow and fast corners, leakage at both |
 | model | The match-line model from the extracted slice and stage characterised at the corner, against extracted words with 1, 2, 4 and 16 mismatching bits | error_pct, error_k2_pct to error_k16_pct, delay_k1_ns to delay_k16_ns |

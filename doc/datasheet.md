@@ -95,17 +95,29 @@ Every figure is at the corners of the operating conditions and comes from the CI
 
 ## Area
 
-| Block | Area | Source |
-|---|---|---|
-| tcam_slice4, four ternary cells | 175.15 um2 | layout, signoff's area_um2 in the CI run |
-| Ternary cell (a quarter of the slice) | 43.8 um2, against the 25 um2 budget | layout |
-| ml_stage, precharge, keeper, sense and latch | 86.56 um2 | layout, signoff's area_um2 in the CI run |
-| Word of four slices and one stage | 787.2 um2 | estimate from the two layouts |
-| Array of 16 words | 12,595 um2 | estimate from the two layouts |
-| tcam_ctrl standard cells | 15,205 um2 of cells in a 33,182 um2 core | routed, flow bench |
+Every analog block is drawn, and the array places them by abutment with straight straps.
+Areas are signoff's area_um2 of each block's own configuration (the bounding box of its layout) in the CI run named in the README.
 
-The drivers and the phase driver are not drawn yet, so an estimate of the whole macro is the array and the controller, about 27,800 um2 of devices, plus the drivers.
+| Block | Tile | Area | Count in the array |
+|---|---|---|---|
+| tcam_slice4, four ternary cells | 30.4 x 5.75 um | 175.15 um2 | 64 |
+| Ternary cell (a quarter of the slice) | 7.6 x 5.75 um | 43.8 um2, against the 25 um2 budget | 256 |
+| ml_stage, precharge, keeper, sense and latch | 14.8 x 5.75 um | 88.80 um2 | 16 |
+| sl_driver | 7.6 x 6.4 um | 49.25 um2 | 16 |
+| write_driver | 7.6 x 6.35 um | 48.87 um2 | 16 |
+| wl_driver | 5.6 x 5.75 um | 32.20 um2 | 16 |
+| array_footer | 16.8 x 5.75 um | 96.20 um2 | 16 |
+| periph_switch, with its 196 um2 MIM | 55.3 x 5.75 um | 317.57 um2 | 16 |
+| phase_driver | 45.6 x 27.0 um | 1,231.2 um2 | 1 |
+| Word, a stage and four slices at the word pitch | 136.6 x 5.75 um | 785.5 um2 | 16 |
+| tcam_array, everything but tcam_ctrl | about 224 x 134 um | 30,047 um2 | 1 |
+| tcam_ctrl standard cells (routed, flow bench) | | 15,205 um2 of cells in a 33,182 um2 core | 1 |
+
+The 16 words take 12,568 um2 of the array's 30,047 um2.
+The periphery switches take 5,082 um2 of it, because each carries its own MIM capacitor in its row, and the phase driver, the straps and the supply bands most of the rest.
 The cell misses its 25 um2 budget by 75 %, because both 6T cells and the four-high compare stack are drawn with rule-width wiring on Metal1 and Metal2 in a four-cell slice.
+
+![tcam_array](tcam_array.png)
 
 ## Energy and leakage
 

@@ -192,3 +192,27 @@ Cause: the bench adds 100 fF to the word's VSSA as the rail wiring and the array
 With the load cut to 10 fF, the bench's VSSA came within a few millivolts of the array's at ss_cold and every standby row stayed met at the five corners, but in the clean-clone run of 54632f2 three of the 20 mismatch samples at ss_cold (7, 11 and 12) stopped with "Timestep too small" about 2.9 ns after STBY_A rose, as the lift pulse ends, and the same samples stopped at trtol 1 and 0.1.
 Not fixed: the bench keeps 100 fF, which runs every sample, and the rows array_vssa_floor and array_vssa_ceiling on the pattern bench hold the array's own VSSA at every corner (0.753 V of headroom at ss_cold against 0.902 V in the standby bench), without mismatch.
 The collapse is on the pending list as standby_array_load.
+
+## Pattern test stalled in the VDDP ramp
+
+With every driver extracted, the pattern test stopped with "Timestep too small" 1.6 ns into the transient at tt and 2.1 ns at ss_cold, before the first operation.
+Cause: the deck starts with `uic`, so VDDP and the sixteen MIM capacitors start at 0 V and charge through the headers while STBY_P settles from the controller's buffers, and the step grew to 0.26 ns across that ramp and then collapsed.
+With the schematic phase driver, write driver or switch in place of its layout the same start ran, so the collapse depends on the extracted capacitances and not on a fault of one block.
+Fix: the pattern decks start with VDDP at VDD by `.ic`, as it is after any wake, and both corners then ran past the first operations.
+
+## Footer's lift pulse stretched by its own wiring
+
+The first drawn array_footer left only 0.47 V across the sleeping cells at ss_cold against the 0.6 V row, where the schematic footer leaves 0.72 V.
+Cause: 2.7 fF of wiring on the slow node of the delay chain (behind the 0.15/4 um PMOS) stretched the lift pulse from 3.4 to 4.6 ns, so the lift device overcharged VSSA.
+Fix: the delay stages were placed again and the third stage's output rerouted, which gives 0.628 V at ss_cold, still the thinnest margin of the footer's row.
+
+## Implant notch between abutted write drivers
+
+Two write drivers side by side failed the kit's DRC where their precharge devices of different widths met, because the pSD outlines left a notch at the shared edge.
+Fix: the right half of the tile is drawn as the mirror image of the left, so the same device faces the same device across every edge.
+
+## Stage and slice never drawn side by side
+
+The stage and the slices had been checked apart, and the word of the first array layout failed DRC where they met, because the stage's n-well reaches its right edge 0.155 um from the first slice's access device, and where words were stacked, because the stage's ground taps sat against the n-well of the word below.
+Fix: the slices stand 0.2 um off the stage, with the match-line track, the rails and the upper n-well bridged across the gap, odd words are mirrored, and the stage's ground rail is centred on its bottom edge, so that two mirrored words share it contact for contact.
+With this stage and every other block drawn, ml_delay at ss_cold reads 2.114 ns against 2.088 ns before, and the model's C_ML 40.448 fF against 40.451 fF.

@@ -202,6 +202,24 @@ C costs about 40 % fewer points than A: in the tt run the 5.95 us asleep took 30
 At tt the awake leakage, a tail of 0.3 nA a bit 200 ns into the idle, is 2.3 % below A's with C, just outside the 2 % the settings are held to, and 0.7 % below it with D, so both pattern benches take D, `tran 100p T 0 10n`, at 3 % more points than C.
 The standby current at ss_cold is a few picoamperes a bit of the wrong sign, because VDDP is lifted about 20 mV above VDD at entry (1.095 V against 1.08 V at the end of the sleep at ss_cold) and returns that charge through the header; it is printed as measured.
 
+### Drawn blocks and the array
+
+Each drawn block's own bench was compared on its extracted netlist against a run with fine steps, one ngspice thread a run (`signoff sim signoff/BLOCK.toml BENCH`), and every one keeps a setting within about 1 % of it.
+
+| Bench, corner | Fine setting | Figure | Taken setting | Figure | CPU s a run, taken |
+|---|---|---|---|---|---|
+| sl_driver, tt / sf_cold | `tran 1p`, TMAX 2 ps | 149.13 / 192.02 ps | 10p, TMAX 20 ps | 150.52 / 192.05 ps | 0.7 to 0.9 |
+| write_driver, tt / sf_cold | 1p, TMAX 2 ps | write 135.5 / 175.05 ps | 10p, TMAX 20 ps | 136.95 / 176.03 ps | 1.7 to 3.5 |
+| wl_driver, ss_cold | 1p, TMAX 1 ps | 326.33 ps | 5p, TMAX 10 ps | 325.44 ps | 0.3 |
+| phase_driver, every corner | 1p, TMAX 2 ps, reltol 1e-4 | 168.37 ps at ff_hot, 249.30 at ss_cold | 10p, TMAX 20 ps | 168.81 and 250.48 ps | 1.2 |
+| periph_switch, ss_cold | 1p, TMAX 1 ps | droop 10.352 % | 5p, TMAX 10 ps | 10.350 % | 1.8 to 2.0 |
+| array_footer, sf_cold / ss_cold | STBY_A vertices every 20 ps | 0.6361 / 0.6272 V | vertices every 50 ps, `tran 1n 20u 0 100n` | 0.6363 / 0.6283 V | 4.7 to 6.8 |
+| array_search, tt / ss_cold | 10p, TMAX 10 ps | 1.2182 / 1.6786 ns | 50p, TMAX 50 ps | 1.2165 / 1.6637 ns (-0.9 %) | 34 to 36 |
+
+The footer's bench moved by up to 0.06 V with the time step until its STBY_A source got vertices every 50 ps through the lift pulse, which force short steps there, and with them TMAX 100, 10 and 3 ns gave the same figures.
+array_search at 100 ps steps read 1.2147 and 1.6471 ns (-1.9 % at ss_cold) in 25 to 27 CPU-seconds, so it takes 50 ps.
+The whole array's flat extraction holds 5,976 devices and 33,662 capacitors; started from an operating point with the stored states held, it was still in gmin stepping after 13 CPU-minutes, so the bench starts from its `.ic` states with `uic` and KLU.
+
 ## CI runs
 
 A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 18e11b5, with the standby mode driven by tcam_ctrl and the pattern test's sleep, exited 0 after 61 minutes 10 seconds of wall time on the 8-core machine, with 17,249 s (287 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.
