@@ -25,25 +25,25 @@ It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 18e11b5 (`signoff run signoff/tcam.toml` and `signoff run signoff/slice.toml`, ngspice 45), unless its Run column names another run.
-The Netlist column says what was simulated: "extracted" means every analog block from its Magic layout (slice, stage, drivers, footer and switch), with the array's wire loads from the drawn array's extraction in the pattern benches and estimated loads for the rows that a one-word bench leaves out, and "model" means the Python match-line model with its parameters from the extracted blocks.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit a88367b (`signoff run` on `signoff/tcam.toml`, `signoff/slice.toml`, the six leaf blocks' configurations and `signoff/tcam_array.toml`, ngspice 45), unless its Run column names another run.
+The Netlist column says what was simulated: "extracted" means every analog block from its Magic layout (slice, stage, drivers, footer and switch), with the array's wire loads taken from the drawn array's extraction in the pattern benches and estimated loads for the rows that a one-word bench leaves out, and "model" means the Python match-line model with its parameters from the extracted blocks.
 The pattern benches run the whole macro driven by tcam_ctrl in co-simulation, through a sleep of 6 us at 100 MHz and a wake.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
 | Pattern test at typical (pattern_typical) | 0 errors | 0 errors, 0 state errors, including the four searches after the wake | extracted | pattern, tt |
 | Pattern test at every corner (pattern_corners) | 0 errors | 0 errors and 0 state errors at tt, ss_cold, ff_hot, sf_cold and fs_hot | extracted | pattern, each corner |
-| Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns | 2.09 ns at ss_cold and -40 C (worst), 1.18 ns at tt and 105 C, with the periphery switches in place | extracted | ml_delay, each corner at -40 C and 105 C |
-| Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 513 mV | extracted | ml_hold, ff_hot |
+| Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns | 2.11 ns at ss_cold and -40 C (worst), 1.20 ns at tt and 105 C, with the periphery switches in place | extracted | ml_delay, each corner at -40 C and 105 C |
+| Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 512 mV | extracted | ml_hold, ff_hot |
 | Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 2.29 ns | extracted | ml_delay, ss_cold, 40 samples |
-| Search energy (search_energy) | at most 7 pJ at tt | 4.26 pJ over 36 searches, the controller's output buffers and MATCH loads included | extracted | pattern, tt |
-| Model delay against the extracted match line (model_agreement) | within 15 % | 1.65 % at tt, the largest (0.66 % at ss_cold) | model against extracted | model, each corner |
+| Search energy (search_energy) | at most 7 pJ at tt | 4.34 pJ over 36 searches, the controller's output buffers and MATCH loads included | extracted | pattern, tt |
+| Model delay against the extracted match line (model_agreement) | within 15 % | 1.65 % at tt, the largest (0.65 % at ss_cold) | model against extracted | model, each corner |
 | Controller bench (controller_bench) | 0 failures | 0 failures in 2,618 operations, 102 sleeps and 93 clock stops among them | RTL | controller |
 | Controller reset test (controller_reset) | 0 unknown outputs | 0 | RTL | controller |
 | Controller flow violations (flow_violations) | 0 | 0 (routing DRC, antenna, setup and hold at both corners) | routed tcam_ctrl | flow |
 | Worst slack at the slow corner (flow_slack_slow) | at least 0 | 0.095 ns (setup) | routed tcam_ctrl | flow |
 | Worst slack at the fast corner (flow_slack_fast) | at least 0 | 0.085 ns (hold) | routed tcam_ctrl | flow |
-| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 2.74 nA of the analog macro asleep, at the end of the 6 us sleep with VSSA settled (C dV/dt 0.049 nA a bit) | extracted | pattern, ff_hot |
+| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 2.71 nA of the analog macro asleep, at the end of the 6 us sleep with VSSA settled | extracted | pattern, ff_hot |
 | Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | extracted | pattern_fast, tt |
 
 The project adds rows of its own.
@@ -52,46 +52,67 @@ The project adds rows of its own.
 |---|---|---|---|---|
 | Stored states after every write (stored_states) | 0 words wrong | 0 at every corner | extracted | pattern, each corner |
 | Stored words after the sleep and wake (standby_retention) | 0 words wrong | 0 at every corner | extracted | pattern, each corner |
-| Awake idle leakage (awake_leakage) | at most 18 nA a bit at ff_hot | 17.0 nA, 200 ns into the idle | extracted | pattern, ff_hot |
+| Awake idle leakage (awake_leakage) | at most 18 nA a bit at ff_hot | 17.1 nA, 200 ns into the idle | extracted | pattern, ff_hot |
 | Wake-up, sleep seen low to the next request taken (wake_ops) | at most 3 operations | 3 in each of 78 full wakes | RTL | controller |
-| Lowest VSSA of the sleeping array (array_vssa_floor) | at least 0.2 V at ff_hot and fs_hot | 0.302 V at ff_hot, 0.260 V at fs_hot | extracted | pattern, ff_hot and fs_hot |
-| Supply across the array's sleeping cells (array_vssa_ceiling) | at least 0.6 V | 0.753 V at ss_cold, the smallest | extracted | pattern, each corner |
-| First SL edge after EVAL falls at the far word (key_after_eval) | at least 100 ps | 1983 ps at ss_cold, the smallest | extracted | pattern, each corner |
-| Smallest phase gap at the far ends (phase_gaps) | at least 100 ps | 144 ps at ff_hot | schematic | drivers, each corner |
-| Column write of a cell stored opposite (column_write) | written | written at every corner | schematic | drivers, each corner |
-| KEY to SL and SLB at the far row (key_to_far_row) | at most 1000 ps | 229 ps at ss_cold | schematic | drivers, each corner |
+| Lowest VSSA of the sleeping array (array_vssa_floor) | at least 0.2 V at ff_hot and fs_hot | 0.305 V at ff_hot, 0.271 V at fs_hot | extracted | pattern, ff_hot and fs_hot |
+| Supply across the array's sleeping cells (array_vssa_ceiling) | at least 0.6 V | 0.703 V at ss_cold, the smallest | extracted | pattern, each corner |
+| First SL edge after EVAL falls (key_after_eval) | at least 100 ps | 1942 ps at ss_cold, the smallest | extracted | pattern, each corner |
+| Smallest phase gap (phase_gaps) | at least 100 ps | 169 ps at ff_hot | extracted | drivers, each corner |
+| Column write of a cell stored opposite (column_write) | written | written at every corner | extracted | drivers, each corner |
+| KEY to SL and SLB at the far row (key_to_far_row) | at most 1000 ps | 225 ps at ss_cold | extracted | drivers, each corner |
 | Every search of ml_delay latches the right MATCH (mismatch_results) | 0 | 0 at every corner and temperature | extracted | ml_delay |
 | Stored states through both transients of ml_delay (mismatch_stored_states) | 0 | 0 at every corner and temperature | extracted | ml_delay |
-| Match margin, every one of 20 mismatch samples (match_margin_mc) | at least 150 mV at ff_hot | 494 mV, the smallest | extracted | ml_hold, ff_hot, 20 samples |
-| Mean match margin (match_margin_mean) | at least 300 mV at ff_hot | 515 mV | extracted | ml_hold, ff_hot, 20 samples |
-| Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 11.4 mV | extracted | ml_hold, ff_hot, 20 samples |
-| Column write under mismatch (column_write_mc) | written in every sample | written in all 20 | schematic | column_write, sf_cold, 20 samples |
+| Match margin, every one of 20 mismatch samples (match_margin_mc) | at least 150 mV at ff_hot | 493 mV, the smallest | extracted | ml_hold, ff_hot, 20 samples |
+| Mean match margin (match_margin_mean) | at least 300 mV at ff_hot | 510 mV | extracted | ml_hold, ff_hot, 20 samples |
+| Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 10.1 mV | extracted | ml_hold, ff_hot, 20 samples |
+| Column write under mismatch (column_write_mc) | written in every sample | written in all 20 | extracted | column_write, sf_cold, 20 samples |
 | Word of four drawn slices on the drawn stage, bit 15 mismatching (word_delay, `signoff/slice.toml`) | at most 3.0 ns | 1.89 ns at ss_cold, 1.03 ns at tt | extracted | slice_word, each corner |
+| Word 15 of the drawn array, bit 15 mismatching, every word discharging (array_delay, `signoff/tcam_array.toml`) | at most 3.0 ns | 1.68 ns at sf_cold, 1.66 ns at ss_cold, 1.22 ns at tt | extracted array | array_search, each corner |
 | Single-bit-mismatch delay of the model (model_delay_k1) | at most 3.0 ns | 1.88 ns at ss_cold, 1.01 ns at tt | model | model, each corner |
 | Model delay with 2, 4, 8 and 16 mismatching bits (model_delay_k2 to model_delay_k16) | at most 3.0 ns | 1.05, 0.62, 0.40 and 0.28 ns at ss_cold, the slowest | model | model, each corner |
 | Model against extracted words with 2, 4 and 16 mismatching bits (model_agreement_k2, _k4, _k16) | within 15 % | 1.39 %, 4.10 % and 11.6 %, the largest (ss_cold, ff_hot, ff_hot) | model against extracted | model, each corner |
-| Extracted words of the model bench with 1, 2, 4 and 16 mismatching bits (extracted_delay_k1 to _k16) | at most 3.0 ns | 1.90, 1.06, 0.63 and 0.27 ns at ss_cold, the slowest | extracted | model, each corner |
-| Sleeping word's VSSA at the hot corners (vssa_floor) | at least 0.2 V at ff_hot and fs_hot | 0.301 V at ff_hot, 0.230 V at fs_hot | extracted | standby, ff_hot and fs_hot |
-| Supply across the sleeping cells (vssa_ceiling, vssa_ceiling_low_supply) | at least 0.6 V | 0.887 V at sf_cold, the smallest at nominal supply; 0.792 V at ff, 1.08 V, 105 C | extracted | standby, each corner |
-| Excursion of WL, WLEN, WE and EVAL through entry and exit (standby_glitch) | at most 100 mV | 9.6 mV at ff_hot, 10.4 mV at ff, 1.08 V | extracted | standby, each corner |
+| Extracted words of the model bench with 1, 2, 4 and 16 mismatching bits (extracted_delay_k1 to _k16) | at most 3.0 ns | 1.89, 1.06, 0.63 and 0.27 ns at ss_cold, the slowest | extracted | model, each corner |
+| Sleeping word's VSSA at the hot corners (vssa_floor) | at least 0.2 V at ff_hot and fs_hot | 0.302 V at ff_hot, 0.238 V at fs_hot | extracted | standby, ff_hot and fs_hot |
+| Supply across the sleeping cells (vssa_ceiling, vssa_ceiling_low_supply) | at least 0.6 V | 0.834 V at ss_cold, the smallest at nominal supply; 0.788 V at ff, 1.08 V, 105 C | extracted | standby, each corner |
+| Excursion of WL, WLEN, WE and EVAL through entry and exit (standby_glitch) | at most 100 mV | 8.7 mV at ff_hot, the largest | extracted | standby, each corner |
 | Stored states through standby (standby_states, retention_mc) | 0 cells lost | 0 at every corner and in every one of 20 samples at ss_cold and at fs_hot | extracted | standby |
-| False-miss probability of a matching word after 5 ns (false_miss) | at most 1e-9 a search at ff_hot | below 1e-300 in every sample (margin mean 556 to 558 mV, spread 8.1 to 9.9 mV over 40 instances) | model | model_margin, ff_hot, 3 samples |
+| False-miss probability of a matching word after 5 ns (false_miss) | at most 1e-9 a search at ff_hot | below 1e-300 in every sample | model | model_margin, ff_hot, 3 samples |
+
+Each drawn leaf block has one row of its own, judged on its extracted netlist alone at the five corners.
+
+| Row (configuration) | Limit | Result |
+|---|---|---|
+| KEY to SL and SLB at the far end of a column (key_to_far_row, `signoff/sl_driver.toml`) | at most 1000 ps | 229 ps at ss_cold |
+| A cell stored opposite at the far end of a column written (column_write, `signoff/write_driver.toml`) | written | written at every corner |
+| WLEN to WL at the far end of a 140 um row (wl_delay, `signoff/wl_driver.toml`) | at most 400 ps | 325 ps at ss_cold |
+| Smallest phase gap at the far ends (phase_gaps, `signoff/phase_driver.toml`) | at least 100 ps | 169 ps at ff_hot |
+| Supply across a sleeping word's cells (standby_cell_supply, `signoff/array_footer.toml`) | at least 0.6 V | 0.628 V at ss_cold |
+| VDDP's drop at a sixteenth of the drivers' peak current (vddp_droop, `signoff/periph_switch.toml`) | at most 10 % of VDD | missed: 13.4 % at ff_hot, 10.35 % at ss_cold, on `signoff/pending` |
 
 The mean and sigma rows hold the margin at 6 sigma or more, which a false-miss probability of 1e-9 a search needs.
 The words with several mismatching bits take the bits farthest from the sense stage (14 and 15, 12 to 15, all 16) on one compare path, the one the model finds slower.
 The crossings of supply and temperature at every outer corner are in `doc/crossings.md`, where every row is met.
-The two shuffled patterns, each with two sleeps, ran at ss_cold and ff_hot with 0 errors, 0 state errors and 0 retention errors (`make shuffled` on commit 18e11b5, `doc/pattern_runs.md`), while the CI run of 18e11b5 shared the machine.
+The two shuffled patterns, each with two sleeps, ran at ss_cold and ff_hot with 0 errors, 0 state errors and 0 retention errors (`make shuffled` on commit 18e11b5, `doc/pattern_runs.md`), before the drivers, footers and switches were drawn; they have not been run on the drawn blocks.
 
 | Drawn block | Area (signoff's area_um2) | Wiring capacitance |
 |---|---|---|
-| tcam_slice4 (four ternary cells) | 175.15 um2, 43.8 um2 a cell against the 25 um2 budget | 52.5 fF |
-| ml_stage | 86.56 um2 | 13.8 fF |
+| tcam_slice4 (four ternary cells) | 175.15 um2, 43.8 um2 a cell against the 25 um2 budget | 64.6 fF |
+| ml_stage | 88.80 um2 | 15.1 fF |
+| sl_driver | 49.25 um2 | 8.8 fF |
+| write_driver | 48.87 um2 | 16.3 fF |
+| wl_driver | 32.20 um2 | 5.6 fF |
+| phase_driver | 1,231.2 um2 | 113.5 fF |
+| array_footer | 96.20 um2 | 16.1 fF |
+| periph_switch | 317.57 um2 | 28.5 fF |
+| tcam_array, everything but tcam_ctrl | 30,047 um2 (16 words of 785.5 um2 at their pitch) | 5,821 fF over every net |
 
 The leakage rows count the analog macro alone.
-The controller's 75 output buffers and 16 MATCH load inverters sit on a supply of their own in the pattern bench and leak 1.37 uA together at ff_hot in standby (logic_leakage_na), and the routed controller's own cells leak 0.085LEAK nA at the kit's fast Liberty corner (1.32 V, -40 C) and 0.095LEAK nA at its slow corner (1.08 V, 125 C), from the flow's power analysis.
+The controller's 75 output buffers and 16 MATCH load inverters sit on a supply of their own in the pattern bench and leak 1.37 uA together at ff_hot in standby (logic_leakage_na), and the routed controller's own cells leak as the flow's power analysis gives them in the datasheet.
 The standby VSSA of the array (pattern bench) sits higher than that of the standby bench at the cold corners (0.32 against 0.18 V at ss_cold), because the standby bench loads VSSA with 100 fF that the array does not have (doc/design_notes.md).
-Both configurations end SIGNOFF PASS in that run: `signoff/tcam.toml` meets all 47 items of its rows and catches its five planted faults (the short keeper on mismatch_delay, the precharge gate on SO on model_delay_k1, the word-line clamp on VDDP on standby_glitch, the highest-index-first encoder and STBY_P released with STBY_A on controller_bench), and `signoff/slice.toml` has zero DRC errors, an LVS match for both blocks, word_delay met and its layout fault caught.
-The figures missed are the project's own simulation budget and the plan's budgets for the cell area, the delay with the switches in place, the standby and awake leakage and the standby bench's one-minute run, all on `signoff/pending`, with the standby bench's failure on the array's own VSSA load.
+In that run `signoff/tcam.toml` meets all 47 items of its rows and catches its five planted faults (the short keeper on mismatch_delay, the precharge gate on SO on model_delay_k1, the word-line clamp on VDDP on standby_glitch, the highest-index-first encoder and STBY_P released with STBY_A on controller_bench).
+`signoff/slice.toml`, the configurations of sl_driver, write_driver, wl_driver, phase_driver and array_footer, and `signoff/tcam_array.toml` end SIGNOFF PASS with zero DRC errors, an LVS match and their rows met, and sl_driver's planted layout fault is caught by LVS.
+`signoff/periph_switch.toml` ends SIGNOFF OPEN, because its vddp_droop row is missed and stands on `signoff/pending`.
+The figures missed are that row and the plan's budgets for the cell area, the delay with the switches in place, the standby and awake leakage, the standby bench's one-minute run and CI's 30-minute aim, all on `signoff/pending`, with the standby bench's failure on the array's own VSSA load.
 The datasheet for an integrator is `doc/datasheet.md`.
 
 ## Setting up and running
@@ -112,7 +133,7 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, draws the layouts and the array, runs `signoff run signoff/tcam.toml`, and then runs the configurations of the slice, of every drawn leaf block and of the drawn array.
-It takes about an hour on 8 cores (`doc/simulation_cost.md`).
+It takes about 40 minutes on 8 cores (`doc/simulation_cost.md`).
 
 | Target | What it does |
 |---|---|

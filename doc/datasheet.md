@@ -74,24 +74,25 @@ valid is low for the operation after the write, and it rises with hit high (addr
 ## Results
 
 Every figure is at the corners of the operating conditions and comes from the CI run named in the README's Results section, from the bench given in the last column.
-"Extracted" is the drawn slice and stage from their layouts with the other blocks from their schematics, "model" the Python match-line model from the extracted blocks, and "RTL" or "routed" the controller in Icarus or after the OpenROAD flow.
+"Extracted" is every analog block from its layout, with the array's wire loads from the drawn array, "model" the Python match-line model from the extracted blocks, and "RTL" or "routed" the controller in Icarus or after the OpenROAD flow.
 
 | Parameter | Limit | Result | Source | Bench |
 |---|---|---|---|---|
 | Pattern test, every hit, address and multiple match | 0 errors at every corner | 0 errors at every corner | extracted | pattern |
 | Pattern test at 200 MHz | 0 errors at tt | 0 errors | extracted | pattern_fast |
-| Single-bit-mismatch delay, EVAL to SO | at most 3.0 ns | 2.09 ns worst (ss_cold, -40 C), 1.15 ns at tt, with the periphery switches in place | extracted | ml_delay |
+| Single-bit-mismatch delay, EVAL to SO | at most 3.0 ns | 2.11 ns worst (ss_cold, -40 C), 1.20 ns at tt and 105 C, with the periphery switches in place | extracted | ml_delay |
 | Same, worst of 40 mismatch samples at ss_cold | at most 4.0 ns | 2.29 ns | extracted | ml_delay |
-| Matching word above the sense trip after 5 ns, ff_hot | at least 150 mV | 513 mV, 494 mV worst of 20 mismatch samples (sigma 11.4 mV) | extracted | ml_hold |
+| Matching word above the sense trip after 5 ns, ff_hot | at least 150 mV | 512 mV, 493 mV worst of 20 mismatch samples (sigma 10.1 mV) | extracted | ml_hold |
 | False-miss probability of a matching word, ff_hot | at most 1e-9 a search | below 1e-300 | model | model_margin |
 | Model delay against the extracted line | within 15 % | 1.65 % worst | model | model |
 | Model delay against extracted words with 2, 4 and 16 mismatching bits | within 15 % | 11.6 % worst (16 bits, ff_hot) | model | model |
 | Controller bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 over 2,618 operations | RTL | controller |
 | Wake-up from standby | at most 3 operations | 3 | RTL | controller |
 | Controller timing at 2.5 ns (200 MHz operation), 5 % derate | no violation, no negative slack | 0 violations, 0.095 ns slow, 0.085 ns fast | routed | flow |
-| KEY to SL and SLB at the far row | at most 1000 ps | 229 ps (ss_cold) | schematic | drivers |
-| Smallest phase gap at the far ends | at least 100 ps | 144 ps (ff_hot) | schematic | drivers |
-| Column write of a cell stored opposite, sf_cold, 20 mismatch samples | written | written in every sample | schematic | column_write |
+| KEY to SL and SLB at the far row | at most 1000 ps | 225 ps (ss_cold) | extracted | drivers |
+| Smallest phase gap at the far ends | at least 100 ps | 169 ps (ff_hot) | extracted | drivers |
+| Column write of a cell stored opposite, sf_cold, 20 mismatch samples | written | written in every sample | extracted | column_write |
+| Single-bit mismatch of word 15 on the drawn array, every word discharging | at most 3.0 ns | 1.68 ns worst (sf_cold) | extracted array | array_search |
 
 ## Area
 
@@ -121,18 +122,18 @@ The cell misses its 25 um2 budget by 75 %, because both 6T cells and the four-hi
 
 ## Energy and leakage
 
-The macro's rows come from the pattern bench of the CI run named in the README, on the extracted slice and stage with the other blocks from their schematics.
+The macro's rows come from the pattern bench of the CI run named in the README, with every analog block extracted and the array's wire loads from the drawn array.
 The controller's output buffers and MATCH load inverters, which are logic, run from a supply of their own in that bench.
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Search energy at 100 MHz, pJ a search | 4.26 | 3.30 | 5.54 | 3.39 | 5.32 |
-| Leakage of the analog macro asleep, nA a ternary bit | 0.025 | -0.001 | 2.74 | 0.002 | 0.59 |
-| Leakage of the analog macro awake, nA a ternary bit, clock stopped | 0.310 | 0.124 | 17.0 | 0.155 | 3.91 |
-| Leakage of the controller's 75 output buffers and 16 MATCH loads asleep, nA | 12.7 | 0.54 | 1,374 | 2.76 | 227 |
+| Search energy at 100 MHz, pJ a search | 4.34 | 3.38 | 5.63 | 3.46 | 5.43 |
+| Leakage of the analog macro asleep, nA a ternary bit | 0.026 | -0.002 | 2.71 | 0.002 | 0.58 |
+| Leakage of the analog macro awake, nA a ternary bit, clock stopped | 0.305 | 0.124 | 17.1 | 0.153 | 3.82 |
+| Leakage of the controller's 75 output buffers and 16 MATCH loads asleep, nA | 12.7 | 0.55 | 1,376 | 2.76 | 228 |
 
 The search energy is the energy of each search operation from both supplies, averaged over the pattern test's 36 searches, with the array, drivers, sense stages, the controller's output buffers and the MATCH loads.
-The limit is 7 pJ at tt, and at 200 MHz the figure is 4.02 pJ (pattern_fast, tt).
+The limit is 7 pJ at tt, and at 200 MHz the figure is 4.10 pJ (pattern_fast, tt).
 The leakage asleep is the current of the macro's own supply over the last 5 ns of the pattern's 6 us sleep, with the clock stopped and VSSA settled, over 256 bits, and it meets the stretch goal of 4 nA a bit at ff_hot.
 The leakage awake is the same over the last 5 ns of the 200 ns idle before the sleep, still settling slowly (1.7 % above its value 400 ns in at ff_hot), against an own limit of 18 nA a bit.
 At ss_cold the current asleep is a few picoamperes of the wrong sign, because VDDP is lifted about 20 mV above VDD at entry and returns that charge through the header.
@@ -168,22 +169,22 @@ While asleep, the drivers and the sense inverters lose their supply VDDP, every 
 - addr and hit keep the last search's result through standby, and valid is low.
 
 The pattern bench sleeps the whole macro for 6 us at 100 MHz at every corner, and every word holds what was written, with the first search after the wake correct.
-The figures below come from that bench and from the standby bench (one word and the whole periphery, 6 us asleep, a stored pattern and its complement) in the CI run named in the README, on the extracted slice and stage with the footer, switches and drivers from their schematics.
+The figures below come from that bench and from the standby bench (one word and the whole periphery, 6 us asleep, a stored pattern and its complement) in the CI run named in the README, with every analog block extracted.
 The standby bench loads its word's VSSA with 100 fF more than the array has, so its VSSA sits lower at the cold corners than in the array.
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | ff, 1.08 V, 105 C |
 |---|---|---|---|---|---|---|
-| VSSA asleep, lowest of the array's 16 words, V (pattern) | 0.341 | 0.321 | 0.302 | 0.319 | 0.260 | |
-| Supply across the array's sleeping cells, V (pattern) | 0.852 | 0.753 | 1.014 | 0.755 | 1.057 | |
-| VSSA asleep, V (standby) | 0.235 | 0.178 | 0.301 | 0.193 | 0.230 | 0.288 |
-| Supply across the sleeping cells, V (standby) | 0.965 | 0.902 | 1.019 | 0.887 | 1.090 | 0.792 |
-| Standby current of one word and the periphery, nA a ternary bit (standby) | 0.025 | 0.002 | 2.18 | 0.006 | 0.57 | 2.35 |
-| of it from VDD directly (latches, MATCH drivers, cells' bit-line share, footers) | 0.018 | 0.001 | 0.99 | 0.005 | 0.29 | 1.29 |
-| of it through the periphery switches | 0.003 | 0.0002 | 0.41 | 0.0006 | 0.07 | 0.36 |
-| of it through the cells to VSSA | 0.004 | 0.0002 | 0.78 | 0.0008 | 0.21 | 0.71 |
-| Largest excursion of WL, WLEN, WE or EVAL, mV (standby) | 5.0 | 3.9 | 9.6 | 4.6 | 4.8 | 10.4 |
+| VSSA asleep, lowest of the array's 16 words, V (pattern) | 0.378 | 0.369 | 0.305 | 0.361 | 0.271 | |
+| Supply across the array's sleeping cells, V (pattern) | 0.815 | 0.703 | 1.011 | 0.712 | 1.046 | |
+| VSSA asleep, V (standby) | 0.223 | 0.246 | 0.302 | 0.228 | 0.238 | 0.292 |
+| Supply across the sleeping cells, V (standby) | 0.977 | 0.834 | 1.018 | 0.852 | 1.082 | 0.788 |
+| Standby current of one word and the periphery, nA a ternary bit (standby) | 0.026 | 0.001 | 2.17 | 0.006 | 0.52 | 2.35 |
+| of it from VDD directly (latches, MATCH drivers, cells' bit-line share, footers) | 0.019 | 0.001 | 0.99 | 0.005 | 0.24 | 1.28 |
+| of it through the periphery switches | 0.003 | 0.0002 | 0.42 | 0.0006 | 0.07 | 0.37 |
+| of it through the cells to VSSA | 0.004 | 0.0002 | 0.77 | 0.0007 | 0.20 | 0.70 |
+| Largest excursion of WL, WLEN, WE or EVAL, mV (standby) | 3.2 | 3.4 | 8.7 | 4.0 | 4.6 | 9.6 |
 
-The whole macro asleep draws 2.74 nA a bit at ff_hot (Energy and leakage above), more than the one-word bench's 2.18 nA, and the difference has not been traced.
+The whole macro asleep draws 2.71 nA a bit at ff_hot (Energy and leakage above), more than the one-word bench's 2.17 nA, and the difference has not been traced.
 Every cell kept both stored states through standby at every corner and in every one of 20 mismatch samples at ss_cold and at fs_hot (standby bench).
 VDDP is not driven in standby and falls only by leakage, to about 0.13 V at the end of the 6 us sleep at ff_hot, while the current through the off header no longer depends on it.
 
@@ -205,4 +206,4 @@ The single-bit mismatch at ss_cold and -40 C, the slowest case, on the extracted
 
 ![Drawn precharge, sense and latch stage](ml_stage.png)
 
-The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit 18e11b5, and the layout pictures by `layout/plot.py` (`make pictures`).
+The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit a88367b, and the layout pictures by `layout/plot.py` (`make pictures`).

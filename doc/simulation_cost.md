@@ -220,7 +220,41 @@ The footer's bench moved by up to 0.06 V with the time step until its STBY_A sou
 array_search at 100 ps steps read 1.2147 and 1.6471 ns (-1.9 % at ss_cold) in 25 to 27 CPU-seconds, so it takes 50 ps.
 The whole array's flat extraction holds 5,976 devices and 33,662 capacitors; started from an operating point with the stored states held, it was still in gmin stepping after 13 CPU-minutes, so the bench starts from its `.ic` states with `uic` and KLU.
 
+The pattern bench with every block extracted and the drawn array's wire loads, at its unchanged setting `tran 100p T 0 10n`, ran on the working tree of a88367b at tt and ss_cold (`signoff sim signoff/tcam.toml pattern --corner C --samples 0`, the two runs together with up to six short runs beside them):
+
+| Corner | Netlist | Points | Iterations | CPU s | Figures |
+|---|---|---|---|---|---|
+| tt | schematic drivers, estimated array wiring (setting D above) | 9,232 | | 2,336 | energy 4.259 pJ, awake 0.310 nA a bit |
+| | every block extracted, drawn wiring | 8,565 | 38,214 | 1,532 | energy 4.344 pJ, awake 0.305 nA a bit, 0 errors |
+| ss_cold | schematic drivers, estimated array wiring (setting C above) | 11,134 | | 2,954 | energy 3.302 pJ |
+| | every block extracted, drawn wiring | 10,245 | 46,313 | 1,842 | energy 3.379 pJ, 0 errors |
+
+The extracted drivers cost no more points than their schematics, because the array lost the 64 resistors and 48 nodes of its estimated phase spines, and the runs cost less time than those of the comparison above, which shared the machine with eight runs.
+
 ## CI runs
+
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit a88367b, with every analog block drawn and extracted, exited 0 after 39 minutes 56 seconds of wall time on the otherwise idle 8-core machine, with 14,810 s (247 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.
+`signoff/tcam.toml` ended SIGNOFF PASS with 47 of 47 items and 5 of 5 faults; `signoff/slice.toml`, the configurations of sl_driver (with its layout fault), write_driver, wl_driver, phase_driver and array_footer, and `signoff/tcam_array.toml` ended SIGNOFF PASS; `signoff/periph_switch.toml` ended SIGNOFF OPEN on its pending vddp_droop row.
+ngspice's analysis time, as the run logs give it, came to 11,853 s (198 CPU-minutes), without the model benches, which print their own cpu_s:
+
+| Bench | Runs | CPU s in all | Slowest run, CPU s |
+|---|---|---|---|
+| pattern | 5 corners | 8,414 | 1,922 (sf_cold) |
+| pattern_fast | 1 | 1,441 | 1,441 |
+| standby | 46 | 860 | 34.0 |
+| ml_delay | 50 | 557 | 13.7 |
+| faults with an ngspice log (short keeper, word-line clamp) | 15 | 177 | 17.9 |
+| array_search (`signoff/tcam_array.toml`) | 5 | 160 | 33.0 |
+| ml_hold | 21 | 124 | 7.4 |
+| drivers | 5 | 40 | 8.8 |
+| column_write | 20 | 26 | 1.5 |
+| the six leaf blocks' own benches | 30 | 54 | 6.7 |
+
+The wall time is set by the five pattern corners, which run together for about 32 minutes, and it meets the project's limit of 60 minutes while missing its aim of 30 (ci_wall_aim on the pending list).
+Against the run of 18e11b5 below, which shared its machine, the pattern corners took 1,532 to 1,922 s here against up to 3,266 s there.
+A 2-core machine was not tried; at 247 CPU-minutes it would need about 125 minutes plus the serial set-up.
+
+### Runs before every block was drawn
 
 A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 18e11b5, with the standby mode driven by tcam_ctrl and the pattern test's sleep, exited 0 after 61 minutes 10 seconds of wall time on the 8-core machine, with 17,249 s (287 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.
 Both configurations ended SIGNOFF PASS: `signoff/tcam.toml` met 47 of 47 items and caught 5 of 5 faults, and `signoff/slice.toml` passed DRC, LVS, extraction, word_delay and its layout fault.
