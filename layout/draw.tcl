@@ -152,6 +152,20 @@ proc tile_rails {right y_vss y_vdd x_vss x_vdd height} {
     }
 }
 
+# Rails of a column tile across its whole width, with their taps, and the
+# n-well from nwell_bottom to the top edge
+proc column_rails {width height y_vss y_vdd nwell_bottom} {
+    rect metal1 0 [expr {$y_vss - 0.15}] $width [expr {$y_vss + 0.15}]
+    rect psd 0 [expr {$y_vss - 0.15}] $width [expr {$y_vss + 0.15}]
+    rect nwell 0 $nwell_bottom $width $height
+    rect nsd 0.25 [expr {$y_vdd - 0.15}] [expr {$width - 0.25}] [expr {$y_vdd + 0.15}]
+    rect metal1 0 [expr {$y_vdd - 0.15}] $width [expr {$y_vdd + 0.15}]
+    for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
+        pad psc $x $y_vss 0.16 0.16
+        pad nsc $x $y_vdd 0.16 0.16
+    }
+}
+
 # Label a port on a layer at a point
 proc port_label {name layer x y {index ""}} {
     box [um $x] [um $y] [um $x] [um $y]

@@ -134,15 +134,7 @@ foreach {drain column y} [list $slb_drain $slb_column $y_slb_out $sl_drain $sl_c
 }
 
 # Rails with their taps
-rect metal1 0 [expr {$y_vss - 0.15}] $width [expr {$y_vss + 0.15}]
-rect psd 0 [expr {$y_vss - 0.15}] $width [expr {$y_vss + 0.15}]
-rect nwell 0 [expr {$p_bottom - 0.31}] $width $height
-rect nsd 0.25 [expr {$y_vdd - 0.15}] [expr {$width - 0.25}] [expr {$y_vdd + 0.15}]
-rect metal1 0 [expr {$y_vdd - 0.15}] $width [expr {$y_vdd + 0.15}]
-for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
-    pad psc $x $y_vss 0.16 0.16
-    pad nsc $x $y_vdd 0.16 0.16
-}
+column_rails $width $height $y_vss $y_vdd [expr {$p_bottom - 0.31}]
 
 # Label the ports
 set index 1

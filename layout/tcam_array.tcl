@@ -32,7 +32,7 @@ set x_lat 4.0
 set x_eval 9.2
 set x_pre 11.8
 set eval_width 2.4
-set spine_width 0.4
+set spine_width 1.0
 
 # Supply straps over the stage column, clear of the spines
 set x_vss 1.0
@@ -57,16 +57,6 @@ proc up_to_metal4 {x y} {
     pad metal3 $x $y 0.29 0.29
     pad via3 $x $y 0.2 0.2
     pad metal4 $x $y 0.29 0.29
-}
-
-# Bounding box of a drawn cell, {x1 y1 x2 y2}
-proc cell_box {name} {
-    global top_cell
-    load $name
-    select top cell
-    set bbox [box values]
-    load $top_cell
-    return $bbox
 }
 
 # y of a word's local height; odd words are mirrored, so that wells and
@@ -109,7 +99,6 @@ for {set word 0} {$word < $words} {incr word} {
         getcell tcam_word child 0 0 parent 0 [um [expr {$word * $row}]]
     }
     identify xw$word
-    puts "xw$word: [box values]"
 }
 set top [expr {$words * $row}]
 
@@ -329,9 +318,9 @@ proc drop_strip {x y_end} {
 }
 set x_wlen_pin [phase_pin 19.88]
 wire metal4 1.0 $x_wlen_pin [expr {$phase_top - 0.1}] $x_wlen_pin -6.3
+set strips_of [dict create WLEN [list [strip $switch_x 2.445] [strip $wl_x 1.6]] \
+    EVAL [list [strip $switch_x 4.845]] LAT [list [strip $switch_x 6.045]] WE [list [strip $switch_x 3.645]]]
 foreach {net y_run x_from} [list WLEN -6.8 $x_wlen_pin EVAL -5.0 [phase_pin 24.35] LAT -2.0 [phase_pin 35.72] WE -0.9 $x_we] {
-    set strips_of [dict create WLEN [list [strip $switch_x 2.445] [strip $wl_x 1.6]] \
-        EVAL [list [strip $switch_x 4.845]] LAT [list [strip $switch_x 6.045]] WE [list [strip $switch_x 3.645]]]
     set targets [dict get $strips_of $net]
     set x_left [lindex [lsort -real $targets] 0]
     wire metal3 0.6 [expr {$x_left - 0.2}] $y_run $x_from $y_run

@@ -216,3 +216,9 @@ Fix: the right half of the tile is drawn as the mirror image of the left, so the
 The stage and the slices had been checked apart, and the word of the first array layout failed DRC where they met, because the stage's n-well reaches its right edge 0.155 um from the first slice's access device, and where words were stacked, because the stage's ground taps sat against the n-well of the word below.
 Fix: the slices stand 0.2 um off the stage, with the match-line track, the rails and the upper n-well bridged across the gap, odd words are mirrored, and the stage's ground rail is centred on its bottom edge, so that two mirrored words share it contact for contact.
 With this stage and every other block drawn, ml_delay at ss_cold reads 2.114 ns against 2.088 ns before, and the model's C_ML 40.448 fF against 40.451 fF.
+
+## Drivers bench without an operating point at ss_cold
+
+With the drawn drivers extracted, the drivers bench stopped at ss_cold before its transient: gmin stepping, true gmin stepping and source stepping all failed on its operating point, with the stored states held by `.ic`.
+Fix: the bench shunts every node to ground with 1 Tohm (`.option rshunt=1e12`), which converged at every corner; 1 pA a volt moves none of its edges, and the bench reads no leakage.
+The schematic drivers had converged without it, and no other bench needed it.
