@@ -25,7 +25,7 @@ It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit a88367b (`signoff run` on `signoff/tcam.toml`, `signoff/slice.toml`, the six leaf blocks' configurations and `signoff/tcam_array.toml`, ngspice 45), unless its Run column names another run.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 727b2d0 (`signoff run` on `signoff/tcam.toml`, `signoff/slice.toml`, the six leaf blocks' configurations and `signoff/tcam_array.toml`, ngspice 45), unless its Run column names another run.
 The Netlist column says what was simulated: "extracted" means every analog block from its Magic layout (slice, stage, drivers, footer and switch), with the array's wire loads taken from the drawn array's extraction in the pattern benches and estimated loads for the rows that a one-word bench leaves out, and "model" means the Python match-line model with its parameters from the extracted blocks.
 The pattern benches run the whole macro driven by tcam_ctrl in co-simulation, through a sleep of 6 us at 100 MHz and a wake.
 
@@ -36,7 +36,7 @@ The pattern benches run the whole macro driven by tcam_ctrl in co-simulation, th
 | Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns | 2.11 ns at ss_cold and -40 C (worst), 1.20 ns at tt and 105 C, with the periphery switches in place | extracted | ml_delay, each corner at -40 C and 105 C |
 | Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 512 mV | extracted | ml_hold, ff_hot |
 | Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 2.29 ns | extracted | ml_delay, ss_cold, 40 samples |
-| Search energy (search_energy) | at most 7 pJ at tt | 4.34 pJ over 36 searches, the controller's output buffers and MATCH loads included | extracted | pattern, tt |
+| Search energy (search_energy) | at most 7 pJ at tt | 4.37 pJ over 36 searches, the controller's output buffers and MATCH loads included | extracted | pattern, tt |
 | Model delay against the extracted match line (model_agreement) | within 15 % | 1.65 % at tt, the largest (0.65 % at ss_cold) | model against extracted | model, each corner |
 | Controller bench (controller_bench) | 0 failures | 0 failures in 2,618 operations, 102 sleeps and 93 clock stops among them | RTL | controller |
 | Controller reset test (controller_reset) | 0 unknown outputs | 0 | RTL | controller |
@@ -67,7 +67,7 @@ The project adds rows of its own.
 | Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 10.1 mV | extracted | ml_hold, ff_hot, 20 samples |
 | Column write under mismatch (column_write_mc) | written in every sample | written in all 20 | extracted | column_write, sf_cold, 20 samples |
 | Word of four drawn slices on the drawn stage, bit 15 mismatching (word_delay, `signoff/slice.toml`) | at most 3.0 ns | 1.89 ns at ss_cold, 1.03 ns at tt | extracted | slice_word, each corner |
-| Word 15 of the drawn array, bit 15 mismatching, every word discharging (array_delay, `signoff/tcam_array.toml`) | at most 3.0 ns | 1.68 ns at sf_cold, 1.66 ns at ss_cold, 1.22 ns at tt | extracted array | array_search, each corner |
+| Word 15 of the drawn array, bit 15 mismatching, every word discharging (array_delay, `signoff/tcam_array.toml`) | at most 3.0 ns | 1.67 ns at sf_cold and at ss_cold, 1.22 ns at tt | extracted array | array_search, each corner |
 | Single-bit-mismatch delay of the model (model_delay_k1) | at most 3.0 ns | 1.88 ns at ss_cold, 1.01 ns at tt | model | model, each corner |
 | Model delay with 2, 4, 8 and 16 mismatching bits (model_delay_k2 to model_delay_k16) | at most 3.0 ns | 1.05, 0.62, 0.40 and 0.28 ns at ss_cold, the slowest | model | model, each corner |
 | Model against extracted words with 2, 4 and 16 mismatching bits (model_agreement_k2, _k4, _k16) | within 15 % | 1.39 %, 4.10 % and 11.6 %, the largest (ss_cold, ff_hot, ff_hot) | model against extracted | model, each corner |
@@ -104,7 +104,7 @@ The two shuffled patterns, each with two sleeps, ran at ss_cold and ff_hot with 
 | phase_driver | 1,231.2 um2 | 113.5 fF |
 | array_footer | 96.20 um2 | 16.1 fF |
 | periph_switch | 317.57 um2 | 28.5 fF |
-| tcam_array, everything but tcam_ctrl | 30,047 um2 (16 words of 785.5 um2 at their pitch) | 5,821 fF over every net |
+| tcam_array, everything but tcam_ctrl | 30,047 um2 (16 words of 785.5 um2 at their pitch) | 5,834 fF over every net |
 
 The leakage rows count the analog macro alone.
 The controller's 75 output buffers and 16 MATCH load inverters sit on a supply of their own in the pattern bench and leak 1.37 uA together at ff_hot in standby (logic_leakage_na), and the routed controller's own cells leak as the flow's power analysis gives them in the datasheet.

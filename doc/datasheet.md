@@ -92,7 +92,7 @@ Every figure is at the corners of the operating conditions and comes from the CI
 | KEY to SL and SLB at the far row | at most 1000 ps | 225 ps (ss_cold) | extracted | drivers |
 | Smallest phase gap at the far ends | at least 100 ps | 169 ps (ff_hot) | extracted | drivers |
 | Column write of a cell stored opposite, sf_cold, 20 mismatch samples | written | written in every sample | extracted | column_write |
-| Single-bit mismatch of word 15 on the drawn array, every word discharging | at most 3.0 ns | 1.68 ns worst (sf_cold) | extracted array | array_search |
+| Single-bit mismatch of word 15 on the drawn array, every word discharging | at most 3.0 ns | 1.67 ns worst (sf_cold) | extracted array | array_search |
 
 ## Area
 
@@ -127,13 +127,13 @@ The controller's output buffers and MATCH load inverters, which are logic, run f
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Search energy at 100 MHz, pJ a search | 4.34 | 3.38 | 5.63 | 3.46 | 5.43 |
+| Search energy at 100 MHz, pJ a search | 4.37 | 3.39 | 5.67 | 3.47 | 5.47 |
 | Leakage of the analog macro asleep, nA a ternary bit | 0.026 | -0.002 | 2.71 | 0.002 | 0.58 |
 | Leakage of the analog macro awake, nA a ternary bit, clock stopped | 0.305 | 0.124 | 17.1 | 0.153 | 3.82 |
 | Leakage of the controller's 75 output buffers and 16 MATCH loads asleep, nA | 12.7 | 0.55 | 1,376 | 2.76 | 228 |
 
 The search energy is the energy of each search operation from both supplies, averaged over the pattern test's 36 searches, with the array, drivers, sense stages, the controller's output buffers and the MATCH loads.
-The limit is 7 pJ at tt, and at 200 MHz the figure is 4.10 pJ (pattern_fast, tt).
+The limit is 7 pJ at tt, and at 200 MHz the figure is 4.11 pJ (pattern_fast, tt).
 The leakage asleep is the current of the macro's own supply over the last 5 ns of the pattern's 6 us sleep, with the clock stopped and VSSA settled, over 256 bits, and it meets the stretch goal of 4 nA a bit at ff_hot.
 The leakage awake is the same over the last 5 ns of the 200 ns idle before the sleep, still settling slowly (1.7 % above its value 400 ns in at ff_hot), against an own limit of 18 nA a bit.
 At ss_cold the current asleep is a few picoamperes of the wrong sign, because VDDP is lifted about 20 mV above VDD at entry and returns that charge through the header.
@@ -206,4 +206,4 @@ The single-bit mismatch at ss_cold and -40 C, the slowest case, on the extracted
 
 ![Drawn precharge, sense and latch stage](ml_stage.png)
 
-The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit a88367b, and the layout pictures by `layout/plot.py` (`make pictures`).
+The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit 727b2d0, and the layout pictures by `layout/plot.py` (`make pictures`).

@@ -233,6 +233,12 @@ The extracted drivers cost no more points than their schematics, because the arr
 
 ## CI runs
 
+A clean-clone run of commit 727b2d0 (the LAT and PRE_B spines widened to 1 um, the rest of the layout identical to a88367b) exited 0 after 55 minutes 42 seconds of wall time, with 14,559 s (243 CPU-minutes) of user time, while it was held to six of the eight cores (`taskset -c 2-7`) and a second clean-clone run, held to the other two, shared the machine.
+Every configuration ended as in the run of a88367b below, and the README's figures come from this run.
+ngspice's analysis time came to 11,648 s: pattern 8,275 s (1,904 s at sf_cold, the slowest), pattern_fast 1,385 s, standby 858 s, ml_delay 548 s, array_search 175 s.
+
+The run held to two cores (`taskset -c 0,1`, started 11 minutes later on the same commit) had not finished when this page was written: 95 minutes in, it had run the five pattern corners, ml_delay, ml_hold, drivers, column_write, the model benches and the flow, and was running pattern_fast (15 of about 23 CPU-minutes) beside the standby bench's mismatch samples. By the CPU times of the 6-core run, the standby bench, the planted faults and the drawn blocks' configurations need about 20 to 25 minutes more, so a 2-core machine is estimated at 115 to 120 minutes, at CI's limit of 120 (ci_wall_aim on the pending list).
+
 A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit a88367b, with every analog block drawn and extracted, exited 0 after 39 minutes 56 seconds of wall time on the otherwise idle 8-core machine, with 14,810 s (247 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`.
 `signoff/tcam.toml` ended SIGNOFF PASS with 47 of 47 items and 5 of 5 faults; `signoff/slice.toml`, the configurations of sl_driver (with its layout fault), write_driver, wl_driver, phase_driver and array_footer, and `signoff/tcam_array.toml` ended SIGNOFF PASS; `signoff/periph_switch.toml` ended SIGNOFF OPEN on its pending vddp_droop row.
 ngspice's analysis time, as the run logs give it, came to 11,853 s (198 CPU-minutes), without the model benches, which print their own cpu_s:
