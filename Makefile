@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 PATTERN := tests/cases/pattern.txt
 STIMULI := benches/pattern_stim_100mhz.spice benches/pattern_stim_200mhz.spice
 
-.PHONY: all cells stimulus unit controller pattern pattern_fast pattern_file shuffled model crossings flow signoff pending test clean
+.PHONY: all cells stimulus unit controller pattern pattern_fast pattern_file shuffled model crossings logic flow logic_signoff signoff pending test clean
 
 all: cells
 
@@ -20,7 +20,7 @@ build/cells/%.spice: cells/%.sch xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 # drawn blocks: Magic scripts, and LVS schematics that hold the leaf cells
-LEAVES := sl_driver write_driver wl_driver phase_driver array_footer periph_switch
+LEAVES := sl_driver write_driver wl_driver phase_driver array_footer periph_switch logic_switch
 LAYOUTS := tcam_slice4 ml_stage $(filter $(LEAVES),$(basename $(notdir $(wildcard layout/*.tcl))))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -30,9 +30,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 # controller for the co-simulated pattern benches
 rtl: build/rtl/tcam_ctrl_cosim.vvp
 
-build/rtl/tcam_ctrl_cosim.vvp: rtl/tcam_ctrl_cosim.sv rtl/tcam_ctrl.sv
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+build/rtl/tcam_ctrl_cosim.vvp: rtl/tcam_ctrl_cosim.sv rtl/tcam_ctrl.sv rtl/tcam_seq.sv rtl/tcam_core.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ $^ -l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v > build/rtl/iverilog.log 2>&1 \
+	  || { cat build/rtl/iverilog.log; exit 1; }
 
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
@@ -58,9 +60,11 @@ $(LEAVES:%=build/layout/%.spice): build/layout/%.spice: build/cells/%.spice
 # The drawn array places the drawn words and leaves; its LVS netlist is the
 # hand-written array over every block's own netlist
 ARRAY_LEVELS := spice/tcam_array.spice spice/tcam_word.spice spice/tcam_slice4.spice spice/ml_stage.spice
-ARRAY_CELLS := tcam_cell ml_precharge ml_sense $(LEAVES)
+ARRAY_LEAVES := $(filter-out logic_switch,$(LEAVES))
+ARRAY_LAYOUTS := $(filter-out logic_switch,$(LAYOUTS))
+ARRAY_CELLS := tcam_cell ml_precharge ml_sense $(ARRAY_LEAVES)
 
-build/layout/tcam_array.gds: layout/tcam_array.tcl layout/draw.tcl $(LAYOUTS:%=build/layout/%.gds)
+build/layout/tcam_array.gds: layout/tcam_array.tcl layout/draw.tcl $(ARRAY_LAYOUTS:%=build/layout/%.gds)
 	$(MAGIC) $< < /dev/null > build/layout/tcam_array.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/tcam_array.log"; exit 1; }
 
@@ -69,12 +73,12 @@ build/layout/tcam_array.spice: $(ARRAY_LEVELS) $(ARRAY_CELLS:%=build/cells/%.spi
 
 # the benches' array: the hand-written level with the drawn array's wire loads
 build/array/tcam_array.spice: build/layout/tcam_array.gds build/layout/tcam_array.spice layout/array_wires.py \
-		$(LAYOUTS:%=build/layout/%.spice)
+		$(ARRAY_LAYOUTS:%=build/layout/%.spice)
 	signoff extract signoff/tcam_array.toml tcam_array
 	signoff extract signoff/slice.toml tcam_slice4 ml_stage
-	@for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml $$leaf || exit 1; done
+	@for leaf in $(ARRAY_LEAVES); do signoff extract signoff/$$leaf.toml $$leaf || exit 1; done
 	python3 layout/array_wires.py --netlist $(ARRAY_LEVELS) --extracted build/extracted/tcam_array.spice \
-	  --block $(LAYOUTS:%=build/extracted/%.spice) --out $@
+	  --block $(ARRAY_LAYOUTS:%=build/extracted/%.spice) --out $@
 
 array: cells layout build/array/tcam_array.spice
 
@@ -147,18 +151,35 @@ model: cells layout
 crossings: cells layout
 	python3 benches/crossings.py ml_delay ml_hold drivers
 
-# tcam_ctrl through the OpenROAD flow, into build/flow
-flow:
+# tcam_seq and tcam_core through the OpenROAD flow, into build/flow, with the core derated
+# for the droop of VDDL behind the extracted header
+build/extracted/logic_switch.spice: build/layout/logic_switch.gds build/layout/logic_switch.spice
+	signoff extract signoff/logic_switch.toml logic_switch
+
+# and their routed netlists over the kit's cell subcircuits for the leakage bench
+LOGIC_BLOCKS := tcam_seq tcam_core
+logic: build/extracted/logic_switch.spice
 	sh flow/run.sh
+	@mkdir -p build/logic
+	@for block in $(LOGIC_BLOCKS); do \
+	  python3 layout/verilog_to_spice.py build/flow/$$block/results/ihp-sg13g2/$$block/base/6_final.v \
+	    --top $$block --ports-from rtl/$$block.sv --out build/logic/$$block.spice || exit 1; \
+	done
+
+flow: logic
+
+# the controller's standby current and VDDL's ramp behind the extracted header
+logic_signoff: cells layout logic
+	signoff run signoff/logic.toml
 
 pending:
 	@echo "Unmet and unbuilt items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: cells layout array rtl
+signoff: cells layout array rtl logic
 	signoff run signoff/tcam.toml
 
-test: cells unit pending signoff slice blocks array_signoff
+test: cells unit pending signoff slice blocks array_signoff logic_signoff
 
 clean:
 	rm -rf build

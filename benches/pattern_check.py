@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pattern_schedule import BITS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
+from pattern_schedule import BITS, WAKE_OPS, WORDS, PatternError, Schedule, parse_pattern  # noqa: E402
 
 HIGH = 0.8
 LOW = 0.2
@@ -26,7 +26,8 @@ COLUMNS = (["time", "vdd", "idd", "idd_logic", "eval_far", "lat_far", "pre_b_far
            + [f"match{w}" for w in range(WORDS)]
            + [f"{name}{b}" for name in ("sl", "slb") for b in range(BITS)]
            + [f"{name}code{w}" for name in ("d", "c") for w in range(WORDS)]
-           + [f"vssa{w}" for w in range(WORDS)])
+           + [f"vssa{w}" for w in range(WORDS)]
+           + ["stby_l", "vddl", "vddp"] + [f"wl{w}" for w in range(WORDS)])
 
 
 class CheckError(Exception):
@@ -210,6 +211,36 @@ def lat_pre_gap(table, schedule):
     return min(gaps) * 1e3
 
 
+def vddp_droop(table, schedule):
+    """Largest drop of VDDP below VDD in the operations taken awake, in V."""
+    drops = []
+    for k, op in enumerate(schedule.ops):
+        if op.kind in ("search", "write", "idle"):
+            start, stop = schedule.window(k)
+            inside = (table["time"] >= start) & (table["time"] <= stop)
+            if np.any(inside):
+                drops.append(np.max(table["vdd"][inside] - table["vddp"][inside]))
+    if not drops:
+        raise CheckError("no operation taken awake to read VDDP in")
+    return max(drops)
+
+
+def sleep_excursion(table, schedule):
+    """Highest EVAL, LAT or word line from the middle of the second entry operation to the
+    first operation taken after the wake, over every sleep, in V."""
+    nets = ["eval_far", "lat_far"] + [f"wl{w}" for w in range(WORDS)]
+    highest = None
+    for first, length in schedule.sleeps:
+        start = schedule.start(first) + 0.5 * schedule.period
+        stop = schedule.start(first + length + WAKE_OPS)
+        inside = (table["time"] >= start) & (table["time"] <= stop)
+        if not np.any(inside):
+            raise CheckError(f"no data in the sleep from {start:g} to {stop:g} ns")
+        level = max(float(np.max(table[name][inside])) for name in nets)
+        highest = level if highest is None else max(highest, level)
+    return highest
+
+
 def figures(table, schedule):
     if table["time"][-1] < schedule.stop_ns - END_TOLERANCE_NS:
         raise CheckError(f"data end at {table['time'][-1]:g} ns, before the stop time {schedule.stop_ns:g} ns")
@@ -228,6 +259,12 @@ def figures(table, schedule):
         "searches": len(energies),
         "wakes": len(schedule.retention_checks),
     }
+
+    droop = vddp_droop(table, schedule)
+    results["vddp_droop_mv"] = droop * 1e3
+    results["vddp_droop_pct"] = droop / float(np.max(table["vdd"])) * 100
+    if schedule.sleeps:
+        results["sleep_glitch_mv"] = sleep_excursion(table, schedule) * 1e3
 
     # awake idle leakage before the first sleep
     window = schedule.awake_window()
@@ -250,6 +287,7 @@ def figures(table, schedule):
     results["vssa_headroom_v"] = mean(table, "vdd", *window) - max(levels)
     results["leakage_na_per_bit"] = mean(table, "idd", *window) / (WORDS * BITS) * 1e9
     results["logic_leakage_na"] = mean(table, "idd_logic", *window) * 1e9
+    results["vddl_asleep_v"] = mean(table, "vddl", *window)
     return results
 
 

@@ -5,9 +5,11 @@
 * the hand-written array with the drawn array's wire loads (make array)
 .include build/array/tcam_array.spice
 
-* supplies: the analog macro, and the controller's output buffers and MATCH loads apart
+* supplies: the analog macro, and the controller apart. The core's output buffers and
+* MATCH loads sit on VDDL behind the drawn header, and the sequencer's on VDDC.
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
+vddc vddc 0 {vdd}
+xswitch vddl stby_l vddc 0 logic_switch
 
 * macro
 xarr
@@ -37,9 +39,9 @@ xload13 nload13 match13 vddl 0 sg13g2_inv_1
 xload14 nload14 match14 vddl 0 sg13g2_inv_1
 xload15 nload15 match15 vddl 0 sg13g2_inv_1
 
-* Start VDDP charged, as it is after any wake. From 0 V, its ramp through the headers at
+* Start VDDP and VDDL charged, as they are after any wake. From 0 V, its ramp through the headers at
 * the uic start stalls the time step in the drawn drivers.
-.ic v(xarr.vddp)={vdd}
+.ic v(xarr.vddp)={vdd} v(vddl)={vdd}
 
 * controller: tcam_ctrl in Icarus, in order of its input and output vectors, MSB first
 aadc_ctrl [
@@ -75,7 +77,7 @@ actrl [
 + d_match7 d_match6 d_match5 d_match4 d_match3 d_match2 d_match1 d_match0
 + ] [
 + q_ready q_addr3 q_addr2 q_addr1 q_addr0 q_hit q_valid q_search
-+ q_write q_stby_p q_stby_a q_key15 q_key14 q_key13 q_key12 q_key11 q_key10 q_key9
++ q_write q_stby_p q_stby_a q_stby_l q_key15 q_key14 q_key13 q_key12 q_key11 q_key10 q_key9
 + q_key8 q_key7 q_key6 q_key5 q_key4 q_key3 q_key2 q_key1
 + q_key0 q_din15 q_din14 q_din13 q_din12 q_din11 q_din10 q_din9
 + q_din8 q_din7 q_din6 q_din5 q_din4 q_din3 q_din2 q_din1
@@ -87,7 +89,7 @@ actrl [
 + ] null tcam_ctrl_sim
 adac_ctrl [
 + q_ready q_addr3 q_addr2 q_addr1 q_addr0 q_hit q_valid q_search
-+ q_write q_stby_p q_stby_a q_key15 q_key14 q_key13 q_key12 q_key11 q_key10 q_key9
++ q_write q_stby_p q_stby_a q_stby_l q_key15 q_key14 q_key13 q_key12 q_key11 q_key10 q_key9
 + q_key8 q_key7 q_key6 q_key5 q_key4 q_key3 q_key2 q_key1
 + q_key0 q_din15 q_din14 q_din13 q_din12 q_din11 q_din10 q_din9
 + q_din8 q_din7 q_din6 q_din5 q_din4 q_din3 q_din2 q_din1
@@ -98,7 +100,7 @@ adac_ctrl [
 + q_sel0
 + ] [
 + c_ready c_addr3 c_addr2 c_addr1 c_addr0 c_hit c_valid c_search
-+ c_write c_stby_p c_stby_a c_key15 c_key14 c_key13 c_key12 c_key11 c_key10 c_key9
++ c_write c_stby_p c_stby_a c_stby_l c_key15 c_key14 c_key13 c_key12 c_key11 c_key10 c_key9
 + c_key8 c_key7 c_key6 c_key5 c_key4 c_key3 c_key2 c_key1
 + c_key0 c_din15 c_din14 c_din13 c_din12 c_din11 c_din10 c_din9
 + c_din8 c_din7 c_din6 c_din5 c_din4 c_din3 c_din2 c_din1
@@ -109,18 +111,19 @@ adac_ctrl [
 + c_sel0
 + ] ctrl_out
 
-* every controller output enters the analog side through a kit buffer
-xbuf_ready ready c_ready vddl 0 sg13g2_buf_2
-xbuf_addr3 addr3 c_addr3 vddl 0 sg13g2_buf_2
-xbuf_addr2 addr2 c_addr2 vddl 0 sg13g2_buf_2
-xbuf_addr1 addr1 c_addr1 vddl 0 sg13g2_buf_2
-xbuf_addr0 addr0 c_addr0 vddl 0 sg13g2_buf_2
-xbuf_hit hit c_hit vddl 0 sg13g2_buf_2
-xbuf_valid valid c_valid vddl 0 sg13g2_buf_2
-xbuf_search search c_search vddl 0 sg13g2_buf_2
-xbuf_write write c_write vddl 0 sg13g2_buf_2
-xbuf_stby_p stby_p c_stby_p vddl 0 sg13g2_buf_2
-xbuf_stby_a stby_a c_stby_a vddl 0 sg13g2_buf_2
+* every controller output enters the analog side through a kit buffer on its block's supply
+xbuf_ready ready c_ready vddc 0 sg13g2_buf_2
+xbuf_addr3 addr3 c_addr3 vddc 0 sg13g2_buf_2
+xbuf_addr2 addr2 c_addr2 vddc 0 sg13g2_buf_2
+xbuf_addr1 addr1 c_addr1 vddc 0 sg13g2_buf_2
+xbuf_addr0 addr0 c_addr0 vddc 0 sg13g2_buf_2
+xbuf_hit hit c_hit vddc 0 sg13g2_buf_2
+xbuf_valid valid c_valid vddc 0 sg13g2_buf_2
+xbuf_search search c_search vddc 0 sg13g2_buf_2
+xbuf_write write c_write vddc 0 sg13g2_buf_2
+xbuf_stby_p stby_p c_stby_p vddc 0 sg13g2_buf_2
+xbuf_stby_a stby_a c_stby_a vddc 0 sg13g2_buf_2
+xbuf_stby_l stby_l c_stby_l vddc 0 sg13g2_buf_2
 xbuf_key15 key15 c_key15 vddl 0 sg13g2_buf_2
 xbuf_key14 key14 c_key14 vddl 0 sg13g2_buf_2
 xbuf_key13 key13 c_key13 vddl 0 sg13g2_buf_2
@@ -200,7 +203,7 @@ set num_threads=1
 option klu
 
 * keep only what the checker reads
-save v(vdd) i(vdd) i(vddl) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(valid)
+save v(vdd) i(vdd) i(vddc) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(valid)
 * and the waveform plot's interface nets
 save v(clk) v(req_search) v(req_write) v(search) v(write) v(sel15) v(key0) v(xarr.ml0)
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5)
@@ -215,7 +218,8 @@ save v(dcode11) v(dcode12) v(dcode13) v(dcode14) v(dcode15) v(ccode0) v(ccode1) 
 save v(ccode3) v(ccode4) v(ccode5) v(ccode6) v(ccode7) v(ccode8) v(ccode9) v(ccode10)
 save v(ccode11) v(ccode12) v(ccode13) v(ccode14) v(ccode15)
 * and the standby nets
-save v(sleep) v(stby_p) v(stby_a) v(xarr.vddp) v(xarr.vssa0) v(xarr.vssa1) v(xarr.vssa2) v(xarr.vssa3)
+save v(xarr.wl0) v(xarr.wl1) v(xarr.wl2) v(xarr.wl3) v(xarr.wl4) v(xarr.wl5) v(xarr.wl6) v(xarr.wl7) v(xarr.wl8) v(xarr.wl9) v(xarr.wl10) v(xarr.wl11) v(xarr.wl12) v(xarr.wl13) v(xarr.wl14) v(xarr.wl15)
+save v(sleep) v(stby_p) v(stby_a) v(stby_l) v(vddl) v(xarr.vddp) v(xarr.vssa0) v(xarr.vssa1) v(xarr.vssa2) v(xarr.vssa3)
 save v(xarr.vssa4) v(xarr.vssa5) v(xarr.vssa6) v(xarr.vssa7) v(xarr.vssa8) v(xarr.vssa9) v(xarr.vssa10)
 save v(xarr.vssa11) v(xarr.vssa12) v(xarr.vssa13) v(xarr.vssa14) v(xarr.vssa15)
 
@@ -266,7 +270,7 @@ end
 
 * name the checker's columns
 let idd = -i(vdd)
-let idd_logic = -i(vddl)
+let idd_logic = -i(vddc)
 let ml0 = v(xarr.ml0)
 let eval_far = v(xarr.eval)
 let lat_far = v(xarr.lat)
@@ -304,6 +308,22 @@ let slb14 = v(xarr.slb14)
 let sl15 = v(xarr.sl15)
 let slb15 = v(xarr.slb15)
 let vddp = v(xarr.vddp)
+let wl0 = v(xarr.wl0)
+let wl1 = v(xarr.wl1)
+let wl2 = v(xarr.wl2)
+let wl3 = v(xarr.wl3)
+let wl4 = v(xarr.wl4)
+let wl5 = v(xarr.wl5)
+let wl6 = v(xarr.wl6)
+let wl7 = v(xarr.wl7)
+let wl8 = v(xarr.wl8)
+let wl9 = v(xarr.wl9)
+let wl10 = v(xarr.wl10)
+let wl11 = v(xarr.wl11)
+let wl12 = v(xarr.wl12)
+let wl13 = v(xarr.wl13)
+let wl14 = v(xarr.wl14)
+let wl15 = v(xarr.wl15)
 let vssa0 = v(xarr.vssa0)
 let vssa1 = v(xarr.vssa1)
 let vssa2 = v(xarr.vssa2)
@@ -322,7 +342,7 @@ let vssa14 = v(xarr.vssa14)
 let vssa15 = v(xarr.vssa15)
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.dat v(vdd) idd idd_logic clk req_search req_write search write sel15 key0 ml0 ready addr0 addr1 addr2 addr3 hit valid match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15 sleep stby_p stby_a vddp vssa0 vssa1 vssa2 vssa3 vssa4 vssa5 vssa6 vssa7 vssa8 vssa9 vssa10 vssa11 vssa12 vssa13 vssa14 vssa15
+wrdata pattern.dat v(vdd) idd idd_logic clk req_search req_write search write sel15 key0 ml0 ready addr0 addr1 addr2 addr3 hit valid match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 eval_far lat_far pre_b_far sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11 dcode12 dcode13 dcode14 dcode15 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 ccode8 ccode9 ccode10 ccode11 ccode12 ccode13 ccode14 ccode15 sleep stby_p stby_a stby_l vddl vddp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vssa0 vssa1 vssa2 vssa3 vssa4 vssa5 vssa6 vssa7 vssa8 vssa9 vssa10 vssa11 vssa12 vssa13 vssa14 vssa15
 
 * report the run's cost
 rusage time totiter tranpoints accept rejected

@@ -304,3 +304,74 @@ Corners and mismatch
    * - Single-bit-mismatch delay under mismatch, ss_cold
      - ``mismatch_delay_mc``, 40 samples.
 
+
+Review of the standby landing and the integrated macro plan
+-----------------------------------------------------------
+
+The standby mode as landed and the plan for the stages after it were read against the plan's budgets, with operating-point and transient runs of the kit's standard cells and of the pattern test's waveforms.
+F2 to F5 belong to the integrated macro and the built-in search test, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The controller stays powered in standby, and its LV standard cells leak about 17.5 uA at ff_hot, twenty-five times the sleeping array.
+     - serious
+     - tcam_ctrl is split into tcam_seq, always on with seven flip-flops, and tcam_core on VDDL behind the drawn header logic_switch, which STBY_L turns off at the third entry edge.
+     - The leakage bench (``signoff/logic.toml``, ``logic_standby`` at ff_hot) on the routed netlists behind the extracted header; the pattern test at every corner with the core's output buffers on VDDL (``pattern_corners``, ``standby_retention``).
+   * - F2
+     - A word line stuck high is hidden from a built-in test that writes word 15 last.
+     - serious
+     - Step 4 of the built-in test writes from word 15 down to word 0.
+     - Not built yet: the built-in search test.
+   * - F3
+     - The whole built-in test at transistor level through the extracted macro would take 1 to 3.5 hours on one thread.
+     - serious
+     - The whole sequence runs as a make target outside CI; CI keeps a reset, one write and one search.
+     - Not built yet: the integrated macro and the built-in search test.
+   * - F4
+     - A 30,000 um2 macro cannot hold the array, a 10,000 um2 controller at 60 % density, the switches' MIM and the platform's 40 um halo.
+     - moderate
+     - Budget 40,000 um2 with a goal of 25,000, the MIM over the array, the halo set in the configuration.
+     - Not built yet: the integrated macro.
+   * - F5
+     - Views built before the test pins exist would be redone, and a sleep during the test would lose its writes.
+     - moderate
+     - The test pins are in the port table now, and sleep and requests wait until the test is done.
+     - Not built yet: the built-in search test and the views.
+   * - F6
+     - VDDP falls 139 mV at ss_cold and 200 mV at ff_hot in the pattern test when the sixteen search-line drivers launch a key, against 81 mV in ml_delay.
+     - moderate
+     - VDDP's largest droop while awake in the pattern test is an own row of at most 10 % of VDD at every corner, with ml_delay's droop printed beside it.
+     - ``vddp_droop`` on the pattern bench at every corner, missed and on the pending list until the integrated macro puts more MIM over the array.
+   * - G1
+     - With STBY_L planned for a fourth entry step, a clock stopped once STBY_A is high leaves the core powered.
+     - serious
+     - STBY_L is the STBY_A flip-flop itself, so it rises at the third entry edge and falls at the first exit edge.
+     - The controller bench: the clock stopped one operation after the third entry edge with STBY_L checked high, and ``STBY_L`` against the standby depth at every edge.
+   * - G2
+     - tcam_seq with nine flip-flops, a buf_8 on the header's gate and seven isolation gates comes to 0.46 to 0.73 uA at ff_hot against 0.4 uA.
+     - serious
+     - The standby steps are a thermometer code {hold, STBY_P, STBY_A}, and tcam_seq holds seven flip-flops in all; tcam_seq is budgeted 0.75 uA.
+     - The flow bench (``seq_flip_flops``); ``logic_standby`` at ff_hot with tcam_seq apart (``seq_standby_ua``).
+   * - G3
+     - A header for 60 mV of droop needs about 22 ohm and 60 pF, and that much decoupling ramps past one operation.
+     - serious
+     - logic_switch is a 630/0.4 um thick-oxide header with MOS and MIM decoupling in 2,987 um2, chosen by simulation against a long-channel LV header; VDDP returns one operation after VDDL, with the core held in reset.
+     - ``vddl_drop`` and ``header_off_leakage`` in ``signoff/logic_switch.toml``; ``vddl_ramp`` on the leakage bench at every corner.
+   * - G4
+     - The header's droop slows the core's cells, and the kit has no Liberty below 1.08 V.
+     - serious
+     - The core is required at 100 MHz operations, timed with a late derate of 1.05 times the slowdown of a chain of eight kit cells on VDDL behind the extracted header under the core's switching current, against the same chain on VDD (``benches/droop_chain.sp``); 200 MHz is a printed stretch.
+     - The flow bench (``core_late_derate``, ``flow_slack_slow`` and ``flow_slack_fast``).
+   * - G5
+     - The core's reset raises SEARCH, so EVAL and LAT would rise across the array as VDDP returns at the wake.
+     - moderate
+     - SEARCH and WRITE reach the array through tcam_seq's NAND-based gates, which open half an operation after the wake's third edge, once the core has cleared its reset value of SEARCH.
+     - The controller bench (SEARCH and WRITE low from STBY_L's rise until the wake's third edge); ``sleep_glitch`` on the pattern bench at every corner; ``tests/faults/search_gate_on_stby_a.patch`` fails the controller bench.

@@ -4,13 +4,20 @@
 out="${SIGNOFF_DIR:-build/controller}"
 mkdir -p "$out"
 
-# compile
-echo "[run_bench] compiling tcam_ctrl, tcam_array_model and tcam_ctrl_tb into $out"
+# compile against the kit's cell models, which the sequencer's isolation gates use
+kit="${PDK_ROOT:?PDK_ROOT must point at the kit}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+echo "[run_bench] compiling tcam_ctrl, tcam_seq, tcam_core, tcam_array_model and tcam_ctrl_tb into $out"
 if ! iverilog -g2012 -o "$out/tcam_ctrl_tb.vvp" \
-        rtl/tcam_ctrl.sv rtl/tcam_array_model.sv rtl/tcam_ctrl_tb.sv; then
+        rtl/tcam_ctrl.sv rtl/tcam_seq.sv rtl/tcam_core.sv rtl/tcam_array_model.sv rtl/tcam_ctrl_tb.sv \
+        -l "$kit/sg13g2_stdcell.v" -l "$kit/sg13g2_udp.v" > "$out/iverilog.log" 2>&1; then
+    cat "$out/iverilog.log"
     echo "[run_bench] compilation failed"
     exit 1
 fi
+
+# Icarus cannot time the kit flip-flops' ifnone paths and says so once for each; no
+# flip-flop model is used
+grep -v 'sorry: ifnone with an edge-sensitive path is not supported' "$out/iverilog.log" || true
 
 # Run through tee and keep the status in a file, because sh has no pipefail.
 echo "[run_bench] running vvp"

@@ -50,8 +50,10 @@ module tcam_array_model #(
             mismatches[word] = |((data[word] ^ search_key) & care[word]);
     endfunction
 
-    // write the selected words
+    // Write the selected words, once a WRITE that falls on the edge that raises STBY_P has
+    // come through its isolation gate.
     always @(WRITE or DIN or CIN or SEL or STBY_P or STBY_A) begin
+        #0;
         if (WRITE !== 1'b0) begin
             for (int word = 0; word < 16; word++) begin
                 if (SEL[word] === 1'b1 && WRITE === 1'b1 && awake()) begin
@@ -92,8 +94,10 @@ module tcam_array_model #(
         end
     end
 
-    // the sense stages have no supply in standby
+    // The sense stages have no supply in standby. SEARCH reaches the array through an
+    // isolation gate, so one that falls on the same edge is let settle first.
     always @(STBY_P or STBY_A) begin
+        #0;
         if (SEARCH !== 1'b0 && !awake()) begin
             evaluation++;
             sensing = 1'b0;

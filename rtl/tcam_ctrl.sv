@@ -19,7 +19,7 @@ module tcam_ctrl (
     output logic        hit,
     output logic        valid,
 
-    // array side
+    // array and switch side
     output logic        SEARCH,
     output logic        WRITE,
     output logic [15:0] KEY,
@@ -28,141 +28,86 @@ module tcam_ctrl (
     output logic [15:0] SEL,
     output logic        STBY_P,
     output logic        STBY_A,
+    output logic        STBY_L,
     input  logic [15:0] MATCH
 );
 
-    typedef enum logic [1:0] {IDLE, FIND, STORE} op_t;
+    logic       second_half;
+    logic       all_written;
+    logic       core_rst_n;
+    logic       core_search;
+    logic       core_write;
+    logic [3:0] core_addr;
+    logic       core_hit;
+    logic       core_valid;
+    logic       core_full;
 
-    logic        second_half;
-    op_t         op;
-    op_t         last_op;
-    logic        launch;
-    logic        launch_key;
-    logic        launch_data;
-    logic [15:0] key_hold;
-    logic [15:0] din_hold;
-    logic [15:0] cin_hold;
-    logic [15:0] sel_hold;
-    logic [15:0] written;
-    logic        op_full;
-    logic        last_full;
-    logic [1:0]  depth;
-    logic [1:0]  next_depth;
+    tcam_seq seq (
+        .clk, .rst_n, .sleep, .ready, .addr, .hit, .valid,
+        .second_half, .all_written, .core_rst_n,
+        .core_search, .core_write, .core_addr, .core_hit, .core_valid, .core_full,
+        .SEARCH, .WRITE, .STBY_P, .STBY_A, .STBY_L
+    );
 
-    // One operation is two clocks. The clock whose closing edge starts an operation is
-    // the second half of the one before, and ready marks it while the macro is awake.
+    tcam_core core (
+        .clk, .rst_n(core_rst_n), .second_half, .ready, .all_written,
+        .req_search, .req_write, .key, .din, .cin, .waddr,
+        .addr(core_addr), .hit(core_hit), .valid(core_valid),
+        .search(core_search), .write(core_write), .full(core_full),
+        .KEY, .DIN, .CIN, .SEL, .MATCH
+    );
 
-    // Standby deepens one step an operation while sleep is sampled high and comes back one
-    // step an operation while it is low: 0 awake, 1 no request taken, 2 periphery off, 3 array raised.
-    // Every closing edge of a second half samples sleep, so a falling sleep is seen with
-    // ready low, and the step through depth 1 completes the operation in flight on entry.
-    always_comb begin
-        next_depth = depth;
-        if (sleep && depth != 2'd3)
-            next_depth = depth + 2'd1;
-        else if (!sleep && depth != 2'd0)
-            next_depth = depth - 2'd1;
-    end
-
-    // Accept a request and close the previous operation at the start of the first half.
-    // The launch flags hold for the first half only, so the falling-edge registers need
-    // no decoding: the half-period path to them is one flip-flop and a multiplexer.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            second_half <= 1'b0;
-            ready       <= 1'b0;
-            depth       <= 2'd0;
-            STBY_P      <= 1'b0;
-            STBY_A      <= 1'b0;
-            op          <= IDLE;
-            last_op     <= IDLE;
-            launch      <= 1'b0;
-            launch_key  <= 1'b0;
-            launch_data <= 1'b0;
-            key_hold    <= '0;
-            din_hold    <= '0;
-            cin_hold    <= '0;
-            sel_hold    <= '0;
-            written     <= '0;
-            op_full     <= 1'b0;
-            last_full   <= 1'b0;
-            addr        <= '0;
-            hit         <= 1'b0;
-            valid       <= 1'b0;
-            SEARCH      <= 1'b1;
-            WRITE       <= 1'b0;
-        end else if (second_half) begin
-            second_half <= 1'b0;
-            ready       <= 1'b0;
-            depth       <= next_depth;
-            STBY_P      <= next_depth[1];
-            STBY_A      <= next_depth == 2'd3;
-            last_op     <= op;
-            last_full   <= op_full;
-            op_full     <= &written;
-            launch      <= 1'b1;
-            launch_key  <= ready && req_search && !req_write;
-            launch_data <= ready && req_write;
-            sel_hold    <= ready && req_write ? 16'(1) << waddr : '0;
-            SEARCH      <= 1'b0;
-            WRITE       <= 1'b0;
-            if (ready && req_write) begin
-                op       <= STORE;
-                din_hold <= din;
-                cin_hold <= cin;
-                written[waddr] <= 1'b1;
-            end else if (ready && req_search) begin
-                op       <= FIND;
-                key_hold <= key;
-            end else begin
-                op <= IDLE;
-            end
+`ifndef SYNTHESIS
+    // Model VDDL for simulation: every register of the core is unknown while STBY_L is
+    // high. Its reset input is forced inactive meanwhile, so that at STBY_L's fall the
+    // held reset sets every register again, as it does while VDDL ramps.
+    always @(STBY_L) begin
+        if (STBY_L === 1'b1) begin
+            force core.rst_n       = 1'b1;
+            force core.op          = 'x;
+            force core.last_op     = 'x;
+            force core.launch      = 'x;
+            force core.launch_key  = 'x;
+            force core.launch_data = 'x;
+            force core.key_hold    = 'x;
+            force core.din_hold    = 'x;
+            force core.cin_hold    = 'x;
+            force core.sel_hold    = 'x;
+            force core.written     = 'x;
+            force core.last_full   = 'x;
+            force core.addr        = 'x;
+            force core.hit         = 'x;
+            force core.valid       = 'x;
+            force core.search      = 'x;
+            force core.write       = 'x;
+            force core.KEY         = 'x;
+            force core.DIN         = 'x;
+            force core.CIN         = 'x;
+            force core.SEL         = 'x;
         end else begin
-            // the idle slot after reset leaves SEARCH high, so every latch stays transparent
-            second_half <= 1'b1;
-            ready       <= depth == 2'd0;
-            launch      <= 1'b0;
-            launch_key  <= 1'b0;
-            launch_data <= 1'b0;
-            if (op == FIND)
-                SEARCH <= 1'b1;
-            if (op == STORE)
-                WRITE <= 1'b1;
-
-            // Register the last search's result at the end of the first half: LAT has been
-            // low since its start and opens only after SEARCH rises through the phase driver.
-            valid <= (last_op == FIND) && last_full;
-            if (last_op == FIND) begin
-                addr <= lowest(MATCH);
-                hit  <= |MATCH;
-            end
+            release core.op;
+            release core.last_op;
+            release core.launch;
+            release core.launch_key;
+            release core.launch_data;
+            release core.key_hold;
+            release core.din_hold;
+            release core.cin_hold;
+            release core.sel_hold;
+            release core.written;
+            release core.last_full;
+            release core.addr;
+            release core.hit;
+            release core.valid;
+            release core.search;
+            release core.write;
+            release core.KEY;
+            release core.DIN;
+            release core.CIN;
+            release core.SEL;
+            release core.rst_n;
         end
     end
-
-    // launch the data in the middle of the first half, after every phase has closed
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            KEY <= '0;
-            DIN <= '0;
-            CIN <= '0;
-            SEL <= '0;
-        end else begin
-            if (launch_key)
-                KEY <= key_hold;
-            if (launch_data) begin
-                DIN <= din_hold;
-                CIN <= cin_hold;
-            end
-            if (launch)
-                SEL <= sel_hold;
-        end
-    end
-
-    function automatic logic [3:0] lowest(input logic [15:0] match);
-        lowest = '0;
-        for (int word = 15; word >= 0; word--)
-            if (match[word])
-                lowest = 4'(word);
-    endfunction
+`endif
 
 endmodule

@@ -11,11 +11,11 @@ module tcam_ctrl_cosim (
     input  wire  [8:0]  in_2,
     output logic [31:0] out_0,
     output logic [31:0] out_1,
-    output logic [10:0] out_2
+    output logic [11:0] out_2
 );
 
     logic [72:0] in;
-    logic [74:0] out;
+    logic [75:0] out;
 
     assign in = {in_0, in_1, in_2};
     assign {out_0, out_1, out_2} = out;
@@ -31,14 +31,15 @@ module tcam_ctrl_cosim (
         .cin        (in[35:20]),
         .waddr      (in[19:16]),
         .MATCH      (in[15:0]),
-        .ready      (out[74]),
-        .addr       (out[73:70]),
-        .hit        (out[69]),
-        .valid      (out[68]),
-        .SEARCH     (out[67]),
-        .WRITE      (out[66]),
-        .STBY_P     (out[65]),
-        .STBY_A     (out[64]),
+        .ready      (out[75]),
+        .addr       (out[74:71]),
+        .hit        (out[70]),
+        .valid      (out[69]),
+        .SEARCH     (out[68]),
+        .WRITE      (out[67]),
+        .STBY_P     (out[66]),
+        .STBY_A     (out[65]),
+        .STBY_L     (out[64]),
         .KEY        (out[63:48]),
         .DIN        (out[47:32]),
         .CIN        (out[31:16]),

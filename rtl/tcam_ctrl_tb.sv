@@ -48,6 +48,7 @@ module tcam_ctrl_tb;
     logic [15:0] SEL;
     logic        STBY_P;
     logic        STBY_A;
+    logic        STBY_L;
     logic [15:0] MATCH;
 
     tcam_ctrl dut (
@@ -56,7 +57,7 @@ module tcam_ctrl_tb;
         .key(key), .din(din), .cin(cin), .waddr(waddr), .sleep(sleep),
         .ready(ready), .addr(addr), .hit(hit), .valid(valid),
         .SEARCH(SEARCH), .WRITE(WRITE), .KEY(KEY), .DIN(DIN), .CIN(CIN), .SEL(SEL),
-        .STBY_P(STBY_P), .STBY_A(STBY_A), .MATCH(MATCH)
+        .STBY_P(STBY_P), .STBY_A(STBY_A), .STBY_L(STBY_L), .MATCH(MATCH)
     );
 
     tcam_array_model array (
@@ -74,6 +75,7 @@ module tcam_ctrl_tb;
     int operations      = 0;
     int unknown_outputs = 0;
     int wake_ops        = 0;
+    int floating_edges  = 0;
 
     // coverage
     int searches_valid   = 0;
@@ -96,6 +98,8 @@ module tcam_ctrl_tb;
     int standby_held     = 0;
     int clock_stops      = 0;
     int clock_stops_high = 0;
+    int core_losses      = 0;
+    int core_losses_full = 0;
 
     // reference state
     logic        reset_applied   = 1'b0;
@@ -126,6 +130,9 @@ module tcam_ctrl_tb;
     logic [1:0]  wake_depth   = 2'd0;
     int          wake_edges   = 0;
     realtime     clock_restarted;
+    logic        core_on        = 1'b1;
+    logic        search_barred  = 1'b0;
+    realtime     core_moved     = -1.0;
 
     // requester state
     logic write_requested  = 1'b0;
@@ -244,13 +251,33 @@ module tcam_ctrl_tb;
             standby_held++;
     endtask
 
+    // The core loses its registers at full standby and comes back reset, with its launched
+    // data at zero. Words written before it still count only if all 16 were.
     task automatic step_depth();
         if (sleep === 1'b1 && depth != 2'd3) begin
             if (depth == 2'd0)
                 sleeps_entered++;
             depth = depth + 2'd1;
+            if (depth == 2'd3) begin
+                core_on       = 1'b0;
+                search_barred = 1'b1;
+                core_losses++;
+                if (&written)
+                    core_losses_full++;
+                else
+                    written = '0;
+            end
         end else if (sleep === 1'b0 && depth != 2'd0) begin
+            if (depth == 2'd3) begin
+                expected_key = '0;
+                expected_din = '0;
+                expected_cin = '0;
+            end
+            if (depth == 2'd2 && !core_on)
+                core_on = 1'b1;
             depth = depth - 2'd1;
+            if (depth == 2'd0)
+                search_barred = 1'b0;
         end
     endtask
 
@@ -281,6 +308,10 @@ module tcam_ctrl_tb;
 
     task automatic check_launch();
         logic [15:0] expected_sel;
+
+        // the core's array outputs float while VDDL is off
+        if (depth == 2'd3)
+            return;
 
         expected_sel = (current.kind == WRITE_OP) ? 16'h0001 << current.waddr : 16'h0000;
         if (current.kind == SEARCH_OP)
@@ -335,8 +366,9 @@ module tcam_ctrl_tb;
                     fail($sformatf("valid = %b in reset, expected 0", valid));
                 if (SEL !== 16'h0000)
                     fail($sformatf("SEL = %h in reset, expected 0000", SEL));
-                if (STBY_P !== 1'b0 || STBY_A !== 1'b0)
-                    fail($sformatf("STBY_P = %b, STBY_A = %b in reset, expected 0", STBY_P, STBY_A));
+                if (STBY_P !== 1'b0 || STBY_A !== 1'b0 || STBY_L !== 1'b0)
+                    fail($sformatf("STBY_P = %b, STBY_A = %b, STBY_L = %b in reset, expected 0",
+                                   STBY_P, STBY_A, STBY_L));
             end
         end else if (locked) begin
             if (in_second_half) begin
@@ -386,6 +418,11 @@ module tcam_ctrl_tb;
                                in_second_half ? "second" : "first", depth));
             if (STBY_P !== (depth >= 2'd2) || STBY_A !== (depth == 2'd3))
                 fail($sformatf("STBY_P = %b, STBY_A = %b at standby depth %0d", STBY_P, STBY_A, depth));
+            if (STBY_L !== (depth == 2'd3))
+                fail($sformatf("STBY_L = %b at standby depth %0d", STBY_L, depth));
+            if (!core_on && (addr !== 4'd0 || hit !== 1'b0 || valid !== 1'b0))
+                fail($sformatf("addr = %0d, hit = %b, valid = %b with the core off, expected 0",
+                               addr, hit, valid));
             if (!in_second_half) begin
                 if (SEARCH !== 1'b0 || WRITE !== 1'b0)
                     fail($sformatf("SEARCH = %b, WRITE = %b in the first half", SEARCH, WRITE));
@@ -407,14 +444,31 @@ module tcam_ctrl_tb;
                            SEARCH, WRITE, ready));
     end
 
+    always @(STBY_L) begin
+        core_moved = $realtime;
+        if (STBY_L === 1'b1 && STBY_P !== 1'b1)
+            fail($sformatf("STBY_L rose with STBY_P = %b", STBY_P));
+    end
+
+    always @(STBY_P) begin
+        if (STBY_L === 1'b1 && STBY_P !== 1'b1)
+            fail($sformatf("STBY_P = %b with STBY_L high", STBY_P));
+    end
+
+    // The core's array outputs float while VDDL is off and take their reset values as it
+    // returns, both on a sampling edge.
     always @(KEY or DIN or CIN or SEL) begin
-        if (rst_n === 1'b1 && !($realtime == last_negedge && launch_edge))
+        if (rst_n === 1'b1 && !($realtime == last_negedge && launch_edge) &&
+            !(STBY_L === 1'b1 || $realtime == core_moved))
             fail($sformatf("KEY, DIN, CIN or SEL moved off the launch edge (KEY = %h, DIN = %h, CIN = %h, SEL = %h)",
                            KEY, DIN, CIN, SEL));
     end
 
+    // The isolation gates settle a step after STBY_L rises, so look once they have.
     always @(addr or hit or valid) begin
-        if (rst_n === 1'b1 && !($realtime == last_posedge && result_edge))
+        #0;
+        if (rst_n === 1'b1 && !($realtime == last_posedge && result_edge) &&
+            !(STBY_L === 1'b1 && addr === 4'd0 && hit === 1'b0 && valid === 1'b0))
             fail($sformatf("addr, hit or valid moved off the end of a first half (addr = %0d, hit = %b, valid = %b)",
                            addr, hit, valid));
     end
@@ -464,13 +518,27 @@ module tcam_ctrl_tb;
             count_unknown("valid", $isunknown(valid), $sformatf("%b", valid));
             count_unknown("SEARCH", $isunknown(SEARCH), $sformatf("%b", SEARCH));
             count_unknown("WRITE", $isunknown(WRITE), $sformatf("%b", WRITE));
-            count_unknown("KEY", $isunknown(KEY), $sformatf("%h", KEY));
-            count_unknown("DIN", $isunknown(DIN), $sformatf("%h", DIN));
-            count_unknown("CIN", $isunknown(CIN), $sformatf("%h", CIN));
-            count_unknown("SEL", $isunknown(SEL), $sformatf("%h", SEL));
             count_unknown("STBY_P", $isunknown(STBY_P), $sformatf("%b", STBY_P));
             count_unknown("STBY_A", $isunknown(STBY_A), $sformatf("%b", STBY_A));
+            count_unknown("STBY_L", $isunknown(STBY_L), $sformatf("%b", STBY_L));
+
+            // the core's array outputs float while the periphery is off
+            if (STBY_P === 1'b1) begin
+                if ($isunknown(KEY) || $isunknown(DIN) || $isunknown(CIN) || $isunknown(SEL))
+                    floating_edges++;
+            end else begin
+                count_unknown("KEY", $isunknown(KEY), $sformatf("%h", KEY));
+                count_unknown("DIN", $isunknown(DIN), $sformatf("%h", DIN));
+                count_unknown("CIN", $isunknown(CIN), $sformatf("%h", CIN));
+                count_unknown("SEL", $isunknown(SEL), $sformatf("%h", SEL));
+            end
         end
+    end
+
+    // SEARCH and WRITE stay low from the core's loss of supply to the wake's third edge
+    always @(posedge clk or negedge clk or SEARCH or WRITE) begin
+        if (rst_n === 1'b1 && search_barred && (SEARCH !== 1'b0 || WRITE !== 1'b0))
+            fail($sformatf("SEARCH = %b, WRITE = %b between STBY_L's rise and the wake", SEARCH, WRITE));
     end
 
     // Requester
@@ -639,6 +707,8 @@ module tcam_ctrl_tb;
             #2.5;
         if (depth != 2'd3 || sleep !== 1'b1)
             fail($sformatf("testbench stopped the clock at standby depth %0d", depth));
+        if (STBY_L !== 1'b1 || STBY_A !== 1'b1)
+            fail($sformatf("clock stopped with STBY_L = %b, STBY_A = %b", STBY_L, STBY_A));
         clock_enable = 1'b0;
         #(stop_ns);
         clock_enable = 1'b1;
@@ -684,6 +754,8 @@ module tcam_ctrl_tb;
         accepted_search  = 1'b0;
         depth            = 2'd0;
         waking           = 1'b0;
+        core_on          = 1'b1;
+        search_barred    = 1'b0;
         resets_applied++;
         drop_requests(1'b1, 1'b1);
 
@@ -806,6 +878,8 @@ module tcam_ctrl_tb;
                  sleeps_entered, standby_ops, standby_held);
         $display("[tb] %0d full wakes, %0d wakes abandoned", full_wakes, wakes_abandoned);
         $display("[tb] %0d clock stops, %0d of them high", clock_stops, clock_stops_high);
+        $display("[tb] %0d core power-downs, %0d with every word written", core_losses, core_losses_full);
+        $display("[tb] %0d clock edges with the core's array outputs floating", floating_edges);
         $display("failures = %0d", failures);
         $display("operations = %0d", operations);
         $display("unknown_outputs = %0d", unknown_outputs);
@@ -1048,6 +1122,30 @@ module tcam_ctrl_tb;
         search_slot(16'h1b3d ^ 16'h2222);
         write_slot(4'd15, 16'h1b3d ^ 16'hffff, 16'hffff);
         search_slot(16'h1b3d ^ 16'h2222);
+        for (int word = 0; word < 8; word++)
+            write_slot(4'(word), 16'h1b3d ^ {4'(word), 4'(word), 4'(word), 4'(word)}, 16'hffff);
+        search_slot(16'h1b3d ^ 16'h2222);
+        idle_slot();
+
+        $display("[tb] clock stopped one operation after the third entry edge");
+        enter_standby(2.6);
+        idle_slot();
+        stopped_slot(1'b0, 57.5);
+        wake_up(7.4);
+        search_slot(16'h1b3d ^ 16'h2222);
+        idle_slot();
+
+        $display("[tb] repeated sleeps with some words written");
+        apply_reset(3.7, 2);
+        for (int round = 0; round < 6; round++) begin
+            for (int word = 0; word < 3 + 2 * round; word++)
+                write_slot(4'(word), 16'h2c4e ^ {4'(round), 4'(word), 4'(word), 4'(round)}, 16'hffff);
+            enter_standby(1.1 + round);
+            wake_up(8.8 - round);
+            search_slot(16'h2c4e);
+        end
+        fill_words(16'h2c4e);
+        search_slot(16'h2c4e ^ 16'h1001);
         idle_slot();
         $display("[tb] directed cases done, %0d failures", failures);
 
@@ -1082,6 +1180,9 @@ module tcam_ctrl_tb;
             fail("a random reset was never applied");
         if (full_wakes == 0)
             fail("no wake from full standby");
+        if (core_losses_full < MINIMUM_STOPS || core_losses - core_losses_full < MINIMUM_STOPS)
+            fail($sformatf("%0d core power-downs with every word written and %0d without, below %0d",
+                           core_losses_full, core_losses - core_losses_full, MINIMUM_STOPS));
 
         // check coverage
         if (results_none < MINIMUM_COVERAGE || results_one < MINIMUM_COVERAGE ||

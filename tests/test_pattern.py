@@ -21,19 +21,34 @@ def step(points, time, level):
     points += [(time, points[-1][1]), (time + EDGE_NS, level)]
 
 
+def pulse(points, start, stop, level):
+    points += [(start, points[-1][1]), (start + EDGE_NS, level), (stop, level), (stop + EDGE_NS, points[-1][1])]
+
+
 def clean_run(schedule, idd=1e-3, leakage=2.56e-6, awake=5.12e-6, idd_logic=2e-4, logic_leakage=3e-7,
-              matches_at=None, sl_delay=None, results_at=None, vssa_slopes=None):
+              matches_at=None, sl_delay=None, results_at=None, vssa_slopes=None, vddp_dips=None, bumps=None):
     """PWL points of every column of a run that does everything right.
 
-    vssa_slopes gives a word's VSSA slope in V/ns while it sleeps."""
+    vssa_slopes gives a word's VSSA slope in V/ns while it sleeps, vddp_dips a drop of VDDP
+    in V in the middle of an operation, and bumps a short pulse (net, time ns, level V)."""
     period, t = schedule.period, schedule.start
     matches_at, sl_delay, results_at, vssa_slopes = matches_at or {}, sl_delay or {}, results_at or {}, vssa_slopes or {}
-    waves = {"vdd": [(0.0, VDD)], "idd": [(0.0, idd)], "idd_logic": [(0.0, idd_logic)], "pre_b_far": [(0.0, VDD)]}
+    waves = {"vdd": [(0.0, VDD)], "idd": [(0.0, idd)], "idd_logic": [(0.0, idd_logic)], "pre_b_far": [(0.0, VDD)],
+             "vddp": [(0.0, VDD)], "vddl": [(0.0, VDD)]}
     waves.update({f"slb{b}": [(0.0, VDD)] for b in range(BITS)})
-    groups = ("match", "dcode", "ccode", "sl", "vssa")
-    for name in (["eval_far", "lat_far", "hit", "valid"] + [f"addr{b}" for b in range(4)]
+    groups = ("match", "dcode", "ccode", "sl", "vssa", "wl")
+    for name in (["eval_far", "lat_far", "hit", "valid", "stby_l"] + [f"addr{b}" for b in range(4)]
                  + [f"{group}{n}" for group in groups for n in range(16)]):
         waves[name] = [(0.0, 0.0)]
+
+    # drop VDDP and VDDL through every sleep, and dip VDDP where asked
+    for first, length in schedule.sleeps:
+        pulse(waves["vddp"], t(first + 1) + 1, t(first + length + 1) + 1, 0.0)
+        pulse(waves["vddl"], t(first + 2) + 1, t(first + length) + 1, 0.1)
+        pulse(waves["stby_l"], t(first + 2) + 0.2, t(first + length) + 0.2, VDD)
+    for k, drop in (vddp_dips or {}).items():
+        pulse(waves["vddp"], t(k) + 0.3 * period, t(k) + 0.4 * period, VDD - drop)
+    waves["vddp"].sort()
 
     # leakage while awake before the sleep and at the end of the sleep
     for window, macro, logic in ((schedule.awake_window(), awake, idd_logic),
@@ -57,6 +72,7 @@ def clean_run(schedule, idd=1e-3, leakage=2.56e-6, awake=5.12e-6, idd_logic=2e-4
             data, care = codes(op.bits)
             step(waves[f"dcode{op.word}"], t(k) + 0.75 * period, data)
             step(waves[f"ccode{op.word}"], t(k) + 0.75 * period, care)
+            pulse(waves[f"wl{op.word}"], t(k) + 0.5 * period + 0.4, t(k + 1) + 0.1, VDD)
 
     # search, evaluate and report
     for k in schedule.searches():
@@ -84,6 +100,11 @@ def clean_run(schedule, idd=1e-3, leakage=2.56e-6, awake=5.12e-6, idd_logic=2e-4
         for name, level in result.items():
             if op.kind == "search" or name == "valid":
                 step(waves[name], t(k + 1) + 0.5 * period + 0.2, level * VDD)
+
+    for net, time, level in bumps or ():
+        waves[net] = sorted(waves[net] + [(time - 1e-3, float(np.interp(time - 1e-3, *zip(*waves[net])))),
+                                          (time, level),
+                                          (time + 1e-3, float(np.interp(time + 1e-3, *zip(*waves[net]))))])
     return waves
 
 
@@ -232,6 +253,50 @@ def test_clean_run(tmp_path, period):
     assert figures["lat_pre_gap_ps"] == pytest.approx(400)
 
 
+def test_clean_run_droop_and_sleep_levels(tmp_path, schedule):
+    code, figures, log = run(tmp_path, schedule)
+    assert code == 0, log
+    assert figures["vddp_droop_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["sleep_glitch_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["vddl_asleep_v"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("dips", [{20: 0.06, 40: 0.12}, {20: 0.12, 40: 0.06}])
+def test_largest_vddp_droop_awake_wins(tmp_path, schedule, dips):
+    code, figures, log = run(tmp_path, schedule, vddp_dips=dips)
+    assert code == 0, log
+    assert figures["vddp_droop_mv"] == pytest.approx(120, abs=0.1)
+    assert figures["vddp_droop_pct"] == pytest.approx(10, abs=0.01)
+
+
+def test_vddp_off_in_the_sleep_is_no_droop(tmp_path, schedule):
+    first, length = schedule.sleeps[0]
+    code, figures, log = run(tmp_path, schedule, vddp_dips={first + length + 2: 0.5})
+    assert code == 0, log
+    assert figures["vddp_droop_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bumps", [[("wl5", 0, 0.06), ("lat_far", -1, 0.08)],
+                                   [("wl5", 0, 0.08), ("lat_far", -1, 0.06)]])
+def test_highest_sleep_excursion_wins(tmp_path, schedule, bumps):
+    first, length = schedule.sleeps[0]
+    middle = schedule.start(first + length // 2)
+    wake = schedule.start(first + length + 2) + 1
+    moments = {0: middle, -1: wake}
+    code, figures, log = run(tmp_path, schedule, bumps=[(net, moments[at], level) for net, at, level in bumps])
+    assert code == 0, log
+    assert figures["sleep_glitch_mv"] == pytest.approx(80, abs=0.1)
+
+
+def test_excursion_outside_the_sleep_is_not_counted(tmp_path, schedule):
+    first, length = schedule.sleeps[0]
+    before = schedule.start(first) + 0.4 * schedule.period
+    after = schedule.start(first + length + 3) + 0.5
+    code, figures, log = run(tmp_path, schedule, bumps=[("eval_far", before, 0.3), ("wl2", after, 0.3)])
+    assert code == 0, log
+    assert figures["sleep_glitch_mv"] == pytest.approx(0, abs=1e-6)
+
+
 def test_energy_and_leakage_scale(tmp_path, schedule):
     code, figures, log = run(tmp_path, schedule, idd=2e-3, leakage=5.12e-6, awake=2.56e-6)
     assert code == 0, log
@@ -353,11 +418,12 @@ def damage(path, how):
     path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("how", ["missing column", "missing logic supply", "missing VSSA", "truncated", "garbled",
-                                 "missing file"])
+@pytest.mark.parametrize("how", ["missing column", "missing logic supply", "missing VSSA", "missing word line",
+                                 "missing VDDP", "truncated", "garbled", "missing file"])
 def test_broken_data_fails(tmp_path, schedule, how):
     waves = clean_run(schedule)
-    drop = {"missing column": ["lat_far"], "missing logic supply": ["idd_logic"], "missing VSSA": ["vssa7"]}
+    drop = {"missing column": ["lat_far"], "missing logic supply": ["idd_logic"], "missing VSSA": ["vssa7"],
+            "missing word line": ["wl3"], "missing VDDP": ["vddp"]}
     data = write_dat(tmp_path / "pattern.dat", waves, schedule.stop_ns, drop=drop.get(how, ()))
     damage(data, how)
     if how == "missing file":

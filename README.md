@@ -9,19 +9,28 @@ It runs from 1.08 to 1.32 V and from -40 to 105 C, untrimmed.
  clk rst_n  req_search req_write  sleep  key din cin waddr      ready addr[3:0] hit valid
    |           |                    |       |                     ^
    v           v                    v       v                     |
- +-----------------------------------------------------------------------------------+
- | tcam_ctrl (SystemVerilog): request and data registers, phases, standby, encoder   |
- +-----------------------------------------------------------------------------------+
-   | KEY[15:0]    | DIN CIN[15:0]      | SEL[15:0]   | SEARCH WRITE   | STBY_P STBY_A  ^ MATCH[15:0]
-   v              v                    v             v                v                |
- sl_driver x16  write_driver x16    wl_driver x16  phase_driver   periph_switch x16    |
-   | SL SLB       | BL BLB MBL MBLB    | WL          | PRE_B EVAL ... | VDDP, clamps     |
-   v              v                    v             v                | array_footer x16 |
- +------------------------------------------------------------------------------------+|
- | tcam_cell 16 x 16 on VSSA --ML[i]--> ml_precharge --> ml_sense -----------------------++
+ +----------------------------------+   +--------------------------------------------+
+ | tcam_seq (VDD, always on):       |<->| tcam_core (VDDL): request and data          |
+ | operation half, standby steps,   |   | registers, launch, word select, encoder     |
+ | written flag, core reset,        |   +--------------------------------------------+
+ | isolation of ready addr hit      |      | KEY DIN CIN SEL[15:0]       ^ MATCH[15:0] ^ VDDL
+ | valid SEARCH WRITE               |      |                             |             |
+ +----------------------------------+      |                             |   +----------------+
+   | SEARCH WRITE  | STBY_P STBY_A | STBY_L -----------------------------|-->| logic_switch   |
+   v               v               v       v                             |   | header, decap  |
+ phase_driver   periph_switch x16, array_footer x16                      |   +----------------+
+   |              | VDDP, clamps     | VSSA                              |
+   v              v                  v                                   |
+ sl_driver x16, write_driver x16, wl_driver x16                          |
+   | SL SLB, BL BLB MBL MBLB, WL                                         |
+   v                                                                     |
+ +------------------------------------------------------------------------+
+ | tcam_cell 16 x 16 on VSSA --ML[i]--> ml_precharge --> ml_sense ------> MATCH
  |                                      (PMOS, keeper)   (skewed inverter, latch)
- +------------------------------------------------------------------------------------+
+ +------------------------------------------------------------------------+
 ```
+
+tcam_ctrl is the controller's RTL top, which holds tcam_seq and tcam_core.
 
 ## Results
 
@@ -225,22 +234,32 @@ The latch and MATCH driver of each stage stay on VDD, so MATCH keeps its last va
 | Signal | Direction | Meaning |
 |---|---|---|
 | sleep | in, tcam_ctrl | Level. Sampled at the closing edge of every second half, whether ready is high or not. |
+| STBY_L | tcam_seq to logic_switch | High while the controller's core is off: the header opens, and VDDL falls. It is the STBY_A flip-flop itself. |
 | STBY_P | tcam_ctrl to array | High while the periphery is off: the header is open, VDDP falls, and the clamps hold WL, WLEN, WE, EVAL and LAT at VSS. |
 | STBY_A | tcam_ctrl to array | High while the array sits on its raised source: each word's footer is off, a pulse of about 2 ns lifts its VSSA, and two diode-connected NMOS in series hold it about 0.2 to 0.35 V above VSS. |
 
-tcam_ctrl takes one step at each closing edge of a second half (a sampling edge), deeper while it samples sleep high and back while it samples sleep low.
+tcam_seq takes one step at each closing edge of a second half (a sampling edge), deeper while it samples sleep high and back while it samples sleep low.
+Its steps are a thermometer code of three flip-flops, the awake hold, STBY_P and STBY_A, and STBY_L is STBY_A.
 
 | Sampling edge | Entry, sleep high | Exit, sleep low |
 |---|---|---|
-| First | A request present is taken as usual and completes. ready stays low from here on. | STBY_A falls, and VSSA returns to VSS through the footers. |
-| Second | STBY_P rises, as the last operation's phases fall. | STBY_P falls. VDDP returns, and the clamps release once it is up. |
-| Third | STBY_A rises, and the footers lift VSSA. | The macro is awake. ready rises in this operation's second half. |
+| First | A request present is taken as usual and completes. ready stays low from here on. | STBY_A and STBY_L fall. VSSA returns to VSS through the footers, and VDDL ramps with the core held in reset. |
+| Second | STBY_P rises, as the last operation's phases fall. SEARCH and WRITE are gated low from the next half on. | STBY_P falls, and the core's reset is released. VDDP returns, and the clamps release once it is up. |
+| Third | STBY_A and STBY_L rise. The footers lift VSSA, and the core loses its supply. | The macro is awake. SEARCH and WRITE are let through again, and ready rises in this operation's second half. |
+
+tcam_core holds the request and data registers, the launch registers, the word select, the encoder and the result registers, and sits on VDDL.
+tcam_seq holds the operation half, the standby steps, a flag that all 16 words have been written, the core's reset and the isolation gates, and stays on VDD.
+ready, addr, hit and valid leave through tcam_seq and read low while the core is off, and SEARCH and WRITE reach the phase driver through its gates.
+Each of these gates is a kit AND (a NAND and an inverter) with the core's output on one input, so that a floating input finds no path from VDD to VSS, and the flow keeps every other cell off those nets.
+The core's reset sets SEARCH, so that the latches are transparent at power-up, and the gates open only half an operation after the wake's third edge, once the core has cleared it.
+KEY, DIN, CIN and SEL float while VDDL is off, which is harmless because VDDP is off too and returns only one operation after VDDL.
+The stored words survive the sleep, and so does the written flag, so valid returns after the wake if all 16 words were written before it; otherwise valid stays low until all 16 have been written again.
 
 The wake-up time is three operations, from the sampling edge that sees sleep low to the one that takes your next request, and the first search after waking starts with a match-line precharge as usual.
 A request raised while the macro sleeps or wakes is not taken and must stay requested, and the controller takes it at the first ready edge after the wake.
 If sleep falls before the entry has finished, the controller turns back from the step it has reached, so a wake never takes more than three operations.
 You may stop the clock once STBY_A is high (one operation after the third entry edge), and you must run it again for at least one operation before sleep falls.
-A reset drops STBY_P and STBY_A together and, as after any reset, valid stays low until all 16 words have been written again.
+A reset drops STBY_P, STBY_A and STBY_L together and, as after any reset, valid stays low until all 16 words have been written again.
 The clamps release only once VDDP has come back, because their enable is the NAND of the awake level and VDDP itself.
 
 ### Layout

@@ -3,7 +3,7 @@
 nascent-match is a ternary content-addressable memory of 16 words by 16 bits for the IHP SG13G2 1.2 V MOS devices.
 Each bit stores 0, 1 or a wildcard, and a search compares a 16-bit key with every word at once and returns the lowest matching word's address with a hit flag.
 The macro is the address and frame-type filter of a low-power radio receiver, and it runs untrimmed from 1.08 to 1.32 V and from -40 to 105 C.
-It contains the array with its precharge, sense and latch stages, the search-line, write and word-line drivers, the phase driver and the synthesised controller tcam_ctrl.
+It contains the array with its precharge, sense and latch stages, the search-line, write and word-line drivers, the phase driver, and the synthesised controller in two blocks: tcam_seq, always powered, and tcam_core, which a drawn header (logic_switch) switches off in standby.
 
 ## Pins
 
@@ -38,12 +38,13 @@ addr, hit and valid change at the rising edge that ends the first half of the ne
 valid is high for exactly one operation after each search and low after writes and idle operations.
 It stays low after reset until all 16 words have been written.
 
-The controller is timed by the OpenROAD flow at a 2.5 ns clock (200 MHz operation) with a 5 % derate at the kit's slow and fast corners, with these budgets at its pins.
+The controller is timed by the OpenROAD flow at a 5 ns clock (100 MHz operation) at the kit's slow and fast corners, tcam_seq with a 5 % derate and tcam_core with a late derate of 1.45, which covers the droop of its switched supply (below), with these budgets at its pins.
+The routed tcam_core misses a 2.5 ns clock (200 MHz operation) by 1.8 ns at the slow corner, so the macro is specified at 100 MHz operation.
 
 | Pin | Budget |
 |---|---|
-| clk | 2.5 ns at 200 MHz operation, 5 ns at 100 MHz |
-| req_search, req_write, sleep, key, din, cin, waddr | arrive at most 1.0 ns after a rising edge, hold at least 0.1 ns after it |
+| clk | 5 ns at 100 MHz operation |
+| req_search, req_write, sleep, key, din, cin, waddr | arrive at most 2.0 ns after a rising edge, hold at least 0.1 ns after it |
 | rst_n | released at most 0.3 ns after a rising edge, as from a synchroniser register |
 | ready, addr, hit, valid | settle at least 0.3 ns before the next rising edge |
 | Every pin | driven as by sg13g2_buf_4, loaded with 10 fF |

@@ -222,3 +222,17 @@ With this stage and every other block drawn, ml_delay at ss_cold reads 2.114 ns 
 With the drawn drivers extracted, the drivers bench stopped at ss_cold before its transient: gmin stepping, true gmin stepping and source stepping all failed on its operating point, with the stored states held by `.ic`.
 Fix: the bench shunts every node to ground with 1 Tohm (`.option rshunt=1e12`), which converged at every corner; 1 pA a volt moves none of its edges, and the bench reads no leakage.
 The schematic drivers had converged without it, and no other bench needed it.
+
+## Array model lost a word written as sleep rose
+
+With the controller split, the controller bench lost word 3 in the case "sleep raised together with a write", and MATCH went unknown after "sleep raised together with a search".
+Cause: WRITE and SEARCH now reach the array through the sequencer's isolation gates, so they fall one simulation step after STBY_P rises on the same edge, and the array model took the still-high WRITE with the periphery off as a write with no supply.
+In silicon the same edge ends the operation and starts the header's turn-off; the pattern test runs its entry at transistor level, but after an idle, not with a request taken at the first entry edge.
+Fix: the array model reads its write and supply events once the step has settled (`#0`), so that it sees both edges of one clock edge together, as it did before the split.
+
+## Core timing with the header's droop
+
+With the late derate taken from a chain of kit cells at a static 60 mV below 1.08 V, tcam_core closed at 100 MHz operation, but the drawn header drops VDDL by up to 153 mV at ss_cold in the 300 ps burst of a clock edge, so that derate did not cover it.
+Fix: the droop chain now runs on VDDL behind the extracted header under the core's current bursts, launched 50 ps into a burst, against the same chain on VDD, which gives a slowdown of 1.38 at -40 C and a late derate of 1.45.
+With it the core's output `full` missed its 1.4 ns budget toward tcam_seq by 0.16 ns, a budget set for tcam_seq timed at 200 MHz operation.
+Both blocks are now timed at 100 MHz operation with about half of the period on each side of the boundary (core outputs settled by 2.4 ns), and both meet setup and hold at both corners.

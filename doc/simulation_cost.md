@@ -231,6 +231,28 @@ The pattern bench with every block extracted and the drawn array's wire loads, a
 
 The extracted drivers cost no more points than their schematics, because the array lost the 64 resistors and 48 nodes of its estimated phase spines, and the runs cost less time than those of the comparison above, which shared the machine with eight runs.
 
+### The controller on its switched supply
+
+logic_switch's own bench (`benches/logic_switch.sp`, the extracted switch under the core's current bursts) was compared at ss_cold and ff_hot, TSTEP equal to TMAX:
+
+| Setting | Points | CPU s, ss_cold / ff_hot | Drop at 0.9 mA, ss_cold / ff_hot | Drop at 1.8 mA, ss_cold | Ramp, ss_cold |
+|---|---|---|---|---|---|
+| 5 ps | 20,254 | 17.1 / 17.3 | 146.52 / 127.38 mV | 168.22 mV | 6.538 ns |
+| 20 ps | 5,093 | 4.2 / 4.5 | 146.45 / 127.18 mV | 167.51 mV | 6.525 ns |
+| 50 ps, taken | 2,318 | 2.0 / 2.35 | 146.76 / 126.91 mV | 168.53 mV | 6.524 ns |
+| 100 ps | 1,336 | 1.3 / 1.6 | 146.52 / 124.45 mV | 168.35 mV | 6.520 ns |
+
+The droop chain (`benches/droop_chain.sp`, eight kit cells on VDDL behind the extracted header against the same chain on VDD, both temperatures in one run) was compared at ss at the worse temperature, -40 C:
+
+| Setting | CPU s | Slowdown | Drop |
+|---|---|---|---|
+| 1 ps | 95.1 | 1.38117 | 153.35 mV |
+| 2 ps | 38.6 | stopped, "Timestep too small" at 20 ns, where a current burst starts | |
+| 5 ps, taken | 21.6 | 1.38073 | 153.36 mV |
+| 10 ps | 10.1 | 1.37911 | 153.33 mV |
+
+The chain's late derate at 5 ps is within 0.03 % of that at 1 ps, and `make logic` runs it before the two flows (about 90 s of wall time and 160 CPU-seconds for the chain and both flows).
+
 ## CI runs
 
 A clean-clone run of commit 727b2d0 (the LAT and PRE_B spines widened to 1 um, the rest of the layout identical to a88367b) exited 0 after 55 minutes 42 seconds of wall time, with 14,559 s (243 CPU-minutes) of user time, while it was held to six of the eight cores (`taskset -c 2-7`) and a second clean-clone run, held to the other two, shared the machine.
