@@ -34,9 +34,9 @@ tcam_ctrl is the controller's RTL top, which holds tcam_seq and tcam_core.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 727b2d0 (`signoff run` on `signoff/tcam.toml`, `signoff/slice.toml`, the six leaf blocks' configurations and `signoff/tcam_array.toml`, ngspice 45), unless its Run column names another run.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit c36b207 (`signoff run` on `signoff/tcam.toml`, `signoff/slice.toml`, the seven leaf blocks' configurations, `signoff/tcam_array.toml` and `signoff/logic.toml`, ngspice 45), unless its Run column names another run.
 The Netlist column says what was simulated: "extracted" means every analog block from its Magic layout (slice, stage, drivers, footer and switch), with the array's wire loads taken from the drawn array's extraction in the pattern benches and estimated loads for the rows that a one-word bench leaves out, and "model" means the Python match-line model with its parameters from the extracted blocks.
-The pattern benches run the whole macro driven by tcam_ctrl in co-simulation, through a sleep of 6 us at 100 MHz and a wake.
+The pattern benches run the whole macro driven by tcam_ctrl in co-simulation, through a sleep of 6 us at 100 MHz with the controller core's buffers on its switched supply, and a wake.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
@@ -45,14 +45,14 @@ The pattern benches run the whole macro driven by tcam_ctrl in co-simulation, th
 | Single-bit-mismatch delay, EVAL to SO (mismatch_delay) | at most 3.0 ns | 2.11 ns at ss_cold and -40 C (worst), 1.20 ns at tt and 105 C, with the periphery switches in place | extracted | ml_delay, each corner at -40 C and 105 C |
 | Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 512 mV | extracted | ml_hold, ff_hot |
 | Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 2.29 ns | extracted | ml_delay, ss_cold, 40 samples |
-| Search energy (search_energy) | at most 7 pJ at tt | 4.37 pJ over 36 searches, the controller's output buffers and MATCH loads included | extracted | pattern, tt |
+| Search energy (search_energy) | at most 7 pJ at tt | 4.38 pJ over 36 searches, the controller's output buffers and MATCH loads included | extracted | pattern, tt |
 | Model delay against the extracted match line (model_agreement) | within 15 % | 1.65 % at tt, the largest (0.65 % at ss_cold) | model against extracted | model, each corner |
-| Controller bench (controller_bench) | 0 failures | 0 failures in 2,618 operations, 102 sleeps and 93 clock stops among them | RTL | controller |
+| Controller bench (controller_bench) | 0 failures | 0 failures in 2,744 operations, with 109 sleeps, 99 losses of the core's supply and 91 clock stops among them | RTL | controller |
 | Controller reset test (controller_reset) | 0 unknown outputs | 0 | RTL | controller |
-| Controller flow violations (flow_violations) | 0 | 0 (routing DRC, antenna, setup and hold at both corners) | routed tcam_ctrl | flow |
-| Worst slack at the slow corner (flow_slack_slow) | at least 0 | 0.095 ns (setup) | routed tcam_ctrl | flow |
-| Worst slack at the fast corner (flow_slack_fast) | at least 0 | 0.085 ns (hold) | routed tcam_ctrl | flow |
-| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 2.71 nA of the analog macro asleep, at the end of the 6 us sleep with VSSA settled | extracted | pattern, ff_hot |
+| Controller flow violations (flow_violations) | 0 | 0 (routing DRC, antenna, setup and hold at both corners) | routed tcam_seq and tcam_core | flow |
+| Worst slack at the slow corner (flow_slack_slow) | at least 0 | 0.091 ns (tcam_core hold), at 100 MHz operation with tcam_core's late derate of 1.45 | routed tcam_seq and tcam_core | flow |
+| Worst slack at the fast corner (flow_slack_fast) | at least 0 | 0.023 ns (tcam_core hold) | routed tcam_seq and tcam_core | flow |
+| Leakage per ternary bit (leakage, stretch) | at most 4 nA at ff_hot | 2.89 nA of the analog macro asleep, at the end of the 6 us sleep with VSSA settled | extracted | pattern, ff_hot |
 | Pattern test at 200 MHz (pattern_200mhz, stretch) | 0 errors at tt | 0 errors | extracted | pattern_fast, tt |
 
 The project adds rows of its own.
@@ -62,9 +62,11 @@ The project adds rows of its own.
 | Stored states after every write (stored_states) | 0 words wrong | 0 at every corner | extracted | pattern, each corner |
 | Stored words after the sleep and wake (standby_retention) | 0 words wrong | 0 at every corner | extracted | pattern, each corner |
 | Awake idle leakage (awake_leakage) | at most 18 nA a bit at ff_hot | 17.1 nA, 200 ns into the idle | extracted | pattern, ff_hot |
-| Wake-up, sleep seen low to the next request taken (wake_ops) | at most 3 operations | 3 in each of 78 full wakes | RTL | controller |
+| Wake-up, sleep seen low to the next request taken (wake_ops) | at most 3 operations | 3 in each of 85 full wakes | RTL | controller |
 | Lowest VSSA of the sleeping array (array_vssa_floor) | at least 0.2 V at ff_hot and fs_hot | 0.305 V at ff_hot, 0.271 V at fs_hot | extracted | pattern, ff_hot and fs_hot |
 | Supply across the array's sleeping cells (array_vssa_ceiling) | at least 0.6 V | 0.703 V at ss_cold, the smallest | extracted | pattern, each corner |
+| VDDP's largest drop while awake in the pattern test (vddp_droop) | at most 10 % of VDD | missed: 14.4 % at ff_hot (190 mV), 12.5 % at sf_cold, the smallest, on `signoff/pending`; ml_delay's own drop is 79 to 127 mV | extracted | pattern, each corner |
+| EVAL, LAT and word lines through the sleep and wake with the core switched off (sleep_glitch) | at most 100 mV | 16.8 mV at ff_hot, the largest | extracted | pattern, each corner |
 | First SL edge after EVAL falls (key_after_eval) | at least 100 ps | 1942 ps at ss_cold, the smallest | extracted | pattern, each corner |
 | Smallest phase gap (phase_gaps) | at least 100 ps | 169 ps at ff_hot | extracted | drivers, each corner |
 | Column write of a cell stored opposite (column_write) | written | written at every corner | extracted | drivers, each corner |
@@ -97,6 +99,8 @@ Each drawn leaf block has one row of its own, judged on its extracted netlist al
 | Smallest phase gap at the far ends (phase_gaps, `signoff/phase_driver.toml`) | at least 100 ps | 169 ps at ff_hot |
 | Supply across a sleeping word's cells (standby_cell_supply, `signoff/array_footer.toml`) | at least 0.6 V | 0.628 V at ss_cold |
 | VDDP's drop at a sixteenth of the drivers' peak current (vddp_droop, `signoff/periph_switch.toml`) | at most 10 % of VDD | missed: 13.4 % at ff_hot, 10.35 % at ss_cold, on `signoff/pending` |
+| VDDL's drop under the core's current bursts (vddl_drop, `signoff/logic_switch.toml`) | at most 160 mV, the drop the core's derate is taken at | 146.8 mV at ss_cold |
+| Header off, current from VDD at ff_hot (header_off_leakage, `signoff/logic_switch.toml`) | at most 100 nA | 73.5 nA |
 
 The mean and sigma rows hold the margin at 6 sigma or more, which a false-miss probability of 1e-9 a search needs.
 The words with several mismatching bits take the bits farthest from the sense stage (14 and 15, 12 to 15, all 16) on one compare path, the one the model finds slower.
@@ -115,13 +119,21 @@ The two shuffled patterns, each with two sleeps, ran at ss_cold and ff_hot with 
 | periph_switch | 317.57 um2 | 28.5 fF |
 | tcam_array, everything but tcam_ctrl | 30,047 um2 (16 words of 785.5 um2 at their pitch) | 5,834 fF over every net |
 
-The leakage rows count the analog macro alone.
-The controller's 75 output buffers and 16 MATCH load inverters sit on a supply of their own in the pattern bench and leak 1.37 uA together at ff_hot in standby (logic_leakage_na), and the routed controller's own cells leak as the flow's power analysis gives them in the datasheet.
+The leakage rows count the analog macro alone, and the controller's routed cells are simulated apart behind the drawn header (`signoff/logic.toml`):
+
+| Row (`signoff/logic.toml`) | Limit | Result |
+|---|---|---|
+| The controller's standby current, tcam_seq with its isolation and STBY_L driver plus logic_switch off (logic_standby) | at most 0.85 uA at ff_hot | missed: 0.884 uA (0.810 and 0.074 uA), on `signoff/pending`; 0.012 uA at tt |
+| VDDL within 5 % of VDD after STBY_L falls, from an empty VDDL (vddl_ramp) | at most 10 ns | missed at ss_cold: 11.40 ns, on `signoff/pending`; 5.83 ns at sf_cold, 4.25 ns at tt, 3.92 ns at fs_hot, 3.28 ns at ff_hot |
+| The controller awake and idle with the clock stopped (logic_awake_leakage, printed) | | 19.2 uA at ff_hot, 0.37 uA at tt |
+
+The whole macro asleep at ff_hot with the clock stopped draws 0.740 uA in the analog macro (2.89 nA a bit, pattern, ff_hot) and 0.884 uA in the controller (logic_leakage, ff_hot), 1.62 uA in all against the plan's budget of 1.6 uA.
+The wake takes three operations, 30 ns at 100 MHz operation; the controller's core is timed at 100 MHz only, so a macro run faster must be clocked at 100 MHz operation from the fall of sleep until ready returns.
 The standby VSSA of the array (pattern bench) sits higher than that of the standby bench at the cold corners (0.32 against 0.18 V at ss_cold), because the standby bench loads VSSA with 100 fF that the array does not have (doc/design_notes.md).
-In that run `signoff/tcam.toml` meets all 47 items of its rows and catches its five planted faults (the short keeper on mismatch_delay, the precharge gate on SO on model_delay_k1, the word-line clamp on VDDP on standby_glitch, the highest-index-first encoder and STBY_P released with STBY_A on controller_bench).
-`signoff/slice.toml`, the configurations of sl_driver, write_driver, wl_driver, phase_driver and array_footer, and `signoff/tcam_array.toml` end SIGNOFF PASS with zero DRC errors, an LVS match and their rows met, and sl_driver's planted layout fault is caught by LVS.
-`signoff/periph_switch.toml` ends SIGNOFF OPEN, because its vddp_droop row is missed and stands on `signoff/pending`.
-The figures missed are that row and the plan's budgets for the cell area, the delay with the switches in place, the standby and awake leakage, the standby bench's one-minute run and CI's 30-minute aim, all on `signoff/pending`, with the standby bench's failure on the array's own VSSA load.
+In that run `signoff/tcam.toml` meets 48 of the 49 items of its rows, missing only vddp_droop, which stands on `signoff/pending`, so it ends SIGNOFF OPEN, and it catches its six planted faults (the short keeper on mismatch_delay, the precharge gate on SO on model_delay_k1, the word-line clamp on VDDP on standby_glitch, and the highest-index-first encoder, STBY_P released with STBY_A, and the SEARCH gate closed on STBY_A on controller_bench).
+`signoff/slice.toml`, the configurations of sl_driver, write_driver, wl_driver, phase_driver, array_footer and logic_switch, and `signoff/tcam_array.toml` end SIGNOFF PASS with zero DRC errors, an LVS match and their rows met, and sl_driver's planted layout fault is caught by LVS.
+`signoff/periph_switch.toml` ends SIGNOFF OPEN, because its vddp_droop row is missed and stands on `signoff/pending`, and `signoff/logic.toml` ends SIGNOFF OPEN on its two rows, which stand there too.
+The figures missed are the two VDDP droop rows, the controller's standby current and VDDL's ramp at the cold corners, and the plan's budgets for the cell area, the delay with the switches in place, the standby and awake leakage and CI's 30-minute aim, all on `signoff/pending`, with the standby bench's failure on the array's own VSSA load.
 The datasheet for an integrator is `doc/datasheet.md`.
 
 ## Setting up and running
@@ -141,17 +153,17 @@ Run every test and the whole sign-off, as CI does:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, draws the layouts and the array, runs `signoff run signoff/tcam.toml`, and then runs the configurations of the slice, of every drawn leaf block and of the drawn array.
-It takes about 40 minutes on 8 cores (`doc/simulation_cost.md`).
+`make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, draws the layouts and the array, takes tcam_seq and tcam_core through the flow, runs `signoff run signoff/tcam.toml`, and then runs the configurations of the slice, of every drawn leaf block, of the drawn array and of the controller's standby current.
+It takes about 64 minutes on 8 cores (`doc/simulation_cost.md`).
 
 | Target | What it does |
 |---|---|
 | `make pattern`, `make pattern_fast` | the pattern test at tt, at 100 and 200 MHz |
 | `make pattern_file RULES=my_rules.txt CORNERS=tt,ss_cold` | your own pattern file through the pattern bench |
 | `make shuffled` | the two shuffled patterns at ss_cold and ff_hot, recorded in `doc/pattern_runs.md` (outside CI) |
-| `make model`, `make controller`, `make flow` | the match-line model bench at tt, the controller testbench, the controller through OpenROAD |
+| `make model`, `make controller`, `make logic` | the match-line model bench at tt, the controller testbench, tcam_seq and tcam_core through OpenROAD into `build/flow/` with their netlists for the leakage bench in `build/logic/` |
 | `make layout`, `make array` | the Magic layouts of the leaf blocks into `build/layout/`, and the drawn array with the wire loads of the benches' array into `build/array/` |
-| `make slice`, `make blocks`, `make array_signoff` | the sign-off of the slice and stage, of every drawn leaf block, and of the drawn array |
+| `make slice`, `make blocks`, `make array_signoff`, `make logic_signoff` | the sign-off of the slice and stage, of every drawn leaf block, of the drawn array, and of the controller's standby current |
 | `make pictures` | the layout pictures in `doc/` |
 | `make crossings` | the short benches at the crossings of supply and temperature, into `doc/crossings.md` (outside CI) |
 | `make curves` | the datasheet's curves from a finished `signoff run signoff/tcam.toml` |
@@ -217,6 +229,9 @@ Words that have not been written can match any key, so you should write every wo
 | ml_stage | SPICE and Magic layout | ML PRE_B LAT SO MATCH VDDP VDD VSS | precharge, keeper and sense of one match line |
 | tcam_word | SPICE and Magic layout | WL EVAL PRE_B LAT ML SO MATCH VDD VDDP VSSA VSS, 16 x (BL BLB MBL MBLB SL SLB) | four slices on one stage, the sense stage at the bit 0 end |
 | tcam_array | SPICE and Magic layout | KEY, DIN, CIN, SEL (16 each), SEARCH WRITE STBY_P STBY_A, MATCH (16), VDD VSS | 16 words with 16 search-line drivers, 16 write drivers, 16 word-line drivers, the phase driver, and a footer and a periphery switch for each word |
+| logic_switch | xschem and Magic layout | VDDL STBY_L VDD VSS | the controller core's header, a 630/0.4 um thick-oxide PMOS that STBY_L turns off, with MOS and MIM decoupling on VDDL |
+| tcam_seq | SystemVerilog, routed by OpenROAD | clk rst_n sleep, the user outputs, SEARCH WRITE STBY_P STBY_A STBY_L, and the core's ports | the always-on part of the controller, seven flip-flops |
+| tcam_core | SystemVerilog, routed by OpenROAD | clk, the core's reset, the user requests and data, KEY DIN CIN SEL MATCH, and tcam_seq's ports | request, data and launch registers, word select, written flags and the priority encoder, on VDDL |
 
 The leaf cells are in `cells/` and are netlisted by `make cells`.
 tcam_word and tcam_array are hand-written SPICE levels above the drawn blocks, and every bench simulates them with each block's extracted netlist.
@@ -300,9 +315,11 @@ Each drawn block has its own configuration of kind analog with zero DRC errors, 
 | `signoff/array_footer.toml` | array_footer | standby_cell_supply, VDD less VSSA of a sleeping word |
 | `signoff/periph_switch.toml` | periph_switch | vddp_droop, VDDP's drop at a sixteenth of the drivers' peak current |
 | `signoff/tcam_array.toml` | tcam_array | array_delay, the single-bit mismatch of word 15 with every word discharging |
+| `signoff/logic_switch.toml` | logic_switch | vddl_drop, VDDL's drop under the core's current bursts, and header_off_leakage at ff_hot |
+| `signoff/logic.toml` | logic_switch, with the routed tcam_seq and tcam_core | logic_standby, the controller's standby current at ff_hot, and vddl_ramp, VDDL's ramp at the wake |
 
 `signoff/tcam.toml` lists the leaf blocks only, each with its layout, because a listed parent would hide its children's layouts.
-Five faults are planted in the layout scripts, one in the switch's schematic and layout together and two in tcam_ctrl for signoff's fault check: crossed compare gates and crossed SL and SLB at the search-line driver (caught by LVS), a keeper drawn at minimum length (caught by mismatch_delay), the precharge gate landed on SO (caught by model_delay_k1), the word-line clamp's source on VDDP (caught by standby_glitch), and a highest-index-first encoder and STBY_P released with STBY_A (caught by the controller bench).
+Faults are planted in the layout scripts, one in the switch's schematic and layout together and three in the controller for signoff's fault check: crossed compare gates and crossed SL and SLB at the search-line driver (caught by LVS), a keeper drawn at minimum length (caught by mismatch_delay), the precharge gate landed on SO (caught by model_delay_k1), the word-line clamp's source on VDDP (caught by standby_glitch), a highest-index-first encoder in tcam_core, STBY_P released with STBY_A and STBY_L in tcam_seq, and tcam_seq's SEARCH and WRITE gate closed on STBY_A instead of STBY_P, half an operation after the core loses its supply (all three caught by the controller bench).
 
 ### Departures from the published cell
 
@@ -333,7 +350,7 @@ The benches of a single word load it with the other 15 rows as gate loads and es
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| pattern | The whole macro (about 5,900 transistors) driven by tcam_ctrl in co-simulation, through `tests/cases/pattern.txt` at 100 MHz: writes and searches, a 200 ns idle awake, 6 us asleep, and searches after the wake | errors, state_errors, retention_errors, energy_pj, awake_leakage_na_per_bit, leakage_na_per_bit, vssa_cdvdt_na, vssa_low_v, vssa_headroom_v, logic_leakage_na, eval_sl_gap_ps, lat_pre_gap_ps |
+| pattern | The whole macro (about 5,900 transistors) driven by tcam_ctrl in co-simulation, through `tests/cases/pattern.txt` at 100 MHz: writes and searches, a 200 ns idle awake, 6 us asleep with the core's supply switched off, and searches after the wake | errors, state_errors, retention_errors, energy_pj, awake_leakage_na_per_bit, leakage_na_per_bit, vssa_cdvdt_na, vssa_low_v, vssa_headroom_v, logic_leakage_na, vddl_asleep_v, vddp_droop_mv, vddp_droop_pct, sleep_glitch_mv, eval_sl_gap_ps, lat_pre_gap_ps |
 | pattern_fast | The same at 200 MHz, so 100 ns awake and 3 us asleep | the same |
 | ml_delay | One word with its real search-line and phase drivers fed through the sixteen periphery switches, its footer, and the other 15 rows as gate loads, bit 15 (the farthest) mismatching, both polarities of the stored bit | delay_ns, match_errors, stored_errors, vddp_low_v, vddp_droop_mv |
 | standby | One word on its footer with the array's periphery (phase driver, 16 column drivers, 16 word-line drivers, 15 other stages) behind the sixteen periphery switches, through entry, 6 us asleep and exit, for a stored pattern and its complement | vssa_low_v, vssa_headroom_v, vssa_cdvdt_na, standby_na_per_bit with its vdd, vddp and vssa shares, glitch_mv, state_errors |
@@ -343,8 +360,11 @@ The benches of a single word load it with the other 15 rows as gate loads and es
 | slice_word (`signoff/slice.toml`) | Four extracted slices on the extracted stage, bit 15 mismatching | delay_ns |
 | array_search (`signoff/tcam_array.toml`) | The flat extraction of the whole drawn array through its own drivers, every word storing even bits 0 and odd bits 1 and searched with bit 15 flipped, word 15 measured | delay_ns, vddp_low_v |
 | sl_driver, write_driver, wl_driver, phase_driver, array_footer, periph_switch (their own configurations) | Each drawn block alone on its loads | the row of its configuration |
-| controller | tcam_ctrl on a behavioural array model in Icarus Verilog, with sleeps and clock stops | failures, operations, unknown_outputs, wake_ops |
-| flow | tcam_ctrl through the kit's OpenROAD flow | violations, slack at the slow and fast corners, leakage at both |
+| controller | tcam_ctrl (tcam_seq, tcam_core and the kit's AND model) on a behavioural array model in Icarus Verilog, with sleeps, clock stops and the core's registers unknown while STBY_L is high | failures, operations, unknown_outputs, wake_ops |
+| flow | tcam_seq and tcam_core through the kit's OpenROAD flow (`make logic`), tcam_core derated by the droop chain | violations, slack at the slow and fast corners of each block and of both, cell area, cell and flip-flop counts, the core's slack at 200 MHz, the core's derate |
+| droop_chain (run by `make logic`) | Eight kit cells on VDDL behind the extracted logic_switch under the core's current bursts, against the same chain on VDD, at ss, -40 and 125 C | slowdown, droop_v |
+| logic_switch (`signoff/logic_switch.toml`) | The extracted switch with 3 pF and a 300 ps burst of 4.5 pC at every edge of a 200 MHz clock on VDDL | vddl_drop_mv, header_off_leakage_na, ramp_ns |
+| logic_leakage (`signoff/logic.toml`) | The routed tcam_seq on VDD and tcam_core on VDDL behind the extracted logic_switch, every kit cell extracted: reset, a write and a search, the clock stopped awake, a full entry, the clock stopped asleep, the wake and a search | logic_standby_ua, seq_standby_ua, switch_off_ua, logic_awake_leakage_ua, vddl_ramp_ns, sequence and isolation checks |
 | model | The match-line model from the extracted slice and stage characterised at the corner, against extracted words with 1, 2, 4 and 16 mismatching bits | error_pct, error_k2_pct to error_k16_pct, delay_k1_ns to delay_k16_ns |
 | model_margin | 40 extracted stages and 40 stacks in each mismatch sample | false_miss_prob, margin_mean_mv, margin_sigma_mv |
 
@@ -360,14 +380,17 @@ ml_hold takes the trip from the very sense inverter (and mismatch sample) that s
 The controller runs in Icarus Verilog inside ngspice's d_cosim (simulation `ivlng`, compiled by `make rtl`).
 The bench clock, reset, requests and user data come from PWL sources through 500 ohm with 100 ps edges and enter the controller through threshold bridges at half the corner's supply.
 Every controller output leaves through a bridge 150 ps after its clock edge with 100 ps ramps and a kit sg13g2_buf_2 at transistor level, and each MATCH output is loaded with one kit inverter and read back by the controller.
-These buffers and inverters are logic, so they sit on a supply of their own (`vddl`): the leakage figures count the analog macro alone, the buffers' current is printed beside them as logic_leakage_na, and the search energy counts both supplies.
-STBY_P and STBY_A leave the controller through the same buffers, so the array sleeps and wakes exactly as tcam_ctrl sequences it.
+These buffers and inverters are logic, so they sit apart from the analog macro's supply: the buffers of tcam_core's outputs (KEY, DIN, CIN, SEL) and the MATCH loads on VDDL behind the extracted logic_switch, and those of tcam_seq's outputs on a supply of their own (`vddc`), which also feeds the switch.
+The leakage figures count the analog macro alone, the current of `vddc` is printed beside them as logic_leakage_na, and the search energy counts both supplies.
+STBY_P, STBY_A and STBY_L leave the controller through the same buffers, so the array sleeps and wakes and the core's buffers lose their supply exactly as tcam_seq sequences it, and the co-simulated core's registers are unknown while STBY_L is high.
+The controller's own cells are not in this bench; the leakage bench of `signoff/logic.toml` simulates them.
 The bench clock stops two operations into a long idle and once STBY_A has been high for an operation, so that the current there is leakage.
 
 `benches/pattern_check.py` applies the ternary rule over the pattern file and judges the waveforms.
 errors counts every operation whose result from the controller is wrong (addr, hit and valid one operation later), and every search with a MATCH bit that differs from the rule or sits between 20 % and 80 % of the supply, for the words already written.
 state_errors counts the words whose stored data or mask differ from the writes so far, after every write, and retention_errors the same at the start of the first operation after each wake.
 The checker also reports the search energy and the smallest EVAL-to-SL and LAT-to-PRE_B gaps at the far word.
+vddp_droop_pct is the largest drop of VDDP below VDD in the operations taken awake (writes, searches and idles, not the sleep and its wake), and sleep_glitch_mv the highest EVAL, LAT or word line from the middle of the first operation of each sleep to the first operation after its wake.
 awake_leakage_na_per_bit is the macro's supply current over the last 5 ns of the idle before the first sleep, where that idle lasts at least 100 ns, over 256 bits.
 leakage_na_per_bit is the same over the last 5 ns before the clock runs again in the longest sleep that stops it for at least 2 us.
 It is read only once every word's VSSA takes less than 0.1 nA a bit (C dV/dt with 250 fF, over the 100 ns before the last 50 ns), and the checker fails otherwise; vssa_cdvdt_na, vssa_low_v and vssa_headroom_v (VDD less the highest VSSA) are printed beside it.

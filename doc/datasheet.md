@@ -87,9 +87,9 @@ Every figure is at the corners of the operating conditions and comes from the CI
 | False-miss probability of a matching word, ff_hot | at most 1e-9 a search | below 1e-300 | model | model_margin |
 | Model delay against the extracted line | within 15 % | 1.65 % worst | model | model |
 | Model delay against extracted words with 2, 4 and 16 mismatching bits | within 15 % | 11.6 % worst (16 bits, ff_hot) | model | model |
-| Controller bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 over 2,618 operations | RTL | controller |
+| Controller bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 over 2,744 operations | RTL | controller |
 | Wake-up from standby | at most 3 operations | 3 | RTL | controller |
-| Controller timing at 2.5 ns (200 MHz operation), 5 % derate | no violation, no negative slack | 0 violations, 0.095 ns slow, 0.085 ns fast | routed | flow |
+| Controller timing at 5 ns (100 MHz operation), tcam_seq 5 % and tcam_core 45 % late derate | no violation, no negative slack | 0 violations, 0.091 ns slow, 0.023 ns fast | routed | flow |
 | KEY to SL and SLB at the far row | at most 1000 ps | 225 ps (ss_cold) | extracted | drivers |
 | Smallest phase gap at the far ends | at least 100 ps | 169 ps (ff_hot) | extracted | drivers |
 | Column write of a cell stored opposite, sf_cold, 20 mismatch samples | written | written in every sample | extracted | column_write |
@@ -113,7 +113,9 @@ Areas are signoff's area_um2 of each block's own configuration (the bounding box
 | phase_driver | 45.6 x 27.0 um | 1,231.2 um2 | 1 |
 | Word, a stage and four slices at the word pitch | 136.6 x 5.75 um | 785.5 um2 | 16 |
 | tcam_array, everything but tcam_ctrl | about 224 x 134 um | 30,047 um2 | 1 |
-| tcam_ctrl standard cells (routed, flow bench) | | 15,205 um2 of cells in a 33,182 um2 core | 1 |
+| logic_switch, header and VDDL decoupling | 59.7 x 50.0 um | 2,986.5 um2, against the 3,000 um2 budget | 1 |
+| tcam_seq standard cells (routed, flow bench), 7 flip-flops | | 715 um2 of cells | 1 |
+| tcam_core standard cells (routed, flow bench), 160 flip-flops | | 15,114 um2 of cells | 1 |
 
 The 16 words take 12,568 um2 of the array's 30,047 um2.
 The periphery switches take 5,082 um2 of it, because each carries its own MIM capacitor in its row, and the phase driver, the straps and the supply bands most of the rest.
@@ -124,32 +126,33 @@ The cell misses its 25 um2 budget by 75 %, because both 6T cells and the four-hi
 ## Energy and leakage
 
 The macro's rows come from the pattern bench of the CI run named in the README, with every analog block extracted and the array's wire loads from the drawn array.
-The controller's output buffers and MATCH load inverters, which are logic, run from a supply of their own in that bench.
+The controller's output buffers and MATCH load inverters, which are logic, run apart from the macro's supply in that bench, the core's on VDDL behind the extracted logic_switch.
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Search energy at 100 MHz, pJ a search | 4.37 | 3.39 | 5.67 | 3.47 | 5.47 |
-| Leakage of the analog macro asleep, nA a ternary bit | 0.026 | -0.002 | 2.71 | 0.002 | 0.58 |
+| Search energy at 100 MHz, pJ a search | 4.38 | 3.40 | 5.68 | 3.48 | 5.48 |
+| Leakage of the analog macro asleep, nA a ternary bit | 0.041 | -0.001 | 2.89 | 0.005 | 0.59 |
 | Leakage of the analog macro awake, nA a ternary bit, clock stopped | 0.305 | 0.124 | 17.1 | 0.153 | 3.82 |
-| Leakage of the controller's 75 output buffers and 16 MATCH loads asleep, nA | 12.7 | 0.55 | 1,376 | 2.76 | 228 |
 
 The search energy is the energy of each search operation from both supplies, averaged over the pattern test's 36 searches, with the array, drivers, sense stages, the controller's output buffers and the MATCH loads.
-The limit is 7 pJ at tt, and at 200 MHz the figure is 4.11 pJ (pattern_fast, tt).
+The limit is 7 pJ at tt, and at 200 MHz the figure is 4.12 pJ (pattern_fast, tt).
 The leakage asleep is the current of the macro's own supply over the last 5 ns of the pattern's 6 us sleep, with the clock stopped and VSSA settled, over 256 bits, and it meets the stretch goal of 4 nA a bit at ff_hot.
 The leakage awake is the same over the last 5 ns of the 200 ns idle before the sleep, still settling slowly (1.7 % above its value 400 ns in at ff_hot), against an own limit of 18 nA a bit.
 At ss_cold the current asleep is a few picoamperes of the wrong sign, because VDDP is lifted about 20 mV above VDD at entry and returns that charge through the header.
 
-The controller's own standard cells are simulated in Icarus and add no current to these figures.
-Their leakage comes from the flow's power analysis of the routed block (OpenSTA's report_power with the kit's Liberty, no activity file):
+The controller's standard cells are simulated apart, by the leakage bench of `signoff/logic.toml`: the routed tcam_seq on VDD and the routed tcam_core on VDDL behind the extracted logic_switch, every kit cell from its extracted layout, with every current taken from a transient window.
 
-| Corner of the kit's Liberty | Leakage power | Current |
-|---|---|---|
-| fast, 1.32 V, -40 C | 546 nW | 413 nA |
-| slow, 1.08 V, 125 C | 942 nW | 872 nA |
+| Parameter (logic_leakage) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| tcam_seq asleep, clock stopped, uA | 0.011 | 0.002 | 0.810 | 0.004 | 0.121 |
+| logic_switch off, uA | 0.001 | 0.001 | 0.074 | 0.001 | 0.049 |
+| Controller asleep in all, uA (limit 0.85 at ff_hot) | 0.012 | 0.003 | 0.884 | 0.005 | 0.170 |
+| Controller awake and idle, clock stopped, uA | 0.37 | 0.06 | 19.2 | 0.17 | 3.27 |
+| VDDL from empty to within 5 % after STBY_L falls, ns (limit 10) | 4.25 | 11.40 | 3.28 | 5.83 | 3.92 |
 
-The kit gives its standard cells no Liberty at 1.32 V and 105 C, so the controller's leakage at ff_hot is not reported.
-The slow corner at 125 C is the larger of the two, and it stands for the hot end of the range.
-
+The whole macro asleep at ff_hot with the clock stopped draws 0.740 uA in the analog macro (2.89 nA a bit, pattern bench) and 0.884 uA in the controller (leakage bench), 1.62 uA in all, against the plan's budget of 1.6 uA.
+At tt it draws 0.011 uA and 0.012 uA, 0.023 uA in all.
+The controller's 0.884 uA at ff_hot misses its own budget of 0.85 uA, and VDDL's ramp at ss_cold misses one operation at 100 MHz, so the core leaves reset at the wake's second edge with VDDL about 1.4 ns short of 95 %; its first operation starts one operation later.
 ## Standby
 
 The macro has a standby mode with retention.
@@ -158,16 +161,18 @@ While asleep, the drivers and the sense inverters lose their supply VDDP, every 
 
 | Sampling edge | Entry, sleep high | Exit, sleep low |
 |---|---|---|
-| First | A request present is taken and completes. ready stays low from here on. | STBY_A falls, and VSSA returns to VSS. |
-| Second | STBY_P rises and the periphery's supply falls. | STBY_P falls and VDDP returns. |
-| Third | STBY_A rises and VSSA is lifted. | The macro is awake, and ready rises in the second half. |
+| First | A request present is taken and completes. ready stays low from here on. | STBY_A falls, and VSSA returns to VSS. STBY_L falls, and the controller core's supply VDDL returns with the core held in reset. |
+| Second | STBY_P rises and the periphery's supply falls. | STBY_P falls and VDDP returns. The core leaves reset. |
+| Third | STBY_A rises and VSSA is lifted. STBY_L rises, and the core's supply is cut. | The macro is awake, and ready rises in the second half. |
 
 - The wake-up time is three operations, from the sampling edge that sees sleep low to the edge that takes your next request.
 - No request is taken while the macro sleeps or wakes. Keep it requested, and it is taken at the first ready edge after the wake.
 - If sleep falls during the entry, the controller turns back from the step it has reached, so a wake never takes more than three operations.
 - You may stop the clock once STBY_A is high, one operation after the third entry edge. Run it again for at least one operation before sleep falls.
 - A reset drops STBY_P and STBY_A together, and valid stays low until all 16 words are written again, as after any reset.
-- addr and hit keep the last search's result through standby, and valid is low.
+- ready, addr, hit and valid read low from the third entry edge until the wake, because the core that registers them has no supply. Read the result of a search taken at the first entry edge in the operation after it.
+- The stored words survive, and so does the flag that all 16 words have been written, so valid returns after the wake if all 16 were written before the sleep. Otherwise the words written before it are still stored, but valid stays low until all 16 have been written again.
+- The wake takes three operations: 30 ns at 100 MHz operation. The controller's core is timed at 100 MHz only, and VDDL needs up to 11.4 ns after STBY_L falls (ss_cold) where one operation at 200 MHz gives it 5 ns, so if you run the macro faster, clock it at 100 MHz operation from the fall of sleep until ready returns.
 
 The pattern bench sleeps the whole macro for 6 us at 100 MHz at every corner, and every word holds what was written, with the first search after the wake correct.
 The figures below come from that bench and from the standby bench (one word and the whole periphery, 6 us asleep, a stored pattern and its complement) in the CI run named in the README, with every analog block extracted.
@@ -185,7 +190,7 @@ The standby bench loads its word's VSSA with 100 fF more than the array has, so 
 | of it through the cells to VSSA | 0.004 | 0.0002 | 0.77 | 0.0007 | 0.20 | 0.70 |
 | Largest excursion of WL, WLEN, WE or EVAL, mV (standby) | 3.2 | 3.4 | 8.7 | 4.0 | 4.6 | 9.6 |
 
-The whole macro asleep draws 2.71 nA a bit at ff_hot (Energy and leakage above), more than the one-word bench's 2.17 nA, and the difference has not been traced.
+The analog macro asleep draws 2.89 nA a bit at ff_hot in the pattern test (Energy and leakage above), 2.71 nA before the controller core's buffers moved onto VDDL and more than the one-word bench's 2.17 nA; neither difference has been traced.
 Every cell kept both stored states through standby at every corner and in every one of 20 mismatch samples at ss_cold and at fs_hot (standby bench).
 VDDP is not driven in standby and falls only by leakage, to about 0.13 V at the end of the 6 us sleep at ff_hot, while the current through the off header no longer depends on it.
 
@@ -207,4 +212,4 @@ The single-bit mismatch at ss_cold and -40 C, the slowest case, on the extracted
 
 ![Drawn precharge, sense and latch stage](ml_stage.png)
 
-The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit 727b2d0, and the layout pictures by `layout/plot.py` (`make pictures`).
+The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit c36b207, and the layout pictures by `layout/plot.py` (`make pictures`).

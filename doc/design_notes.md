@@ -236,3 +236,11 @@ With the late derate taken from a chain of kit cells at a static 60 mV below 1.0
 Fix: the droop chain now runs on VDDL behind the extracted header under the core's current bursts, launched 50 ps into a burst, against the same chain on VDD, which gives a slowdown of 1.38 at -40 C and a late derate of 1.45.
 With it the core's output `full` missed its 1.4 ns budget toward tcam_seq by 0.16 ns, a budget set for tcam_seq timed at 200 MHz operation.
 Both blocks are now timed at 100 MHz operation with about half of the period on each side of the boundary (core outputs settled by 2.4 ns), and both meet setup and hold at both corners.
+
+## Controller standby above its budget
+
+The first routed tcam_seq drew 1.06 uA asleep at ff_hot in the leakage bench, and with the switch's 0.07 uA the controller came to 1.13 uA against 0.85 uA.
+Cause: beyond its seven flip-flops the flow had added a buffer on every output port, eight hold buffers on the isolated feed-throughs to addr, hit and valid, and a buf_16 on STBY_L, 62 cells in all, and each LV cell leaks tens of nanoamperes at ff_hot.
+Fix, in part: tcam_seq's ports are no longer buffered, it is mapped for 100 MHz operation, and the hold budgets across the boundary were widened (tcam_core holds its outputs for 0.15 ns, tcam_seq for 0.05 ns), so it is 47 cells with a buf_8 on STBY_L and draws 0.81 uA, 0.88 uA with the switch.
+Loading STBY_L with 2 pF for a stronger driver kept the buf_8, added three buffers and gave 0.92 uA, so the 1 pF load stays; the row stands on the pending list.
+The weaker STBY_L driver slowed VDDL's ramp at ss_cold from 9.2 to 11.4 ns, past one operation at 100 MHz, which is on the pending list too.

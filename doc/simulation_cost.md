@@ -253,7 +253,18 @@ The droop chain (`benches/droop_chain.sp`, eight kit cells on VDDL behind the ex
 
 The chain's late derate at 5 ps is within 0.03 % of that at 1 ps, and `make logic` runs it before the two flows (about 90 s of wall time and 160 CPU-seconds for the chain and both flows).
 
+The leakage bench (`benches/logic_leakage.sp`, about 15,000 transistors of kit cells with their extracted capacitances) costs 60 or so time points at each of its 29 rising clock edges, so TMAX barely changes its cost.
+At tt, `tran 100p T 0 1n` (taken) gave 0.01206 uA asleep, 0.3661 uA awake and a 4.248 ns ramp in 853 s of analysis with 2,129 points, and `tran 200p T 0 2n` gave 0.01234 uA, 0.3671 uA and 4.256 ns in 795 s with 2,048 points; the second run had three more buffers in tcam_seq's netlist (the third attempt below), so the 2.4 % in the standby figure is not the step's alone.
+A gear truncation tolerance of 20 stopped the bench at tt with "Timestep too small" at the clock, and KLU was taken for every run.
+Without `.option rshunt=1e12` the bench stopped at sf_cold at 22 ns, and without a node held at 0 V on VDDL through the sleep the undriven VDDL took microseconds to drain at tt and hid the header's current.
+A corner takes 14 to 16 CPU-minutes, far more than the other short benches, and the five corners run side by side.
+
 ## CI runs
+
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit c36b207, with the controller split into tcam_seq and tcam_core behind logic_switch, exited 0 after 63 minutes 48 seconds of wall time on the 8-core machine, with 21,282 s (355 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`; the machine ran nothing else but one `make curves` and one `duplicates --change` run.
+This is over the project's limit of 60 minutes (ci_wall_aim on the pending list).
+`signoff/tcam.toml` ended SIGNOFF OPEN on vddp_droop alone, with 48 of 49 items and 6 of 6 faults; `signoff/periph_switch.toml` and `signoff/logic.toml` ended SIGNOFF OPEN on their pending rows, and every other configuration SIGNOFF PASS.
+The leakage bench of `signoff/logic.toml` took 824 to 889 s of analysis a corner, with its five corners together, after every other configuration, which added about 15 minutes of wall time; `make logic` (the droop chain and both flows) took about 90 s.
 
 A clean-clone run of commit 727b2d0 (the LAT and PRE_B spines widened to 1 um, the rest of the layout identical to a88367b) exited 0 after 55 minutes 42 seconds of wall time, with 14,559 s (243 CPU-minutes) of user time, while it was held to six of the eight cores (`taskset -c 2-7`) and a second clean-clone run, held to the other two, shared the machine.
 Every configuration ended as in the run of a88367b below, and the README's figures come from this run.
