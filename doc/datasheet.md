@@ -39,7 +39,7 @@ valid is high for exactly one operation after each search and low after writes a
 It stays low after reset until all 16 words have been written.
 
 The controller is timed by the OpenROAD flow at a 5 ns clock (100 MHz operation) at the kit's slow and fast corners, tcam_seq with a 5 % derate and tcam_core with a late derate of 1.45, which covers the droop of its switched supply (below), with these budgets at its pins.
-The routed tcam_core misses a 2.5 ns clock (200 MHz operation) by 1.8 ns at the slow corner, so the macro is specified at 100 MHz operation.
+The routed tcam_core misses a 2.5 ns clock (200 MHz operation) by 2.18 ns at the slow corner (flow, CI run of c36b207), so the macro is specified at 100 MHz operation.
 
 | Pin | Budget |
 |---|---|

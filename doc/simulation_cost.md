@@ -264,7 +264,8 @@ A corner takes 14 to 16 CPU-minutes, far more than the other short benches, and 
 A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit c36b207, with the controller split into tcam_seq and tcam_core behind logic_switch, exited 0 after 63 minutes 48 seconds of wall time on the 8-core machine, with 21,282 s (355 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`; the machine ran nothing else but one `make curves` and one `duplicates --change` run.
 This is over the project's limit of 60 minutes (ci_wall_aim on the pending list).
 `signoff/tcam.toml` ended SIGNOFF OPEN on vddp_droop alone, with 48 of 49 items and 6 of 6 faults; `signoff/periph_switch.toml` and `signoff/logic.toml` ended SIGNOFF OPEN on their pending rows, and every other configuration SIGNOFF PASS.
-The leakage bench of `signoff/logic.toml` took 824 to 889 s of analysis a corner, with its five corners together, after every other configuration, which added about 15 minutes of wall time; `make logic` (the droop chain and both flows) took about 90 s.
+ngspice's analysis time of the pattern bench came to 1,793 s at tt, 2,130 s at ss_cold, 1,804 s at ff_hot, 2,201 s at sf_cold and 1,775 s at fs_hot, 9,703 s in all.
+The leakage bench of `signoff/logic.toml` took 824 to 889 s of analysis a corner (4,269 s in all), with its five corners together, after every other configuration, which added about 15 minutes of wall time; `make logic` (the droop chain and both flows) took about 90 s.
 
 A clean-clone run of commit 727b2d0 (the LAT and PRE_B spines widened to 1 um, the rest of the layout identical to a88367b) exited 0 after 55 minutes 42 seconds of wall time, with 14,559 s (243 CPU-minutes) of user time, while it was held to six of the eight cores (`taskset -c 2-7`) and a second clean-clone run, held to the other two, shared the machine.
 Every configuration ended as in the run of a88367b below, and the README's figures come from this run.
