@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import pattern_check  # noqa: E402
 
-# delay rows with k mismatching bits: the model's, and the extracted words of the model bench
+# delay rows with k mismatching bits: the model's, and the drawn array's words of the model bench
 MODEL_ROW = re.compile(r"^model_delay_k(\d+)$")
 WORD_ROW = re.compile(r"^extracted_delay_k(\d+)$")
 BITS = 16
@@ -77,7 +77,7 @@ def model_delays(values):
 
 
 def word_delays(values):
-    """{corner: {k: delay ns}} of the extracted words that the model bench simulates."""
+    """{corner: {k: delay ns}} of the drawn array's words that the model bench simulates."""
     return delays_by_bits(values, WORD_ROW, "extracted_delay_k")
 
 
@@ -92,11 +92,11 @@ def extracted_delays(values):
 
 
 def delay_against_bits(values, out):
-    """Model delay against mismatching bits at each corner, with the extracted words of the model
+    """Model delay against mismatching bits at each corner, with the drawn array's words of the model
     bench and the extracted single-bit delay of ml_delay."""
     model, words, extracted = model_delays(values), word_delays(values), extracted_delays(values)
     if set(words) != set(model):
-        raise PlotError(f"model rows at {', '.join(sorted(model))} but extracted word rows at "
+        raise PlotError(f"model rows at {', '.join(sorted(model))} but the array's extracted word rows at "
                         f"{', '.join(sorted(words))}")
 
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=DPI)
@@ -115,7 +115,7 @@ def delay_against_bits(values, out):
     # key the markers apart from the corners' colours
     kinds = [axes.plot([], [], marker="o", markersize=3, color="0.3", label="model")[0],
              axes.plot([], [], marker="s", markersize=6, linestyle="none", markerfacecolor="none", color="0.3",
-                       label="extracted word, model bench")[0],
+                       label="drawn array, model bench")[0],
              axes.plot([], [], marker="x", markersize=8, linestyle="none", color="0.3",
                        label="extracted line, ml_delay, worse temperature")[0]]
     axes.set_xscale("log", base=2)

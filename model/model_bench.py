@@ -25,7 +25,7 @@ DRIVE_OHMS = 500
 PRE_TO_EVAL = 0.2e-9
 
 # TSTEP and TMAX of each transient, from the comparison in the README
-STEPS = {"cml": 7e-12, "sense": 5e-12, "word": 20e-12}
+STEPS = {"cml": 7e-12, "sense": 5e-12, "array": 50e-12}
 
 # the instances of the margin bench: 40 stages, and 40 stacks in 10 slices of which each
 # word takes four in a row; the hold sweep runs from 100 mV below VDD, the trip sweep
@@ -81,6 +81,10 @@ class Netlist:
         nodes = {word.lower() for words in self.bodies["tcam_slice4"] for word in words[1:]}
         return "xc0_d" in nodes
 
+    def instances_of(self, cell, model):
+        """Names of the instances of a subcircuit or device model in a cell's body."""
+        return [words[0].lower() for words in self.bodies.get(cell, []) if model in (w.lower() for w in words[1:])]
+
     def wiring_on(self, cell, net):
         """Sum of the capacitors of a cell with one terminal on a net."""
         total = 0.0
@@ -97,7 +101,8 @@ class Netlist:
 
 class Deck:
     def __init__(self, title, env):
-        self.lines = [title, f".include {env.header}", f".include {env.netlist}", "", "vdd vdd 0 {vdd}"]
+        self.lines = [title, f".include {env.header}", f".include {env.netlist}", "", "vdd vdd 0 {vdd}",
+                      f"vddp vddp 0 {env.vddp:.5f}"]
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -114,14 +119,15 @@ def node(flat, instance, bit, name):
 
 
 def slice_line(instance, cells, wl, ml, evaluate, bit_lines):
-    """One tcam_slice4 instance; cells are (stored, key) pairs, bit_lines 'force' or 'idle'."""
+    """One tcam_slice4 instance; cells are (stored, key) pairs, bit_lines 'force' or 'idle'.
+    Idle bit lines and the search lines sit at VDDP, as the drivers on VDDP hold them."""
     ports = []
     for stored, key in cells:
         if bit_lines == "force":
             ports += ["vdd" if stored else "0", "0" if stored else "vdd", "vdd", "0"]
         else:
-            ports += ["vdd"] * 4
-        ports += ["vdd" if key else "0", "0" if key else "vdd"]
+            ports += ["vddp"] * 4
+        ports += ["vddp" if key else "0", "0" if key else "vddp"]
     return f"{instance} {' '.join(ports)} {wl} {ml} {evaluate} vdd 0 0 tcam_slice4"
 
 
@@ -187,6 +193,7 @@ class Env:
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.cells = Netlist(self.netlist)
         self.flat = self.cells.flat_slice()
+        self.vddp = self.vdd
         self.cpu = {}
 
     def wiring(self):
@@ -227,11 +234,11 @@ def dc_deck(env):
              "* xa matches in every bit, xb mismatches in bit 0 through SLB-D, xc through SL-DB")
     levels = []
     for name, cells in slices.items():
-        deck.add(f"vam_{name} ml ml_{name} 0", slice_line(name, cells, "vdd", f"ml_{name}", "vdd", "force"))
+        deck.add(f"vam_{name} ml ml_{name} 0", slice_line(name, cells, "vdd", f"ml_{name}", "vddp", "force"))
         levels += stored_levels(flat, name, cells)
     deck.add("* stage with SO held low, for the keeper and the precharge device",
-             "vam_k ml ml_k 0", "xk ml_k vdd vdd so_k match_k vdd vdd 0 ml_stage", "vso_k so_k 0 0",
-             "* stage with SO free, for the trip", "xt ml vdd vdd so_t match_t vdd vdd 0 ml_stage")
+             "vam_k ml ml_k 0", "xk ml_k vddp vddp so_k match_k vddp vdd 0 ml_stage", "vso_k so_k 0 0",
+             "* stage with SO free, for the trip", "xt ml vddp vddp so_t match_t vddp vdd 0 ml_stage")
     vectors = ["v(ml)", "i(vam_xa)", "i(vam_xb)", "i(vam_xc)", "i(vam_k)", "v(so_t)"]
     vectors += [f"v({name})" for name, _ in levels]
     deck.control(f"dc vml 0 {vdd + 0.25:.4f} 0.005", *wrdata("dc.txt", vectors))
@@ -276,7 +283,7 @@ def word_lines(name, cells, ml, evaluate, pre_b, lat, so):
     lines = []
     for s in range(SLICES):
         lines.append(slice_line(f"{name}s{s}", cells[CELLS * s:CELLS * (s + 1)], "0", ml, evaluate, "idle"))
-    lines.append(f"{name}st {ml} {pre_b} {lat} {so} {name}_match vdd vdd 0 ml_stage")
+    lines.append(f"{name}st {ml} {pre_b} {lat} {so} {name}_match vddp vdd 0 ml_stage")
     lines.append(f"c{name}_match {name}_match 0 2f")
     return lines
 
@@ -316,19 +323,19 @@ def cml_deck(env, trip, full=True):
     deck = Deck("model_cml: ML of a matching word after the phase edges, and its charge from VDD to the trip", env)
     deck.add("* PRE_B and EVAL rise as in the word bench while ML floats; then a switch holds ML on a",
              "* source that falls to the trip and back, and to 200 mV below it and back; every bit matches",
-             f"vpre pre_src 0 pwl(0 0 {CML_PRE:.4g} 0 {CML_PRE + EDGE:.4g} {{vdd}})",
-             f"veval eval_src 0 pwl(0 0 {CML_EVAL:.4g} 0 {CML_EVAL + EDGE:.4g} {{vdd}})",
+             f"vpre pre_src 0 pwl(0 0 {CML_PRE:.4g} 0 {CML_PRE + EDGE:.4g} {env.vddp:.5f})",
+             f"veval eval_src 0 pwl(0 0 {CML_EVAL:.4g} 0 {CML_EVAL + EDGE:.4g} {env.vddp:.5f})",
              f"rpre pre_src pre_b {DRIVE_OHMS}", f"reval eval_src eval {DRIVE_OHMS}",
              f"vclose close 0 pwl(0 0 {CML_CLOSE:.4g} 0 {CML_CLOSE + 10e-12:.4g} {{vdd}})",
              ".model hold_switch sw vt={vdd/2} vh=0 ron=1 roff=1e12",
              "shold ml_src ml close 0 hold_switch",
              f"vml ml_src 0 {ramps}",
-             *word_lines("xw", cells, "ml", "eval", "pre_b", "vdd", "so"))
+             *word_lines("xw", cells, "ml", "eval", "pre_b", "vddp", "so"))
     levels = word_levels(env.flat, "xw", cells)
     vectors = ["v(ml)", "v(eval)", "i(vml)"]
     if full:
         deck.add("* the stage alone on the same ramps, for the slices' share",
-                 f"vml_st ml_st 0 {ramps}", "xst ml_st vdd vdd so_st match_st vdd vdd 0 ml_stage",
+                 f"vml_st ml_st 0 {ramps}", "xst ml_st vddp vddp so_st match_st vddp vdd 0 ml_stage",
                  "* a slice with bit 0 mismatching and a matching one, ML held at VDD, each on its own EVAL",
                  "* resistor, for the charge that a stack does not draw while it turns on")
         for name, slice_cells in (("xon", [(1, 0)] + [(1, 1)] * (CELLS - 1)), ("xoff", [(1, 1)] * CELLS)):
@@ -360,9 +367,9 @@ def ramp_capacitance(time, current, start, ramp, top, bottom):
     return (q_down - q_up) / (2 * (top - bottom))
 
 
-def start_level(time, ml, evaluate, vdd):
-    """ML of the floating matching word once EVAL has risen to 95 % of the supply."""
-    t_up = first_crossing(time, evaluate, 0.95 * vdd, rising=True)
+def start_level(time, ml, evaluate, vddp):
+    """ML of the floating matching word once EVAL has risen to 95 % of its supply."""
+    t_up = first_crossing(time, evaluate, 0.95 * vddp, rising=True)
     if t_up is None or t_up > CML_CLOSE:
         raise BenchError("EVAL did not rise before ML was held in the C_ML transient")
     return float(np.interp(t_up, time, ml))
@@ -389,7 +396,7 @@ def characterise_cml(env, trip, full=True):
     check_stored(table, levels, env.vdd, "C_ML transient")
     time, (first, second) = table["time"], cml_ramps(CML_RAMP)
     figures = {"c_ml": ramp_capacitance(time, table["i(vml)"], first, CML_RAMP, env.vdd, trip),
-               "v_start": start_level(time, table["v(ml)"], table["v(eval)"], env.vdd)}
+               "v_start": start_level(time, table["v(ml)"], table["v(eval)"], env.vddp)}
     if full:
         # the slices' share from VDD to the bottom less that from VDD to the trip
         slices = table["i(vml)"] - table["i(vml_st)"]
@@ -417,7 +424,7 @@ def sense_deck(env, trip, stack, keeper, c_rest):
     vectors, slowest = [], SENSE_START
     for i, multiple in enumerate(SENSE_MULTIPLES):
         current = multiple * stack
-        deck.add(f"xst{i} ml{i} vdd vdd so{i} match{i} vdd vdd 0 ml_stage", f"cmatch{i} match{i} 0 2f",
+        deck.add(f"xst{i} ml{i} vddp vddp so{i} match{i} vddp vdd 0 ml_stage", f"cmatch{i} match{i} 0 2f",
                  f"cml{i} ml{i} 0 {c_rest:.5g}",
                  f"bsink{i} ml{i} 0 i = {current:.5g} * v(en) * (1 - exp(-max(v(ml{i}), 0) / 0.05))")
         vectors += [f"v(ml{i})", f"v(so{i})"]
@@ -442,92 +449,170 @@ def characterise_sense(env, trip, stack, keeper, c_rest):
     return np.array(SENSE_MULTIPLES) * stack, np.array(delays)
 
 
-# The extracted words
+# The drawn array, searched as the macro runs it
 
-WORD_T_EVAL = 2.0e-9
-WORD_T_PRE = WORD_T_EVAL - PRE_TO_EVAL
+ROOT = Path(__file__).resolve().parents[1]
+ARRAY_LEVELS = (ROOT / "spice" / "tcam_word.spice", ROOT / "build" / "array" / "tcam_array.spice")
+WORDS = 16
 
-# k of the larger words, besides the two single-bit words
-WORD_KS = (2, 4, 16)
+# One operation at 100 MHz: SEARCH falls for the precharge half, the key is launched in its
+# middle and SEARCH rises for the evaluate half. The array precharges from its .ic start for
+# ARRAY_SETTLE, then searches three times with the keys below: the first search settles the
+# lines, the second measures the SL-DB words (key all ones) and the third the SLB-D words.
+PERIOD = 10e-9
+ARRAY_SETTLE = 5e-9
+SEARCH_KEYS = (0, 1, 0)
+MEASURED_SEARCH = {"d0": 1, "d1": 2}
 
+# measured words, the single-bit words farthest from the phase driver; the other words store
+# both levels and discharge in every search
+ARRAY_WORDS = {15: ("d0", 1), 14: ("d1", 1), 13: ("d0", 2), 12: ("d0", 4), 11: ("d0", 8), 10: ("d0", 16),
+               9: ("d1", 2), 8: ("d1", 4), 7: ("d1", 8), 6: ("d1", 16)}
 
-def mismatching_word(k, path):
-    """The 16 (stored, key) pairs of a word whose k highest bits mismatch through one path,
-    d1 (stored 1, key 0, through SLB-D) or d0 (stored 0, key 1, through SL-DB)."""
-    if path not in ("d1", "d0"):
-        raise ValueError(f"compare path '{path}' is neither d1 nor d0")
-    if not 1 <= k <= tm.BITS:
-        raise ValueError(f"k = {k} mismatching bits is outside 1 to {tm.BITS}")
-    stored = 1 if path == "d1" else 0
-    return [(stored, stored)] * (tm.BITS - k) + [(stored, 1 - stored)] * k
-
-
-def search_words(ch):
-    """Bit 15 through either path, and the larger words through the model's slower path.
-
-    The mismatching bits take the highest indices, farthest from the stage. A larger word
-    keeps to the model's slower path, so that it checks the delay that the model prints. The
-    two stacks are the same devices, so a key that mixes the paths is no slower (a word with
-    the paths alternating came within 0.1 % of both pure words at tt).
-    """
-    words = {"d1": mismatching_word(1, "d1"), "d0": mismatching_word(1, "d0")}
-    paths = {k: tm.slower_path(ch, k) for k in WORD_KS}
-    words.update({f"k{k}": mismatching_word(k, paths[k]) for k in WORD_KS})
-    return words, paths
+# VDDP and every match line must be within this share of their level before the first search
+SETTLED = 0.01
 
 
-def word_deck(env, words):
-    """Each word on its own phase resistors, stage and four slices, from named (stored, key) pairs."""
-    deck = Deck("model_word: extracted match lines, the highest bits mismatching", env)
-    stop = WORD_T_EVAL + tm.WINDOW + 0.5e-9
-    deck.add("* drive the phases through 500 ohm: LAT closes, PRE_B ends the precharge, then EVAL and LAT rise",
-             f"vpre pre_src 0 pwl(0 0 {WORD_T_PRE:.4g} 0 {WORD_T_PRE + EDGE:.4g} {{vdd}})",
-             f"veval eval_src 0 pwl(0 0 {WORD_T_EVAL:.4g} 0 {WORD_T_EVAL + EDGE:.4g} {{vdd}})",
-             f"vlat lat_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0 {WORD_T_EVAL:.4g} 0 {WORD_T_EVAL + EDGE:.4g} {{vdd}})")
-    levels, vectors = [], []
-    for word, cells in words.items():
-        name = f"w{word}"
-        bits = [str(bit) for bit, (stored, key) in enumerate(cells) if stored != key]
-        deck.add(f"* word {word}: bits {', '.join(bits)} mismatching",
-                 f"rpre_{name} pre_src {name}_pre_b {DRIVE_OHMS}", f"reval_{name} eval_src {name}_eval {DRIVE_OHMS}",
-                 f"rlat_{name} lat_src {name}_lat {DRIVE_OHMS}",
-                 *word_lines(f"x{name}", cells, f"{name}_ml", f"{name}_eval", f"{name}_pre_b", f"{name}_lat",
-                             f"{name}_so"))
-        levels_of_word = word_levels(env.flat, f"x{name}", cells)
-        deck.add(*ic_lines(levels_of_word))
-        levels += levels_of_word
-        vectors += [f"v({name}_eval)", f"v({name}_ml)", f"v({name}_so)"]
-    vectors += [f"v({name})" for name, _ in levels]
-    deck.control(f"tran {STEPS['word']:.4g} {stop:.4g} 0 {STEPS['word']:.4g}", *wrdata("word.txt", vectors))
-    return deck, vectors, levels
+def array_word(word):
+    """Stored bits 0 to 15 of a word of the array bench. A measured word stores the level that
+    mismatches its search's key in its k highest bits, farthest from the stage, and the key's
+    level in the rest; the others store alternate levels."""
+    if word not in ARRAY_WORDS:
+        return [(bit + word) % 2 for bit in range(tm.BITS)]
+    path, k = ARRAY_WORDS[word]
+    key = SEARCH_KEYS[MEASURED_SEARCH[path]]
+    return [1 - key if bit >= tm.BITS - k else key for bit in range(tm.BITS)]
 
 
-def word_delay(time, evaluate, so, vdd, window=tm.WINDOW):
-    """EVAL at mid-supply to SO rising through mid-supply; an SO that rises after the window,
-    or never, reports the window."""
-    t_eval = first_crossing(time, evaluate, vdd / 2, rising=True)
+def search_times(search):
+    """SEARCH rise of a search and the key launch before it."""
+    rise = ARRAY_SETTLE + search * PERIOD
+    return rise, rise - PERIOD / 4
+
+
+def array_pwl(levels):
+    """PWL text of (time, level) steps with 100 ps edges, levels 0 or 1 of VDD."""
+    points = [f"0 {'{vdd}' if levels[0][1] else 0}"]
+    for (_, before), (t, after) in zip(levels, levels[1:]):
+        points += [f"{t:.4g} {'{vdd}' if before else 0}", f"{t + EDGE:.4g} {'{vdd}' if after else 0}"]
+    return f"pwl({' '.join(points)})"
+
+
+def array_deck(env):
+    """The hand-written array with the drawn array's wire loads, on the drawn blocks: every input
+    through a kit buffer, every MATCH on a kit inverter."""
+    for level in ARRAY_LEVELS:
+        if not level.is_file():
+            raise BenchError(f"{level} is missing; make array builds it")
+    deck = Deck("model_array: the drawn array searched after a search with another key", env)
+    deck.add(*(f".include {level}" for level in ARRAY_LEVELS))
+
+    # SEARCH and the key
+    search, key = [(0, 0)], [(0, SEARCH_KEYS[0])]
+    for i, level in enumerate(SEARCH_KEYS):
+        rise, launch = search_times(i)
+        if i:
+            search.append((rise - PERIOD / 2, 0))
+            key.append((launch, level))
+        search.append((rise, 1))
+    deck.add(f"vsearch search_src 0 {array_pwl(search)}", "xbuf_search search search_src vdd 0 sg13g2_buf_2",
+             f"vkey key_src 0 {array_pwl(key)}",
+             *(f"xbuf_key{bit} key{bit} key_src vdd 0 sg13g2_buf_2" for bit in range(tm.BITS)))
+
+    # write, standby and data held low
+    held = ["write", "stby_p", "stby_a"] + [f"{name}{i}" for name in ("sel", "din", "cin") for i in range(WORDS)]
+    deck.add("vlow low 0 0", *(f"xbuf_{name} {name} low vdd 0 sg13g2_buf_2" for name in held))
+
+    bus = lambda name: " ".join(f"{name}{i}" for i in range(WORDS))  # noqa: E731
+    deck.add(f"xarr {bus('key')} {bus('din')} {bus('cin')} {bus('sel')} search write stby_p stby_a {bus('match')}"
+             " vdd 0 tcam_array", *(f"xload{w} nload{w} match{w} vdd 0 sg13g2_inv_1" for w in range(WORDS)))
+
+    # stored words, and the precharged state of the first key: VDDP, match lines and bit lines
+    # high, search lines at the key
+    levels = []
+    for word in range(WORDS):
+        for s in range(SLICES):
+            cells = [(stored, 1) for stored in array_word(word)[CELLS * s:CELLS * (s + 1)]]
+            levels += stored_levels(True, f"xarr.xw{word}.xs{s}", cells)
+    deck.add(*ic_lines(levels))
+    high = ["xarr.vddp"] + [f"xarr.ml{w}" for w in range(WORDS)]
+    high += [f"xarr.{line}{b}" for b in range(tm.BITS) for line in ("bl", "blb", "mbl", "mblb")]
+    high += [f"xarr.{'sl' if SEARCH_KEYS[0] else 'slb'}{b}" for b in range(tm.BITS)]
+
+    # the kit's MIM capacitor holds its plate behind a series resistor, which uic would start
+    # at 0 V, so that the decoupling would empty VDDP at the start
+    switches = [words.split()[0].lower() for words in ARRAY_LEVELS[1].read_text().splitlines()
+                if words.lower().rstrip().endswith(" periph_switch") and words.lower().startswith("x")]
+    if len(switches) != WORDS:
+        raise BenchError(f"{ARRAY_LEVELS[1]} holds {len(switches)} periphery switches, not {WORDS}")
+    high += [f"xarr.{switch}.{mim}.1" for switch in switches for mim in env.cells.instances_of("periph_switch", "cap_cmim")]
+    deck.add(*ic_lines([(name, True) for name in high]))
+
+    measured = sorted(ARRAY_WORDS)
+    vectors = ["v(xarr.eval)", "v(xarr.vddp)"] + [f"v(xarr.ml{w})" for w in range(WORDS)]
+    vectors += [f"v(xarr.so{w})" for w in measured]
+    vectors += [f"v({name})" for name, _ in levels if name.startswith(tuple(f"xarr.xw{w}." for w in measured))]
+    stop = search_times(len(SEARCH_KEYS) - 1)[0] + tm.WINDOW + 0.2e-9
+    deck.control("option klu", f"tran {STEPS['array']:.4g} {stop:.4g} 0 {STEPS['array']:.4g} uic",
+                 *wrdata("array.txt", vectors))
+    stored = [(name, high) for name, high in levels if f"v({name})" in vectors]
+    return deck, vectors, stored
+
+
+def word_delay(time, evaluate, so, vdd, after=0.0, window=tm.WINDOW):
+    """EVAL at mid-supply to SO rising through mid-supply, the first EVAL rise after a time; an SO
+    that rises after the window, or never, reports the window."""
+    t_eval = first_crossing(time, evaluate, vdd / 2, rising=True, after=after)
     if t_eval is None:
-        raise BenchError("EVAL never rose in the word transient")
+        raise BenchError("EVAL never rose in the search")
     t_so = first_crossing(time, so, vdd / 2, rising=True, after=t_eval)
     return window if t_so is None or t_so - t_eval > window else t_so - t_eval
 
 
-def simulate_words(env, words):
-    deck, vectors, levels = word_deck(env, words)
-    env.run("word", deck)
-    table = read_tables(env.dir / "word.txt", vectors, "time")
-    check_stored(table, levels, env.vdd, "word transient")
-    return word_delays(table, words, env.vdd)
+def check_settled(table, vdd):
+    """VDDP within SETTLED of VDD, and every match line within SETTLED of VDDP, as the first search rises."""
+    t_first = search_times(0)[0]
+    vddp = float(np.interp(t_first, table["time"], table["v(xarr.vddp)"]))
+    if vddp < (1 - SETTLED) * vdd:
+        raise BenchError(f"VDDP is {vddp:.4f} V when the first search rises, not settled at VDD")
+    low = [w for w in range(WORDS) if np.interp(t_first, table["time"], table[f"v(xarr.ml{w})"]) < (1 - SETTLED) * vddp]
+    if low:
+        raise BenchError(f"match lines {', '.join(map(str, low))} are not precharged when the first search rises")
+    return vddp
 
 
-def word_delays(table, words, vdd):
-    return {word: word_delay(table["time"], table[f"v(w{word}_eval)"], table[f"v(w{word}_so)"], vdd)
-            for word in words}
+def array_delays(table, vdd):
+    """Delay of every measured word, keyed by (path, k), in the search that measures its path."""
+    delays = {}
+    for word, (path, k) in ARRAY_WORDS.items():
+        after = search_times(MEASURED_SEARCH[path])[0]
+        delays[path, k] = word_delay(table["time"], table["v(xarr.eval)"], table[f"v(xarr.so{word})"], vdd, after)
+    return delays
 
 
-def single_bit_delay(simulated):
-    """The slower of the two single-bit words."""
-    return max(simulated["d1"], simulated["d0"])
+def evaluate_supply(table, delays, vdd):
+    """Mean VDDP from EVAL at mid-supply to the single-bit word's SO at mid-supply, over the two
+    measured searches: the supply of the stage and of the phase edges while a line discharges."""
+    time, vddp = table["time"], table["v(xarr.vddp)"]
+    means = []
+    for path, search in MEASURED_SEARCH.items():
+        t_eval = first_crossing(time, table["v(xarr.eval)"], vdd / 2, rising=True, after=search_times(search)[0])
+        if t_eval is None:
+            raise BenchError("EVAL never rose in the search")
+        inside = (time >= t_eval) & (time <= t_eval + delays[path, 1])
+        t, v = np.concatenate(([t_eval], time[inside])), np.concatenate(([np.interp(t_eval, time, vddp)], vddp[inside]))
+        means.append(charge(t, v, t[0], t[-1]) / (t[-1] - t[0]))
+    return float(np.mean(means))
+
+
+def simulate_array(env):
+    deck, vectors, levels = array_deck(env)
+    env.run("array", deck)
+    table = read_tables(env.dir / "array.txt", vectors, "time")
+    check_stored(table, levels, env.vdd, "array transient")
+    settled = check_settled(table, env.vdd)
+    delays = array_delays(table, env.vdd)
+    return delays, settled, evaluate_supply(table, delays, env.vdd)
 
 
 # Figures
@@ -558,12 +643,15 @@ def characterise(env):
     return tm.Characterisation(vdd=env.vdd, **figures)
 
 
+def slower_word(simulated, k):
+    """The slower of the array's two words with k mismatching bits."""
+    return max(simulated["d1", k], simulated["d0", k])
+
+
 def delay_bench(env):
+    simulated, vddp_settled, vddp_evaluate = simulate_array(env)
     ch = characterise(env)
-    words, paths = search_words(ch)
-    simulated = simulate_words(env, words)
-    model = {path: tm.search_delay(ch, 1, path)[0] for path in ("d1", "d0")}
-    error, path = worst_error(model, simulated)
+    model = {(path, k): tm.search_delay(ch, k, path)[0] for path in ("d1", "d0") for k in KS}
 
     print(f"trip_v = {ch.trip_v:.5f}")
     print(f"c_ml_ff = {ch.c_ml * 1e15:.3f}")
@@ -575,17 +663,18 @@ def delay_bench(env):
         print(f"stack_{p}_ua = {np.interp(ch.vdd, ch.ml_v, ch.stack(p)) * 1e6:.4f}")
     print(f"leak_na = {np.interp(ch.vdd, ch.ml_v, ch.leak) * 1e9:.5f}")
     print(f"keeper_ua = {np.interp(ch.trip_v, ch.ml_v, ch.keeper) * 1e6:.5f}")
+    print(f"array_vddp_settled_v = {vddp_settled:.5f}")
+    print(f"vddp_evaluate_v = {vddp_evaluate:.5f}")
     for p in ("d1", "d0"):
-        print(f"sim_delay_{p}_ns = {simulated[p] * 1e9:.5f}")
-        print(f"model_delay_{p}_ns = {model[p] * 1e9:.5f}")
-    print(f"error_pct = {error:.3f}")
-    print(f"model: largest error on the {path} path")
-    print(f"sim_delay_k1_ns = {single_bit_delay(simulated) * 1e9:.5f}")
-    for k in WORD_KS:
-        delay = tm.search_delay(ch, k, paths[k])[0]
-        print(f"model: {k} bits mismatching through the {paths[k]} path, model {delay * 1e9:.5f} ns")
-        print(f"sim_delay_k{k}_ns = {simulated[f'k{k}'] * 1e9:.5f}")
-        print(f"error_k{k}_pct = {percent_error(delay, simulated[f'k{k}']):.3f}")
+        print(f"sim_delay_{p}_ns = {simulated[p, 1] * 1e9:.5f}")
+        print(f"model_delay_{p}_ns = {model[p, 1] * 1e9:.5f}")
+    for k in KS:
+        error, path = worst_error({p: model[p, k] for p in ("d1", "d0")}, {p: simulated[p, k] for p in ("d1", "d0")})
+        print(f"model: {k} bits mismatching, largest error on the {path} path")
+        if k == 1:
+            print(f"error_pct = {error:.3f}")
+        print(f"sim_delay_k{k}_ns = {slower_word(simulated, k) * 1e9:.5f}")
+        print(f"error_k{k}_pct = {error:.3f}")
     for k in KS:
         delay, tripped = tm.search_delay(ch, k, tm.slower_path(ch, k))
         if not tripped:
@@ -670,12 +759,12 @@ def margin_bench(env):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("delay", "margin"))
-    parser.add_argument("--steps", metavar="CML,SENSE,WORD",
+    parser.add_argument("--steps", metavar="CML,SENSE,ARRAY",
                         help="TSTEP and TMAX of the three transients in ps, for a step comparison")
     args = parser.parse_args()
     try:
         if args.steps:
-            STEPS.update(zip(("cml", "sense", "word"), (float(x) * 1e-12 for x in args.steps.split(","))))
+            STEPS.update(zip(("cml", "sense", "array"), (float(x) * 1e-12 for x in args.steps.split(","))))
         env = Env()
         print(f"model: {args.bench} bench at {env.corner}, {'extracted' if env.flat else 'schematic'} slice")
         delay_bench(env) if args.bench == "delay" else margin_bench(env)

@@ -162,98 +162,155 @@ def test_percent_error_of_a_fast_and_a_slow_model():
             mb.percent_error(1e-9, simulated)
 
 
-def test_slower_single_bit_word_in_both_orders():
-    print("the slower of the two single-bit words, whichever path it is")
-    assert mb.single_bit_delay({"d1": 0.97e-9, "d0": 0.95e-9, "k2": 0.6e-9}) == 0.97e-9
-    assert mb.single_bit_delay({"d1": 0.95e-9, "d0": 0.97e-9, "k2": 0.6e-9}) == 0.97e-9
+def test_slower_word_in_both_orders():
+    print("the slower of the array's two words with k bits, whichever path it is")
+    assert mb.slower_word({("d1", 1): 0.97e-9, ("d0", 1): 0.95e-9, ("d1", 2): 0.6e-9}, 1) == 0.97e-9
+    assert mb.slower_word({("d1", 1): 0.95e-9, ("d0", 1): 0.97e-9, ("d0", 2): 0.6e-9}, 1) == 0.97e-9
     with pytest.raises(KeyError):
-        mb.single_bit_delay({"d1": 0.95e-9})
+        mb.slower_word({("d1", 1): 0.95e-9}, 1)
 
 
-# Extracted words
+# The drawn array
 
-def test_mismatching_words():
-    print("two bits through SLB-D: bits 14 and 15 store 1 against a key of 0, the rest match at 1")
-    word = mb.mismatching_word(2, "d1")
-    assert word == [(1, 1)] * 14 + [(1, 0)] * 2
-    print("16 bits through SL-DB: every bit stores 0 against a key of 1")
-    assert mb.mismatching_word(16, "d0") == [(0, 1)] * 16
-    assert mb.mismatching_word(1, "d0") == [(0, 0)] * 15 + [(0, 1)]
-    for k, path in ((0, "d1"), (17, "d1"), (2, "d2")):
-        with pytest.raises(ValueError):
-            mb.mismatching_word(k, path)
+def test_array_words_mismatch_their_own_search_in_k_bits():
+    print("each measured word mismatches the key of its own search in its k highest bits alone,")
+    print("storing 0 there against a key of 1 on SL-DB, and 1 against a key of 0 on SLB-D")
+    for word, (path, k) in mb.ARRAY_WORDS.items():
+        key = mb.SEARCH_KEYS[mb.MEASURED_SEARCH[path]]
+        stored = mb.array_word(word)
+        mismatching = [bit for bit in range(16) if stored[bit] != key]
+        assert mismatching == list(range(16 - k, 16))
+        assert {stored[bit] for bit in mismatching} == {0 if path == "d0" else 1}
+    assert mb.array_word(15) == [1] * 15 + [0]
+    assert mb.array_word(14) == [0] * 15 + [1]
+    print("both paths and every k are measured once")
+    assert sorted(mb.ARRAY_WORDS.values()) == sorted((path, k) for path in ("d0", "d1") for k in mb.KS)
+    print("an unmeasured word stores both levels, so that it discharges in every search")
+    for word in set(range(16)) - set(mb.ARRAY_WORDS):
+        assert set(mb.array_word(word)) == {0, 1}
+    print("every measured search follows a search with the other key")
+    for search in mb.MEASURED_SEARCH.values():
+        assert search >= 1 and mb.SEARCH_KEYS[search] != mb.SEARCH_KEYS[search - 1]
 
 
-@pytest.mark.parametrize("stacks, path", [((20e-6, 10e-6), "d0"), ((10e-6, 20e-6), "d1")])
-def test_larger_words_take_the_slower_path(stacks, path):
-    print(f"stacks of {stacks[0] * 1e6:.0f} and {stacks[1] * 1e6:.0f} uA: the larger words mismatch through {path}")
-    words, paths = mb.search_words(line(stack=stacks[0], stack_d0=stacks[1]))
-    assert paths == {k: path for k in mb.WORD_KS}
-    assert words["d1"] == mb.mismatching_word(1, "d1") and words["d0"] == mb.mismatching_word(1, "d0")
-    for k in mb.WORD_KS:
-        assert words[f"k{k}"] == mb.mismatching_word(k, path)
+def test_array_search_times_at_100_mhz():
+    print("the first search rises after the settling time, each next one 10 ns later, its key 2.5 ns before")
+    assert mb.search_times(0)[0] == pytest.approx(mb.ARRAY_SETTLE)
+    rise, launch = mb.search_times(2)
+    assert rise == pytest.approx(mb.ARRAY_SETTLE + 20e-9)
+    assert launch == pytest.approx(rise - 2.5e-9)
+    assert mb.array_pwl([(0, 0), (5e-9, 1), (15e-9, 0)]) == "pwl(0 0 5e-09 0 5.1e-09 {vdd} 1.5e-08 {vdd} 1.51e-08 0)"
 
 
-def test_word_deck_gives_every_word_its_own_instances():
-    env = SimpleNamespace(header="header.spice", netlist="cells.spice", flat=True)
-    words = {"d1": mb.mismatching_word(1, "d1"), "k4": mb.mismatching_word(4, "d0")}
-    text, vectors, levels = mb.word_deck(env, words)
-    text = text.text()
-    print("two words: eight slices, two stages, no multiplier, bits 12 to 15 of k4 on SL-DB")
-    assert sum(line.endswith(" tcam_slice4") for line in text.splitlines()) == 8
-    assert sum(line.endswith(" ml_stage") for line in text.splitlines()) == 2
+def array_levels(tmp_path, switches=16):
+    word = tmp_path / "tcam_word.spice"
+    word.write_text("* tcam_word\n")
+    level = tmp_path / "tcam_array.spice"
+    lines = (CASES / "model_array.spice").read_text().splitlines(keepends=True)
+    level.write_text("".join(line for line in lines if switches == 16 or not line.startswith("xsw15 ")))
+    return word, level
+
+
+def test_array_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(mb, "ARRAY_LEVELS", array_levels(tmp_path))
+    env = SimpleNamespace(header="header.spice", netlist="cells.spice", vddp=VDD, cells=mb.Netlist(CASES / "model_cells.spice"))
+    deck, vectors, levels = mb.array_deck(env)
+    text = deck.text()
+    lines = text.splitlines()
+    print("SEARCH, 16 key bits and 51 held inputs through kit buffers, 16 MATCH loads, no multiplier")
+    assert sum(line.endswith(" sg13g2_buf_2") for line in lines) == 1 + 16 + 51
+    assert sum(line.endswith(" sg13g2_inv_1") for line in lines) == 16
     assert " m=" not in text.lower()
-    assert "* word k4: bits 12, 13, 14, 15 mismatching" in text
-    # bit lines idle high, key 1 (SL high, SLB low) and D started low in the four cells of the far slice
-    far = next(line for line in text.splitlines() if line.startswith("xwk4s3 "))
-    assert far.split()[1:25] == (["vdd"] * 4 + ["vdd", "0"]) * 4
-    assert ".ic v(xwk4s3.xc3_d)=0" in text and ".ic v(xwk4s3.xc3_db)={vdd}" in text
-    print("the single-bit word on SLB-D: key 0 in bit 15 alone, D started high")
-    far = next(line for line in text.splitlines() if line.startswith("xwd1s3 ")).split()
-    assert far[5:25:6] == ["vdd", "vdd", "vdd", "0"] and far[6:25:6] == ["0", "0", "0", "vdd"]
-    assert ".ic v(xwd1s3.xc3_d)={vdd}" in text
-    assert {"v(wk4_eval)", "v(wk4_so)", "v(wd1_so)"} <= set(vectors)
-    assert len(levels) == 2 * 16 * 4
+    print("SEARCH rises at 5, 15 and 25 ns, the key turns to ones at 12.5 ns and back at 22.5 ns")
+    search = next(line for line in lines if line.startswith("vsearch "))
+    assert "5e-09 0 5.1e-09 {vdd} 1e-08 {vdd} 1.01e-08 0 1.5e-08 0 1.51e-08 {vdd}" in search
+    key = next(line for line in lines if line.startswith("vkey "))
+    assert key.endswith("pwl(0 0 1.25e-08 0 1.26e-08 {vdd} 2.25e-08 {vdd} 2.26e-08 0)")
+    print("word 15 stores 0 in bit 15 and 1 in bit 0; VDDP, the MIM plates and the first key's SLB start high")
+    assert ".ic v(xarr.xw15.xs3.xc3_d)=0" in lines and ".ic v(xarr.xw15.xs0.xc0_d)={vdd}" in lines
+    for node in ("xarr.vddp", "xarr.ml15", "xarr.xsw0.x2.1", "xarr.xsw15.x5.1", "xarr.slb15", "xarr.mblb3"):
+        assert f".ic v({node})={{vdd}}" in lines
+    assert ".ic v(xarr.sl15)={vdd}" not in lines
+    print("the stored states of the ten measured words are kept, and their SO")
+    assert len(levels) == 10 * 64 and all(f"v({name})" in vectors for name, _ in levels)
+    assert {"v(xarr.so15)", "v(xarr.so6)", "v(xarr.eval)", "v(xarr.vddp)", "v(xarr.ml0)"} <= set(vectors)
+    assert "v(xarr.so0)" not in vectors
 
 
-def word_waves(so_rise):
-    time = np.linspace(0, 8e-9, 8001)
-    evaluate = np.clip((time - 2.0e-9) / 100e-12, 0, 1) * VDD
-    # SO glitches high before EVAL and falls again, to test that only a rise after EVAL counts
-    glitch = (time > 0.5e-9) & (time < 0.8e-9)
-    rise = np.zeros_like(time) if so_rise is None else np.clip((time - so_rise) / 100e-12, 0, 1)
-    return time, evaluate, VDD * np.maximum(glitch, rise)
+def test_array_deck_without_its_levels_fails(tmp_path, monkeypatch):
+    env = SimpleNamespace(header="header.spice", netlist="cells.spice", vddp=VDD, cells=mb.Netlist(CASES / "model_cells.spice"))
+    word, level = array_levels(tmp_path, switches=15)
+    monkeypatch.setattr(mb, "ARRAY_LEVELS", (word, level))
+    print("an array with 15 periphery switches fails")
+    with pytest.raises(mb.BenchError, match="15 periphery switches"):
+        mb.array_deck(env)
+    print("a missing array level fails")
+    level.unlink()
+    with pytest.raises(mb.BenchError, match="make array"):
+        mb.array_deck(env)
 
 
-def test_word_delay_from_eval_to_so():
-    print("EVAL at mid-supply at 2.05 ns, SO at mid-supply at 3.00 ns: 0.95 ns")
-    time, evaluate, so = word_waves(2.95e-9)
-    assert mb.word_delay(time, evaluate, so, VDD) == pytest.approx(0.95e-9, rel=1e-3)
-    print("EVAL and SO swapped: SO has no rising edge after the first crossing of EVAL")
-    assert mb.word_delay(time, so, evaluate, VDD) != pytest.approx(0.95e-9, rel=0.2)
-    print("an SO that never rises, or rises after 5 ns, reports the window")
-    assert mb.word_delay(*word_waves(None), VDD) == tm.WINDOW
-    assert mb.word_delay(*word_waves(7.1e-9), VDD) == tm.WINDOW
-    print("a flat EVAL fails")
-    with pytest.raises(mb.BenchError, match="EVAL"):
-        mb.word_delay(time, np.zeros_like(time), so, VDD)
+def array_table(delays, vddp=None, ml_low=()):
+    """Waves of the array bench: EVAL rising 0.3 ns after each search rise, every measured SO
+    rising that delay after EVAL at mid-supply in its own search, and also 0.1 ns after it in
+    the other measured search, where it mismatches in the other bits."""
+    time = np.linspace(0, mb.search_times(2)[0] + 6e-9, 30001)
+    table = {"time": time, "v(xarr.eval)": np.zeros_like(time),
+             "v(xarr.vddp)": np.full_like(time, VDD) if vddp is None else vddp(time)}
+    evals = {}
+    for search in range(3):
+        rise = mb.search_times(search)[0]
+        table["v(xarr.eval)"] += np.clip((time - rise - 0.25e-9) / 100e-12, 0, 1) * (time < rise + 5e-9)
+        evals[search] = rise + 0.3e-9
+    table["v(xarr.eval)"] *= VDD
+    for word in range(16):
+        table[f"v(xarr.ml{word})"] = np.full_like(time, 0.1 if word in ml_low else VDD)
+    for word, (path, k) in mb.ARRAY_WORDS.items():
+        so = np.zeros_like(time)
+        for search in (1, 2):
+            t_eval = evals[search]
+            delay = delays[path, k] if search == mb.MEASURED_SEARCH[path] else 0.1e-9
+            so += (time >= t_eval + delay - 50e-12) * (time < t_eval + 4e-9) * np.clip((time - t_eval - delay + 50e-12) / 100e-12, 0, 1)
+        table[f"v(xarr.so{word})"] = VDD * so
+    return table, evals
 
 
-def test_word_delays_from_a_table(tmp_path):
-    time, evaluate, so = word_waves(2.95e-9)
-    _, _, never = word_waves(None)
-    columns = {"time": time, "v(wd1_eval)": evaluate, "v(wd1_so)": so, "v(wk2_eval)": evaluate, "v(wk2_so)": never}
-    path = tmp_path / "word.txt"
-    path.write_text(" ".join(columns) + "\n"
-                    + "".join(" ".join(f"{wave[i]:.6e}" for wave in columns.values()) + "\n"
-                              for i in range(len(time))))
-    print("a word that trips at 0.95 ns and one that never trips: 0.95 ns and the window")
-    table = mb.read_tables(path, list(columns)[1:], "time")
-    assert mb.word_delays(table, ["d1", "k2"], VDD) == {"d1": pytest.approx(0.95e-9, rel=1e-3), "k2": tm.WINDOW}
-    print("a table without the k2 word's SO fails")
-    path.write_text(path.read_text().replace("v(wk2_so)", "v(wk2_s0)", 1))
-    with pytest.raises(tm.CharacterisationError, match="lacks"):
-        mb.read_tables(path, list(columns)[1:], "time")
+def test_array_delays_in_their_own_search():
+    delays = {(path, k): (1.0 if path == "d0" else 1.5) * 1e-9 / k for path in ("d0", "d1") for k in mb.KS}
+    table, _ = array_table(delays)
+    print("SL-DB words trip 1 / k ns and SLB-D words 1.5 / k ns after EVAL, each in its own search")
+    measured = mb.array_delays(table, VDD)
+    assert measured == {key: pytest.approx(value, rel=2e-3) for key, value in delays.items()}
+    print("a word whose SO never rises in its search reports the window")
+    table["v(xarr.so14)"] = np.where(table["time"] > mb.search_times(2)[0], 0.0, table["v(xarr.so14)"])
+    assert mb.array_delays(table, VDD)["d1", 1] == tm.WINDOW
+
+
+def test_settled_start():
+    delays = {(path, k): 1e-9 / k for path in ("d0", "d1") for k in mb.KS}
+    print("VDDP at VDD and every line precharged: VDDP is returned")
+    assert mb.check_settled(array_table(delays)[0], VDD) == pytest.approx(VDD)
+    print("VDDP 2 % low when the first search rises fails")
+    with pytest.raises(mb.BenchError, match="VDDP"):
+        mb.check_settled(array_table(delays, vddp=lambda t: np.full_like(t, 0.98 * VDD))[0], VDD)
+    print("match line 3 left low fails, and is named")
+    with pytest.raises(mb.BenchError, match="lines 3 are"):
+        mb.check_settled(array_table(delays, ml_low=(3,))[0], VDD)
+
+
+def test_evaluate_supply_over_the_single_bit_windows():
+    delays = {(path, k): (1e-9 if path == "d0" else 2e-9) / k for path in ("d0", "d1") for k in mb.KS}
+    _, evals = array_table(delays)
+    # VDDP 100 mV low for the first nanosecond of each measured evaluate
+    dips = [(evals[search], evals[search] + 1e-9) for search in (1, 2)]
+    table, _ = array_table(delays, vddp=lambda t: VDD - 0.1 * sum((t >= a) & (t < b) for a, b in dips))
+    print("a 100 mV dip over the whole 1 ns window and half the 2 ns window: 75 mV low on average")
+    assert mb.evaluate_supply(table, delays, VDD) == pytest.approx(VDD - 0.075, abs=1e-3)
+    print("the windows swapped between the paths give the same mean, and a shorter window a lower one")
+    swapped = {(path, k): delays["d1" if path == "d0" else "d0", k] for path, k in delays}
+    assert mb.evaluate_supply(table, swapped, VDD) == pytest.approx(VDD - 0.075, abs=1e-3)
+    short = {key: 0.5e-9 for key in delays}
+    assert mb.evaluate_supply(table, short, VDD) == pytest.approx(VDD - 0.1, abs=1e-3)
 
 
 # Matching word
