@@ -276,6 +276,8 @@ The drawn drivers and the array were checked case by case as they were built.
      - LVS of ``tcam_array`` in ``signoff/tcam_array.toml``.
    * - The word farthest from the phase driver, with every word discharging through the drawn supplies
      - ``array_delay`` (``benches/array_search.sp``) on the extracted array at every corner.
+   * - The model, characterised on VDD, ran 17.8 % fast against the array, whose stage and phases droop on VDDP
+     - The model bench characterises at VDDP's evaluate mean; ``model_agreement`` and ``model_agreement_k1`` to ``_k16`` against the drawn array at every corner.
    * - Each drawn leaf block alone
      - ``key_to_far_row`` (sl_driver), ``column_write`` (write_driver), ``wl_delay`` (wl_driver), ``phase_gaps`` (phase_driver), ``standby_cell_supply`` (array_footer) and ``vddp_droop`` (periph_switch, missed and on the pending list: 10.35 % at ss_cold to 13.4 % at ff_hot against 10 %).
    * - The pattern test from a cold VDDP: with every drawn driver extracted, the ramp of VDDP through the headers at the start of the transient stalled the time step at 1.6 ns (tt) and 2.1 ns (ss_cold)

@@ -649,7 +649,9 @@ def slower_word(simulated, k):
 
 
 def delay_bench(env):
-    simulated, vddp_settled, vddp_evaluate = simulate_array(env)
+    # characterise the stage, the search lines and the phase edges at VDDP as the array gives
+    # it while a line discharges, not at VDD
+    simulated, vddp_settled, env.vddp = simulate_array(env)
     ch = characterise(env)
     model = {(path, k): tm.search_delay(ch, k, path)[0] for path in ("d1", "d0") for k in KS}
 
@@ -664,7 +666,7 @@ def delay_bench(env):
     print(f"leak_na = {np.interp(ch.vdd, ch.ml_v, ch.leak) * 1e9:.5f}")
     print(f"keeper_ua = {np.interp(ch.trip_v, ch.ml_v, ch.keeper) * 1e6:.5f}")
     print(f"array_vddp_settled_v = {vddp_settled:.5f}")
-    print(f"vddp_evaluate_v = {vddp_evaluate:.5f}")
+    print(f"vddp_evaluate_v = {env.vddp:.5f}")
     for p in ("d1", "d0"):
         print(f"sim_delay_{p}_ns = {simulated[p, 1] * 1e9:.5f}")
         print(f"model_delay_{p}_ns = {model[p, 1] * 1e9:.5f}")
@@ -719,6 +721,9 @@ def trip_deck(env, trip):
 
 
 def margin_bench(env):
+    # The stage sits on VDD here: the margin is read at the end of the evaluate window, by which
+    # VDDP is back within 1 % of VDD in the drawn array's search at every corner.
+
     # this sample's stack, trip and C_ML, from one instance each
     base = characterise_dc(env)
     word = characterise_cml(env, base["trip_v"], full=False)

@@ -121,7 +121,7 @@ def ml_slope(ch, v, k, path="d1"):
 
 
 def precharged_level(ch):
-    """ML when evaluate starts: VDD, lifted by what the PRE_B and EVAL edges couple in."""
+    """ML when evaluate starts: the stage's supply, lifted by what the PRE_B and EVAL edges couple in."""
     return ch.v_start
 
 

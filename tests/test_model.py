@@ -455,3 +455,34 @@ def test_turn_on_charge_of_a_late_stack():
     charge = mb.turn_on_charge(time, evaluate, leak - stack, leak, VDD)
     assert charge == pytest.approx(20e-6 * 60e-12, rel=2e-2)
     assert charge / 20e-6 == pytest.approx(60e-12, rel=2e-2)
+
+
+# Supply of the stage
+
+def test_characterisation_runs_the_stage_and_phases_on_vddp():
+    env = SimpleNamespace(header="header.spice", netlist="cells.spice", flat=True, vdd=VDD, vddp=1.05)
+    print("the dc sweep: stages, EVAL and the search lines on VDDP at 1.05 V; the cells and the forced bit lines on VDD")
+    dc = mb.dc_deck(env)[0].text().splitlines()
+    assert "vddp vddp 0 1.05000" in dc and "vdd vdd 0 {vdd}" in dc
+    assert "xk ml_k vddp vddp so_k match_k vddp vdd 0 ml_stage" in dc
+    xb = next(line for line in dc if line.startswith("xb ")).split()
+    assert xb[1:7] == ["vdd", "0", "vdd", "0", "0", "vddp"] and xb[-7:-1] == ["vdd", "ml_xb", "vddp", "vdd", "0", "0"]
+    print("the C_ML transient: PRE_B and EVAL rise to 1.05 V and the word's stage sits on VDDP")
+    cml = mb.cml_deck(env, 0.6)[0].text().splitlines()
+    assert next(line for line in cml if line.startswith("veval ")).endswith(" 1.05000)")
+    assert "xwst ml pre_b vddp so xw_match vddp vdd 0 ml_stage" in cml
+    print("the sense table: every stage on VDDP")
+    sense = mb.sense_deck(env, 0.6, 20e-6, 2e-6, 40e-15)[0].text().splitlines()
+    stages = [line for line in sense if line.endswith(" ml_stage")]
+    assert stages and all(line.split()[1:7] == [line.split()[1], "vddp", "vddp", line.split()[4], line.split()[5], "vddp"]
+                          for line in stages)
+
+
+def test_start_level_on_a_lower_supply():
+    time = np.linspace(0, 2e-9, 2001)
+    evaluate = np.clip((time - mb.CML_EVAL) / 100e-12, 0, 1) * 1.05
+    ml = 1.05 + 0.1 * np.clip((time - mb.CML_EVAL) / 100e-12, 0, 1)
+    print("EVAL rising to a VDDP of 1.05 V reaches 95 % of it, never 95 % of VDD")
+    assert mb.start_level(time, ml, evaluate, 1.05) == pytest.approx(1.145, abs=2e-3)
+    with pytest.raises(mb.BenchError, match="EVAL did not rise"):
+        mb.start_level(time, ml, evaluate, VDD)

@@ -244,3 +244,14 @@ Cause: beyond its seven flip-flops the flow had added a buffer on every output p
 Fix, in part: tcam_seq's ports are no longer buffered, it is mapped for 100 MHz operation, and the hold budgets across the boundary were widened (tcam_core holds its outputs for 0.15 ns, tcam_seq for 0.05 ns), so it is 47 cells with a buf_8 on STBY_L and draws 0.81 uA, 0.88 uA with the switch.
 Loading STBY_L with 2 pF for a stronger driver kept the buf_8, added three buffers and gave 0.92 uA, so the 1 pF load stays; the row stands on the pending list.
 The weaker STBY_L driver slowed VDDL's ramp at ss_cold from 9.2 to 11.4 ns, past one operation at 100 MHz, which is on the pending list too.
+
+## Model 17.8 % faster than the drawn array's match line
+
+The model gave 1.01 ns for a single-bit mismatch at tt, while the same word in the drawn array, searched after a search with another key, took 1.23 ns (17.8 %), and at ss_cold the words with 2 to 16 mismatching bits were 16 to 21 % slower than the model.
+Cause: the stage's precharge device, keeper and sense inverter, the search-line drivers and the phase driver run from VDDP behind the sixteen 3/0.5 um headers, and VDDP is 1.12 V at tt when EVAL crosses mid-supply and falls to 1.06 V before SO rises, so the sense trip, the keeper, EVAL's level on the stacks and the search lines' level are all lower than the model took them.
+The model bench characterised the stage on VDD and compared the model with isolated extracted words whose stage and 500 ohm PWL phases sat on the same ideal supply, so the model and its reference shared the omission and agreed within 2 %.
+The single-bit delay that array_search gives at the cold corners was no reference either, because it raises SEARCH 3 ns after a `uic` start, when VDDP has recovered only to about 0.8 V at ss_cold and the line was never precharged.
+Fix: the model bench now simulates the drawn array as the macro runs it, every input through a kit buffer, from VDDP and every match line settled, and measures ten words (both compare paths at 1, 2, 4, 8 and 16 mismatching bits) in searches that each follow a search with the other key.
+The model's dc, C_ML and sense decks then run the stage, the search lines and the phase edges at VDDP's mean from EVAL at mid-supply to the single-bit word's SO at mid-supply in that search (1.089 V at tt, 1.010 V at ss_cold), which brought the single-bit words within 7.0 % at every corner (ff_hot the largest) and every word within 12.3 % (8 bits at ss_cold).
+The words with several bits stay the farthest apart at the cold corners, because VDDP reaches its lowest about 0.4 ns after EVAL and a short discharge sees less than the mean over the single-bit one.
+The first array deck started VDDP at VDD by `.ic`, but VDDP fell to 0.3 V within 50 ps and was still 10 % low 5 ns later at ss_cold, because the kit's MIM capacitor holds its plate behind a series resistor, whose inner node `uic` starts at 0 V; the deck now starts those plates charged too, and VDDP is within 0.4 % of VDD when the first search rises.

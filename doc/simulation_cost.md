@@ -136,8 +136,8 @@ Two other ways to save iterations were tried.
 Driving the controller's clock, requests and data from a digital source removed the analog breakpoints of the clock edges and saved about 10 % of the iterations, but the Icarus shim stopped two of three runs with "time reversal" (design notes), so the bench keeps its PWL sources.
 pattern_fast now idles for 20 ns instead of 400 ns, because no row reads its leakage, which saves about a fifth of its time points.
 
-The model bench runs three transients, each compared at a finer setting, the one taken and a coarser one, every setting halving or doubling TSTEP and TMAX of all three (cml, sense and word) together.
-The comparison ran `model/model_bench.py delay --steps CML,SENSE,WORD` (ps) in copies of the signoff run folders at tt and ss_cold.
+The model bench's cml and sense transients were chosen together with the isolated extracted words that were its reference then, each compared at a finer setting, the one taken and a coarser one, every setting halving or doubling TSTEP and TMAX of all three (cml, sense and word) together.
+The comparison ran `model/model_bench.py delay --steps CML,SENSE,WORD` (ps) in copies of the signoff run folders at tt and ss_cold, with the stage characterised on VDD.
 A setting was taken where every figure stayed within 1 % of the finer one.
 
 | Corner | cml, sense, word (ps) | C_ML fF | Start V | Turn-on ps | Sense ps | Word ns | Model k = 1 ns | Model k = 16 ns | CPU s |
@@ -153,13 +153,28 @@ A run at 2.5, 1.25 and 5 ps at tt moved the word delay to 0.96694 ns and the mod
 The C_ML ramps take 1 ns; 0.5 and 2 ns ramps gave 37.65 and 38.37 fF at tt (37.97 at 1 ns), and model delays of 0.939 and 0.955 ns.
 The trip sweep of model_margin takes 2 mV steps; 0.5 mV steps gave the same mean (556.22 mV), spread (9.919 mV) and smallest margin in sample 1.
 
+The model bench's reference is the drawn array, searched three times from its `.ic` start (`array.sp`, 30.2 ns, the hand-written array with the drawn wire loads on every extracted block), in place of the isolated words above, and the model is characterised at VDDP's mean over the single-bit evaluate of that search.
+Its TSTEP and TMAX were compared at 25, 50 and 100 ps at tt and ss_cold, the cml and sense decks at 7 and 5 ps, by `model/model_bench.py delay --steps 7,5,ARRAY` in copies of the signoff run folders; the 25 and 100 ps runs ran four at a time beside a fifth ngspice run, the 50 ps runs two at a time.
+
+| Corner | array (ps) | VDDP over the evaluate, V | Array words, k = 1, 2, 4, 8, 16 (ns) | Model k = 1 ns | array.sp CPU s |
+|---|---|---|---|---|---|
+| tt | 25 | 1.09016 | 1.23032, 0.69706, 0.42602, 0.27995, 0.19093 | 1.19942 | 210.5 |
+| | 50, taken | 1.08946 | 1.22975, 0.69397, 0.42572, 0.28164, 0.19153 | 1.20100 | 137.9 |
+| | 100 | 1.08875 | 1.22704, 0.69233, 0.42562, 0.28433 (+1.6 %), 0.19269 | 1.20264 | 130.0 |
+| ss_cold | 25 | 1.00948 | 2.23079, 1.25646, 0.77136, 0.50260, 0.33645 | 2.19436 | 230.9 |
+| | 50, taken | 1.00968 | 2.22782, 1.25439, 0.76797, 0.50161, 0.33713 | 2.19323 | 145.7 |
+| | 100 | 1.00930 | 2.22550, 1.24268 (-1.1 %), 0.76216, 0.50465, 0.34127 (+1.4 %) | 2.19539 | 136.1 |
+
+At 50 ps every figure lies within 0.6 % of the 25 ps run, and at 100 ps three words moved by 1.1 to 1.6 % for about 5 % less time, because the start from `.ic` and the edges of the searches, not TMAX, set most of the 680 to 730 time points; about 120 of them fall in the 5 ns before the first search, while VDDP and the drivers settle.
+The array deck costs about 140 CPU-seconds a corner, nine tenths of the bench.
+
 | Bench | Runs | ngspice CPU s a run |
 |---|---|---|
-| model | tt, ss_cold, ff_hot, sf_cold, fs_hot | 17.0, 19.4, 14.7, 14.5, 17.8 |
+| model | tt, ss_cold, ff_hot, sf_cold, fs_hot, the five at once | 169.8, 174.9, 172.2, 182.6, 168.2 |
 | model_margin | ff_hot, samples 1 to 3 | 10.4, 10.1, 13.2 |
-| model under precharge_gate_on_so | tt | 18.3 |
+| model under precharge_gate_on_so | fs_hot, beside four other runs | 170.6 |
 
-These are the CPU times of the ngspice runs that the command started, from `getrusage`, printed as cpu_s; signoff's own share (extraction of the two blocks and the netlists) brought the five model corners to 88 CPU-seconds and the three samples to 53.
+These are the CPU times of the ngspice runs that the command started, from `getrusage`, printed as cpu_s.
 In the CI run below the model benches took 94 CPU-seconds (model), 40 (model_margin) and 163 (the precharge slip's five reruns), by their cpu_s.
 
 ### Standby bench
