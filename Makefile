@@ -143,8 +143,8 @@ pattern: cells layout array rtl
 pattern_fast: cells layout array rtl
 	signoff sim signoff/tcam.toml pattern_fast --corner tt
 
-# the match-line model against the extracted word at typical
-model: cells layout
+# the match-line model against the drawn array at typical
+model: cells layout array
 	signoff sim signoff/tcam.toml model --corner tt
 
 # run the short benches at the corner crossings, outside CI

@@ -178,8 +178,8 @@ The cases below were fixed as their rows say.
    * - D3
      - The model was compared with the extracted word only at one mismatching bit, while the datasheet plots it for 1 to 16.
      - moderate
-     - The model bench simulates extracted words with 2, 4 and 16 mismatching bits (the bits farthest from the stage) beside the single-bit words, and own rows hold the model within 15 % of each.
-     - ``model_agreement_k2``, ``model_agreement_k4`` and ``model_agreement_k16`` at every corner, and the extracted points on the datasheet's delay plot.
+     - The model bench simulates words with 2, 4, 8 and 16 mismatching bits (the bits farthest from the stage) beside the single-bit words, now in the drawn array, and own rows hold the model within 15 % of each.
+     - ``model_agreement_k1`` to ``model_agreement_k16`` at every corner, and the array's points on the datasheet's delay plot.
    * - D4
      - The leakage figure counted the controller's 73 output buffers, which are logic, and not the controller's own cells.
      - moderate

@@ -35,7 +35,7 @@ tcam_ctrl is the controller's RTL top, which holds tcam_seq and tcam_core.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of commit c36b207 (`signoff run` on `signoff/tcam.toml`, `signoff/slice.toml`, the seven leaf blocks' configurations, `signoff/tcam_array.toml` and `signoff/logic.toml`, ngspice 45), unless its Run column names another run.
-The Netlist column says what was simulated: "extracted" means every analog block from its Magic layout (slice, stage, drivers, footer and switch), with the array's wire loads taken from the drawn array's extraction in the pattern benches and estimated loads for the rows that a one-word bench leaves out, and "model" means the Python match-line model with its parameters from the extracted blocks.
+The Netlist column says what was simulated: "extracted" means every analog block from its Magic layout (slice, stage, drivers, footer and switch), with the array's wire loads taken from the drawn array's extraction in the pattern benches and estimated loads for the rows that a one-word bench leaves out, and "model" means the Python match-line model with its parameters from the extracted blocks, characterised at the supply that VDDP gives the stage and the phases in the drawn array during evaluate.
 The pattern benches run the whole macro driven by tcam_ctrl in co-simulation, through a sleep of 6 us at 100 MHz with the controller core's buffers on its switched supply, and a wake.
 
 | Row | Limit | Result | Netlist | Run |
@@ -46,7 +46,7 @@ The pattern benches run the whole macro driven by tcam_ctrl in co-simulation, th
 | Matching word above the sense trip after 5 ns (match_margin) | at least 150 mV at ff_hot | 512 mV | extracted | ml_hold, ff_hot |
 | Worst of 40 mismatch samples of that delay (mismatch_delay_mc) | at most 4.0 ns at ss_cold | 2.29 ns | extracted | ml_delay, ss_cold, 40 samples |
 | Search energy (search_energy) | at most 7 pJ at tt | 4.38 pJ over 36 searches, the controller's output buffers and MATCH loads included | extracted | pattern, tt |
-| Model delay against the extracted match line (model_agreement) | within 15 % | 1.65 % at tt, the largest (0.65 % at ss_cold) | model against extracted | model, each corner |
+| Model delay against the extracted match line (model_agreement) | within 15 % | 7.01 % at ff_hot, the largest, 2.34 % at tt, against the drawn array's single-bit words | model against extracted array | model, each corner, CI run of d193cd3 |
 | Controller bench (controller_bench) | 0 failures | 0 failures in 2,744 operations, with 109 sleeps, 99 losses of the core's supply and 91 clock stops among them | RTL | controller |
 | Controller reset test (controller_reset) | 0 unknown outputs | 0 | RTL | controller |
 | Controller flow violations (flow_violations) | 0 | 0 (routing DRC, antenna, setup and hold at both corners) | routed tcam_seq and tcam_core | flow |
@@ -79,10 +79,10 @@ The project adds rows of its own.
 | Column write under mismatch (column_write_mc) | written in every sample | written in all 20 | extracted | column_write, sf_cold, 20 samples |
 | Word of four drawn slices on the drawn stage, bit 15 mismatching (word_delay, `signoff/slice.toml`) | at most 3.0 ns | 1.89 ns at ss_cold, 1.03 ns at tt | extracted | slice_word, each corner |
 | Word 15 of the drawn array, bit 15 mismatching, every word discharging (array_delay, `signoff/tcam_array.toml`) | at most 3.0 ns | 1.67 ns at sf_cold and at ss_cold, 1.22 ns at tt | extracted array | array_search, each corner |
-| Single-bit-mismatch delay of the model (model_delay_k1) | at most 3.0 ns | 1.88 ns at ss_cold, 1.01 ns at tt | model | model, each corner |
-| Model delay with 2, 4, 8 and 16 mismatching bits (model_delay_k2 to model_delay_k16) | at most 3.0 ns | 1.05, 0.62, 0.40 and 0.28 ns at ss_cold, the slowest | model | model, each corner |
-| Model against extracted words with 2, 4 and 16 mismatching bits (model_agreement_k2, _k4, _k16) | within 15 % | 1.39 %, 4.10 % and 11.6 %, the largest (ss_cold, ff_hot, ff_hot) | model against extracted | model, each corner |
-| Extracted words of the model bench with 1, 2, 4 and 16 mismatching bits (extracted_delay_k1 to _k16) | at most 3.0 ns | 1.89, 1.06, 0.63 and 0.27 ns at ss_cold, the slowest | extracted | model, each corner |
+| Single-bit-mismatch delay of the model (model_delay_k1) | at most 3.0 ns | 2.19 ns at ss_cold, 1.20 ns at tt | model | model, each corner, CI run of d193cd3 |
+| Model delay with 2, 4, 8 and 16 mismatching bits (model_delay_k2 to model_delay_k16) | at most 3.0 ns | 1.20, 0.70, 0.44 and 0.30 ns at ss_cold, the slowest | model | model, each corner, CI run of d193cd3 |
+| Model against the drawn array's words with 1, 2, 4, 8 and 16 mismatching bits (model_agreement_k1 to _k16) | within 15 % | 7.01 %, 4.03 %, 8.51 %, 12.3 % and 10.7 %, the largest (ff_hot, sf_cold, ss_cold, ss_cold, ss_cold) | model against extracted array | model, each corner, CI run of d193cd3 |
+| The drawn array's words of the model bench with 1, 2, 4, 8 and 16 mismatching bits (extracted_delay_k1 to _k16) | at most 3.0 ns | 2.23, 1.25, 0.77, 0.50 and 0.34 ns at ss_cold, the slowest | extracted array | model, each corner, CI run of d193cd3 |
 | Sleeping word's VSSA at the hot corners (vssa_floor) | at least 0.2 V at ff_hot and fs_hot | 0.302 V at ff_hot, 0.238 V at fs_hot | extracted | standby, ff_hot and fs_hot |
 | Supply across the sleeping cells (vssa_ceiling, vssa_ceiling_low_supply) | at least 0.6 V | 0.834 V at ss_cold, the smallest at nominal supply; 0.788 V at ff, 1.08 V, 105 C | extracted | standby, each corner |
 | Excursion of WL, WLEN, WE and EVAL through entry and exit (standby_glitch) | at most 100 mV | 8.7 mV at ff_hot, the largest | extracted | standby, each corner |
@@ -103,7 +103,7 @@ Each drawn leaf block has one row of its own, judged on its extracted netlist al
 | Header off, current from VDD at ff_hot (header_off_leakage, `signoff/logic_switch.toml`) | at most 100 nA | 73.5 nA |
 
 The mean and sigma rows hold the margin at 6 sigma or more, which a false-miss probability of 1e-9 a search needs.
-The words with several mismatching bits take the bits farthest from the sense stage (14 and 15, 12 to 15, all 16) on one compare path, the one the model finds slower.
+The model bench searches the drawn array as the macro runs it, each measured search after a search with another key, from VDDP and every match line settled, and its words take the bits farthest from the sense stage (15, 14 and 15, 12 to 15, 8 to 15, all 16) on each compare path; a row takes the larger error or the slower word of the two paths.
 The crossings of supply and temperature at every outer corner are in `doc/crossings.md`, where every row is met.
 The two shuffled patterns, each with two sleeps, ran at ss_cold and ff_hot with 0 errors, 0 state errors and 0 retention errors (`make shuffled` on commit 18e11b5, `doc/pattern_runs.md`), before the drivers, footers and switches were drawn; they have not been run on the drawn blocks.
 
@@ -131,9 +131,10 @@ The whole macro asleep at ff_hot with the clock stopped draws 0.740 uA in the an
 The wake takes three operations, 30 ns at 100 MHz operation; the controller's core is timed at 100 MHz only, so a macro run faster must be clocked at 100 MHz operation from the fall of sleep until ready returns.
 The standby VSSA of the array (pattern bench) sits higher than that of the standby bench at the cold corners (0.32 against 0.18 V at ss_cold), because the standby bench loads VSSA with 100 fF that the array does not have (doc/design_notes.md).
 In that run `signoff/tcam.toml` meets 48 of the 49 items of its rows, missing only vddp_droop, which stands on `signoff/pending`, so it ends SIGNOFF OPEN, and it catches its six planted faults (the short keeper on mismatch_delay, the precharge gate on SO on model_delay_k1, the word-line clamp on VDDP on standby_glitch, and the highest-index-first encoder, STBY_P released with STBY_A, and the SEARCH gate closed on STBY_A on controller_bench).
+In the CI run of d193cd3, whose model bench searches the drawn array, `signoff/tcam.toml` meets 51 of the 52 items of its rows, again missing only vddp_droop, and catches the same six faults, and every other configuration ends as below.
 `signoff/slice.toml`, the configurations of sl_driver, write_driver, wl_driver, phase_driver, array_footer and logic_switch, and `signoff/tcam_array.toml` end SIGNOFF PASS with zero DRC errors, an LVS match and their rows met, and sl_driver's planted layout fault is caught by LVS.
 `signoff/periph_switch.toml` ends SIGNOFF OPEN, because its vddp_droop row is missed and stands on `signoff/pending`, and `signoff/logic.toml` ends SIGNOFF OPEN on its two rows, which stand there too.
-The figures missed are the two VDDP droop rows, the controller's standby current and VDDL's ramp at the cold corners, and the plan's budgets for the cell area, the delay with the switches in place, the standby and awake leakage and CI's 30-minute aim, all on `signoff/pending`, with the standby bench's failure on the array's own VSSA load.
+The figures missed are the two VDDP droop rows, the controller's standby current and VDDL's ramp at the cold corners, and the plan's budgets for the cell area, the delay with the switches in place, the standby and awake leakage and CI's 60-minute limit and 30-minute aim, all on `signoff/pending`, with the standby bench's failure on the array's own VSSA load.
 The datasheet for an integrator is `doc/datasheet.md`.
 
 ## Setting up and running
@@ -154,7 +155,7 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, draws the layouts and the array, takes tcam_seq and tcam_core through the flow, runs `signoff run signoff/tcam.toml`, and then runs the configurations of the slice, of every drawn leaf block, of the drawn array and of the controller's standby current.
-It takes about 64 minutes on 8 cores (`doc/simulation_cost.md`).
+It takes about 75 minutes on 8 cores (`doc/simulation_cost.md`).
 
 | Target | What it does |
 |---|---|
@@ -365,10 +366,10 @@ The benches of a single word load it with the other 15 rows as gate loads and es
 | droop_chain (run by `make logic`) | Eight kit cells on VDDL behind the extracted logic_switch under the core's current bursts, against the same chain on VDD, at ss, -40 and 125 C | slowdown, droop_v |
 | logic_switch (`signoff/logic_switch.toml`) | The extracted switch with 3 pF and a 300 ps burst of 4.5 pC at every edge of a 200 MHz clock on VDDL | vddl_drop_mv, header_off_leakage_na, ramp_ns |
 | logic_leakage (`signoff/logic.toml`) | The routed tcam_seq on VDD and tcam_core on VDDL behind the extracted logic_switch, every kit cell extracted: reset, a write and a search, the clock stopped awake, a full entry, the clock stopped asleep, the wake and a search | logic_standby_ua, seq_standby_ua, switch_off_ua, logic_awake_leakage_ua, vddl_ramp_ns, sequence and isolation checks |
-| model | The match-line model from the extracted slice and stage characterised at the corner, against extracted words with 1, 2, 4 and 16 mismatching bits | error_pct, error_k2_pct to error_k16_pct, delay_k1_ns to delay_k16_ns |
+| model | The drawn array (the hand-written array with the drawn wire loads on every extracted block) searched three times at 100 MHz, every input through a kit buffer, with ten measured words of 1 to 16 mismatching bits on both compare paths, and the match-line model from the extracted slice and stage characterised at the corner on VDDP's mean over that search's single-bit evaluate | error_pct, error_k1_pct to error_k16_pct, delay_k1_ns to delay_k16_ns, sim_delay_k1_ns to sim_delay_k16_ns, vddp_evaluate_v |
 | model_margin | 40 extracted stages and 40 stacks in each mismatch sample | false_miss_prob, margin_mean_mv, margin_sigma_mv |
 
-The model bench and the short benches drivers and column_write feed the stage's VDDP from VDD and tie the cells' VSSA to VSS directly, without the switch or the footer; ml_delay, ml_hold, standby and the pattern benches carry both.
+The short benches drivers and column_write feed the drivers' VDDP from VDD and tie the cells' VSSA to VSS directly, without the switch or the footer; ml_delay, ml_hold, standby, the model bench's array search and the pattern benches carry both.
 The standby bench takes its figures over the last 50 ns of standby and quits when a transient stops early or when VSSA still moves by more than 0.1 nA a bit (C dV/dt with 250 fF a word, twice the planned share of an estimated 2 pF, which is more than the extracted rail of about 60 fF a word).
 Its standby current a ternary bit is the word's own cell, stage and footer currents over 16 bits plus the sixteen switches' current over 256 bits.
 

@@ -75,7 +75,7 @@ valid is low for the operation after the write, and it rises with hit high (addr
 ## Results
 
 Every figure is at the corners of the operating conditions and comes from the CI run named in the README's Results section, from the bench given in the last column.
-"Extracted" is every analog block from its layout, with the array's wire loads from the drawn array, "model" the Python match-line model from the extracted blocks, and "RTL" or "routed" the controller in Icarus or after the OpenROAD flow.
+"Extracted" is every analog block from its layout, with the array's wire loads from the drawn array, "model" the Python match-line model from the extracted blocks, characterised at the supply that VDDP gives the stage and the phases in the drawn array during evaluate, and "RTL" or "routed" the controller in Icarus or after the OpenROAD flow.
 
 | Parameter | Limit | Result | Source | Bench |
 |---|---|---|---|---|
@@ -85,8 +85,8 @@ Every figure is at the corners of the operating conditions and comes from the CI
 | Same, worst of 40 mismatch samples at ss_cold | at most 4.0 ns | 2.29 ns | extracted | ml_delay |
 | Matching word above the sense trip after 5 ns, ff_hot | at least 150 mV | 512 mV, 493 mV worst of 20 mismatch samples (sigma 10.1 mV) | extracted | ml_hold |
 | False-miss probability of a matching word, ff_hot | at most 1e-9 a search | below 1e-300 | model | model_margin |
-| Model delay against the extracted line | within 15 % | 1.65 % worst | model | model |
-| Model delay against extracted words with 2, 4 and 16 mismatching bits | within 15 % | 11.6 % worst (16 bits, ff_hot) | model | model |
+| Model delay against the drawn array's single-bit words | within 15 % | 7.0 % worst (ff_hot) | model | model, CI run of d193cd3 |
+| Model delay against the drawn array's words with 2, 4, 8 and 16 mismatching bits | within 15 % | 12.3 % worst (8 bits, ss_cold) | model | model, CI run of d193cd3 |
 | Controller bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 over 2,744 operations | RTL | controller |
 | Wake-up from standby | at most 3 operations | 3 | RTL | controller |
 | Controller timing at 5 ns (100 MHz operation), tcam_seq 5 % and tcam_core 45 % late derate | no violation, no negative slack | 0 violations, 0.091 ns slow, 0.023 ns fast | routed | flow |
@@ -202,7 +202,7 @@ The entry and the wake of the pattern test at tt (pattern bench): STBY_P rises o
 
 ![Model delay against mismatching bits](delay_vs_bits.png)
 
-The model's delay from EVAL to SO at mid-supply falls as about 1/k with k mismatching bits. The open squares are the extracted words of the model bench with 1, 2, 4 and 16 mismatching bits, and the crosses the extracted word's single-bit delay of ml_delay at the worse temperature of each corner.
+The model's delay from EVAL to SO at mid-supply falls as about 1/k with k mismatching bits. The open squares are the drawn array's words of the model bench with 1, 2, 4, 8 and 16 mismatching bits, the slower of the two compare paths, and the crosses the extracted word's single-bit delay of ml_delay at the worse temperature of each corner.
 
 ![Match line at ss_cold](match_line.png)
 
@@ -212,4 +212,4 @@ The single-bit mismatch at ss_cold and -40 C, the slowest case, on the extracted
 
 ![Drawn precharge, sense and latch stage](ml_stage.png)
 
-The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit c36b207, and the layout pictures by `layout/plot.py` (`make pictures`).
+The curves were drawn by `doc/plots.py` (`make curves`) from signoff's `spec/values.csv` and the waveform files of the CI run of commit d193cd3, and the layout pictures by `layout/plot.py` (`make pictures`).

@@ -253,5 +253,5 @@ The model bench characterised the stage on VDD and compared the model with isola
 The single-bit delay that array_search gives at the cold corners was no reference either, because it raises SEARCH 3 ns after a `uic` start, when VDDP has recovered only to about 0.8 V at ss_cold and the line was never precharged.
 Fix: the model bench now simulates the drawn array as the macro runs it, every input through a kit buffer, from VDDP and every match line settled, and measures ten words (both compare paths at 1, 2, 4, 8 and 16 mismatching bits) in searches that each follow a search with the other key.
 The model's dc, C_ML and sense decks then run the stage, the search lines and the phase edges at VDDP's mean from EVAL at mid-supply to the single-bit word's SO at mid-supply in that search (1.089 V at tt, 1.010 V at ss_cold), which brought the single-bit words within 7.0 % at every corner (ff_hot the largest) and every word within 12.3 % (8 bits at ss_cold).
-The words with several bits stay the farthest apart at the cold corners, because VDDP reaches its lowest about 0.4 ns after EVAL and a short discharge sees less than the mean over the single-bit one.
+The words with several bits stay the farthest apart at the cold corners, because VDDP reaches its lowest 0.3 to 0.6 ns after EVAL crosses mid-supply and a short discharge sees less than the mean over the single-bit one.
 The first array deck started VDDP at VDD by `.ic`, but VDDP fell to 0.3 V within 50 ps and was still 10 % low 5 ns later at ss_cold, because the kit's MIM capacitor holds its plate behind a series resistor, whose inner node `uic` starts at 0 V; the deck now starts those plates charged too, and VDDP is within 0.4 % of VDD when the first search rises.

@@ -276,6 +276,13 @@ A corner takes 14 to 16 CPU-minutes, far more than the other short benches, and 
 
 ## CI runs
 
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit d193cd3, with the model bench on the drawn array, exited 0 after 75 minutes 18 seconds of wall time on the 8-core machine, with 24,535 s (409 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`; the machine ran nothing else but a few short scripts.
+This is over the project's limit of 60 minutes (ci_wall_aim on the pending list).
+`signoff/tcam.toml` ended SIGNOFF OPEN on vddp_droop alone, with 51 of 52 items and 6 of 6 faults, its spec check taking 2,514 s and its faults 726 s; `signoff/periph_switch.toml` and `signoff/logic.toml` ended SIGNOFF OPEN on their pending rows, and every other configuration SIGNOFF PASS.
+ngspice's analysis time of the pattern bench came to 1,972 s at tt, 2,439 s at ss_cold, 2,022 s at ff_hot, 2,465 s at sf_cold and 1,950 s at fs_hot, 10,848 s in all against 9,703 s in the run of c36b207, and pattern_fast took 1,695 s.
+The model bench took 141 to 162 CPU-seconds a corner by its cpu_s (743 s for the five corners, 130 to 148 s of each in the array search), and its five reruns under the precharge slip 703 s, where the bench on isolated words had taken about 47 s a corner; both run beside the pattern corners and the other planted faults.
+The leakage bench of `signoff/logic.toml` took 800 to 866 s of analysis a corner.
+
 A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit c36b207, with the controller split into tcam_seq and tcam_core behind logic_switch, exited 0 after 63 minutes 48 seconds of wall time on the 8-core machine, with 21,282 s (355 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`; the machine ran nothing else but one `make curves` and one `duplicates --change` run.
 This is over the project's limit of 60 minutes (ci_wall_aim on the pending list).
 `signoff/tcam.toml` ended SIGNOFF OPEN on vddp_droop alone, with 48 of 49 items and 6 of 6 faults; `signoff/periph_switch.toml` and `signoff/logic.toml` ended SIGNOFF OPEN on their pending rows, and every other configuration SIGNOFF PASS.

@@ -98,27 +98,30 @@ For a fully matching word (k = 0) it gives the margin, ML above the trip at the 
 
 | Deck | Circuit | Gives |
 |---|---|---|
-| dc.sp | Three slices with the word line high, so that the bit lines hold the stored states (one matching, one with bit 0 mismatching through SLB-D, one through SL-DB), a stage with SO held low and a stage with SO free, all on one swept ML | I_leak (a quarter of the matching slice), I_stack for each path (a mismatching slice less three leaks), I_keeper (with the precharge device off), the trip (SO at mid-supply) |
-| cml.sp | A matching extracted word with EVAL high, ML floating through the PRE_B and EVAL edges and then held by a switch on a source that falls to the trip and back, then to 200 mV below it and back; a stage alone on the same ramps; a slice with one mismatching bit and a matching one, ML held at VDD | the precharged level after the edges, C_ML from the falling and rising charge (the DC currents cancel), the slices' capacitance below the trip, the charge that a stack leaves on ML while its own nodes discharge (its turn-on time is that charge over its current) |
-| sense.sp | Seven stages, each on the slices' capacitance below the trip and a constant sink of 0.7 to 16 stack currents | the delay from ML at the trip to SO at mid-supply against the cells' current, with the keeper turning off and SO coupling back onto ML |
-| word.sp | Five extracted words as in slice_word, PRE_B 200 ps before EVAL: bit 15 mismatching through SLB-D and through SL-DB, and bits 14 and 15, 12 to 15 and all 16 mismatching on the path the model finds slower | the simulated delays that error_pct (the larger error of the two single-bit paths) and error_k2_pct, error_k4_pct and error_k16_pct compare |
+| array.sp | The hand-written array with the drawn array's wire loads on every extracted block, every input through a kit buffer and every MATCH on a kit inverter, started with VDDP, its MIM plates, the match lines and the bit lines charged; after 5 ns it searches at 100 MHz with the key all zeros, all ones and all zeros, each key launched in the middle of the first half | the reference: ten words, both compare paths at 1, 2, 4, 8 and 16 mismatching bits farthest from the stage, each measured in the search whose key it mismatches, after a search with the other key; VDDP's mean from EVAL at mid-supply to the single-bit word's SO at mid-supply, the supply of the decks below |
+| dc.sp | Three slices with the word line high, so that the bit lines hold the stored states (one matching, one with bit 0 mismatching through SLB-D, one through SL-DB), a stage with SO held low and a stage with SO free, all on one swept ML, with the stages, EVAL and the search lines at that VDDP | I_leak (a quarter of the matching slice), I_stack for each path (a mismatching slice less three leaks), I_keeper (with the precharge device off), the trip (SO at mid-supply) |
+| cml.sp | A matching extracted word with EVAL high, ML floating through PRE_B and EVAL edges that rise to that VDDP and then held by a switch on a source that falls to the trip and back, then to 200 mV below it and back; a stage alone on the same ramps; a slice with one mismatching bit and a matching one, ML held at VDD | the precharged level after the edges, C_ML from the falling and rising charge (the DC currents cancel), the slices' capacitance below the trip, the charge that a stack leaves on ML while its own nodes discharge (its turn-on time is that charge over its current) |
+| sense.sp | Seven stages on that VDDP, each on the slices' capacitance below the trip and a constant sink of 0.7 to 16 stack currents | the delay from ML at the trip to SO at mid-supply against the cells' current, with the keeper turning off and SO coupling back onto ML |
 
-The model's delay is the turn-on time, the integration to the trip and the sense delay at the cells' current there, on the slower path.
-C_ML must come out above 1.3 times the extracted wiring on ML, because the wiring alone (23.5 fF of the 37.5 to 41.9 fF) leaves out the junctions and gates, which sit in the device models.
-The PRE_B and EVAL edges lift a precharged line by 134 to 175 mV (to 1.35 V at tt), and the stacks turn on 45 to 105 ps after EVAL crosses mid-supply.
-Without these two terms the model was 28 % fast at tt, and with them it lies within 2 % at every corner (design notes).
-The words with several mismatching bits use the bits farthest from the stage, and one compare path, because both stacks are the same devices (a run at tt with the paths alternating came within 0.1 % of the one-path words).
-Five words cost 35 to 56 CPU-seconds a corner for the whole bench, against 15 to 20 with two.
+The model's delay is the turn-on time, the integration to the trip and the sense delay at the cells' current there, for each compare path.
+error_pct and error_k1_pct to error_k16_pct are the larger error of the two paths against the array's words, and sim_delay_k1_ns to sim_delay_k16_ns the slower of the two words.
+C_ML must come out above 1.3 times the extracted wiring on ML, because the wiring alone (26.4 fF of the 40.4 to 42.3 fF) leaves out the junctions and gates, which sit in the device models.
+The PRE_B and EVAL edges lift a precharged line by 119 to 146 mV above VDDP (to 1.22 V at tt), and the stacks turn on 53 to 125 ps after EVAL crosses mid-supply.
+Without these two terms the model was 28 % fast at tt (design notes).
+The drawn array's stage, search-line drivers and phase driver run from VDDP, which is 1.12 V at tt when EVAL crosses mid-supply and 1.06 V at its lowest, so the model is characterised on VDDP's mean over the single-bit evaluate, and it lies within 7.0 % for one bit and 12.3 % for any number of bits at every corner.
+The words with several bits are the farthest apart at the cold corners, because VDDP reaches its lowest 0.3 to 0.6 ns after EVAL crosses mid-supply, so a short discharge sees less than that mean.
+The array search costs about 140 CPU-seconds a corner, nine tenths of the bench (`doc/simulation_cost.md`).
 
-| Corner | Model delay, k = 1, 2, 4, 8, 16 (ns) | Extracted words, k = 1, 2, 4, 16 (ns) | Error at k = 1, 2, 4, 16 (%) | C_ML (fF) | Trip (V) |
-|---|---|---|---|---|---|
-| tt | 0.949, 0.552, 0.340, 0.223, 0.158 | 0.965, 0.552, 0.335, 0.155 | 1.63, 0.04, 1.47, 2.32 | 37.97 | 0.700 |
-| ss_cold | 1.766, 0.978, 0.575, 0.363, 0.249 | 1.779, 0.993, 0.586, 0.254 | 0.71, 1.49, 1.92, 2.01 | 37.51 | 0.588 |
-| ff_hot | 0.680, 0.393, 0.241, 0.158, 0.112 | 0.687, 0.389, 0.234, 0.108 | 0.94, 1.17, 2.91, 3.68 | 40.97 | 0.828 |
-| sf_cold | 1.389, 0.780, 0.466, 0.300, 0.209 | 1.371, 0.776, 0.470, 0.215 | 1.34, 0.46, 0.90, 2.62 | 37.76 | 0.640 |
-| fs_hot | 0.810, 0.464, 0.281, 0.182, 0.127 | 0.819, 0.462, 0.277, 0.125 | 1.19, 0.33, 1.56, 1.75 | 41.91 | 0.765 |
+| Corner | VDDP over the evaluate (V) | Model delay, k = 1, 2, 4, 8, 16 (ns) | Drawn array's words, k = 1, 2, 4, 8, 16 (ns) | Error at k = 1, 2, 4, 8, 16 (%) | C_ML (fF) | Trip (V) |
+|---|---|---|---|---|---|---|
+| tt | 1.089 | 1.201, 0.696, 0.426, 0.278, 0.195 | 1.230, 0.694, 0.426, 0.282, 0.192 | 2.34, 0.81, 0.30, 1.36, 2.28 | 40.55 | 0.615 |
+| ss_cold | 1.010 | 2.193, 1.205, 0.703, 0.440, 0.301 | 2.228, 1.254, 0.768, 0.502, 0.337 | 1.55, 3.98, 8.51, 12.25, 10.73 | 40.39 | 0.540 |
+| ff_hot | 1.174 | 0.814, 0.474, 0.292, 0.192, 0.135 | 0.875, 0.486, 0.296, 0.192, 0.129 | 7.01, 2.48, 1.32, 0.12, 5.19 | 41.74 | 0.707 |
+| sf_cold | 1.003 | 1.752, 0.977, 0.580, 0.370, 0.257 | 1.769, 1.018, 0.613, 0.401, 0.271 | 0.96, 4.03, 5.45, 7.79, 4.95 | 40.53 | 0.583 |
+| fs_hot | 1.180 | 0.970, 0.561, 0.342, 0.222, 0.155 | 1.030, 0.573, 0.349, 0.227, 0.152 | 5.78, 2.14, 1.98, 2.23, 2.86 | 42.27 | 0.654 |
 
-The figures are from the CI run of 3f9901c.
+The figures are from the CI run of d193cd3.
+The margin bench below keeps the stage on VDD, because the margin is read at the end of the evaluate window, by which VDDP is back within 1 % of VDD in the array's search at every corner.
 
 The false-miss probability needs mismatch, which reaches only a row with samples, so model_margin runs in each sample of false_miss at ff_hot.
 Each sample takes 40 stage instances (keeper with SO held low, and trip) and 40 stacks in 10 matching slices, every one its own instance line, and forms 40 words of one stage and four slices in a row.
