@@ -24,7 +24,7 @@ EDGE = 100e-12
 DRIVE_OHMS = 500
 PRE_TO_EVAL = 0.2e-9
 
-# TSTEP and TMAX of each transient, from the comparison in the README
+# TSTEP and TMAX of each transient, from the comparisons in doc/simulation_cost.md
 STEPS = {"cml": 7e-12, "sense": 5e-12, "array": 50e-12}
 
 # the instances of the margin bench: 40 stages, and 40 stacks in 10 slices of which each
@@ -559,12 +559,18 @@ def array_deck(env):
     return deck, vectors, stored
 
 
-def word_delay(time, evaluate, so, vdd, after=0.0, window=tm.WINDOW):
-    """EVAL at mid-supply to SO rising through mid-supply, the first EVAL rise after a time; an SO
-    that rises after the window, or never, reports the window."""
+def eval_rise(time, evaluate, vdd, after=0.0):
+    """EVAL at mid-supply, the first rise after a time."""
     t_eval = first_crossing(time, evaluate, vdd / 2, rising=True, after=after)
     if t_eval is None:
         raise BenchError("EVAL never rose in the search")
+    return t_eval
+
+
+def word_delay(time, evaluate, so, vdd, after=0.0, window=tm.WINDOW):
+    """EVAL at mid-supply to SO rising through mid-supply, the first EVAL rise after a time; an SO
+    that rises after the window, or never, reports the window."""
+    t_eval = eval_rise(time, evaluate, vdd, after)
     t_so = first_crossing(time, so, vdd / 2, rising=True, after=t_eval)
     return window if t_so is None or t_so - t_eval > window else t_so - t_eval
 
@@ -596,9 +602,7 @@ def evaluate_supply(table, delays, vdd):
     time, vddp = table["time"], table["v(xarr.vddp)"]
     means = []
     for path, search in MEASURED_SEARCH.items():
-        t_eval = first_crossing(time, table["v(xarr.eval)"], vdd / 2, rising=True, after=search_times(search)[0])
-        if t_eval is None:
-            raise BenchError("EVAL never rose in the search")
+        t_eval = eval_rise(time, table["v(xarr.eval)"], vdd, search_times(search)[0])
         inside = (time >= t_eval) & (time <= t_eval + delays[path, 1])
         t, v = np.concatenate(([t_eval], time[inside])), np.concatenate(([np.interp(t_eval, time, vddp)], vddp[inside]))
         means.append(charge(t, v, t[0], t[-1]) / (t[-1] - t[0]))
