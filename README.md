@@ -78,7 +78,7 @@ The project adds rows of its own.
 | Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 10.1 mV | extracted | ml_hold, ff_hot, 20 samples |
 | Column write under mismatch (column_write_mc) | written in every sample | written in all 20 | extracted | column_write, sf_cold, 20 samples |
 | Word of four drawn slices on the drawn stage, bit 15 mismatching (word_delay, `signoff/slice.toml`) | at most 3.0 ns | 1.89 ns at ss_cold, 1.03 ns at tt | extracted | slice_word, each corner |
-| Word 15 of the drawn array, bit 15 mismatching, every word discharging (array_delay, `signoff/tcam_array.toml`) | at most 3.0 ns | 1.67 ns at sf_cold and at ss_cold, 1.22 ns at tt | extracted array | array_search, each corner |
+| Word 15 of the drawn array, bit 15 mismatching, every word discharging (array_delay, `signoff/tcam_array.toml`) | at most 3.0 ns | 1.22 ns at tt; none given at ss_cold and sf_cold, where the search starts before VDDP and the match lines have settled | extracted array | array_search, each corner |
 | Single-bit-mismatch delay of the model (model_delay_k1) | at most 3.0 ns | 2.19 ns at ss_cold, 1.20 ns at tt | model | model, each corner, CI run of d193cd3 |
 | Model delay with 2, 4, 8 and 16 mismatching bits (model_delay_k2 to model_delay_k16) | at most 3.0 ns | 1.20, 0.70, 0.44 and 0.30 ns at ss_cold, the slowest | model | model, each corner, CI run of d193cd3 |
 | Model against the drawn array's words with 1, 2, 4, 8 and 16 mismatching bits (model_agreement_k1 to _k16) | within 15 % | 7.01 %, 4.03 %, 8.51 %, 12.3 % and 10.7 %, the largest (ff_hot, sf_cold, ss_cold, ss_cold, ss_cold) | model against extracted array | model, each corner, CI run of d193cd3 |
