@@ -276,6 +276,11 @@ A corner takes 14 to 16 CPU-minutes, far more than the other short benches, and 
 
 ## CI runs
 
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 0c875a4, whose benches, circuits and layout are those of d193cd3, exited 0 after 86 minutes 2 seconds of wall time on the 8-core machine, with 27,500 s (458 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`; the machine ran nothing else.
+Every configuration ended as in the run of d193cd3 below, `signoff/tcam.toml` with 51 of 52 items (spec check 2,661 s) and 6 of 6 faults (811 s).
+Every bench ran slower than in that run, by a cause not traced: the pattern bench's analysis took 2,104 s at tt, 2,563 s at ss_cold, 2,106 s at ff_hot, 2,596 s at sf_cold and 2,094 s at fs_hot (5 to 7 % more), pattern_fast 1,854 s (9 % more), the model bench 165 to 200 CPU-seconds a corner (786 s under the precharge slip), and the leakage bench of `signoff/logic.toml` 1,152 to 1,213 s a corner (about 40 % more).
+array_search gave 1.22 ns at tt, as before.
+
 A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit d193cd3, with the model bench on the drawn array, exited 0 after 75 minutes 18 seconds of wall time on the 8-core machine, with 24,535 s (409 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`; the machine ran nothing else but a few short scripts.
 This is over the project's limit of 60 minutes (ci_wall_aim on the pending list).
 `signoff/tcam.toml` ended SIGNOFF OPEN on vddp_droop alone, with 51 of 52 items and 6 of 6 faults, its spec check taking 2,514 s and its faults 726 s; `signoff/periph_switch.toml` and `signoff/logic.toml` ended SIGNOFF OPEN on their pending rows, and every other configuration SIGNOFF PASS.
