@@ -275,8 +275,7 @@ The drawn drivers and the array were checked case by case as they were built.
    * - The drawn array against the hand-written tcam_array, all 5,976 devices
      - LVS of ``tcam_array`` in ``signoff/tcam_array.toml``.
    * - The word farthest from the phase driver, with every word discharging through the drawn supplies
-     - ``array_delay`` (``benches/array_search.sp``) on the extracted array at tt.
-       At ss_cold and sf_cold it raises SEARCH before VDDP and the match lines settle, so its figures there are not from a precharged search.
+     - ``array_delay`` (``benches/array_search.sp``) on the extracted array at every corner, its search starting once VDDP and every match line are within 1 % of VDD.
    * - The model, characterised on VDD, ran 17.8 % fast against the array, whose stage and phases droop on VDDP
      - The model bench characterises at VDDP's evaluate mean; ``model_agreement`` and ``model_agreement_k1`` to ``_k16`` against the drawn array at every corner.
    * - Each drawn leaf block alone

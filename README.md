@@ -78,7 +78,7 @@ The project adds rows of its own.
 | Spread of the match margin (match_margin_sigma) | at most 50 mV at ff_hot | 10.1 mV | extracted | ml_hold, ff_hot, 20 samples |
 | Column write under mismatch (column_write_mc) | written in every sample | written in all 20 | extracted | column_write, sf_cold, 20 samples |
 | Word of four drawn slices on the drawn stage, bit 15 mismatching (word_delay, `signoff/slice.toml`) | at most 3.0 ns | 1.89 ns at ss_cold, 1.03 ns at tt | extracted | slice_word, each corner |
-| Word 15 of the drawn array, bit 15 mismatching, every word discharging (array_delay, `signoff/tcam_array.toml`) | at most 3.0 ns | 1.22 ns at tt; none given at ss_cold and sf_cold, where the search starts before VDDP and the match lines have settled | extracted array | array_search, each corner |
+| Word 15 of the drawn array, bit 15 mismatching, every word discharging (array_delay, `signoff/tcam_array.toml`) | at most 3.0 ns | 2.23 ns at ss_cold, 1.76 ns at sf_cold, 1.22 ns at tt | extracted array | array_search, each corner, CI run of 6e6c40f |
 | Single-bit-mismatch delay of the model (model_delay_k1) | at most 3.0 ns | 2.19 ns at ss_cold, 1.20 ns at tt | model | model, each corner, CI run of d193cd3 |
 | Model delay with 2, 4, 8 and 16 mismatching bits (model_delay_k2 to model_delay_k16) | at most 3.0 ns | 1.20, 0.70, 0.44 and 0.30 ns at ss_cold, the slowest | model | model, each corner, CI run of d193cd3 |
 | Model against the drawn array's words with 1, 2, 4, 8 and 16 mismatching bits (model_agreement_k1 to _k16) | within 15 % | 7.01 %, 4.03 %, 8.51 %, 12.3 % and 10.7 %, the largest (ff_hot, sf_cold, ss_cold, ss_cold, ss_cold) | model against extracted array | model, each corner, CI run of d193cd3 |
@@ -155,7 +155,7 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make test` netlists the xschem cells, runs the unit tests, prints `signoff/pending`, draws the layouts and the array, takes tcam_seq and tcam_core through the flow, runs `signoff run signoff/tcam.toml`, and then runs the configurations of the slice, of every drawn leaf block, of the drawn array and of the controller's standby current.
-It takes about 75 minutes on 8 cores (`doc/simulation_cost.md`).
+It takes about 80 minutes on 8 cores (`doc/simulation_cost.md`).
 
 | Target | What it does |
 |---|---|
@@ -359,7 +359,7 @@ The benches of a single word load it with the other 15 rows as gate loads and es
 | drivers | The phase driver on its array loads, one column of the write path and one search-line driver | min_gap_ps, write_ok, sl_delay_ps |
 | column_write | One column of the write path with the other 15 rows' loads and one cell stored opposite | write_ok, write_ps |
 | slice_word (`signoff/slice.toml`) | Four extracted slices on the extracted stage, bit 15 mismatching | delay_ns |
-| array_search (`signoff/tcam_array.toml`) | The flat extraction of the whole drawn array through its own drivers, every word storing even bits 0 and odd bits 1 and searched with bit 15 flipped, word 15 measured | delay_ns, vddp_low_v |
+| array_search (`signoff/tcam_array.toml`) | The flat extraction of the whole drawn array through its own drivers, every word storing even bits 0 and odd bits 1 and searched with bit 15 flipped once VDDP and every match line are within 1 % of VDD (10 ns after its start from initial conditions, else no figure), word 15 measured | delay_ns, vddp_low_v |
 | sl_driver, write_driver, wl_driver, phase_driver, array_footer, periph_switch (their own configurations) | Each drawn block alone on its loads | the row of its configuration |
 | controller | tcam_ctrl (tcam_seq, tcam_core and the kit's AND model) on a behavioural array model in Icarus Verilog, with sleeps, clock stops and the core's registers unknown while STBY_L is high | failures, operations, unknown_outputs, wake_ops |
 | flow | tcam_seq and tcam_core through the kit's OpenROAD flow (`make logic`), tcam_core derated by the droop chain | violations, slack at the slow and fast corners of each block and of both, cell area, cell and flip-flop counts, the core's slack at 200 MHz, the core's derate |

@@ -93,7 +93,7 @@ Every figure is at the corners of the operating conditions and comes from the CI
 | KEY to SL and SLB at the far row | at most 1000 ps | 225 ps (ss_cold) | extracted | drivers |
 | Smallest phase gap at the far ends | at least 100 ps | 169 ps (ff_hot) | extracted | drivers |
 | Column write of a cell stored opposite, sf_cold, 20 mismatch samples | written | written in every sample | extracted | column_write |
-| Single-bit mismatch of word 15 on the drawn array, every word discharging | at most 3.0 ns | 1.22 ns at tt (none given at the cold corners, where the bench searches before the match lines are precharged) | extracted array | array_search |
+| Single-bit mismatch of word 15 on the drawn array, every word discharging | at most 3.0 ns | 2.23 ns worst (ss_cold) | extracted array | array_search, CI run of 6e6c40f |
 
 ## Area
 

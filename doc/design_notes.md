@@ -250,8 +250,14 @@ The weaker STBY_L driver slowed VDDL's ramp at ss_cold from 9.2 to 11.4 ns, past
 The model gave 1.01 ns for a single-bit mismatch at tt, while the same word in the drawn array, searched after a search with another key, took 1.23 ns (17.8 %), and at ss_cold the words with 2 to 16 mismatching bits were 16 to 21 % slower than the model.
 Cause: the stage's precharge device, keeper and sense inverter, the search-line drivers and the phase driver run from VDDP behind the sixteen 3/0.5 um headers, and VDDP is 1.12 V at tt when EVAL crosses mid-supply and falls to 1.06 V before SO rises, so the sense trip, the keeper, EVAL's level on the stacks and the search lines' level are all lower than the model took them.
 The model bench characterised the stage on VDD and compared the model with isolated extracted words whose stage and 500 ohm PWL phases sat on the same ideal supply, so the model and its reference shared the omission and agreed within 2 %.
-The single-bit delay that array_search gives at the cold corners was no reference either, because it raises SEARCH 3 ns after a `uic` start, when VDDP has recovered only to about 0.8 V at ss_cold and the line was never precharged.
+The single-bit delay that array_search gave at the cold corners was no reference either (next note).
 Fix: the model bench now simulates the drawn array as the macro runs it, every input through a kit buffer, from VDDP and every match line settled, and measures ten words (both compare paths at 1, 2, 4, 8 and 16 mismatching bits) in searches that each follow a search with the other key.
 The model's dc, C_ML and sense decks then run the stage, the search lines and the phase edges at VDDP's mean from EVAL at mid-supply to the single-bit word's SO at mid-supply in that search (1.089 V at tt, 1.010 V at ss_cold), which brought the single-bit words within 7.0 % at every corner (ff_hot the largest) and every word within 12.3 % (8 bits at ss_cold).
 The words with several bits stay the farthest apart at the cold corners, because VDDP reaches its lowest 0.3 to 0.6 ns after EVAL crosses mid-supply and a short discharge sees less than the mean over the single-bit one.
 The first array deck started VDDP at VDD by `.ic`, but VDDP fell to 0.3 V within 50 ps and was still 10 % low 5 ns later at ss_cold, because the kit's MIM capacitor holds its plate behind a series resistor, whose inner node `uic` starts at 0 V; the deck now starts those plates charged too, and VDDP is within 0.4 % of VDD when the first search rises.
+
+## Drawn array's delay measured before its line was precharged
+
+array_search gave 1.67 ns at ss_cold and at sf_cold for word 15, while the model bench's array words with one bit took 2.23 ns at ss_cold.
+Cause: the deck raised SEARCH 3 ns after its `uic` start, and the kit's MIM plates behind VDDP start at 0 V there, so at ss_cold VDDP stood at 0.77 V, EVAL already at 0.67 V and ML15 at 0.69 V when SEARCH rose; the line was never precharged, and the shorter discharge read as a faster search.
+Fix: SEARCH rises at 10 ns, when VDDP and every match line are within 0.3 % of VDD at ss_cold (1.6 % at 8 ns), and the deck exits with no figure unless VDDP and all sixteen lines are within 1 % of VDD then; word 15 takes 2.23 ns at ss_cold and 1.76 ns at sf_cold in the CI run of 6e6c40f, within the 3.0 ns limit.

@@ -233,6 +233,8 @@ Each drawn block's own bench was compared on its extracted netlist against a run
 
 The footer's bench moved by up to 0.06 V with the time step until its STBY_A source got vertices every 50 ps through the lift pulse, which force short steps there, and with them TMAX 100, 10 and 3 ns gave the same figures.
 array_search at 100 ps steps read 1.2147 and 1.6471 ns (-1.9 % at ss_cold) in 25 to 27 CPU-seconds, so it takes 50 ps.
+That comparison was made on the deck that searched 3 ns after its start, before the match lines were precharged at the cold corners (`doc/design_notes.md`).
+The deck that searches at 10 ns was compared again on the extractions of the CI run of 0c875a4, one ngspice thread a run: 25 ps steps (TMAX 25 ps) read 1.2223 ns at tt and 2.2284 ns at ss_cold in 110 and 121 s of analysis, and 50 ps steps 1.2243 and 2.2298 ns (+0.2 % and +0.1 %) in 78 and 70 s, so it keeps 50 ps; the 7 ns of settle cost about 25 s a corner.
 The whole array's flat extraction holds 5,976 devices and 33,662 capacitors; started from an operating point with the stored states held, it was still in gmin stepping after 13 CPU-minutes, so the bench starts from its `.ic` states with `uic` and KLU.
 
 The pattern bench with every block extracted and the drawn array's wire loads, at its unchanged setting `tran 100p T 0 10n`, ran on the working tree of a88367b at tt and ss_cold (`signoff sim signoff/tcam.toml pattern --corner C --samples 0`, the two runs together with up to six short runs beside them):
@@ -276,10 +278,10 @@ A corner takes 14 to 16 CPU-minutes, far more than the other short benches, and 
 
 ## CI runs
 
-A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 0c875a4, whose benches, circuits and layout are those of d193cd3, exited 0 after 86 minutes 2 seconds of wall time on the 8-core machine, with 27,500 s (458 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`; the machine ran nothing else.
-Every configuration ended as in the run of d193cd3 below, `signoff/tcam.toml` with 51 of 52 items (spec check 2,661 s) and 6 of 6 faults (811 s).
-Every bench ran slower than in that run, by a cause not traced: the pattern bench's analysis took 2,104 s at tt, 2,563 s at ss_cold, 2,106 s at ff_hot, 2,596 s at sf_cold and 2,094 s at fs_hot (5 to 7 % more), pattern_fast 1,854 s (9 % more), the model bench 165 to 200 CPU-seconds a corner (786 s under the precharge slip), and the leakage bench of `signoff/logic.toml` 1,152 to 1,213 s a corner (about 40 % more).
-array_search gave 1.22 ns at tt, as before.
+A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit 6e6c40f, whose array_search deck searches once VDDP and every match line have settled, exited 0 after 81 minutes 42 seconds of wall time on the 8-core machine, with 26,425 s (440 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`; the machine ran nothing else.
+Every configuration ended as in the run of d193cd3 below, `signoff/tcam.toml` with 51 of 52 items (spec check 2,712 s) and 6 of 6 faults (703 s).
+The pattern bench's analysis took 2,127 s at tt, 2,499 s at ss_cold, 2,162 s at ff_hot, 2,618 s at sf_cold and 2,090 s at fs_hot, pattern_fast 1,892 s, the model bench 151 to 178 CPU-seconds a corner (682 s under the precharge slip), the leakage bench of `signoff/logic.toml` 926 to 999 s a corner, and array_search 54 to 64 s a corner (44 to 56 s in the run of 0c875a4, with its search at 3 ns).
+The run of 0c875a4, with the same benches as d193cd3, took 86 minutes 2 seconds and 458 CPU-minutes, every bench 5 to 40 % slower than in the run of d193cd3, by a cause not traced.
 
 A clean-clone run of `.ci/run` (CI=true, an empty HOME, the specification folder beside the clone) of commit d193cd3, with the model bench on the drawn array, exited 0 after 75 minutes 18 seconds of wall time on the 8-core machine, with 24,535 s (409 CPU-minutes) of user time from `/usr/bin/time -v bash .ci/run`; the machine ran nothing else but a few short scripts.
 This is over the project's limit of 60 minutes (ci_wall_aim on the pending list).
